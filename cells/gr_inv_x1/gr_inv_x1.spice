@@ -1,0 +1,5 @@
+* gr_inv_x1: inverter of drive 1 inside guard rings
+.subckt gr_inv_x1 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends gr_inv_x1

@@ -1,0 +1,3 @@
+* gr_tap: well and substrate ties, no devices
+.subckt gr_tap VDD VSS
+.ends gr_tap

@@ -1,0 +1,27 @@
+# Slice picture for the documents
+# Run as: klayout -zz -r doc/images/render.py -rd gds=GDS -rd png=PNG
+import os
+
+import pya
+
+lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view = pya.LayoutView()
+view.load_layout(gds, False)
+view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-font", "1")
+view.max_hier()
+
+# Show the drawing layers only, so that the picture stays readable
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (189, 4), (8, 25), (10, 25)}
+layer = view.begin_layers()
+while not layer.at_end():
+    properties = layer.current()
+    properties.visible = (properties.source_layer, properties.source_datatype) in shown
+    view.set_layer_properties(layer, properties)
+    layer.next()
+
+view.zoom_box(pya.DBox(-0.6, -0.6, 3.0, 8.2))
+view.save_image(png, 360, 800)
+print(f"render: wrote {png}")

@@ -1,0 +1,205 @@
+"""Device primitives"""
+
+import math
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .tech import LAYERS
+from .template import snap
+
+
+class DrawError(Exception):
+    pass
+
+
+class Canvas:
+    """A gdstk cell with layers addressed by the kit's names."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.boxes = defaultdict(list)
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = (snap(x0), snap(y0), snap(x1), snap(y1))
+        if box[2] <= box[0] or box[3] <= box[1]:
+            raise DrawError(f"empty {layer} rectangle {box} in {self.cell.name}")
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
+        self.boxes[layer].append(box)
+        return box
+
+    def frame(self, layer, outer, inner):
+        """Draw a closed rectangular frame as four overlapping sides."""
+        x0, y0, x1, y1 = outer
+        u0, v0, u1, v1 = inner
+        if not (x0 < u0 < u1 < x1 and y0 < v0 < v1 < y1):
+            raise DrawError(f"{layer} frame {outer} does not enclose {inner}")
+        self.rect(layer, x0, y0, u0, y1)
+        self.rect(layer, u1, y0, x1, y1)
+        self.rect(layer, u0, y0, u1, v0)
+        self.rect(layer, u0, v1, u1, y1)
+
+    def label(self, layer, text, x, y):
+        number, datatype = LAYERS[layer + ".text"]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+        self.labels.append((layer, text, snap(x), snap(y)))
+
+    def pin(self, layer, text, x0, y0, x1, y1):
+        self.rect(layer, x0, y0, x1, y1)
+        self.rect(layer + ".pin", x0, y0, x1, y1)
+        self.label(layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def contact_positions(start, end, pitch, least):
+    """Evenly spaced contact centres from start to end, both included, no farther apart than pitch.
+
+    Centres closer than least, the contact size plus its spacing, are refused.
+    """
+    length = end - start
+    if length < 0:
+        raise DrawError(f"contact row runs backwards from {start} to {end}")
+    intervals = max(1, math.ceil(round(length / pitch, 6)))
+    centres = [snap(start + length * k / intervals) for k in range(intervals + 1)]
+    if length > 0 and min(b - a for a, b in zip(centres, centres[1:])) < least - 1e-9:
+        raise DrawError(f"contacts from {start} to {end} cannot be {pitch} apart and {least} apart")
+    return centres
+
+
+def via1(canvas, rules, x, y, metal1_long="y", metal2_long="y"):
+    """Via1 with its Metal1 and Metal2 landings; each landing has its end cap along its long axis."""
+    half = rules.V1_a / 2
+    canvas.rect("Via1", x - half, y - half, x + half, y + half)
+    for layer, side, cap, long_axis in (
+        ("Metal1", rules.V1_c, rules.V1_c1, metal1_long),
+        ("Metal2", rules.Vn_c, rules.Vn_c1, metal2_long),
+    ):
+        across = half + side
+        along = half + cap
+        if long_axis == "y":
+            canvas.rect(layer, x - across, y - along, x + across, y + along)
+        else:
+            canvas.rect(layer, x - along, y - across, x + along, y + across)
+
+
+@dataclass
+class Mosfet:
+    """Where a drawn transistor's terminals are, for the cell that routes it."""
+
+    kind: str
+    gates: list
+    diffusion_columns: list
+    activ: tuple
+    pad: tuple
+    column_metal: list = field(default_factory=list)
+
+
+def mosfet(canvas, rules, template, kind, x_first_gate, y_bottom, width, length, fingers=1, pad_side="top"):
+    """Draw a MOSFET with vertical straight gates, contacted source and drain columns and one poly pad.
+
+    Fingers share their source and drain columns. Columns alternate source and drain, starting with source.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise DrawError(f"unknown device kind {kind}")
+    contact = rules.Cnt_a
+    if width < contact + 2 * rules.Cnt_c - 1e-9:
+        raise DrawError(f"{kind} width {width} is too narrow for a source or drain contact")
+
+    extension = rules.Cnt_f + contact + rules.Cnt_c
+    pitch = snap(max(length + 2 * rules.Cnt_f + contact, length + template.gate_spacing))
+    gates = [snap(x_first_gate + k * pitch) for k in range(fingers)]
+    columns = [snap(gates[0] - length / 2 - rules.Cnt_f - contact / 2)]
+    columns += [snap(g + length / 2 + rules.Cnt_f + contact / 2) for g in gates]
+    x0 = gates[0] - length / 2 - extension
+    x1 = gates[-1] + length / 2 + extension
+    y1 = y_bottom + width
+    canvas.rect("Activ", x0, y_bottom, x1, y1)
+
+    # Source and drain contacts
+    rows = int((width - 2 * rules.Cnt_c + rules.Cnt_b) // (contact + rules.Cnt_b) + 1e-9)
+    rows = max(rows, 1)
+    span = rows * contact + (rows - 1) * rules.Cnt_b
+    first = (y_bottom + y1) / 2 - span / 2
+    column_metal = []
+    for x in columns:
+        for k in range(rows):
+            y = first + k * (contact + rules.Cnt_b)
+            canvas.rect("Cont", x - contact / 2, y, x + contact / 2, y + contact)
+        bottom = first - rules.M1_c1
+        top = first + span + rules.M1_c1
+        minimum = rules.M1_d / contact
+        if top - bottom < minimum:
+            grow = (minimum - (top - bottom)) / 2 + 0.005
+            bottom, top = bottom - grow, top + grow
+        column_metal.append((snap(x - contact / 2), snap(bottom), snap(x + contact / 2), snap(top)))
+        canvas.rect("Metal1", *column_metal[-1])
+
+    # Gate poly and its contact pad
+    pad_size = contact + 2 * rules.Cnt_d
+    pad_x = (gates[0] + gates[-1]) / 2
+    metal_top = max(box[3] for box in column_metal)
+    metal_bottom = min(box[1] for box in column_metal)
+    pad_metal_half = snap(math.sqrt(rules.M1_d) / 2 + 0.01)
+    if pad_side == "top":
+        centre = max(y1 + rules.Cnt_e + contact / 2, metal_top + rules.M1_b + pad_metal_half)
+    else:
+        centre = min(y_bottom - rules.Cnt_e - contact / 2, metal_bottom - rules.M1_b - pad_metal_half)
+    centre = snap(centre)
+    for g in gates:
+        if pad_side == "top":
+            canvas.rect("GatPoly", g - length / 2, y_bottom - rules.Gat_c, g + length / 2, centre)
+        else:
+            canvas.rect("GatPoly", g - length / 2, centre, g + length / 2, y1 + rules.Gat_c)
+    canvas.rect("GatPoly", min(gates[0] - length / 2, pad_x - pad_size / 2), centre - pad_size / 2,
+                max(gates[-1] + length / 2, pad_x + pad_size / 2), centre + pad_size / 2)
+    canvas.rect("Cont", pad_x - contact / 2, centre - contact / 2, pad_x + contact / 2, centre + contact / 2)
+    pad_metal = (pad_x - pad_metal_half, centre - pad_metal_half, pad_x + pad_metal_half, centre + pad_metal_half)
+    canvas.rect("Metal1", *pad_metal)
+
+    return Mosfet(kind, gates, columns, (snap(x0), snap(y_bottom), snap(x1), snap(y1)),
+                  (pad_x, centre, pad_metal), column_metal)
+
+
+def ring(canvas, rules, template, kind, box, width=None, pitch=None):
+    """Draw a closed ptap1 or ntap1 ring whose outer edge is box, with contacts on its centre line.
+
+    Returns the ring's Metal1 centre-line box, for the straps that tie devices to it.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise DrawError(f"unknown ring kind {kind}")
+    width = width if width is not None else template.ring_width
+    pitch = pitch if pitch is not None else template.contact_pitch
+    x0, y0, x1, y1 = box
+    inner = (x0 + width, y0 + width, x1 - width, y1 - width)
+    if inner[2] - inner[0] <= 0 or inner[3] - inner[1] <= 0:
+        raise DrawError(f"{kind} ring {box} has no room inside")
+    canvas.frame("Activ", box, inner)
+    if kind == "ptap":
+        grow = rules[template.ring_enclosure_rule]
+        canvas.frame("pSD", (x0 - grow, y0 - grow, x1 + grow, y1 + grow),
+                     (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow))
+
+    # Contacts on the centre line, one at each corner
+    half = width / 2
+    left, right, bottom, top = x0 + half, x1 - half, y0 + half, y1 - half
+    least = rules.Cnt_a + rules.Cnt_b
+    centres = set()
+    for x in contact_positions(left, right, pitch, least):
+        centres.add((x, snap(bottom)))
+        centres.add((x, snap(top)))
+    for y in contact_positions(bottom, top, pitch, least):
+        centres.add((snap(left), y))
+        centres.add((snap(right), y))
+    contact = rules.Cnt_a
+    for x, y in sorted(centres):
+        canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
+
+    # Metal1 over the contacts. The sides along the slice edges stay at the contact width so that
+    # abutted rings keep Metal1 spacing; the other two carry the end cap that corner contacts need.
+    side = contact / 2 + rules.M1_c
+    cap = contact / 2 + rules.M1_c1
+    canvas.frame("Metal1", (left - side, bottom - cap, right + side, top + cap),
+                 (left + side, bottom + cap, right - side, top - cap))
+    return (left, bottom, right, top, cap)

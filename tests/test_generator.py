@@ -1,0 +1,55 @@
+"""Drawn slices against the template"""
+
+import hashlib
+import subprocess
+import sys
+
+import pytest
+
+from gatespacing import geometry
+from gatespacing.cells import GENERATORS
+
+from .conftest import ROOT
+
+
+def digest(folder):
+    return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+@pytest.mark.parametrize("name", sorted(GENERATORS))
+def test_cell_keeps_the_template(built, context, name):
+    problems = geometry.check(built / "gds" / f"{name}.gds", context.template)
+    print(f"{name}: {len(problems)} departures from the template")
+    assert problems == []
+
+
+@pytest.mark.parametrize("name", sorted(GENERATORS))
+def test_rings_measure_as_drawn(built, context, name):
+    t = context.template
+    layout, cell = geometry.read(built / "gds" / f"{name}.gds")
+    for ring in geometry.rings(layout, cell):
+        print(f"{name}: {ring['kind']} ring {ring['box']} widths {ring['width']} pitches {ring['pitch']}")
+        assert all(w == pytest.approx(t.ring_width) for w in ring["width"].values())
+        assert all(p <= t.contact_pitch + 0.005 for p in ring["pitch"].values())
+
+
+def test_inverter_has_both_rings(built):
+    layout, cell = geometry.read(built / "gds" / "gr_inv_x1.gds")
+    kinds = sorted(r["kind"] for r in geometry.rings(layout, cell))
+    assert kinds == ["ntap", "ptap"]
+
+
+def test_committed_lef_matches_build(built):
+    for path in sorted((built / "lef").glob("*.lef")):
+        committed = ROOT / "lef" / path.name
+        print(f"lef: comparing {path.name}")
+        assert committed.is_file(), f"{committed} is not committed"
+        assert committed.read_text() == path.read_text(), f"{path.name} differs: run make views"
+
+
+def test_build_is_deterministic(built, tmp_path):
+    subprocess.run([sys.executable, "-m", "gatespacing", "build", "--out", str(tmp_path)],
+                   cwd=ROOT, check=True, capture_output=True)
+    first, second = digest(built), digest(tmp_path)
+    print(f"determinism: {len(first)} files compared")
+    assert first == second
