@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the statement of work and the plan, and who reported only faults they could show with a concrete case. The table keeps each finding, the fix taken and the test or run that covers it. A finding marked open has no covering test yet, and the part of the work that will write it is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - rsc-ls as first sized, at ss, 1.08 V, VDDL 0.72 V and 20 fF: the output rises in 1.72 ns at 125 C against a 1000 ps limit, and never rises at -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The CI corners alone would hide the cold failure.
+     - high
+     - NMOS-heavy n2 to n3 inverter, wider D0 and MP1, and a sizing study that starts at ss, 1.08 V, -40 C. The locked specification holds both shifters at -40 C.
+     - open: spec rows rsc_delay, rsc_delay_cold, rsc_vin_min_cold and ``make corners``, written with the shifter bench and sizing study
+   * - 2
+     - A contact-pitch check that grows each contact by half the pitch passes every 0.505 um case; one that grows contacts only along the ring flags every legal ring.
+     - high
+     - Grow each contact by half the pitch less half the contact size along its side and test coverage of the ring's centre line. Cases at 0.500 and 0.505 um on every side, at 0.60 um and with a contact next to each corner.
+     - open: guard-ring deck cases. The template's own geometry check (``tests/test_geometry.py``) already measures pitch on the centre line, with a pair at 0.500 and 0.505 um
+   * - 3
+     - ls_bm_x1 cannot keep a VDDL island 3.00 um from a full-width VDD band in a 7.56 um slice, and the island's pSD would break the fixed pSD edges.
+     - high
+     - The band may be cut around an island on another supply. The island, its spacing, its highest top and lowest bottom are the one exception written into ``rules/library.toml``; otherwise the height grows to 9.24 um.
+     - ``tests/test_template.py`` refuses an island top that comes within the spacing of the flipped band. The island itself is drawn with ls_bm_x1
+   * - 4
+     - Every level shifter was to get a VDDL pg_pin, but ls_rsc_x1 and ls_rsc_x4 have no VDDL port, so ``liberty`` fails on both.
+     - medium
+     - Only ls_bm_x1 has a VDDL pg_pin. The rsc cells give their input level with ``input_signal_level`` against a VDDL entry of the ``voltage_map``.
+     - open: characteriser tests and signoff ``liberty``, written with the characteriser
+   * - 5
+     - ls_bank8 was a sign-off cell with no LEF, Liberty or Verilog, and without ``levels`` its logic check would drive A at full VDD.
+     - medium
+     - ``make bank`` writes a CLASS BLOCK LEF, the bank is characterised with bus pins and one arc per bit, and carries ``levels`` on A[7:0].
+     - open: signoff ``lef``, ``logic``, ``liberty`` and ``arcs`` on ls_bank8, written with the bank
+   * - 6
+     - A bare ``op`` lands on a false state: at ss, 150 C, A high, rsc-ls gave 15,909 nA against 7.5 nA after a settled transient.
+     - medium
+     - Static current is read after a transient settled for 2 us following a real edge, and a run whose output is off its rail is rejected. The second check is an ``op`` with ``.nodeset`` to the expected state.
+     - open: bench unit test and second-method comparison, written with the shifter bench
+   * - 7
+     - The locked bench entry could take neither ``may_fail`` nor ``post``, and at tt every sweep step below about 0.62 V has a failing measure, which voids the corner.
+     - medium
+     - The bench entry is the project's own. Switching is judged from windowed maximum, minimum and average values, and ratios are printed only from finite figures.
+     - open: signoff ``spec`` at both corners, with the shifter bench
+   * - 8
+     - CI does not fit on a 2-core machine: characterisation, one KLayout run per case, a 76-step sweep and ``signoff run`` together pass 60 minutes.
+     - high
+     - Budget in CPU-minutes, ``make -j$(nproc) test`` with a time-out on each stage, a coarse then fine sweep that stops once both shifters switch, and one deck run over one GDS of all cases.
+     - stage times printed by .ci/run. The first landing's ``signoff run`` on gr_inv_x1 and gr_tap took 16 s wall on 8 cores
+   * - 9
+     - Growing the height by one Metal1 track moves VDDL off its track or breaks flip symmetry (7.98 um puts it half a track off).
+     - medium
+     - The height grows only in steps of two Metal1 tracks, with VDDL at half the height.
+     - ``tests/test_template.py`` refuses a 7.98 um height and a one-track step and accepts 8.40 um
+   * - 10
+     - The string-cut and ring-gap faults patch the generator, but signoff copies the existing build, so with no ``build`` key nothing changes, and a full build for each fault costs about 9 minutes.
+     - medium
+     - string_cut redraws ls_rsc_x1 alone in its ``build``; ring_gap's ``command`` redraws one cell and runs the guard-ring deck on it.
+     - open: signoff ``faults``, written with the guard-ring deck and the shifter layouts
+
+Second review
+-------------
+
+These cases were found later by reading the plan and the specification. None could be simulated yet, because the parts they concern are not built, so each stands as a rule for that part and as a row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11
+     - ls_rsc_x4 has its own sizing but is simulated only at 27 C and 125 C. A trip point of 0.60 V at -40 C would leave Y low after A falls, and no row would notice.
+     - high
+     - ls_rsc_x4 joins the shifter bench and ``make corners`` and is held to the input-level and delay limits of ls_rsc_x1, at -40 C too.
+     - open: pending row scope:review:rsc_x4_cold
+   * - 12
+     - The 100 MHz input keeps n1 charged. After a long high input n1 sags, charge sharing with n2 falls short of the trip point, and Y sticks low while the cold vin_min row passes.
+     - high
+     - vin_min_v and delay_ps also take the falling edge after A has stayed high until n1 settles, and report the worse result.
+     - open: pending row scope:review:long_high_input
+   * - 13
+     - Rings of abutted slices merge into one wall whose centre line lies on the slice edge. A legal wall is flagged, and a thinned or missing side is hidden by the neighbour.
+     - high
+     - The guard-ring deck judges each slice's rings before shapes merge across slice edges, with abutted-pair cases: legal, one side thinned and one side missing.
+     - open: pending row scope:review:abutted_rings
+   * - 14
+     - Two ls_bm_x1 islands facing across a shared VSS rail are 0.62 um apart and on one VDDL net, joined only on Metal4 and Metal5. A deck that traces only to Metal3 sees two nets and flags a legal layout.
+     - medium
+     - The domain deck traces well supplies through Metal4, Metal5 and their vias, with a legal case of two facing islands joined only there.
+     - open: pending row scope:review:island_supply_tracing
+   * - 15
+     - The vin_min_v sweep lowers A but leaves the VDDL of ls_bm_x1 at the corner value, so MP2 drives ab harder than a real low-voltage domain would, and bm-ls appears to switch where it does not.
+     - medium
+     - In the sweep, VDDL of ls_bm_x1 equals the input high level at every step. The other figures keep the corner's VDDL.
+     - open: pending row scope:review:bm_vddl_follows_input

@@ -1,0 +1,53 @@
+Slice template
+==============
+
+Every slice of the library sits on one site and keeps the same rails, rings, wells and implants, so that any two slices abut in every flip. The numbers live in ``rules/library.toml``, which the generator and the decks read. This page names each item by its key in that file and does not repeat the values.
+
+.. figure:: images/gr_inv_x1.png
+
+   gr_inv_x1 as drawn by ``python -m gatespacing build gr_inv_x1``, rendered by ``make pictures``. The ptap1 ring around the NMOS is at the bottom and the ntap1 ring around the PMOS, inside the NWell band, at the top.
+
+Outline and supplies
+--------------------
+
+===================  =========================================================================
+item                 rule
+===================  =========================================================================
+site                 ``[site] name``, ``width`` by ``height``; the height is a whole number of
+                     Metal1 tracks (``metal1_track``)
+slice width          a multiple of the site width, origin at (0, 0), prBoundary (189/4) on the
+                     outline
+VSS rail             Metal1, ``[rails] width`` wide, centred on y = 0, over the whole width
+VDD rail             Metal1, the same width, centred on the slice height
+VDDL                 Metal3 only, ``[vddl] width`` wide, centred at ``y_fraction`` of the
+                     height. No other Metal3 is drawn in a slice
+signal pins          Metal2, ``[pins] width`` wide and at least ``min_length`` long, centred on
+                     x = ``offset`` + k * ``pitch``, labelled on Metal2 text (10/25)
+gates                GatPoly vertical, straight rectangles over Activ
+===================  =========================================================================
+
+If a slice does not route, the height may grow only in steps of ``[site] height_step`` (two Metal1 tracks). VDDL then stays on a Metal3 track in both flips. A height of one Metal1 track more would put VDDL half a track off, or off its track in a flipped row, and the template loader refuses it.
+
+Rings, wells and implants
+-------------------------
+
+The ptap1 ring runs from y = 0 to ``[rings] ptap_top`` over the whole width, and the ntap1 ring from ``ntap_bottom`` to the slice height. Both rings are ``[limits] ring_width`` wide on every side, lie wholly inside the slice and carry contacts on their centre lines at ``[rings] contact_pitch``, with one contact at each corner. Two abutted slices therefore form a wall of twice the ring width. The ring's Metal1 is as wide as a contact along the slice edges, so that abutted rings keep the kit's Metal1 spacing, and carries the end cap on the other two sides.
+
+The NWell band runs from ``[wells] nwell_lower`` to the top edge and overhangs the slice by ``nwell_overhang`` on the top and both sides, so that it merges with the band of a neighbour and of a flipped row above. The gap between the rings holds the kit's NWell space to the ptap ring and its NWell enclosure of the ntap ring.
+
+pSD follows the rings by the kit's rules named in ``[implant]``. The ptap ring has a pSD frame grown by the pSD enclosure of P+Activ in PWell. The PMOS region is the hole of the ntap ring, shrunk by the pSD space to N+Activ in NWell. The NMOS region inside the ptap ring has no pSD.
+
+Domain island
+-------------
+
+A slice with a second supply (VDDL in ls_bm_x1) may cut the NWell band around an island on that supply. This is the one exception to the band. The island keeps ``[island] spacing`` to every other NWell, including the band of a flipped row above, so its top lies at or below ``max_top``. Its bottom lies at least ``min_bottom`` above the VSS edge, so that it clears its own mirror image in a row that shares the VSS rail. Its NMOS partners sit beside it in the gap of the band.
+
+Stated limits
+-------------
+
+The ``[limits]`` table holds the library's own limits, which the decks check: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
+
+How the template is tested
+--------------------------
+
+``tests/test_generator.py`` measures each drawn slice on its GDS (ring width and contact pitch on every side, rails, pin tracks, Metal3, width and height) with ``gatespacing.geometry``. ``tests/test_geometry.py`` holds one pair for each of these limits, drawn at the limit and 5 nm past it, and the check must pass the first and reject the second. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.

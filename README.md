@@ -1,0 +1,53 @@
+# gatespacing
+
+gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2 and the KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
+
+Every NMOS sits in a closed ptap1 ring tied to VSS and every PMOS in a closed ntap1 ring tied to VDD. Signals cross the rings on Metal2. The template is described in doc/template.rst.
+
+## Setting up
+
+You need the tools of the chip machine on your PATH: KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and `signoff`, with the IHP kit under `$PDK_ROOT`. The project's builds set `PDK=ihp-sg13g2` themselves.
+
+`signoff` is a tool that the project needs. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+On a fresh machine, two commands are enough:
+
+```
+make        # installs the Python packages and draws every cell into build/
+make test   # pytest, then signoff run, then prints signoff/pending
+```
+
+`make` installs gdstk, numpy, networkx, klayout, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition, to measure drawn geometry in the tests.
+
+## Using the generator
+
+```
+python -m gatespacing build                 # every cell
+python -m gatespacing build gr_inv_x1       # one cell
+```
+
+Each cell is written to build/gds/CELL.gds and build/lef/CELL.lef, with the site in build/lef/gatespacing_site.lef. The output is the same, byte for byte, on every run. An unknown cell, or a missing or garbled template file, stops the build with exit code 2. After a change to a cell, run `make views` to copy the rebuilt LEF over the committed one, because signoff's `rebuilt` check compares them.
+
+## Cells
+
+| cell | function | ports | size (um) | area (um2) |
+|---|---|---|---|---|
+| gr_inv_x1 | Y = !A | A Y VDD VSS | 2.40 x 7.56 | 18.14 |
+| gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
+
+The areas are the figures `gr_inv_x1.area_um2` and `gr_tap.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height.
+
+## Sign-off
+
+signoff/gatespacing.toml configures `signoff run` for the library. It includes signoff/gatespacing.limits.toml, the specification's part, which must stay equal to the locked copy (`signoff lock`). Items that are not met yet stand in signoff/pending with their reasons, and `make test` prints that list on every run.
+
+| target | what it does |
+|---|---|
+| `make cells` | draws every cell |
+| `make views` | copies the rebuilt LEF into lef/ |
+| `make pytest` | runs the unit tests |
+| `make signoff` | runs `signoff run signoff/gatespacing.toml` |
+| `make pictures` | renders doc/images/gr_inv_x1.png with KLayout in batch |
+| `make test` | pytest, `signoff run` and the pending list, as CI does |
+
+CI runs .ci/run, which installs the Python packages, prints `nproc` and runs `make -j$(nproc) test` with a time-out on each stage.
