@@ -85,6 +85,18 @@ def via1(canvas, rules, x, y, metal1_long="y", metal2_long="y"):
 
 
 @dataclass
+class Ring:
+    """A drawn ring: its contact centre line and the half width of its Metal1 on the top and bottom sides."""
+
+    kind: str
+    left: float
+    bottom: float
+    right: float
+    top: float
+    metal_cap: float
+
+
+@dataclass
 class Mosfet:
     """Where a drawn transistor's terminals are, for the cell that routes it."""
 
@@ -96,6 +108,39 @@ class Mosfet:
     column_metal: list = field(default_factory=list)
 
 
+def _contact_rows(rules, width):
+    """Contact rows of a source or drain column: count, and the Metal1 span from the Activ's lower edge."""
+    contact = rules.Cnt_a
+    rows = max(1, int((width - 2 * rules.Cnt_c + rules.Cnt_b) // (contact + rules.Cnt_b) + 1e-9))
+    span = rows * contact + (rows - 1) * rules.Cnt_b
+    first = (width - span) / 2
+    bottom, top = first - rules.M1_c1, first + span + rules.M1_c1
+    shortfall = rules.M1_d / contact - (top - bottom)
+    if shortfall > 0:
+        grow = snap(shortfall / 2 + 0.005)
+        bottom, top = bottom - grow, top + grow
+    return rows, first, bottom, top
+
+
+def pad_metal_half(rules):
+    """Half the side of a poly pad's square Metal1, large enough for the kit's least Metal1 area."""
+    return snap(math.sqrt(rules.M1_d) / 2 + 0.01)
+
+
+def pad_offset(rules, width):
+    """Distance from the Activ edge to the centre of the poly pad beyond it."""
+    _, _, bottom, top = _contact_rows(rules, width)
+    column_overhang = max(top - width, -bottom)
+    return snap(max(rules.Cnt_e + rules.Cnt_a / 2, column_overhang + rules.M1_b + pad_metal_half(rules)))
+
+
+def pad_clearance(rules, width):
+    """Least distance from the Activ edge to a ring's inner Activ edge and to its Metal1 on the pad side."""
+    pad_half = rules.Cnt_a / 2 + rules.Cnt_d
+    offset = pad_offset(rules, width)
+    return snap(offset + pad_half + rules.Gat_d), snap(offset + pad_metal_half(rules) + rules.M1_b)
+
+
 def mosfet(canvas, rules, template, kind, x_first_gate, y_bottom, width, length, fingers=1, pad_side="top"):
     """Draw a MOSFET with vertical straight gates, contacted source and drain columns and one poly pad.
 
@@ -103,6 +148,8 @@ def mosfet(canvas, rules, template, kind, x_first_gate, y_bottom, width, length,
     """
     if kind not in ("nmos", "pmos"):
         raise DrawError(f"unknown device kind {kind}")
+    if pad_side not in ("top", "bottom"):
+        raise DrawError(f"pad side {pad_side} is neither top nor bottom")
     contact = rules.Cnt_a
     if width < contact + 2 * rules.Cnt_c - 1e-9:
         raise DrawError(f"{kind} width {width} is too narrow for a source or drain contact")
@@ -118,45 +165,31 @@ def mosfet(canvas, rules, template, kind, x_first_gate, y_bottom, width, length,
     canvas.rect("Activ", x0, y_bottom, x1, y1)
 
     # Source and drain contacts
-    rows = int((width - 2 * rules.Cnt_c + rules.Cnt_b) // (contact + rules.Cnt_b) + 1e-9)
-    rows = max(rows, 1)
-    span = rows * contact + (rows - 1) * rules.Cnt_b
-    first = (y_bottom + y1) / 2 - span / 2
+    rows, first, metal_bottom, metal_top = _contact_rows(rules, width)
     column_metal = []
     for x in columns:
         for k in range(rows):
-            y = first + k * (contact + rules.Cnt_b)
+            y = y_bottom + first + k * (contact + rules.Cnt_b)
             canvas.rect("Cont", x - contact / 2, y, x + contact / 2, y + contact)
-        bottom = first - rules.M1_c1
-        top = first + span + rules.M1_c1
-        minimum = rules.M1_d / contact
-        if top - bottom < minimum:
-            grow = (minimum - (top - bottom)) / 2 + 0.005
-            bottom, top = bottom - grow, top + grow
-        column_metal.append((snap(x - contact / 2), snap(bottom), snap(x + contact / 2), snap(top)))
-        canvas.rect("Metal1", *column_metal[-1])
+        column_metal.append(canvas.rect("Metal1", x - contact / 2, y_bottom + metal_bottom,
+                                        x + contact / 2, y_bottom + metal_top))
 
     # Gate poly and its contact pad
     pad_size = contact + 2 * rules.Cnt_d
     pad_x = (gates[0] + gates[-1]) / 2
-    metal_top = max(box[3] for box in column_metal)
-    metal_bottom = min(box[1] for box in column_metal)
-    pad_metal_half = snap(math.sqrt(rules.M1_d) / 2 + 0.01)
+    half = pad_metal_half(rules)
     if pad_side == "top":
-        centre = max(y1 + rules.Cnt_e + contact / 2, metal_top + rules.M1_b + pad_metal_half)
-    else:
-        centre = min(y_bottom - rules.Cnt_e - contact / 2, metal_bottom - rules.M1_b - pad_metal_half)
-    centre = snap(centre)
-    for g in gates:
-        if pad_side == "top":
+        centre = snap(y1 + pad_offset(rules, width))
+        for g in gates:
             canvas.rect("GatPoly", g - length / 2, y_bottom - rules.Gat_c, g + length / 2, centre)
-        else:
+    else:
+        centre = snap(y_bottom - pad_offset(rules, width))
+        for g in gates:
             canvas.rect("GatPoly", g - length / 2, centre, g + length / 2, y1 + rules.Gat_c)
     canvas.rect("GatPoly", min(gates[0] - length / 2, pad_x - pad_size / 2), centre - pad_size / 2,
                 max(gates[-1] + length / 2, pad_x + pad_size / 2), centre + pad_size / 2)
     canvas.rect("Cont", pad_x - contact / 2, centre - contact / 2, pad_x + contact / 2, centre + contact / 2)
-    pad_metal = (pad_x - pad_metal_half, centre - pad_metal_half, pad_x + pad_metal_half, centre + pad_metal_half)
-    canvas.rect("Metal1", *pad_metal)
+    pad_metal = canvas.rect("Metal1", pad_x - half, centre - half, pad_x + half, centre + half)
 
     return Mosfet(kind, gates, columns, (snap(x0), snap(y_bottom), snap(x1), snap(y1)),
                   (pad_x, centre, pad_metal), column_metal)
@@ -165,7 +198,7 @@ def mosfet(canvas, rules, template, kind, x_first_gate, y_bottom, width, length,
 def ring(canvas, rules, template, kind, box, width=None, pitch=None):
     """Draw a closed ptap1 or ntap1 ring whose outer edge is box, with contacts on its centre line.
 
-    Returns the ring's Metal1 centre-line box, for the straps that tie devices to it.
+    Returns the ring's centre line, for the straps that tie devices to it.
     """
     if kind not in ("ptap", "ntap"):
         raise DrawError(f"unknown ring kind {kind}")
@@ -202,4 +235,4 @@ def ring(canvas, rules, template, kind, box, width=None, pitch=None):
     cap = contact / 2 + rules.M1_c1
     canvas.frame("Metal1", (left - side, bottom - cap, right + side, top + cap),
                  (left + side, bottom + cap, right - side, top - cap))
-    return (left, bottom, right, top, cap)
+    return Ring(kind, snap(left), snap(bottom), snap(right), snap(top), cap)

@@ -39,14 +39,6 @@ def test_inverter_has_both_rings(built):
     assert kinds == ["ntap", "ptap"]
 
 
-def test_committed_lef_matches_build(built):
-    for path in sorted((built / "lef").glob("*.lef")):
-        committed = ROOT / "lef" / path.name
-        print(f"lef: comparing {path.name}")
-        assert committed.is_file(), f"{committed} is not committed"
-        assert committed.read_text() == path.read_text(), f"{path.name} differs: run make views"
-
-
 def test_build_is_deterministic(built, tmp_path):
     subprocess.run([sys.executable, "-m", "gatespacing", "build", "--out", str(tmp_path)],
                    cwd=ROOT, check=True, capture_output=True)

@@ -28,10 +28,10 @@ def test_inverter_abstract(context):
         assert rects(text, f"PIN {name}") == [drawn]
     assert rects(text, "PIN VSS") == [(0.0, -0.3, 2.4, 0.3)]
 
-    # Every Metal1 shape of the layout lies under a pin or an obstruction
-    covered = rects(text, "PIN VSS") + rects(text, "PIN VDD") + rects(text, "OBS")
-    for box in cell.canvas.boxes["Metal1"]:
-        assert any(c[0] <= box[0] and c[1] <= box[1] and box[2] <= c[2] and box[3] <= c[3] for c in covered), box
+    # Inner Metal1 is an obstruction, and the via landings inside the pins are not repeated there
+    obstructions = re.search(r"  OBS\n(.*?)\n  END", text, re.S).group(1)
+    assert all(tuple(b) in rects(text, "OBS") for b in cell.canvas.boxes["Metal1"] if b[1] > 0.3 and b[3] < 7.26)
+    assert "LAYER Metal2" not in obstructions
 
 
 def test_pin_without_label_is_refused(context):

@@ -3,6 +3,6 @@
 from . import inverter, tap
 
 GENERATORS = {
-    "gr_inv_x1": lambda context: inverter.build(context, "gr_inv_x1", fingers=1),
+    "gr_inv_x1": lambda context: inverter.build(context, "gr_inv_x1"),
     "gr_tap": lambda context: tap.build(context, "gr_tap"),
 }

@@ -1,6 +1,6 @@
 """Inverter slices"""
 
-from ..devices import mosfet, via1
+from ..devices import mosfet, pad_clearance, via1
 from ..template import snap
 from .slice import SUPPLIES, Slice
 
@@ -10,7 +10,7 @@ PMOS_WIDTH = 1.12
 LENGTH = 0.13
 
 
-def build(context, name, fingers=1):
+def build(context, name):
     rules = context.rules
     t = context.template
     ports = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL")] + SUPPLIES
@@ -21,26 +21,21 @@ def build(context, name, fingers=1):
     gate_x = tracks[2]
     output_x = tracks[3]
 
-    # NMOS at the top of its ring, pad facing the PMOS
-    nmos_ring_metal_bottom = t.ptap_top - t.ring_width / 2 - cell.nmos_ring[4]
-    pad_half = snap(0.5 * rules.M1_d ** 0.5 + 0.01)
-    pad_centre = nmos_ring_metal_bottom - rules.M1_b - pad_half
-    top = snap(pad_centre - rules.Cnt_a / 2 - max(rules.Cnt_e, pad_half - rules.Cnt_a / 2 + rules.M1_b + rules.M1_c1 - rules.Cnt_c))
-    nmos = mosfet(canvas, rules, t, "nmos", gate_x, top - NMOS_WIDTH, NMOS_WIDTH, LENGTH, fingers, "top")
-
-    # PMOS at the bottom of its ring, pad facing the NMOS
-    pmos_ring_metal_top = t.ntap_bottom + t.ring_width / 2 + cell.pmos_ring[4]
-    pad_centre = pmos_ring_metal_top + rules.M1_b + pad_half
-    bottom = snap(pad_centre + rules.Cnt_a / 2 + max(rules.Cnt_e, pad_half - rules.Cnt_a / 2 + rules.M1_b + rules.M1_c1 - rules.Cnt_c))
-    pmos = mosfet(canvas, rules, t, "pmos", gate_x, bottom, PMOS_WIDTH, LENGTH, fingers, "bottom")
+    # NMOS at the top of its ring and PMOS at the bottom of its own, pads facing each other
+    lower, upper = cell.nmos_ring, cell.pmos_ring
+    to_activ, to_metal = pad_clearance(rules, NMOS_WIDTH)
+    top = snap(min(t.ptap_top - t.ring_width - to_activ, lower.top - lower.metal_cap - to_metal))
+    nmos = mosfet(canvas, rules, t, "nmos", gate_x, top - NMOS_WIDTH, NMOS_WIDTH, LENGTH, pad_side="top")
+    to_activ, to_metal = pad_clearance(rules, PMOS_WIDTH)
+    bottom = snap(max(t.ntap_bottom + t.ring_width + to_activ, upper.bottom + upper.metal_cap + to_metal))
+    pmos = mosfet(canvas, rules, t, "pmos", gate_x, bottom, PMOS_WIDTH, LENGTH, pad_side="bottom")
 
     # Sources to their rings
-    ring_metal = cell.nmos_ring[4]
     for k in range(0, len(nmos.column_metal), 2):
         x0, y0, x1, y1 = nmos.column_metal[k]
-        canvas.rect("Metal1", x0, cell.nmos_ring[1] - ring_metal, x1, y1)
+        canvas.rect("Metal1", x0, lower.bottom - lower.metal_cap, x1, y1)
         x0, y0, x1, y1 = pmos.column_metal[k]
-        canvas.rect("Metal1", x0, y0, x1, cell.pmos_ring[3] + ring_metal)
+        canvas.rect("Metal1", x0, y0, x1, upper.top + upper.metal_cap)
 
     # Drains to the output track
     drains = []
