@@ -50,4 +50,4 @@ The ``[limits]`` table holds the library's own limits, which the decks check: ri
 How the template is tested
 --------------------------
 
-``tests/test_generator.py`` measures each drawn slice on its GDS (ring width and contact pitch on every side, rails, pin tracks, Metal3, width and height) with ``gatespacing.geometry``. ``tests/test_geometry.py`` holds one pair for each of these limits, drawn at the limit and 5 nm past it, and the check must pass the first and reject the second. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.
+``tests/test_generator.py`` measures each drawn slice on its GDS (ring width and contact pitch on every side, rails, pin tracks, Metal3, width and height) with ``gatespacing.geometry``, which also reports a slice whose gates have no closed ring of the matching tie. ``tests/test_geometry.py`` holds one pair for each of these limits, drawn at the limit and 5 nm past it, and the check must pass the first and reject the second. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.

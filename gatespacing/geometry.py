@@ -159,8 +159,14 @@ def check(path, template, name=None):
             problems.append(f"{cell.name}: Metal3 at y = {_um(shape_box.center().y)}, "
                             f"{_um(shape_box.height())} high, is not the VDDL track")
 
-    # Rings
-    for found in rings(layout, cell):
+    # Rings: a slice with gates of a kind has at least one closed ring of the matching tie
+    found_rings = rings(layout, cell)
+    gates = _region(layout, cell, "GatPoly") & _region(layout, cell, "Activ")
+    nwell = _region(layout, cell, "NWell")
+    for kind, tie, devices in (("NMOS", "ptap", gates - nwell), ("PMOS", "ntap", gates & nwell)):
+        if not devices.is_empty() and not any(r["kind"] == tie for r in found_rings):
+            problems.append(f"{cell.name}: {kind} gates but no closed {tie} ring")
+    for found in found_rings:
         for side, value in found["width"].items():
             if value < template.ring_width - 1e-9:
                 problems.append(f"{cell.name}: {found['kind']} ring {found['box']} is {value} wide on the {side}")

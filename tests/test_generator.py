@@ -4,6 +4,7 @@ import hashlib
 import subprocess
 import sys
 
+import klayout.db as kdb
 import pytest
 
 from gatespacing import geometry
@@ -37,6 +38,20 @@ def test_inverter_has_both_rings(built):
     layout, cell = geometry.read(built / "gds" / "gr_inv_x1.gds")
     kinds = sorted(r["kind"] for r in geometry.rings(layout, cell))
     assert kinds == ["ntap", "ptap"]
+
+
+def test_open_ring_is_reported(built, context, tmp_path):
+    layout, cell = geometry.read(built / "gds" / "gr_inv_x1.gds")
+    activ = layout.layer(1, 0)
+    cut = kdb.Box(1000, 3180, 1100, 3540)
+    region = kdb.Region(cell.begin_shapes_rec(activ)) - kdb.Region(cut)
+    cell.shapes(activ).clear()
+    cell.shapes(activ).insert(region)
+    path = tmp_path / "open_ring.gds"
+    layout.write(str(path))
+    problems = geometry.check(path, context.template)
+    print(f"ring cut at {cut}: {problems}")
+    assert problems == ["gr_inv_x1: NMOS gates but no closed ptap ring"]
 
 
 def test_build_is_deterministic(built, tmp_path):
