@@ -1,7 +1,7 @@
 Slice template
 ==============
 
-Every slice of the library sits on one site and keeps the same rails, rings, wells and implants, so that any two slices abut in every flip. The numbers live in ``rules/library.toml``, which the generator and the decks read. This page names each item by its key in that file and does not repeat the values.
+Every slice of the library sits on one site and keeps the same rails, rings, wells and implants, so that any two slices abut in every flip. The numbers live in ``rules/library.toml``, which the generator reads and the decks will read. This page names each item by its key in that file and does not repeat the values.
 
 .. figure:: images/gr_inv_x1.png
 
@@ -45,7 +45,7 @@ A slice with a second supply (VDDL in ls_bm_x1) may cut the NWell band around an
 Stated limits
 -------------
 
-The ``[limits]`` table holds the library's own limits, which the decks check: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
+The ``[limits]`` table holds the library's own limits, which the decks will check: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
 
 How the template is tested
 --------------------------

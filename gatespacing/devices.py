@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from .tech import LAYERS
-from .template import snap
+from .template import GRID, snap
 
 
 class DrawError(Exception):
@@ -117,7 +117,7 @@ def _contact_rows(rules, width):
     bottom, top = first - rules.M1_c1, first + span + rules.M1_c1
     shortfall = rules.M1_d / contact - (top - bottom)
     if shortfall > 0:
-        grow = snap(shortfall / 2 + 0.005)
+        grow = snap(shortfall / 2 + GRID)
         bottom, top = bottom - grow, top + grow
     return rows, first, bottom, top
 

@@ -9,6 +9,7 @@ import pytest
 
 from gatespacing import geometry
 from gatespacing.cells import GENERATORS
+from gatespacing.tech import LAYERS
 
 from .conftest import ROOT
 
@@ -41,9 +42,12 @@ def test_inverter_has_both_rings(built):
 
 
 def test_open_ring_is_reported(built, context, tmp_path):
+    t = context.template
     layout, cell = geometry.read(built / "gds" / "gr_inv_x1.gds")
-    activ = layout.layer(1, 0)
-    cut = kdb.Box(1000, 3180, 1100, 3540)
+    activ = layout.layer(*LAYERS["Activ"])
+
+    # Cut the top side of the ptap ring across its whole width
+    cut = kdb.DBox(1.0, t.ptap_top - t.ring_width, 1.1, t.ptap_top).to_itype(layout.dbu)
     region = kdb.Region(cell.begin_shapes_rec(activ)) - kdb.Region(cut)
     cell.shapes(activ).clear()
     cell.shapes(activ).insert(region)

@@ -26,11 +26,14 @@ def test_inverter_abstract(context):
         [drawn] = [b for b in cell.canvas.boxes["Metal2.pin"]
                    if any(t == name for _, t, x, y in cell.canvas.labels if b[0] <= x <= b[2] and b[1] <= y <= b[3])]
         assert rects(text, f"PIN {name}") == [drawn]
-    assert rects(text, "PIN VSS") == [(0.0, -0.3, 2.4, 0.3)]
+    t = context.template
+    half = t.rail_width / 2
+    assert rects(text, "PIN VSS") == [(0.0, -half, cell.width, half)]
 
     # Inner Metal1 is an obstruction, and the via landings inside the pins are not repeated there
     obstructions = re.search(r"  OBS\n(.*?)\n  END", text, re.S).group(1)
-    assert all(tuple(b) in rects(text, "OBS") for b in cell.canvas.boxes["Metal1"] if b[1] > 0.3 and b[3] < 7.26)
+    assert all(tuple(b) in rects(text, "OBS") for b in cell.canvas.boxes["Metal1"]
+               if b[1] > half and b[3] < t.height - half)
     assert "LAYER Metal2" not in obstructions
 
 

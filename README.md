@@ -1,6 +1,6 @@
 # gatespacing
 
-gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2 and the KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
+gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, to be delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The decks are not written yet, and signoff/pending lists them. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
 
 Every NMOS sits in a closed ptap1 ring tied to VSS and every PMOS in a closed ntap1 ring tied to VDD. Signals cross the rings on Metal2. The template is described in doc/template.rst.
 
