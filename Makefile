@@ -5,9 +5,12 @@ SIGNOFF ?= signoff
 NPROC := $(shell nproc)
 CELLS := gr_inv_x1 gr_tap
 STAGE := scripts/stage
+QA := $(PYTHON) -m gatespacing.qa
+PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views test pytest signoff pending pictures clean
+.PHONY: all deps cells views qa qa-stdcell test pytest signoff pending pictures clean
 
 all: cells
 
@@ -26,13 +29,26 @@ cells: build/.deps
 views: cells
 	cp build/lef/*.lef lef/
 
-test: cells
-	$(STAGE) pytest 600 $(PYTHON) -m pytest -q -n $(NPROC) -p no:cacheprovider
+# Guard-ring deck on every drawn cell
+qa: cells
+	$(QA) guard_ring $(CELLS:%=build/gds/%.gds)
+
+# Guard-ring findings on the kit's cells, which are reported and need not be zero
+build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa.py rules/library.toml
+	$(QA) guard_ring $(KIT_STDCELL) --report-only --table $@ \
+	    --title 'Guard-ring deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.' > /dev/null
+
+# Copy the rebuilt kit report over the committed one, to commit after a change
+qa-stdcell: build/qa/stdcell_guard_ring.txt
+	cp $< doc/reports/stdcell_guard_ring.txt
+
+test: cells build/qa/stdcell_guard_ring.txt
+	$(STAGE) pytest 600 $(PYTEST)
 	@status=0; $(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: cells
-	$(PYTHON) -m pytest -q -n $(NPROC) -p no:cacheprovider
+	$(PYTEST)
 
 signoff: cells
 	$(SIGNOFF) run signoff/gatespacing.toml

@@ -24,7 +24,7 @@ First review
      - A contact-pitch check that grows each contact by half the pitch passes every 0.505 um case; one that grows contacts only along the ring flags every legal ring.
      - high
      - Grow each contact by half the pitch less half the contact size along its side and test coverage of the ring's centre line. Cases at 0.500 and 0.505 um on every side, at 0.60 um and with a contact next to each corner.
-     - open: guard-ring deck cases. The template's own geometry check (``tests/test_geometry.py``) already measures pitch on the centre line, with a pair at 0.500 and 0.505 um
+     - guard-ring deck cases in ``tests/test_guard_ring.py``: 0.500 and 0.505 um on every side of a ptap1 and an ntap1 ring, one side at 0.60 um, and each corner without its contact, with its neighbours 0.250 and 0.255 um from it
    * - 3
      - ls_bm_x1 cannot keep a VDDL island 3.00 um from a full-width VDD band in a 7.56 um slice, and the island's pSD would break the fixed pSD edges.
      - high
@@ -64,12 +64,12 @@ First review
      - The string-cut and ring-gap faults patch the generator, but signoff copies the existing build, so with no ``build`` key nothing changes, and a full build for each fault costs about 9 minutes.
      - medium
      - string_cut redraws ls_rsc_x1 alone in its ``build``; ring_gap's ``command`` redraws one cell and runs the guard-ring deck on it.
-     - open: signoff ``faults``, written with the guard-ring deck and the shifter layouts
+     - ring_gap: the ``[[fault]]`` entry run by signoff ``faults`` on every run. string_cut: open, written with the ls_rsc_x1 layout
 
 Second review
 -------------
 
-These cases were found later by reading the plan and the specification. None could be simulated yet, because the parts they concern are not built, so each stands as a rule for that part and as a row on signoff/pending.
+These cases were found later by reading the plan and the specification. Each finding whose part is not built yet stands as a rule for that part and as a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,8 @@ These cases were found later by reading the plan and the specification. None cou
    * - 13
      - Rings of abutted slices merge into one wall whose centre line lies on the slice edge. A legal wall is flagged, and a thinned or missing side is hidden by the neighbour.
      - high
-     - The guard-ring deck judges each slice's rings before shapes merge across slice edges, with abutted-pair cases: legal, one side thinned and one side missing.
-     - open: pending row scope:review:abutted_rings
+     - The guard-ring deck judges each cell below the top alone before it judges the top flat, and measures width and pitch from each hole, so a wall of two abutted rings is judged as the two rings it is.
+     - guard-ring deck cases in ``tests/test_guard_ring.py``: abutted pairs of slices (legal, a side thinned to 0.20 um, a side left out) for ptap1 and ntap1, with the findings in the faulty slice's own cell
    * - 14
      - Two ls_bm_x1 islands facing across a shared VSS rail are 0.62 um apart and on one VDDL net, joined only on Metal4 and Metal5. A deck that traces only to Metal3 sees two nets and flags a legal layout.
      - medium
@@ -105,3 +105,38 @@ These cases were found later by reading the plan and the specification. None cou
      - medium
      - In the sweep, VDDL of ls_bm_x1 equals the input high level at every step. The other figures keep the corner's VDDL.
      - open: pending row scope:review:bm_vddl_follows_input
+
+Review of the changes
+---------------------
+
+The fixes of the second review were reviewed once more against the requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - signoff's abutment rows stack ls_bm_x1 with its mirror across the shared VSS rail. An island 0.31 um above the VSS edge sits 0.62 um from its mirror, two nets to the kit's DRC, so NW.b1 fails, and a domain deck keyed on nets would flag the pair against its own spacing.
+     - high
+     - The island's bottom lies at least half of NW.b1 above the VSS edge, and the domain deck names a supply by its label, so unstrapped VDDL islands are one supply.
+     - open: signoff ``abutment`` and ``drc`` on ls_bm_x1 and a domain-deck case, written with ls_bm_x1 and the domain deck
+   * - 17
+     - A 2 us high input does not settle n1 at ss, 1.08 V, -40 C, so a delay taken after it is 1 ns short of the one after a long high input.
+     - high
+     - The long-high edge starts from the DC state with A high, with ``.nodeset`` on the inner nodes, and a run whose output does not start on its rail is rejected.
+     - open: shifter bench test, written with the shifter bench
+   * - 18
+     - A legal ring 0.60 um wide with its contacts on its own centre line is flagged, because its contacts never reach the centre line of the band of the stated width.
+     - medium
+     - Each contact is stretched across its side to the band's centre line, clipped to the ring's tap, before it is grown along the side.
+     - guard-ring deck cases ``ptap_wide_legal``, ``ptap_wide_past``, ``ntap_wide_legal`` and ``ntap_wide_past`` in ``tests/test_guard_ring.py``
+   * - 19
+     - The sweep stopped once two shifters had switched, so the third's lowest input level was never found and its row failed for want of a value.
+     - medium
+     - The sweep stops only when all three shifters have switched, each refined inside its own bracket.
+     - open: shifter bench test, written with the shifter bench

@@ -1,7 +1,7 @@
 Slice template
 ==============
 
-Every slice of the library sits on one site and keeps the same rails, rings, wells and implants, so that any two slices abut in every flip. The numbers live in ``rules/library.toml``, which the generator reads and the decks will read. This page names each item by its key in that file and does not repeat the values.
+Every slice of the library sits on one site and keeps the same rails, rings, wells and implants, so that any two slices abut in every flip. The numbers live in ``rules/library.toml``, which the generator and the decks read. This page names each item by its key in that file and does not repeat the values.
 
 .. figure:: images/gr_inv_x1.png
 
@@ -45,9 +45,9 @@ A slice with a second supply (VDDL in ls_bm_x1) may cut the NWell band around an
 Stated limits
 -------------
 
-The ``[limits]`` table holds the library's own limits, which the decks will check: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
+The ``[limits]`` table holds the library's own limits: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The guard-ring deck checks the first two (see ``decks.rst``), and the domain deck will check the others. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
 
 How the template is tested
 --------------------------
 
-``tests/test_generator.py`` measures each drawn slice on its GDS (ring width and contact pitch on every side, rails, pin tracks, Metal3, width and height) with ``gatespacing.geometry``, which also reports a slice whose gates have no closed ring of the matching tie. ``tests/test_geometry.py`` holds one pair for each of these limits, drawn at the limit and 5 nm past it, and the check must pass the first and reject the second. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.
+``tests/test_generator.py`` measures each drawn slice on its GDS (rails, pin tracks, Metal3, width and height) with ``gatespacing.geometry``, and runs the guard-ring deck on it, which must find nothing. Rings are judged only by that deck, so the project keeps one ring check. ``tests/test_geometry.py`` holds one pair for each template limit, drawn at the limit and 5 nm past it, and the check must pass the first and reject the second. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.

@@ -1,6 +1,5 @@
 """Template conformance of drawn slices"""
 
-import math
 from pathlib import Path
 
 import klayout.db as kdb
@@ -60,55 +59,6 @@ def _um(value):
     return round(value * DBU, 3)
 
 
-def rings(layout, cell):
-    """Measure every ring: Activ polygons with one hole. Returns kind, side widths and side pitches."""
-    activ = _region(layout, cell, "Activ").merged()
-    nwell = _region(layout, cell, "NWell")
-    psd = _region(layout, cell, "pSD")
-    contacts = _region(layout, cell, "Cont")
-    found = []
-    for polygon in activ.each():
-        if polygon.holes() != 1:
-            continue
-        outer = polygon.bbox()
-        hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
-        single = kdb.Region(polygon)
-        kind = "ntap" if not (single & nwell).is_empty() and (single & psd).is_empty() else "ptap"
-        widths = {
-            "left": _um(hole.left - outer.left),
-            "right": _um(outer.right - hole.right),
-            "bottom": _um(hole.bottom - outer.bottom),
-            "top": _um(outer.top - hole.top),
-        }
-        centres = [c.bbox().center() for c in (contacts & single).each()]
-        line = {
-            "left": (outer.left + hole.left) / 2, "right": (outer.right + hole.right) / 2,
-            "bottom": (outer.bottom + hole.bottom) / 2, "top": (outer.top + hole.top) / 2,
-        }
-        pitches = {}
-        for side in ("left", "right"):
-            start, end = line["bottom"], line["top"]
-            along = sorted(p.y for p in centres if abs(p.x - line[side]) * 2 <= widths[side] / DBU)
-            pitches[side] = _worst_gap(along, start, end)
-        for side in ("bottom", "top"):
-            start, end = line["left"], line["right"]
-            along = sorted(p.x for p in centres if abs(p.y - line[side]) * 2 <= widths[side] / DBU)
-            pitches[side] = _worst_gap(along, start, end)
-        found.append({"kind": kind, "box": [_um(v) for v in (outer.left, outer.bottom, outer.right, outer.top)],
-                      "width": widths, "pitch": pitches})
-    return found
-
-
-def _worst_gap(along, start, end):
-    """Largest centre-to-centre gap on a side, counting each corner of the centre line as twice its distance."""
-    if not along:
-        return math.inf
-    gaps = [b - a for a, b in zip(along, along[1:])]
-    gaps.append(2 * (along[0] - start))
-    gaps.append(2 * (end - along[-1]))
-    return _um(max(gaps))
-
-
 def check(path, template, name=None):
     """Return one line for each way in which a drawn slice leaves the template."""
     layout, cell = read(path, name)
@@ -159,18 +109,4 @@ def check(path, template, name=None):
             problems.append(f"{cell.name}: Metal3 at y = {_um(shape_box.center().y)}, "
                             f"{_um(shape_box.height())} high, is not the VDDL track")
 
-    # Rings: a slice with gates of a kind has at least one closed ring of the matching tie
-    found_rings = rings(layout, cell)
-    gates = _region(layout, cell, "GatPoly") & _region(layout, cell, "Activ")
-    nwell = _region(layout, cell, "NWell")
-    for kind, tie, devices in (("NMOS", "ptap", gates - nwell), ("PMOS", "ntap", gates & nwell)):
-        if not devices.is_empty() and not any(r["kind"] == tie for r in found_rings):
-            problems.append(f"{cell.name}: {kind} gates but no closed {tie} ring")
-    for found in found_rings:
-        for side, value in found["width"].items():
-            if value < template.ring_width - 1e-9:
-                problems.append(f"{cell.name}: {found['kind']} ring {found['box']} is {value} wide on the {side}")
-        for side, value in found["pitch"].items():
-            if value > template.ring_contact_pitch + 1e-9:
-                problems.append(f"{cell.name}: {found['kind']} ring {found['box']} has contact pitch {value} on the {side}")
     return problems

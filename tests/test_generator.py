@@ -7,7 +7,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from gatespacing import geometry
+from gatespacing import geometry, qa
 from gatespacing.cells import GENERATORS
 from gatespacing.tech import LAYERS
 
@@ -26,24 +26,21 @@ def test_cell_keeps_the_template(built, context, name):
 
 
 @pytest.mark.parametrize("name", sorted(GENERATORS))
-def test_rings_measure_as_drawn(built, context, name):
-    t = context.template
-    layout, cell = geometry.read(built / "gds" / f"{name}.gds")
-    for ring in geometry.rings(layout, cell):
-        print(f"{name}: {ring['kind']} ring {ring['box']} widths {ring['width']} pitches {ring['pitch']}")
-        assert all(w == pytest.approx(t.ring_width) for w in ring["width"].values())
-        assert all(p <= t.contact_pitch + 0.005 for p in ring["pitch"].values())
-
-
-def test_inverter_has_both_rings(built):
-    layout, cell = geometry.read(built / "gds" / "gr_inv_x1.gds")
-    kinds = sorted(r["kind"] for r in geometry.rings(layout, cell))
-    assert kinds == ["ntap", "ptap"]
+def test_rings_pass_the_guard_ring_deck(built, tmp_path, name):
+    findings, judged = qa.run("guard_ring", built / "gds" / f"{name}.gds", tmp_path / f"{name}.lyrdb")
+    print(f"{name}: judged {judged}, {len(findings)} findings")
+    for finding in findings:
+        print(finding.line())
+    assert findings == []
+    if name == "gr_inv_x1":
+        assert judged == {"cells": 1, "diffusions": 2, "rings": 2}
 
 
 def test_open_ring_is_reported(built, context, tmp_path):
     t = context.template
-    layout, cell = geometry.read(built / "gds" / "gr_inv_x1.gds")
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "gr_inv_x1.gds"))
+    cell = layout.top_cell()
     activ = layout.layer(*LAYERS["Activ"])
 
     # Cut the top side of the ptap ring across its whole width
@@ -53,9 +50,10 @@ def test_open_ring_is_reported(built, context, tmp_path):
     cell.shapes(activ).insert(region)
     path = tmp_path / "open_ring.gds"
     layout.write(str(path))
-    problems = geometry.check(path, context.template)
-    print(f"ring cut at {cut}: {problems}")
-    assert problems == ["gr_inv_x1: NMOS gates but no closed ptap ring"]
+    findings, _ = qa.run("guard_ring", path, tmp_path / "open_ring.lyrdb")
+    for finding in findings:
+        print(f"ring cut at {cut}: {finding.line()}")
+    assert [(f.rule, f.detail) for f in findings] == [("GR.closed", "NMOS")]
 
 
 def test_build_is_deterministic(built, tmp_path):

@@ -1,0 +1,243 @@
+"""QA deck driver"""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tech import TechError, load_rules
+from .template import ROOT, TemplateError, load
+
+
+class QaError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    script: Path
+    rules: tuple
+
+
+DECKS = {
+    "guard_ring": Deck(ROOT / "rules" / "guard_ring.drc", ("GR.closed", "GR.width", "GR.pitch")),
+}
+
+SUMMARY = re.compile(r"judged (\d+) cells, (\d+) diffusions, (\d+) rings")
+VALUE = re.compile(r"(polygon|edge|box|text|float): (.*)", re.S)
+
+
+@dataclass(frozen=True)
+class Finding:
+    rule: str
+    detail: str
+    cell: str
+    shape: str
+    text: str
+    measured: float | None
+
+    def line(self):
+        return f"{self.rule:<10} {self.detail:<16} {self.cell:<24} {self.shape}  {self.text}"
+
+
+def deck_variables(name, template, rules):
+    """Stated values that a deck takes as -rd variables."""
+    if name == "guard_ring":
+        return {
+            "ring_width": template.ring_width,
+            "contact_pitch": template.ring_contact_pitch,
+            "contact_size": rules.Cnt_a,
+        }
+    raise QaError(f"no variables are defined for deck {name}")
+
+
+def _category_path(text):
+    """Split a report category such as 'GR.width'.'ptap1 left' into its names."""
+    text = text.strip()
+    token = re.compile(r"'((?:[^'\\]|\\.)*)'|([A-Za-z0-9_]+)")
+    names, position = [], 0
+    while True:
+        match = token.match(text, position)
+        if not match:
+            raise QaError(f"unparsed category {text!r}")
+        names.append(match.group(1) if match.group(1) is not None else match.group(2))
+        position = match.end()
+        if position == len(text):
+            return names
+        if text[position] != ".":
+            raise QaError(f"unparsed category {text!r}")
+        position += 1
+
+
+def parse_report(path, deck):
+    """Read a report database; every category, item and value must be understood."""
+    path = Path(path)
+    if not path.is_file():
+        raise QaError(f"the deck wrote no report at {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise QaError(f"{path} is not a report database: {error}") from error
+    if root.tag != "report-database":
+        raise QaError(f"{path} is not a report database: root element {root.tag}")
+
+    description = root.findtext("description") or ""
+    match = SUMMARY.search(description)
+    if not match:
+        raise QaError(f"{path} has no summary of what was judged (description {description!r})")
+    summary = dict(zip(("cells", "diffusions", "rings"), map(int, match.groups())))
+
+    present = [c.findtext("name") for c in root.findall("categories/category")]
+    unknown = sorted(set(present) - set(deck.rules))
+    if unknown:
+        raise QaError(f"{path}: unknown categories {', '.join(map(str, unknown))}")
+    absent = [rule for rule in deck.rules if rule not in present]
+    if absent:
+        raise QaError(f"{path}: categories {', '.join(absent)} are missing")
+
+    findings = []
+    for item in root.findall("items/item"):
+        category = item.findtext("category") or ""
+        names = _category_path(category)
+        if names[0] not in deck.rules or len(names) != 2:
+            raise QaError(f"{path}: item in unknown category {category!r}")
+        cell = item.findtext("cell")
+        if not cell:
+            raise QaError(f"{path}: item in {category} names no cell")
+        shape, text, measured = None, None, None
+        for value in item.findall("values/value"):
+            found = VALUE.fullmatch((value.text or "").strip())
+            if not found:
+                raise QaError(f"{path}: unparsed value {value.text!r} in {category}")
+            kind, body = found.groups()
+            if kind == "text":
+                text = body.strip("'")
+            elif kind == "float":
+                try:
+                    measured = float(body)
+                except ValueError:
+                    raise QaError(f"{path}: unparsed number {body!r} in {category}") from None
+            else:
+                shape = f"{kind} {body}"
+        if shape is None or text is None:
+            raise QaError(f"{path}: item in {category} lacks a shape or a text")
+        findings.append(Finding(names[0], names[1], cell, shape, text, measured))
+    return findings, summary
+
+
+def run(name, gds, report, cell=None, library=None):
+    """Run one deck on one layout and return its findings and what it judged."""
+    deck = DECKS.get(name)
+    if deck is None:
+        raise QaError(f"unknown deck {name}; known: {', '.join(sorted(DECKS))}")
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise QaError("klayout is not on PATH, so the deck cannot run")
+    gds = Path(gds)
+    if not gds.is_file():
+        raise QaError(f"no such layout: {gds}")
+    if not deck.script.is_file():
+        raise QaError(f"the deck {deck.script} is missing")
+    try:
+        values = deck_variables(name, load(library), load_rules())
+    except (TemplateError, TechError) as error:
+        raise QaError(str(error)) from error
+
+    report = Path(report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.unlink(missing_ok=True)
+    command = [klayout, "-b", "-r", str(deck.script), "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}"]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    if cell:
+        command += ["-rd", f"topcell={cell}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        lines = (result.stderr + result.stdout).strip().splitlines()
+        tail = "\n".join([line for line in lines if line.startswith("ERROR")][:2] or lines[-6:])
+        raise QaError(f"the deck failed on {gds} (exit {result.returncode}):\n{tail}")
+    return parse_report(report, deck)
+
+
+def count(findings, deck):
+    """Findings for each rule of the deck, zeros included."""
+    counted = Counter(f.rule for f in findings)
+    return {rule: counted.get(rule, 0) for rule in deck.rules}
+
+
+def write_table(path, name, findings, summary, title):
+    """Write a short report of findings per rule and per cell, with totals."""
+    deck = DECKS[name]
+    by_cell = {}
+    for finding in findings:
+        by_cell.setdefault(finding.cell, Counter())[finding.rule] += 1
+    details = Counter((f.rule, f.detail) for f in findings)
+    width = max([len("cell")] + [len(c) for c in by_cell])
+    lines = [
+        f"Generated by python -m gatespacing.qa {name} --table (make qa-stdcell); rerun it rather than editing.",
+        "",
+        title,
+        f"Judged {summary['cells']} cells, {summary['diffusions']} diffusions that hold a gate and {summary['rings']} rings.",
+        "",
+        "cell".ljust(width) + "".join(f"  {rule:>10}" for rule in deck.rules),
+    ]
+    for cell in sorted(by_cell):
+        lines.append(cell.ljust(width) + "".join(f"  {by_cell[cell][rule]:>10}" for rule in deck.rules))
+    totals = count(findings, deck)
+    lines.append("total".ljust(width) + "".join(f"  {totals[rule]:>10}" for rule in deck.rules))
+    lines.append("")
+    lines.append(f"{len(by_cell)} of {summary['cells']} cells have findings. By rule and kind:")
+    for (rule, detail), number in sorted(details.items()):
+        lines.append(f"  {rule} {detail}: {number}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gatespacing.qa")
+    parser.add_argument("deck", help=f"one of {', '.join(sorted(DECKS))}")
+    parser.add_argument("gds", nargs="+", help="layouts to judge")
+    parser.add_argument("--cell", help="judge this cell and its subtree only")
+    parser.add_argument("--reports", default=str(ROOT / "build" / "qa"), help="folder for the report databases")
+    parser.add_argument("--library", help="template file (default: rules/library.toml)")
+    parser.add_argument("--table", help="also write a table of findings per cell to this file")
+    parser.add_argument("--title", default="", help="first line of the table")
+    parser.add_argument("--report-only", action="store_true", help="exit 0 on findings; errors still exit 2")
+    arguments = parser.parse_args(argv)
+
+    findings = []
+    summary = Counter()
+    try:
+        if arguments.deck not in DECKS:
+            raise QaError(f"unknown deck {arguments.deck}; known: {', '.join(sorted(DECKS))}")
+        for gds in arguments.gds:
+            report = Path(arguments.reports) / arguments.deck / f"{Path(gds).stem}.lyrdb"
+            print(f"qa: {arguments.deck} on {gds}", file=sys.stderr)
+            found, judged = run(arguments.deck, gds, report, arguments.cell, arguments.library)
+            print(f"qa: judged {judged['cells']} cells, {judged['diffusions']} diffusions, {judged['rings']} rings; "
+                  f"{len(found)} findings; report {report}", file=sys.stderr)
+            findings += found
+            summary.update(judged)
+    except QaError as error:
+        print(f"qa: error: {error}", file=sys.stderr)
+        return 2
+
+    for finding in findings:
+        print(finding.line())
+    for rule, number in count(findings, DECKS[arguments.deck]).items():
+        print(f"{rule}: {number}")
+    if arguments.table:
+        write_table(arguments.table, arguments.deck, findings, summary, arguments.title)
+        print(f"qa: wrote {arguments.table}", file=sys.stderr)
+    if findings and not arguments.report_only:
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,318 @@
+# Guard-ring deck
+
+verbose(false)
+
+# Stated values from the driver
+missing = ["ring_width", "contact_pitch", "contact_size"].select do |name|
+  value = eval("$#{name}")
+  value.nil? || value.to_s.strip.empty?
+end
+missing.empty? || raise("guard_ring.drc: no -rd #{missing.join(', ')}")
+number = lambda do |name, text|
+  begin
+    value = Float(text)
+  rescue ArgumentError, TypeError
+    raise "guard_ring.drc: -rd #{name}=#{text} is not a number"
+  end
+  value > 0 || raise("guard_ring.drc: -rd #{name}=#{text} is not positive")
+  value
+end
+ring_width_um = number.call("ring_width", $ring_width)
+pitch_um = number.call("contact_pitch", $contact_pitch)
+contact_um = number.call("contact_size", $contact_size)
+pitch_um > contact_um || raise("guard_ring.drc: contact pitch #{pitch_um} is not larger than a contact")
+
+# Read the layout
+["input", "report"].each do |name|
+  eval("$#{name}").to_s.strip.empty? && raise("guard_ring.drc: no -rd #{name}")
+end
+File.file?($input) || raise("guard_ring.drc: no such layout #{$input}")
+layout = RBA::Layout.new
+layout.read($input)
+tops = layout.top_cells
+tops.empty? && raise("guard_ring.drc: #{$input} has no cells")
+topcell = $topcell.to_s.strip
+unless topcell.empty?
+  layout.has_cell?(topcell) || raise("guard_ring.drc: #{$input} has no cell #{topcell}")
+  tops = [layout.cell(topcell)]
+end
+source(layout, tops.first.name)
+dbu_um = layout.dbu
+width = ring_width_um / dbu_um
+grow = (pitch_um - contact_um) / 2 / dbu_um
+um = lambda { |value| (value * dbu_um).round(4) }
+
+# Cells below the tops are judged alone, with their own subtree, before each top is judged flat
+below = []
+tops.each do |top|
+  top.called_cells.each { |index| below << index unless below.include?(index) }
+end
+judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
+
+# Report database with the rule categories, each split by device or ring side
+rdb = RBA::ReportDatabase.new("guard_ring")
+rdb.generator = "guard_ring.drc"
+rdb.original_file = $input
+rdb.top_cell_name = tops.first.name
+categories = {}
+{
+  "GR.closed" => "device Activ not inside the hole of a closed tap ring of its kind (ptap1 around NMOS, ntap1 around PMOS)",
+  "GR.width" => "tap ring narrower than #{ring_width_um} um, measured outward from the hole",
+  "GR.pitch" => "ring contacts farther apart than #{pitch_um} um centre to centre along a side"
+}.each do |name, text|
+  category = rdb.create_category(name)
+  category.description = text
+  categories[name] = category
+end
+subcategory = lambda do |rule, name|
+  categories["#{rule}/#{name}"] ||= rdb.create_category(categories[rule], name)
+end
+rdb_cells = {}
+rdb_cell = lambda do |cell|
+  rdb_cells[cell.cell_index] ||= begin
+    entry = rdb.create_cell(cell.name)
+    seen = []
+    cell.each_parent_inst do |parent|
+      index = parent.parent_cell_index
+      next if seen.include?(index)
+      seen << index
+      reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell.call(layout.cell(index)).rdb_id)
+      entry.add_reference(reference)
+    end
+    entry
+  end
+end
+report_item = lambda do |cell, rule, name, shape, text, measured = nil|
+  item = rdb.create_item(rdb_cell.call(cell).rdb_id, subcategory.call(rule, name).rdb_id)
+  item.add_value(shape.to_dtype(dbu_um))
+  item.add_value(text)
+  item.add_value(measured.to_f) unless measured.nil?
+end
+
+# Interval arithmetic along one side, in database units
+subtract = lambda do |pieces, lo, hi|
+  pieces.flat_map do |a, b|
+    next [[a, b]] if hi <= a || lo >= b
+    [[a, lo], [hi, b]].select { |p, q| q > p }
+  end
+end
+merge = lambda do |intervals|
+  intervals.sort.each_with_object([]) do |(a, b), joined|
+    if !joined.empty? && a <= joined[-1][1]
+      joined[-1][1] = [joined[-1][1], b].max
+    else
+      joined << [a, b]
+    end
+  end
+end
+
+# Side names, from an edge's outward unit normal
+side_name = lambda do |nx, ny|
+  next "diagonal" if nx.abs > 1e-9 && ny.abs > 1e-9
+  nx.abs > ny.abs ? (nx < 0 ? "left" : "right") : (ny > 0 ? "top" : "bottom")
+end
+outward = lambda do |polygon, edge|
+  length = Math.sqrt(edge.dx.to_f**2 + edge.dy.to_f**2)
+  nx, ny = -edge.dy / length, edge.dx / length
+  middle = RBA::Point.new(((edge.p1.x + edge.p2.x) / 2.0 + nx * 2).round,
+                          ((edge.p1.y + edge.p2.y) / 2.0 + ny * 2).round)
+  polygon.inside?(middle) ? [-nx, -ny] : [nx, ny]
+end
+
+# Distance from a point to an outline given as [x, y, dx, dy] segments
+outline_distance = lambda do |segments, x, y|
+  best = Float::INFINITY
+  segments.each do |ax, ay, dx, dy|
+    share = ((x - ax) * dx + (y - ay) * dy) / (dx * dx + dy * dy)
+    share = 0.0 if share < 0.0
+    share = 1.0 if share > 1.0
+    distance = Math.hypot(ax + share * dx - x, ay + share * dy - y)
+    best = distance if distance < best
+  end
+  best
+end
+segments_of = lambda do |polygon|
+  found = []
+  polygon.each_edge { |edge| found << [edge.p1.x.to_f, edge.p1.y.to_f, edge.dx.to_f, edge.dy.to_f] }
+  found
+end
+
+# Holes bucketed on a grid, so that a contact is measured only against the holes near it
+grid_size = [4 * width, 1000.0].max
+hole_grid = lambda do |holes|
+  grid = Hash.new { |hash, key| hash[key] = [] }
+  holes.each_with_index do |hole, i|
+    box = hole.bbox
+    ((box.left / grid_size).floor..(box.right / grid_size).floor).each do |gx|
+      ((box.bottom / grid_size).floor..(box.top / grid_size).floor).each { |gy| grid[[gx, gy]] << i }
+    end
+  end
+  cells = grid.keys
+  grid[:bounds] = [cells.map(&:first).min, cells.map(&:first).max, cells.map(&:last).min, cells.map(&:last).max]
+  grid
+end
+
+# Holes whose outline lies nearest a point; a contact midway between two holes belongs to both
+nearest_holes = lambda do |outlines, grid, x, y|
+  gx, gy = (x / grid_size).floor, (y / grid_size).floor
+  low_x, high_x, low_y, high_y = grid[:bounds]
+  extent = [gx - low_x, high_x - gx, gy - low_y, high_y - gy].max
+  distances = {}
+  best = Float::INFINITY
+  (0..extent).each do |ring|
+    (gx - ring..gx + ring).each do |kx|
+      (gy - ring..gy + ring).each do |ky|
+        next unless [(kx - gx).abs, (ky - gy).abs].max == ring
+        grid.fetch([kx, ky], []).each do |i|
+          distances[i] ||= outline_distance.call(outlines[i], x, y)
+          best = [best, distances[i]].min
+        end
+      end
+    end
+    # Every hole not seen yet lies at least this far away
+    break if ring * grid_size > best + 1.0
+  end
+  distances.select { |_, d| d <= best + 1.0 }.keys
+end
+
+counts = { "cells" => 0, "diffusions" => 0, "rings" => 0 }
+
+judged.each do |judged_cell, mode|
+  counts["cells"] += 1
+  cell(judged_cell.name)
+  activ = input(1, 0)
+  gatpoly = input(5, 0)
+  cont = input(6, 0)
+  psd = input(14, 0)
+  nwell = input(31, 0)
+  gate = gatpoly & activ
+  kinds = [
+    ["ptap1", "NMOS", ((activ & psd) - nwell).data, (activ - psd - nwell).interacting(gate).data],
+    ["ntap1", "PMOS", ((activ & nwell) - psd).data, ((activ & psd) & nwell).interacting(gate).data]
+  ]
+  contacts = cont.data
+
+  kinds.each do |tie, device_name, tap, devices|
+    # A cell alone with no tap of this kind leaves its devices to the cells above it
+    next if mode == :alone && tap.is_empty?
+    counts["diffusions"] += devices.count if mode == :flat || !tap.is_empty?
+
+    # Holes of each tap polygon, and the contacts that each hole owns
+    rings = []
+    ringed = tap.each.select { |polygon| polygon.holes > 0 }
+    on_tap = (contacts & tap).each.map(&:bbox)
+    ringed.each do |polygon|
+      holes = (0...polygon.holes).map { |i| RBA::Polygon.new(polygon.each_point_hole(i).to_a) }
+      outlines = holes.map { |hole| segments_of.call(hole) }
+      own = holes.map { [] }
+      grid = hole_grid.call(holes)
+      outer = polygon.bbox
+      on_tap.each do |box|
+        next unless outer.contains?(box.center) && polygon.inside?(box.center)
+        nearest_holes.call(outlines, grid, box.center.x, box.center.y).each { |i| own[i] << box }
+      end
+      holes.each_with_index { |hole, i| rings << [hole, own[i]] }
+    end
+
+    # Closure: every device inside some hole
+    hole_region = RBA::Region.new
+    rings.each { |hole, _| hole_region.insert(hole) }
+    devices.not_inside(hole_region).each do |device|
+      report_item.call(judged_cell, "GR.closed", device_name, device,
+                       "#{device_name} Activ is not inside a closed #{tie} ring")
+    end
+
+    rings.each do |hole, own|
+      hole_only = RBA::Region.new(hole)
+      next if devices.inside(hole_only).is_empty?
+      counts["rings"] += 1
+      edges = []
+      hole.each_edge { |edge| edges << [edge, outward.call(hole, edge)] }
+
+      # Width: the band of the stated width outside the hole must be tap
+      band = hole_only.sized(width.round) - hole_only
+      reach = band.bbox
+      own.each { |box| reach += box }
+      local = tap & RBA::Region.new(reach)
+      gaps = band - local
+      # Each missing piece is reported once, on the side it covers most, or as a corner
+      zones = edges.map do |edge, (nx, ny)|
+        far1 = RBA::Point.new((edge.p1.x + nx * width).round, (edge.p1.y + ny * width).round)
+        far2 = RBA::Point.new((edge.p2.x + nx * width).round, (edge.p2.y + ny * width).round)
+        [edge, nx, ny, RBA::Region.new(RBA::Polygon.new([edge.p1, edge.p2, far2, far1]))]
+      end
+      gaps.each do |piece|
+        piece_region = RBA::Region.new(piece)
+        best = zones.map { |zone| [(piece_region & zone[3]).area, zone] }.select { |area, _| area > 0 }.max_by { |area, _| area }
+        if best.nil?
+          report_item.call(judged_cell, "GR.width", "#{tie} corner", piece,
+                           "#{tie} ring corner is not tap across the stated #{ring_width_um} um")
+          next
+        end
+        edge, nx, ny, zone = best[1]
+        reached = Float::INFINITY
+        (piece_region & zone).each do |part|
+          part.each_point_hull do |point|
+            reached = [reached, (point.x - edge.p1.x) * nx + (point.y - edge.p1.y) * ny].min
+          end
+        end
+        reached = [reached, 0.0].max
+        report_item.call(judged_cell, "GR.width", "#{tie} #{side_name.call(nx, ny)}", piece,
+                         "#{tie} reaches #{um.call(reached)} um out from the hole here, stated #{ring_width_um} um",
+                         um.call(reached))
+      end
+
+      # Pitch: contacts stretched to the band's centre line and grown along it must cover it
+      centre_polygon = hole_only.sized((width / 2).round).each.first
+      centre_polygon.each_edge do |edge|
+        nx, ny = outward.call(centre_polygon, edge)
+        side = side_name.call(nx, ny)
+        if side == "diagonal"
+          report_item.call(judged_cell, "GR.pitch", "#{tie} diagonal", edge,
+                           "#{tie} ring side is not horizontal or vertical, so its contact pitch is not judged")
+          next
+        end
+        vertical = edge.dx == 0
+        line = vertical ? edge.p1.x : edge.p1.y
+        sign = vertical ? nx : ny
+        s0, s1 = vertical ? [edge.p1.y, edge.p2.y].minmax : [edge.p1.x, edge.p2.x].minmax
+        covered = []
+        own.each do |box|
+          u0, u1 = vertical ? [box.bottom, box.top] : [box.left, box.right]
+          next if u1 + grow <= s0 || u0 - grow >= s1
+          centre = vertical ? box.center.x : box.center.y
+          next if (centre - line) * sign + width / 2 < 0
+          c0, c1 = vertical ? [box.left, box.right] : [box.bottom, box.top]
+          low, high = [c0, line].min, [c1, line].max
+          stretch = vertical ? RBA::Box.new(low, u0, high, u1) : RBA::Box.new(u0, low, u1, high)
+          pieces = [[u0, u1]]
+          (RBA::Region.new(stretch) - local).each do |hole_in_tap|
+            gap = hole_in_tap.bbox
+            pieces = vertical ? subtract.call(pieces, gap.bottom, gap.top) : subtract.call(pieces, gap.left, gap.right)
+          end
+          pieces.each { |a, b| covered << [a - grow, b + grow] }
+        end
+        open = [[s0, s1]]
+        merge.call(covered).each { |a, b| open = subtract.call(open, a, b) }
+        open.each do |a, b|
+          piece = vertical ? RBA::Edge.new(line, a.floor, line, b.ceil) : RBA::Edge.new(a.floor, line, b.ceil, line)
+          length = b - a
+          if a <= s0 && b >= s1
+            text = "no contact reaches the centre line of this side"
+            measured = nil
+          elsif a <= s0 || b >= s1
+            measured = um.call(length + pitch_um / dbu_um / 2)
+            text = "nearest contact centre is #{measured} um from the ring corner, at most #{pitch_um / 2} um"
+          else
+            measured = um.call(length + pitch_um / dbu_um)
+            text = "contacts are #{measured} um apart centre to centre, at most #{pitch_um} um"
+          end
+          report_item.call(judged_cell, "GR.pitch", "#{tie} #{side}", piece, "#{tie} #{side}: #{text}", measured)
+        end
+      end
+    end
+  end
+end
+
+rdb.description = "guard rings: judged #{counts['cells']} cells, #{counts['diffusions']} diffusions, #{counts['rings']} rings"
+rdb.save($report)

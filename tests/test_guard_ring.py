@@ -1,0 +1,87 @@
+"""Guard-ring deck on its cases"""
+
+import pytest
+
+from gatespacing import qa
+from gatespacing.tech import load_rules
+from gatespacing.template import load
+
+from .cases import guard_ring as ring_cases
+from .conftest import ROOT
+
+STATED = qa.deck_variables("guard_ring", load(), load_rules())
+CASES = ring_cases.cases(STATED)
+
+# One deck run over one GDS that holds every case, on one worker
+pytestmark = pytest.mark.xdist_group("guard_ring_cases")
+
+
+@pytest.fixture(scope="module")
+def findings(tmp_path_factory):
+    gds = ring_cases.write(ROOT / "build" / "cases" / "guard_ring.gds", STATED)
+    report = tmp_path_factory.mktemp("guard_ring") / "cases.lyrdb"
+    found, judged = qa.run("guard_ring", gds, report)
+    print(f"guard_ring cases: judged {judged}, {len(found)} findings")
+    return found
+
+
+def of_case(findings, name):
+    return [f for f in findings if f.cell == name or f.cell.startswith(name + "__")]
+
+
+def test_every_case_is_judged(findings):
+    names = {case.name for case in CASES}
+    assert len(names) == len(CASES)
+    strays = sorted({f.cell for f in findings} - names - {n + suffix for n in names for suffix in ("__left", "__right")})
+    assert strays == []
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
+def test_case(findings, case):
+    found = of_case(findings, case.name)
+    for finding in found:
+        print(f"{case.name}: {finding.line()}")
+    verdict = {(f.rule, f.detail) for f in found}
+    print(f"{case.name} ({case.about}): expected {sorted(case.expected)}, found {sorted(verdict)}")
+    assert verdict == case.expected
+
+
+def test_pair_findings_sit_in_the_faulty_slice(findings):
+    for name in ("pair_thin_ptap", "pair_thin_ntap", "pair_missing_ptap", "pair_missing_ntap"):
+        cells = {f.cell for f in of_case(findings, name)}
+        print(f"{name}: findings in {sorted(cells)}")
+        assert cells == {f"{name}__left"}
+
+
+def test_measured_pitch_and_width_match_the_drawing(findings):
+    pitch = round(STATED["contact_pitch"] + ring_cases.STEP, 3)
+    measured = [f.measured for f in of_case(findings, "ptap_pitch_top_past")]
+    print(f"ptap_pitch_top_past: drawn {pitch} um apart from the corner, measured {measured}")
+    # Contacts at 0, p, 2p, 3p and 2.00 um along the side: three gaps of p, then a shorter one
+    assert measured == [pitch] * 3
+
+    width = round(STATED["ring_width"] - ring_cases.STEP, 3)
+    [finding] = of_case(findings, "ntap_width_bottom_past")
+    print(f"ntap_width_bottom_past: drawn {width} um wide, measured {finding.measured}")
+    assert finding.measured == width
+
+    gap = round(STATED["contact_pitch"] / 2 + ring_cases.STEP, 3)
+    measured = sorted(f.measured for f in of_case(findings, "ptap_corner_top_right_past"))
+    print(f"ptap_corner_top_right_past: drawn {gap} um from the corner on both sides, measured {measured}")
+    assert measured == [gap, gap]
+
+
+def test_one_cell_is_judged_with_its_subtree(findings, tmp_path):
+    gds = ROOT / "build" / "cases" / "guard_ring.gds"
+    found, judged = qa.run("guard_ring", gds, tmp_path / "one.lyrdb", cell="pair_thin_ptap")
+    print(f"pair_thin_ptap alone: judged {judged}, findings in {sorted({f.cell for f in found})}")
+    assert judged["cells"] == 3
+    assert {(f.cell, f.rule) for f in found} == {("pair_thin_ptap__left", "GR.width")}
+
+
+def test_unknown_cell_exits_2(findings, tmp_path, capsys):
+    gds = ROOT / "build" / "cases" / "guard_ring.gds"
+    assert qa.main(["guard_ring", str(gds), "--cell", "nocell", "--reports", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "has no cell nocell" in error

@@ -1,0 +1,131 @@
+"""Deck driver"""
+
+import subprocess
+import textwrap
+
+import pytest
+
+from gatespacing import qa
+
+RULES = qa.DECKS["guard_ring"].rules
+
+
+def report_text(items, categories=RULES, summary="guard rings: judged 1 cells, 2 diffusions, 2 rings"):
+    """A report database as the deck writes it, with items of (rule, detail, values)."""
+    category_xml = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
+    item_xml = ""
+    for rule, detail, values in items:
+        value_xml = "".join(f"<value>{value}</value>" for value in values)
+        item_xml += (f"<item><tags/><category>'{rule}'.'{detail}'</category><cell>gr_inv_x1</cell>"
+                     f"<values>{value_xml}</values></item>")
+    return textwrap.dedent(f"""\
+        <?xml version="1.0" encoding="utf-8"?>
+        <report-database><description>{summary}</description>
+        <categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>
+        """)
+
+
+WIDTH = ("GR.width", "ptap1 left", ["polygon: (0,0;0,1;0.1,1;0.1,0)", "text: 'ptap1 reaches 0.2 um'", "float: 0.2"])
+PITCH = ("GR.pitch", "ntap1 top", ["edge: (0,1;0.1,1)", "text: 'contacts are 0.6 um apart'", "float: 0.6"])
+
+
+@pytest.fixture
+def fake_deck(monkeypatch, tmp_path):
+    """Replace the KLayout run with one that writes a given report."""
+    def plant(text):
+        def run(command, **_):
+            report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
+            if text is not None:
+                with open(report, "w") as handle:
+                    handle.write(text)
+            return subprocess.CompletedProcess(command, 0, "", "")
+        monkeypatch.setattr(qa.subprocess, "run", run)
+        gds = tmp_path / "cell.gds"
+        gds.write_bytes(b"stand-in; the deck is not run")
+        return gds
+    return plant
+
+
+def main(gds, tmp_path, *extra):
+    return qa.main(["guard_ring", str(gds), "--reports", str(tmp_path / "reports"), *extra])
+
+
+def test_clean_report_exits_0(fake_deck, tmp_path, capsys):
+    assert main(fake_deck(report_text([])), tmp_path) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "GR.closed: 0" in out and "GR.width: 0" in out and "GR.pitch: 0" in out
+
+
+@pytest.mark.parametrize("items, expected", [
+    ([WIDTH, WIDTH, PITCH], {"GR.closed": 0, "GR.width": 2, "GR.pitch": 1}),
+    ([PITCH, WIDTH, PITCH], {"GR.closed": 0, "GR.width": 1, "GR.pitch": 2}),
+])
+def test_findings_are_counted_by_rule(fake_deck, tmp_path, capsys, items, expected):
+    assert main(fake_deck(report_text(items)), tmp_path) == 1
+    out = capsys.readouterr().out
+    print(out)
+    for rule, number in expected.items():
+        assert f"{rule}: {number}" in out.splitlines()
+    assert sum(line.startswith("GR.") and ":" not in line.split()[0] for line in out.splitlines()) == len(items)
+
+
+def test_report_only_still_lists_findings(fake_deck, tmp_path, capsys):
+    assert main(fake_deck(report_text([WIDTH])), tmp_path, "--report-only") == 0
+    assert "ptap1 reaches 0.2 um" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "wrote no report"),
+    ("not a report", "is not a report database"),
+    (report_text([], categories=RULES + ("GR.extra",)), "unknown categories GR.extra"),
+    (report_text([], categories=RULES[:2]), "GR.pitch are missing"),
+    (report_text([], summary="guard rings"), "no summary"),
+    (report_text([("GR.other", "ptap1 left", WIDTH[2])]), "unknown category"),
+    (report_text([("GR.width", "ptap1 left", ["spline: (0,0)", "text: 'x'"])]), "unparsed value"),
+    (report_text([("GR.width", "ptap1 left", ["text: 'no shape'"])]), "lacks a shape"),
+    (report_text([("GR.width", "ptap1 left", WIDTH[2][:2] + ["float: wide"])]), "unparsed number"),
+])
+def test_unreadable_report_exits_2(fake_deck, tmp_path, capsys, text, message):
+    assert main(fake_deck(text), tmp_path) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+
+
+def test_missing_layout_exits_2(tmp_path, capsys):
+    assert main(tmp_path / "absent.gds", tmp_path) == 2
+    assert "no such layout" in capsys.readouterr().err
+
+
+def test_missing_klayout_exits_2(tmp_path, monkeypatch, capsys):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert main(gds, tmp_path) == 2
+    assert "klayout is not on PATH" in capsys.readouterr().err
+
+
+def test_unknown_deck_exits_2(tmp_path, capsys):
+    assert qa.main(["nodeck", str(tmp_path / "x.gds")]) == 2
+    assert "unknown deck nodeck" in capsys.readouterr().err
+
+
+def test_garbled_layout_exits_2(tmp_path, capsys):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"this is not a layout")
+    assert main(gds, tmp_path) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "the deck failed" in error
+
+
+def test_deck_refuses_a_missing_stated_value(tmp_path):
+    gds = tmp_path / "never_read.gds"
+    command = ["klayout", "-b", "-r", str(qa.DECKS["guard_ring"].script), "-rd", f"input={gds}",
+               "-rd", f"report={tmp_path / 'r.lyrdb'}", "-rd", "contact_pitch=0.5", "-rd", "contact_size=0.16"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stderr[:300])
+    assert result.returncode != 0
+    assert "no -rd ring_width" in result.stderr
+    assert not (tmp_path / "r.lyrdb").exists()

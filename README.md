@@ -1,6 +1,6 @@
 # gatespacing
 
-gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, to be delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The decks are not written yet, and signoff/pending lists them. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
+gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The guard-ring deck is written (doc/decks.rst). The domain and spacing deck and the slice QA deck are not written yet, and signoff/pending lists them. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
 
 Every NMOS sits in a closed ptap1 ring tied to VSS and every PMOS in a closed ntap1 ring tied to VDD. Signals cross the rings on Metal2. The template is described in doc/template.rst.
 
@@ -28,6 +28,16 @@ python -m gatespacing build gr_inv_x1       # one cell
 
 Each cell is written to build/gds/CELL.gds and build/lef/CELL.lef, with the site in build/lef/gatespacing_site.lef. The output is the same, byte for byte, on every run. An unknown cell, or a missing or garbled template file, stops the build with exit code 2. After a change to a cell, run `make views` to copy the rebuilt LEF over the committed one, because signoff's `rebuilt` check compares them.
 
+## Checking guard rings
+
+```
+python -m gatespacing.qa guard_ring build/gds/gr_inv_x1.gds    # one line per finding, a count per rule
+make qa                                                       # every drawn cell
+klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
+```
+
+The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
+
 ## Cells
 
 | cell | function | ports | size (um) | area (um2) |
@@ -45,9 +55,11 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 |---|---|
 | `make cells` | draws every cell |
 | `make views` | copies the rebuilt LEF into lef/ |
+| `make qa` | runs the guard-ring deck on every drawn cell |
+| `make qa-stdcell` | runs it on the kit's cells and copies the report into doc/reports/ |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
 | `make pictures` | renders doc/images/gr_inv_x1.png with KLayout in batch |
-| `make test` | pytest, `signoff run` and the pending list, as CI does |
+| `make test` | the kit report, pytest, `signoff run` and the pending list, as CI does |
 
 CI runs .ci/run, which installs the Python packages, prints `nproc` and runs `make -j$(nproc) test` with a time-out on each stage.
