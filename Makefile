@@ -35,8 +35,8 @@ qa: cells
 
 # Guard-ring findings on the kit's cells, which are reported and need not be zero
 build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa.py rules/library.toml
-	$(QA) guard_ring $(KIT_STDCELL) --report-only --table $@ \
-	    --title 'Guard-ring deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.' > /dev/null
+	$(STAGE) kit-report 300 $(QA) guard_ring $(KIT_STDCELL) --report-only --quiet --table $@ \
+	    --title 'Guard-ring deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.'
 
 # Copy the rebuilt kit report over the committed one, to commit after a change
 qa-stdcell: build/qa/stdcell_guard_ring.txt

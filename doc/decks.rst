@@ -69,7 +69,7 @@ exit code   meaning
             that cannot be parsed
 ==========  ===================================================================================
 
-The report databases are written to ``build/qa/guard_ring/LAYOUT.lyrdb``. ``make qa`` runs the deck on every drawn cell, and the library must give no finding.
+``--quiet`` prints the counts without the lines, and ``--table FILE`` also writes a table of findings per cell, as ``make qa-stdcell`` does. The report databases are written to ``build/qa/guard_ring/LAYOUT.lyrdb``. ``make qa`` runs the deck on every drawn cell, and the library must give no finding.
 
 The driver calls KLayout in batch as follows, and you can do the same by hand with the values of ``[limits]`` and the kit's contact size::
 

@@ -208,6 +208,7 @@ def main(argv=None):
     parser.add_argument("--table", help="also write a table of findings per cell to this file")
     parser.add_argument("--title", default="", help="first line of the table")
     parser.add_argument("--report-only", action="store_true", help="exit 0 on findings; errors still exit 2")
+    parser.add_argument("--quiet", action="store_true", help="print the counts but not each finding")
     arguments = parser.parse_args(argv)
 
     findings = []
@@ -227,7 +228,7 @@ def main(argv=None):
         print(f"qa: error: {error}", file=sys.stderr)
         return 2
 
-    for finding in findings:
+    for finding in [] if arguments.quiet else findings:
         print(finding.line())
     for rule, number in count(findings, DECKS[arguments.deck]).items():
         print(f"{rule}: {number}")

@@ -152,25 +152,34 @@ hole_grid = lambda do |holes|
   grid
 end
 
+# Grid cells at one Chebyshev distance from a cell
+perimeter = lambda do |gx, gy, ring|
+  next [[gx, gy]] if ring == 0
+  rows = (gx - ring..gx + ring).flat_map { |kx| [[kx, gy - ring], [kx, gy + ring]] }
+  rows + (gy - ring + 1..gy + ring - 1).flat_map { |ky| [[gx - ring, ky], [gx + ring, ky]] }
+end
+
 # Holes whose outline lies nearest a point; a contact midway between two holes belongs to both
 nearest_holes = lambda do |outlines, grid, x, y|
-  gx, gy = (x / grid_size).floor, (y / grid_size).floor
-  low_x, high_x, low_y, high_y = grid[:bounds]
-  extent = [gx - low_x, high_x - gx, gy - low_y, high_y - gy].max
   distances = {}
-  best = Float::INFINITY
-  (0..extent).each do |ring|
-    (gx - ring..gx + ring).each do |kx|
-      (gy - ring..gy + ring).each do |ky|
-        next unless [(kx - gx).abs, (ky - gy).abs].max == ring
-        grid.fetch([kx, ky], []).each do |i|
+  if outlines.size <= 16
+    outlines.each_with_index { |outline, i| distances[i] = outline_distance.call(outline, x, y) }
+    best = distances.values.min
+  else
+    gx, gy = (x / grid_size).floor, (y / grid_size).floor
+    low_x, high_x, low_y, high_y = grid[:bounds]
+    extent = [gx - low_x, high_x - gx, gy - low_y, high_y - gy].max
+    best = Float::INFINITY
+    (0..extent).each do |ring|
+      perimeter.call(gx, gy, ring).each do |key|
+        grid.fetch(key, []).each do |i|
           distances[i] ||= outline_distance.call(outlines[i], x, y)
-          best = [best, distances[i]].min
+          best = distances[i] if distances[i] < best
         end
       end
+      # Every hole not seen yet lies at least this far away
+      break if ring * grid_size > best + 1.0
     end
-    # Every hole not seen yet lies at least this far away
-    break if ring * grid_size > best + 1.0
   end
   distances.select { |_, d| d <= best + 1.0 }.keys
 end

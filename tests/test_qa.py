@@ -75,6 +75,13 @@ def test_report_only_still_lists_findings(fake_deck, tmp_path, capsys):
     assert "ptap1 reaches 0.2 um" in capsys.readouterr().out
 
 
+def test_quiet_prints_counts_only(fake_deck, tmp_path, capsys):
+    assert main(fake_deck(report_text([WIDTH, PITCH])), tmp_path, "--quiet") == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert out.splitlines() == ["GR.closed: 0", "GR.width: 1", "GR.pitch: 1"]
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "wrote no report"),
     ("not a report", "is not a report database"),
