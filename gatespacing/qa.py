@@ -22,10 +22,20 @@ class QaError(Exception):
 class Deck:
     script: Path
     rules: tuple
+    # Stated values passed as -rd variables, from the template and the kit's rule values
+    variables: object
 
 
 DECKS = {
-    "guard_ring": Deck(ROOT / "rules" / "guard_ring.drc", ("GR.closed", "GR.width", "GR.pitch")),
+    "guard_ring": Deck(
+        ROOT / "rules" / "guard_ring.drc",
+        ("GR.closed", "GR.width", "GR.pitch"),
+        lambda template, rules: {
+            "ring_width": template.ring_width,
+            "contact_pitch": template.ring_contact_pitch,
+            "contact_size": rules.Cnt_a,
+        },
+    ),
 }
 
 SUMMARY = re.compile(r"judged (\d+) cells, (\d+) diffusions, (\d+) rings")
@@ -43,17 +53,6 @@ class Finding:
 
     def line(self):
         return f"{self.rule:<10} {self.detail:<16} {self.cell:<24} {self.shape}  {self.text}"
-
-
-def deck_variables(name, template, rules):
-    """Stated values that a deck takes as -rd variables."""
-    if name == "guard_ring":
-        return {
-            "ring_width": template.ring_width,
-            "contact_pitch": template.ring_contact_pitch,
-            "contact_size": rules.Cnt_a,
-        }
-    raise QaError(f"no variables are defined for deck {name}")
 
 
 def _category_path(text):
@@ -130,11 +129,15 @@ def parse_report(path, deck):
     return findings, summary
 
 
+def find_deck(name):
+    if name not in DECKS:
+        raise QaError(f"unknown deck {name}; known: {', '.join(sorted(DECKS))}")
+    return DECKS[name]
+
+
 def run(name, gds, report, cell=None, library=None):
     """Run one deck on one layout and return its findings and what it judged."""
-    deck = DECKS.get(name)
-    if deck is None:
-        raise QaError(f"unknown deck {name}; known: {', '.join(sorted(DECKS))}")
+    deck = find_deck(name)
     klayout = shutil.which("klayout")
     if klayout is None:
         raise QaError("klayout is not on PATH, so the deck cannot run")
@@ -144,7 +147,7 @@ def run(name, gds, report, cell=None, library=None):
     if not deck.script.is_file():
         raise QaError(f"the deck {deck.script} is missing")
     try:
-        values = deck_variables(name, load(library), load_rules())
+        values = deck.variables(load(library), load_rules())
     except (TemplateError, TechError) as error:
         raise QaError(str(error)) from error
 
@@ -214,8 +217,7 @@ def main(argv=None):
     findings = []
     summary = Counter()
     try:
-        if arguments.deck not in DECKS:
-            raise QaError(f"unknown deck {arguments.deck}; known: {', '.join(sorted(DECKS))}")
+        deck = find_deck(arguments.deck)
         for gds in arguments.gds:
             report = Path(arguments.reports) / arguments.deck / f"{Path(gds).stem}.lyrdb"
             print(f"qa: {arguments.deck} on {gds}", file=sys.stderr)
@@ -230,7 +232,7 @@ def main(argv=None):
 
     for finding in [] if arguments.quiet else findings:
         print(finding.line())
-    for rule, number in count(findings, DECKS[arguments.deck]).items():
+    for rule, number in count(findings, deck).items():
         print(f"{rule}: {number}")
     if arguments.table:
         write_table(arguments.table, arguments.deck, findings, summary, arguments.title)

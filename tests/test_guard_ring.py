@@ -9,7 +9,7 @@ from gatespacing.template import load
 from .cases import guard_ring as ring_cases
 from .conftest import ROOT
 
-STATED = qa.deck_variables("guard_ring", load(), load_rules())
+STATED = qa.DECKS["guard_ring"].variables(load(), load_rules())
 CASES = ring_cases.cases(STATED)
 
 # One deck run over one GDS that holds every case, on one worker

@@ -34,6 +34,7 @@ class Ring:
     corner_gaps: dict = field(default_factory=dict)
     contact_offset: float | None = None
     cut: str | None = None
+    missing: str | None = None
     present: bool = True
 
 
@@ -76,13 +77,16 @@ def draw_ring(canvas, spec, stated):
     if not spec.present:
         return
 
-    # Ring sides, with an optional cut across one of them
+    # Ring sides, with an optional cut across one of them or one side left out with its corners kept
+    left_end = outer[0] if spec.missing == "left" else x0
+    right_end = outer[2] if spec.missing == "right" else x1
     sides = {
         "left": (outer[0], outer[1], x0, outer[3]),
         "right": (x1, outer[1], outer[2], outer[3]),
-        "bottom": (x0, outer[1], x1, y0),
-        "top": (x0, y1, x1, outer[3]),
+        "bottom": (left_end, outer[1], right_end, y0),
+        "top": (left_end, y1, right_end, outer[3]),
     }
+    sides.pop(spec.missing, None)
     cut_box = None
     if spec.cut:
         sx0, sy0, sx1, sy1 = sides[spec.cut]
@@ -112,6 +116,8 @@ def draw_ring(canvas, spec, stated):
             "bottom": y0 - offset["bottom"], "top": y1 + offset["top"]}
     centres = set()
     for side in SIDES:
+        if side == spec.missing:
+            continue
         vertical = side in ("left", "right")
         start, end = (line["bottom"], line["top"]) if vertical else (line["left"], line["right"])
         low_corner, high_corner = (f"bottom_{side}", f"top_{side}") if vertical else (f"{side}_left", f"{side}_right")
@@ -219,44 +225,9 @@ def draw_slice(canvas, changes, stated):
     width = stated["ring_width"]
     for kind, bottom in (("ptap", 0.0), ("ntap", SLICE + 1.0)):
         change = changes.get(kind, {})
-        widths = dict(change.get("widths", {}))
-        missing = change.get("missing")
-        hole = [width, bottom + width, SLICE - widths.get("right", width), bottom + SLICE - width]
-        if missing:
-            # Leave the side out: the hole reaches the slice edge
-            widths[missing] = 0.0
-            hole[2] = SLICE
-        ring = Ring(kind, tuple(hole), widths=widths)
-        if missing:
-            draw_open_sided(canvas, ring, missing, stated)
-        else:
-            draw_ring(canvas, ring, stated)
-
-
-def draw_open_sided(canvas, ring, missing, stated):
-    """A ring with one whole side left out, and no contacts where that side would be."""
-    x0, y0, x1, y1 = ring.hole
-    width = stated["ring_width"]
-    contact = stated["contact_size"]
-    cx, cy = (x0 - width + x1) / 2, (y0 + y1) / 2
-    canvas.rect("Activ", cx - 0.40, cy - 0.25, cx + 0.40, cy + 0.25)
-    canvas.rect("GatPoly", cx - 0.065, cy - 0.43, cx + 0.065, cy + 0.43)
-    if ring.kind == "ntap":
-        canvas.rect("pSD", cx - 0.50, cy - 0.35, cx + 0.50, cy + 0.35)
-        canvas.rect("NWell", x0 - width - 0.50, y0 - width - 0.50, x1 + 0.50, y1 + width + 0.50)
-    canvas.rect("Activ", x0 - width, y0 - width, x0, y1 + width)
-    canvas.rect("Activ", x0, y0 - width, x1, y0)
-    canvas.rect("Activ", x0, y1, x1, y1 + width)
-    if ring.kind == "ptap":
-        canvas.rect("pSD", x0 - width - 0.05, y0 - width - 0.05, x1, y0 + 0.05)
-        canvas.rect("pSD", x0 - width - 0.05, y1 - 0.05, x1, y1 + width + 0.05)
-        canvas.rect("pSD", x0 - width - 0.05, y0 - width - 0.05, x0 + 0.05, y1 + width + 0.05)
-    half = width / 2
-    for along in positions(y0 - half, y1 + half, EASY_PITCH, False):
-        canvas.rect("Cont", x0 - half - contact / 2, along - contact / 2, x0 - half + contact / 2, along + contact / 2)
-    for y in (y0 - half, y1 + half):
-        for along in positions(x0 - half, x1 - half, EASY_PITCH, False)[1:]:
-            canvas.rect("Cont", along - contact / 2, y - contact / 2, along + contact / 2, y + contact / 2)
+        widths = change.get("widths", {})
+        hole = (width, bottom + width, SLICE - widths.get("right", width), bottom + SLICE - width)
+        draw_ring(canvas, Ring(kind, hole, widths=widths, missing=change.get("missing")), stated)
 
 
 def write(path, stated):
