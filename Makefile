@@ -7,10 +7,12 @@ CELLS := gr_inv_x1 gr_tap
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
+# The layouts of the shifters are not drawn yet, so the corners run on their schematics
+CORNERS_NETLIST ?= schematic
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views qa qa-stdcell test pytest signoff pending pictures clean
+.PHONY: all deps cells views qa qa-stdcell bench corners study test pytest signoff pending pictures clean
 
 all: cells
 
@@ -41,6 +43,21 @@ build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa
 # Copy the rebuilt kit report over the committed one, to commit after a change
 qa-stdcell: build/qa/stdcell_guard_ring.txt
 	cp $< doc/reports/stdcell_guard_ring.txt
+
+# Shifter bench on the schematics at both corners of the specification, and at -40 C for its cold rows
+bench:
+	$(SIGNOFF) sim signoff/gatespacing.toml shifter --schematic
+
+# Shifter bench at slow and fast -40 C, slow 150 C and the paper's own conditions
+corners: build/.deps
+	$(PYTHON) -m gatespacing.bench --set corners --netlist $(CORNERS_NETLIST) --folder build/corners \
+	    --csv build/corners/shifter.csv --table build/corners/shifter.txt
+	cp build/corners/shifter.txt doc/reports/shifter_corners.txt
+
+# Sizing study of the rsc shifters, copied into doc/reports/ to commit after a change
+study: build/.deps
+	$(PYTHON) -m gatespacing.study --folder build/study
+	cp build/study/shifter_study.txt doc/reports/shifter_study.txt
 
 test: cells build/qa/stdcell_guard_ring.txt
 	$(STAGE) pytest 600 $(PYTEST)
