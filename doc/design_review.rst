@@ -19,7 +19,7 @@ First review
      - rsc-ls as first sized, at ss, 1.08 V, VDDL 0.72 V and 20 fF: the output rises in 1.72 ns at 125 C against a 1000 ps limit, and never rises at -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The CI corners alone would hide the cold failure.
      - high
      - NMOS-heavy n2 to n3 inverter, wider D0 and MP1, and a sizing study that starts at ss, 1.08 V, -40 C. The locked specification holds both shifters at -40 C.
-     - open: spec rows rsc_delay, rsc_delay_cold, rsc_vin_min_cold and ``make corners``, written with the shifter bench and sizing study
+     - ``make study`` (``doc/reports/shifter_study.txt``): the first sizing does not switch at slow -40 C, and the chosen one (D0 20 um, MP1 1 um, MN0 2 um, MP0 0.3 um long) rises in 904 ps there. The rows rsc_delay, rsc_delay_cold and rsc_vin_min_cold are met on the schematics in ``signoff run`` (their ``/schematic`` items), and ``make corners`` runs slow -40 C. On the extracted netlists the rows stay pending until the layout is drawn
    * - 2
      - A contact-pitch check that grows each contact by half the pitch passes every 0.505 um case; one that grows contacts only along the ring flags every legal ring.
      - high
@@ -44,16 +44,16 @@ First review
      - A bare ``op`` lands on a false state: at ss, 150 C, A high, rsc-ls gave 15,909 nA against 7.5 nA after a settled transient.
      - medium
      - Static current is read after a transient settled for 2 us following a real edge, and a run whose output is off its rail is rejected. The second check is an ``op`` with ``.nodeset`` to the expected state.
-     - open: bench unit test and second-method comparison, written with the shifter bench
+     - ``test_static_against_operating_points`` in ``tests/test_shifter_checks.py`` holds each static figure within 10% of an ``op`` set by ``.nodeset`` to each input state. ``test_high_level_just_past_the_limit`` in ``tests/test_shifter_bench.py`` shows a shifter whose output misses its rail printing no static figure
    * - 7
      - The locked bench entry could take neither ``may_fail`` nor ``post``, and at tt every sweep step below about 0.62 V has a failing measure, which voids the corner.
      - medium
      - The bench entry is the project's own. Switching is judged from windowed maximum, minimum and average values, and ratios are printed only from finite figures.
-     - open: signoff ``spec`` at both corners, with the shifter bench
+     - The ``[[bench]]`` entry is in ``signoff/gatespacing.toml``, and ``signoff run`` judges every binding row on the schematics at both corners and at -40 C with no voided run. The stand-in tests in ``tests/test_shifter_bench.py`` sweep shifters that never switch, and the runner refuses any log with an ngspice error
    * - 8
      - CI does not fit on a 2-core machine: characterisation, one KLayout run per case, a 76-step sweep and ``signoff run`` together pass 60 minutes.
      - high
-     - Budget in CPU-minutes, ``make -j$(nproc) test`` with a time-out on each stage, a coarse then fine sweep that stops once both shifters switch, and one deck run over one GDS of all cases.
+     - Budget in CPU-minutes, ``make -j$(nproc) test`` with a time-out on each stage, a coarse then fine sweep that stops once all three shifters switch (finding 19), and one deck run over one GDS of all cases.
      - stage times printed by .ci/run. The first landing's ``signoff run`` on gr_inv_x1 and gr_tap took 16 s wall on 8 cores
    * - 9
      - Growing the height by one Metal1 track moves VDDL off its track or breaks flip symmetry (7.98 um puts it half a track off).
@@ -84,12 +84,12 @@ These cases were found later by reading the plan and the specification. Each fin
      - ls_rsc_x4 has its own sizing but is simulated only at 27 C and 125 C. A trip point of 0.60 V at -40 C would leave Y low after A falls, and no row would notice.
      - high
      - ls_rsc_x4 joins the shifter bench and ``make corners`` and is held to the input-level and delay limits of ls_rsc_x1, at -40 C too.
-     - open: pending row scope:review:rsc_x4_cold
+     - ls_rsc_x4 runs in the shifter bench, ``make corners`` and ``make study``. The project's rows rsc4_vin_min, rsc4_delay, rsc4_vin_min_cold and rsc4_delay_cold in ``signoff/gatespacing.toml`` hold it to the bounds of ls_rsc_x1 and are met on the schematics. The study's variant x4_small_inverter shows the x1 inverter 150 ps slower at 125 C
    * - 12
      - The 100 MHz input keeps n1 charged. After a long high input n1 sags, charge sharing with n2 falls short of the trip point, and Y sticks low while the cold vin_min row passes.
      - high
      - vin_min_v and delay_ps also take the falling edge after A has stayed high until n1 settles, and report the worse result.
-     - open: pending row scope:review:long_high_input
+     - Every bench run starts from the DC state with A high, and the delay is the worst of that edge and the cycle's. ``test_worse_of_dc_edge_and_cycle_in_both_orders`` in ``tests/test_shifter_bench.py``. At slow -40 C, ``make corners`` gives ls_rsc_x1 904 ps from the DC state against 322 ps in the cycle
    * - 13
      - Rings of abutted slices merge into one wall whose centre line lies on the slice edge. A legal wall is flagged, and a thinned or missing side is hidden by the neighbour.
      - high
@@ -104,7 +104,7 @@ These cases were found later by reading the plan and the specification. Each fin
      - The vin_min_v sweep lowers A but leaves the VDDL of ls_bm_x1 at the corner value, so MP2 drives ab harder than a real low-voltage domain would, and bm-ls appears to switch where it does not.
      - medium
      - In the sweep, VDDL of ls_bm_x1 equals the input high level at every step. The other figures keep the corner's VDDL.
-     - open: pending row scope:review:bm_vddl_follows_input
+     - ``test_bm_vddl_follows_the_input_level`` in ``tests/test_shifter_bench.py``: a stand-in that works only once its VDDL passes 0.595 V reports 0.60 V, where a VDDL held at the corner would give 0.45 V
 
 Review of the changes
 ---------------------
@@ -129,7 +129,7 @@ The fixes of the second review were reviewed once more against the requirements 
      - A 2 us high input does not settle n1 at ss, 1.08 V, -40 C, so a delay taken after it is 1 ns short of the one after a long high input.
      - high
      - The long-high edge starts from the DC state with A high, with ``.nodeset`` on the inner nodes, and a run whose output does not start on its rail is rejected.
-     - open: shifter bench test, written with the shifter bench
+     - ``test_n1_at_the_cold_edge_is_the_operating_point`` in ``tests/test_shifter_checks.py`` holds n1 at the edge within 10 mV of the operating point at slow -40 C. ``test_low_level_just_past_the_limit`` in ``tests/test_shifter_bench.py`` shows an output that starts 10.5% of VDD above VSS rejected
    * - 18
      - A legal ring 0.60 um wide with its contacts on its own centre line is flagged, because its contacts never reach the centre line of the band of the stated width.
      - medium
@@ -139,4 +139,4 @@ The fixes of the second review were reviewed once more against the requirements 
      - The sweep stopped once two shifters had switched, so the third's lowest input level was never found and its row failed for want of a value.
      - medium
      - The sweep stops only when all three shifters have switched, each refined inside its own bracket.
-     - open: shifter bench test, written with the shifter bench
+     - ``test_three_shifters_switch_in_different_steps`` in ``tests/test_shifter_bench.py``, in both orders. The bench prints every rsc4_ figure, and the project's rows hold them

@@ -1,0 +1,188 @@
+Level shifters
+==============
+
+The library holds two up shifters from "Single supply CMOS up level shifter". Both take an input that swings from 0 to VDDL and drive an output that swings from 0 to VDD, inverted. rsc-ls (ls_rsc_x1 and its drive-4 sibling ls_rsc_x4) needs no second supply: it never touches VDDL. bm-ls (ls_bm_x1) is the paper's reference design, a cross-coupled half latch whose input inverter runs on VDDL.
+
+The schematics are written by hand in ``cells/CELL/CELL.spice`` from the device tables below. The layouts are not drawn yet, so every figure on this page is taken on the schematics.
+
+=========  ============  ==================  ========================================
+cell       function      ports               note
+=========  ============  ==================  ========================================
+ls_rsc_x1  Y = !A        A Y VDD VSS         A swings to VDDL, which the cell never sees
+ls_rsc_x4  Y = !A        A Y VDD VSS         output inverter of four times the width
+ls_bm_x1   Y = !A        A Y VDD VDDL VSS    input inverter on VDDL
+=========  ============  ==================  ========================================
+
+rsc-ls
+------
+
+The topology is the paper's (Section II and Fig. 2). When A falls, MP1 pulls n2 up towards n1, which the diode D0 holds one NMOS threshold below VDD, so an input at VDDL turns MP1 nearly off. n2 flips the inverter MP2/MN2, n3 falls, the keeper MP0 pulls n2 to VDD and the output inverter MP3/MN3 drives Y high. When A rises, MN1 and the fast path MN0 pull n2 down; once n4 falls, MN0 turns off and only the string MN5 to MN8 holds n5 low, which limits the static current.
+
+Every device has L = 0.13 um unless given. Widths are in um.
+
+======  ======  ===========  ===========  ===========  ==========  ==========
+device  type    drain        gate         source       ls_rsc_x1   ls_rsc_x4
+======  ======  ===========  ===========  ===========  ==========  ==========
+D0      nmos    VDD          VDD          n1           20          28
+MP1     pmos    n2           A            n1           1.0         1.0
+MN1     nmos    n2           A            n5           2.0         2.0
+MN0     nmos    n5           n4           VSS          2.0         2.0
+MN5-8   nmos    string from n5 to VSS     gates on n3  0.15 each   0.15 each
+MP0     pmos    n2           n3           VDD          0.15, L 0.3 0.15, L 0.3
+MP2     pmos    n3           n2           VDD          0.30        0.60
+MN2     nmos    n3           n2           VSS          1.0         1.5
+MP4     pmos    n4           n3           VDD          0.30        0.30
+MN4     nmos    n4           n3           VSS          0.15        0.15
+MP3     pmos    Y            n3           VDD          1.12        4 x 1.12
+MN3     nmos    Y            n3           VSS          0.74        4 x 0.74
+======  ======  ===========  ===========  ===========  ==========  ==========
+
+The body of every NMOS (D0 too) is VSS and that of every PMOS is VDD.
+
+bm-ls
+-----
+
+ls_bm_x1 is the reference of the paper's Fig. 1, with the diodes D0 and D1 in place of its off-biased PMOS devices. Its widths are the architecture's and were not studied.
+
+======  ======  =====  =====  =====  ======
+device  type    drain  gate   source W (um)
+======  ======  =====  =====  =====  ======
+MP2     pmos    ab     A      VDDL   0.5
+MN2     nmos    ab     A      VSS    0.3
+MP0     pmos    n1     r      VDD    0.5
+D0      nmos    VDD    VDD    n1     0.15
+MP1     pmos    l      A      n1     0.3
+MN0     nmos    l      A      VSS    1.0
+MP4     pmos    n4     l      VDD    0.5
+D1      nmos    VDD    VDD    n4     0.15
+MP5     pmos    r      ab     n4     0.3
+MN1     nmos    r      ab     VSS    1.0
+MP3     pmos    Y      r      VDD    1.12
+MN3     nmos    Y      r      VSS    0.74
+======  ======  =====  =====  =====  ======
+
+MP2 has its body on VDDL.
+
+Shifter bench
+-------------
+
+``benches/shifter.sp`` is a plain ngspice deck that places ls_rsc_x1 and ls_bm_x1 with 20 fF each and ls_rsc_x4 with 80 fF side by side, each on its own VDD source, on one input. signoff supplies the models, the temperature, ``vdd`` and ``vddl``, and the cells. The deck prints these figures for each shifter, with the prefix ``rsc_``, ``rsc4_`` or ``bm_``.
+
+=============  ==============================================================================
+figure         definition
+=============  ==============================================================================
+vin_min_v      the lowest input high level at which the output reaches within 10% of both
+               rails, on the falling input edge from the DC state with A high and in the
+               100 MHz cycle
+delay_ps       the largest of the rising output from the DC state, the rising output in the
+               cycle and the falling output in the cycle, from 50% of the input swing to 50%
+               of VDD, at the corner's VDDL
+energy_fj      energy drawn from VDD (and from VDDL for ls_bm_x1) over the last full input
+               cycle, at the corner's VDDL
+static_na      the larger supply current of the two input states, each read over the last
+               10 ns of a 2 us hold that follows a real input edge, at the corner's VDDL
+=============  ==============================================================================
+
+It also prints ``delay_ratio`` (rsc over bm), ``energy_ratio`` (rsc over bm) and ``static_ratio`` (bm over rsc), but only where both figures exist, and the three edges behind each delay (``rise_dc_ps``, ``rise_cycle_ps``, ``fall_cycle_ps``).
+
+Each run starts with A high at its DC operating point, falls 1 ns later and then runs three cycles of 100 MHz with 100 ps ramps. A high input held for microseconds lets n1 of rsc-ls sag far below its level in the cycle, and a transient cannot wait the 200 us that this takes at -40 C, so the operating point stands in for the long hold. ``.nodeset`` sets n2, n3, n4 and Y of each rsc cell, and l, r and Y of ls_bm_x1, to the state that A high gives, because a bare operating point can land on a false state of the n2, n3, MP0 loop or of the latch. A shifter whose output does not start within 10% of VSS is rejected and prints no delay. A shifter switches when its output is within 10% of VDD somewhere in the half period after the first edge and in the last low half period, within 10% of VSS in the last high half period, and past half of VDD at the start of each last half period. Every judgement is taken from a windowed maximum, minimum or point value, so no measure can fail, and a delay is measured only on a shifter that switched.
+
+The first run is at the corner's VDDL and gives delay and energy. The input sweep then rises from 0.45 V in 50 mV steps. A shifter that first switches at a step is refined in 10 mV steps inside that step, and the sweep stops once all three have switched, or after 1.20 V. In the sweep, VDDL of ls_bm_x1 equals the input high level at every step, as a real low-voltage domain would. The static run holds A low and then high for 2 us each, and a shifter whose output is not within 10% of the expected rail at the end of a hold prints no static figure. The deck integrates with Gear's method, because trapezoidal ringing in the supply currents is larger than the nanoampere static figures.
+
+You run the bench in three ways:
+
+``make bench``
+    ``signoff sim signoff/gatespacing.toml shifter --schematic``: both corners of the specification and -40 C at each, with each row judged on the schematics.
+
+``make corners``
+    ``python -m gatespacing.bench``: the conditions of the ``[bench]`` table of ``rules/library.toml`` (both corners of the specification, slow -40 C, fast -40 C, slow 150 C, the stated upper temperature, and the paper's own conditions), one ngspice run per condition in ``build/corners/``, written to ``build/corners/shifter.csv`` and ``doc/reports/shifter_corners.txt``. It exits 1 when a shifter does not switch within the half period at -40 C, and 2 when a run fails.
+
+``make study``
+    ``python -m gatespacing.study``: the sizing study below, written to ``doc/reports/shifter_study.txt``.
+
+Set ``CORNERS_NETLIST=extracted`` to run ``make corners`` on the netlists that ``signoff extract`` writes, once the layouts exist. Every run uses one ngspice thread, and the runner refuses a log with any ngspice error or an unreadable figure.
+
+Sizing study
+------------
+
+The architecture's first sizing never switches at slow, 1.08 V, -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The study therefore starts there and keeps the paper's topology. Each variant of ``benches/shifter_study.toml`` replaces device values in the committed schematics, and the whole bench runs on it at slow -40 C, typical 27 C, slow 125 C and slow 150 C. Before the study, a wider exploration with a shorter bench on rsc-ls alone, which the project does not keep, swept D0 from 4 to 32 um, MP1 from 0.5 to 4 um, MN1 from 1 to 4 um, MN0 from 1 to 2 um, MP0 from 0.15 to 1.0 um wide and 0.13 or 0.3 um long, and the n2 to n3 inverter from 0.15 to 1.0 um (MP2) and 0.5 to 4 um (MN2). The study keeps the steps that decided the choice.
+
+The table gives ls_rsc_x1's figures from ``make study`` (``doc/reports/shifter_study.txt``), with ls_rsc_x4's delay beside them. A dash is a shifter that did not switch within the half period.
+
+===================  ==========  ========  ========  ========  ========  ========
+variant              condition   vin_min   delay     energy    static    x4 delay
+                                 (V)       (ps)      (fJ)      (nA)      (ps)
+===================  ==========  ========  ========  ========  ========  ========
+first                slow -40 C  -         -         -         0.041     -
+first                typ 27 C    0.63      466       64.6      1.95      592
+first                slow 125 C  0.57      857       51.8      5.98      1083
+D0 8 um              slow -40 C  0.67      3503      54.0      0.069     4244
+D0 20 um             slow -40 C  0.67      1041      53.6      0.155     962
+D0 20 um, MP1 1 um   slow -40 C  0.67      891       51.0      0.152     877
+chosen               slow -40 C  0.60      904       48.5      0.152     889
+chosen               typ 27 C    0.53      285       62.9      5.11      323
+chosen               slow 125 C  0.48      445       49.3      13.0      494
+chosen               slow 150 C  0.46      413       49.9      29.4      462
+chosen, D0 16 um     slow -40 C  0.60      1411      48.9      0.124     1140
+chosen, D0 24 um     slow -40 C  0.60      678       48.1      0.180     746
+===================  ==========  ========  ========  ========  ========  ========
+
+D0 sets the cold rise, because it alone charges n1 and n2 when A falls. From 4 to 20 um it takes the cold delay from no switching to about 1 ns. MP1 at 1 um instead of 2 um takes another 150 ps off (1041 to 891 ps). At a low input it is the falling output that fails, because MN1 must pull n2 down against MP1 and the keeper MP0: with D0 at 20 um and MN0 at 1 um the cold input level is 0.67 V, just under the 0.70 V limit. MN0 at 2 um and MP0 at 0.3 um length bring it to 0.60 V cold and 0.53 V at 27 C, at no cost in delay. D0 at 20 um leaves the cold delay at 904 ps against the 2000 ps limit, margin for the parasitics of the layout, while 24 um would cost area for 226 ps. ls_rsc_x4 loads n3 four times as much, so its n2 to n3 inverter is wider (MP2 0.6 um, MN2 1.5 um). With the x1 inverter it is 150 ps slower at 125 C (644 against 494 ps). Its D0 is 28 um.
+
+Every binding row of the specification and the project's rows for ls_rsc_x4 are met on the schematics at both corners and at -40 C (``make bench``). The values are in the next section.
+
+Figures at each condition
+-------------------------
+
+From ``make corners`` (``doc/reports/shifter_corners.txt``), on the schematics, 20 fF on the x1 cells and 80 fF on ls_rsc_x4.
+
+==========  ==========  ==========  ========  ========  ========
+cell        condition   vin_min     delay     energy    static
+                        (V)         (ps)      (fJ)      (nA)
+==========  ==========  ==========  ========  ========  ========
+ls_rsc_x1   typ 27 C    0.53        285       62.9      5.11
+ls_rsc_x1   slow 125 C  0.48        445       49.3      13.0
+ls_rsc_x1   slow -40 C  0.60        904       48.5      0.152
+ls_rsc_x1   slow 150 C  0.46        413       49.9      29.4
+ls_rsc_x1   fast -40 C  0.53        236       63.8      2.76
+ls_rsc_x4   typ 27 C    0.53        323       180       6.99
+ls_rsc_x4   slow 125 C  0.48        494       145       18.1
+ls_rsc_x4   slow -40 C  0.60        889       144       0.214
+ls_rsc_x4   slow 150 C  0.46        462       145       41.8
+ls_rsc_x4   fast -40 C  0.53        270       181       3.91
+ls_bm_x1    typ 27 C    0.48        329       47.1      0.222
+ls_bm_x1    slow 125 C  0.47        540       38.6      1.04
+ls_bm_x1    slow -40 C  0.58        732       37.6      0.015
+ls_bm_x1    slow 150 C  0.45        525       38.8      3.10
+ls_bm_x1    fast -40 C  0.45        259       47.0      0.188
+==========  ==========  ==========  ========  ========  ========
+
+The slow conditions use 1.08 V and a VDDL of 0.72 V, the typical and fast ones 1.20 V and 0.80 V. Every shifter switches within the half period at -40 C, from the DC state with A high as well.
+
+After a long high input
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 904 ps from the DC state and in 322 ps in the 100 MHz cycle, and ls_rsc_x4 in 889 and 368 ps (``make corners``, edges table of ``doc/reports/shifter_corners.txt``). A bench that took only the cycle would report a third of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps.
+
+bm-ls with VDDL following the input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the input sweep VDDL of ls_bm_x1 equals the input high level, so its lowest input level is that of a low-voltage domain at that level: 0.48 V at typ 27 C, 0.47 V at slow 125 C, 0.58 V at slow -40 C and 0.45 V at fast -40 C and slow 150 C (``make corners``).
+
+Comparison with the paper
+-------------------------
+
+The paper reports, in Section III, rsc-ls 69% faster than bm-ls at 800 fF, with 63% less energy, 110 times less static current over 80 to 800 fF at a 0.7 V input, and conversion from 0.45 V. The specification holds these as stretch rows (``paper_delay_ratio`` at most 0.31, ``paper_energy_ratio`` at most 0.37, ``paper_static_ratio`` at least 110, ``paper_vin_min`` at most 0.45 V), which gate nothing. The paper's own conditions are typical models, VDD 1.2 V and an input of 0.7 V at 500 MHz. Here every shifter also runs on a VDDL of 0.7 V there.
+
+=============================  ==========  ============  ============  =============
+claim                          paper       typ 27 C,     paper's       paper's
+                                           20 fF         conditions,   conditions,
+                                                         80 fF         800 fF
+=============================  ==========  ============  ============  =============
+delay, rsc over bm             0.31        0.87          0.78          no figure
+energy, rsc over bm            0.37        1.33          1.10          no figure
+static current, bm over rsc    110         0.044         0.024         0.024
+lowest input of rsc-ls         0.45 V      0.53 V        0.58 V        no figure
+=============================  ==========  ============  ============  =============
+
+The figures are those of ``make corners`` (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 13% faster at 20 fF and 22% faster at 80 fF, not 69%. It draws 33% more energy at 20 fF, against the 63% less that the paper reports. Its static current is 23 times larger than that of bm-ls (5.11 against 0.222 nA at 27 C), not 110 times smaller. At 800 fF and 500 MHz no cell of drive 1 or 4 reaches the rails within the 1 ns half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.

@@ -38,12 +38,24 @@ klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 
 The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
 
+## Level shifters
+
+The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 exist as hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models. Their layouts are not drawn yet. The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the bench, the sizing study and the comparison with the paper.
+
+```
+make bench      # signoff sim of the bench on the schematics, at both corners and at -40 C
+make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's conditions
+make study      # the sizing study
+```
+
 ## Cells
 
 | cell | function | ports | size (um) | area (um2) |
 |---|---|---|---|---|
 | gr_inv_x1 | Y = !A | A Y VDD VSS | 2.40 x 7.56 | 18.14 |
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
+
+ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 are listed in signoff/gatespacing.toml with their schematics only, so that signoff runs the shifter bench on them. Every check that needs their layouts stands in signoff/pending.
 
 The areas are the figures `gr_inv_x1.area_um2` and `gr_tap.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height.
 
@@ -59,6 +71,9 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make qa-stdcell` | runs it on the kit's cells and copies the report into doc/reports/ |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
+| `make bench` | runs the shifter bench on the schematics with `signoff sim` |
+| `make corners` | runs the shifter bench at the conditions of rules/library.toml and copies its table into doc/reports/ |
+| `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
 | `make pictures` | renders doc/images/gr_inv_x1.png with KLayout in batch |
 | `make test` | the kit report, pytest, `signoff run` and the pending list, as CI does |
 
