@@ -54,7 +54,7 @@ First review
      - CI does not fit on a 2-core machine: characterisation, one KLayout run per case, a 76-step sweep and ``signoff run`` together pass 60 minutes.
      - high
      - Budget in CPU-minutes, ``make -j$(nproc) test`` with a time-out on each stage, a coarse then fine sweep that stops once all three shifters switch (finding 19), and one deck run over one GDS of all cases.
-     - stage times printed by .ci/run. The first landing's ``signoff run`` on gr_inv_x1 and gr_tap took 16 s wall on 8 cores
+     - stage times printed by .ci/run. The first landing's ``signoff run`` on gr_inv_x1 and gr_tap took 16 s wall on 8 cores. With the shifter bench on the schematics its ``spec`` check took 17 s wall (four bench runs of 9 to 16 CPU-seconds each), and a whole CI run took 86 s on 8 cores
    * - 9
      - Growing the height by one Metal1 track moves VDDL off its track or breaks flip symmetry (7.98 um puts it half a track off).
      - medium
