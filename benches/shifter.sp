@@ -57,9 +57,10 @@ let lowrail = 0.1*vsupply
 let highrail = 0.9*vsupply
 let midrail = 0.5*vsupply
 
-* windows: the edge from the DC state, then the last of three cycles
+* windows: the half period after the edge from the DC state, then the last of three cycles
 let tfirst = 1e-9
 let tbefore = tfirst - tedge
+let tdcend = tfirst + 0.5*tper
 let tcycrise = tfirst + 2.5*tper
 let tcycfall = tfirst + 3*tper
 let tend = tfirst + 3.5*tper
@@ -102,7 +103,7 @@ while running > 0
   let index = 0
   foreach s rsc rsc4 bm
     meas tran y_start find v(y_$s) at=$&tbefore
-    meas tran y_dchigh max v(y_$s) from=$&tfirst to=$&tcycrise
+    meas tran y_dchigh max v(y_$s) from=$&tfirst to=$&tdcend
     meas tran y_cycrise find v(y_$s) at=$&tcycrise
     meas tran y_cyclow min v(y_$s) from=$&tcycrise to=$&tcycfall
     meas tran y_cycfall find v(y_$s) at=$&tcycfall
@@ -124,7 +125,7 @@ while running > 0
     let index = 0
     foreach s rsc rsc4 bm
       if switched[index] > 0
-        meas tran t_dc when v(y_$s)=$&midrail rise=1 from=$&tfirst to=$&tcycrise
+        meas tran t_dc when v(y_$s)=$&midrail rise=1 from=$&tfirst to=$&tdcend
         meas tran t_fall when v(y_$s)=$&midrail fall=1 from=$&tcycrise to=$&tcycfall
         meas tran t_rise when v(y_$s)=$&midrail rise=1 from=$&tcycfall to=$&tend
         let risedc[index] = t_dc - tfirst - tedge/2

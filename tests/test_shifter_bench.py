@@ -115,6 +115,13 @@ def test_worse_of_dc_edge_and_cycle_in_both_orders(tmp_path):
     assert figures["delay_ratio"] == pytest.approx(1.0, abs=0.05)
 
 
+def test_edge_from_the_dc_state_must_switch_within_its_half_period(tmp_path):
+    # 4 ns to half of VDD leaves the output short of 90% when the input rises again 5 ns after the edge
+    figures = run(tmp_path, Standin(delay_dc=4e-9), Standin(), Standin())
+    assert "rsc_vin_min_v" not in figures and "rsc_delay_ps" not in figures
+    assert "bm_delay_ps" in figures
+
+
 # runner and its inputs
 
 GOOD_LOG = "rsc_n1_edge_v = 8.7e-01\nrsc_delay_ps = 4.5e+02\n"
