@@ -18,7 +18,7 @@ First review
    * - 1
      - rsc-ls as first sized, at ss, 1.08 V, VDDL 0.72 V and 20 fF: the output rises in 1.72 ns at 125 C against a 1000 ps limit, and never rises at -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The CI corners alone would hide the cold failure.
      - high
-     - NMOS-heavy n2 to n3 inverter, wider D0 and MP1, and a sizing study that starts at ss, 1.08 V, -40 C. The locked specification holds both shifters at -40 C.
+     - NMOS-heavy n2 to n3 inverter and a sizing study that starts at ss, 1.08 V, -40 C. The study widened D0 to 20 um, narrowed MP1 to 1 um, doubled MN0 and lengthened the keeper MP0 to 0.3 um. The locked specification holds both shifters at -40 C.
      - ``make study`` (``doc/reports/shifter_study.txt``): the first sizing does not switch at slow -40 C, and the chosen one (D0 20 um, MP1 1 um, MN0 2 um, MP0 0.3 um long) rises in 904 ps there. The rows rsc_delay, rsc_delay_cold and rsc_vin_min_cold are met on the schematics in ``signoff run`` (their ``/schematic`` items), and ``make corners`` runs slow -40 C. On the extracted netlists the rows stay pending until the layout is drawn
    * - 2
      - A contact-pitch check that grows each contact by half the pitch passes every 0.505 um case; one that grows contacts only along the ring flags every legal ring.

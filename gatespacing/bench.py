@@ -26,6 +26,8 @@ FIGURES = (tuple(f"{p}_{f}" for p in PREFIXES for f in SHIFTER_FIGURES + EDGES) 
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^(Error|ERROR|Warning from checkvalid)|\bfatal\b|not available or has zero length")
 MOS_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+# the specification's lowest temperature, where every shifter must switch from the DC state too
+COLDEST = -40
 
 
 class BenchError(Exception):
@@ -42,7 +44,6 @@ class Condition:
     res: str = "typ"
     cap: str = "typ"
     params: dict = field(default_factory=dict)
-    about: str = ""
 
 
 def _read_toml(path):
@@ -65,7 +66,6 @@ def conditions(library_file=LIBRARY_FILE, limits_file=LIMITS_FILE):
         corner = corners.get(entry.get("corner"))
         if not name or corner is None:
             raise BenchError(f"bench condition {entry!r} names no corner of {limits_file.name}")
-        params = dict(entry.get("params", {}))
         result[name] = Condition(
             name=name,
             process=entry.get("process", corner["process"]),
@@ -74,8 +74,7 @@ def conditions(library_file=LIBRARY_FILE, limits_file=LIMITS_FILE):
             temp=float(entry.get("temp", corner["temp"])),
             res=entry.get("res", corner.get("res", "typ")),
             cap=entry.get("cap", corner.get("cap", "typ")),
-            params=params,
-            about=entry.get("about", ""),
+            params=dict(entry.get("params", {})),
         )
         if result[name].vddl <= 0:
             raise BenchError(f"bench condition {name} has no VDDL")
@@ -238,7 +237,7 @@ def run_many(jobs, workers):
 
 def cold_failures(condition, figures):
     """Shifters that do not switch within the half period at a cold condition, from the DC state too."""
-    if condition.temp > -40:
+    if condition.temp > COLDEST:
         return []
     return [p for p in PREFIXES if f"{p}_vin_min_v" not in figures or f"{p}_delay_ps" not in figures]
 

@@ -48,7 +48,8 @@ def report(rows, conditions, title):
                 values = [format_value(figures.get(f"{p}_{f}")) for p in STUDIED for f in SHIFTER_FIGURES]
             lines.append(" ".join(f"{v:>15}" for v in [condition.name] + values))
         lines.append("")
-    lines.append("A dash is a figure that the bench does not print: the shifter did not switch within the half period.")
+    lines.append("A dash is a figure that the bench does not print: the shifter did not switch within the half period,"
+                 " or its output was off its rail at the end of a static hold.")
     return "\n".join(lines) + "\n"
 
 
@@ -72,6 +73,7 @@ def main(argv=None):
     print(f"study: {len(studied)} sizings at {len(conditions)} conditions, {args.jobs} runs at a time", file=sys.stderr)
     results = run_many(jobs, args.jobs)
 
+    folder.mkdir(parents=True, exist_ok=True)
     rows = []
     for index, (name, about, _) in enumerate(studied):
         rows.append((name, about, results[index * len(conditions):(index + 1) * len(conditions)]))
