@@ -85,7 +85,7 @@ static_na      the larger supply current of the two input states, each read over
 
 It also prints ``delay_ratio`` (rsc over bm), ``energy_ratio`` (rsc over bm) and ``static_ratio`` (bm over rsc), but only where both figures exist, and the three edges behind each delay (``rise_dc_ps``, ``rise_cycle_ps``, ``fall_cycle_ps``).
 
-Each run starts with A high at its DC operating point, falls 1 ns later and then runs three cycles of 100 MHz with 100 ps ramps. A high input held for microseconds lets n1 of rsc-ls sag far below its level in the cycle, and a transient cannot wait the 200 us that this takes at -40 C, so the operating point stands in for the long hold. ``.nodeset`` sets n2, n3, n4 and Y of each rsc cell, and l, r and Y of ls_bm_x1, to the state that A high gives, because a bare operating point can land on a false state of the n2, n3, MP0 loop or of the latch. A shifter whose output does not start within 10% of VSS is rejected and prints no delay. A shifter switches when its output is within 10% of VDD somewhere in the half period after the first edge and in the last low half period, within 10% of VSS in the last high half period, and past half of VDD at the start of each last half period. Every judgement is taken from a windowed maximum, minimum or point value, so no measure can fail, and a delay is measured only on a shifter that switched.
+Each run starts with A high at its DC operating point, falls 1 ns later and then runs three cycles of 100 MHz with 100 ps ramps. A high input held for a long time lets n1 of rsc-ls sag below its level in the cycle, and a transient cannot wait the 200 us or so that this takes at -40 C, so the operating point stands in for the long hold. ``.nodeset`` sets n2, n3, n4 and Y of each rsc cell, and l, r and Y of ls_bm_x1, to the state that A high gives, because a bare operating point can land on a false state of the n2, n3, MP0 loop or of the latch. A shifter whose output does not start within 10% of VSS is rejected and prints no delay. A shifter switches when its output is within 10% of VDD somewhere in the half period after the first edge and in the last low half period, within 10% of VSS in the last high half period, and past half of VDD at the start of each last half period. Every judgement is taken from a windowed maximum, minimum or point value, so no measure can fail, and a delay is measured only on a shifter that switched.
 
 The first run is at the corner's VDDL and gives delay and energy. The input sweep then rises from 0.45 V in 50 mV steps. A shifter that first switches at a step is refined in 10 mV steps inside that step, and the sweep stops once all three have switched, or after 1.20 V. In the sweep, VDDL of ls_bm_x1 equals the input high level at every step, as a real low-voltage domain would. The static run holds A low and then high for 2 us each, and a shifter whose output is not within 10% of the expected rail at the end of a hold prints no static figure. The deck integrates with Gear's method, because trapezoidal ringing in the supply currents is larger than the nanoampere static figures.
 
