@@ -46,7 +46,7 @@ class Condition:
     params: dict = field(default_factory=dict)
 
 
-def _read_toml(path):
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -56,8 +56,8 @@ def _read_toml(path):
 
 def conditions(library_file=LIBRARY_FILE, limits_file=LIMITS_FILE):
     """Bench conditions of rules/library.toml, each built on a corner of the specification."""
-    corners = {c["name"]: c for c in _read_toml(limits_file).get("corner", [])}
-    entries = _read_toml(library_file).get("bench", {}).get("condition", [])
+    corners = {c["name"]: c for c in read_toml(limits_file).get("corner", [])}
+    entries = read_toml(library_file).get("bench", {}).get("condition", [])
     if not entries:
         raise BenchError(f"{library_file} states no [[bench.condition]]")
     result = {}
@@ -84,7 +84,7 @@ def conditions(library_file=LIBRARY_FILE, limits_file=LIMITS_FILE):
 
 
 def condition_set(set_name, library_file=LIBRARY_FILE):
-    names = _read_toml(library_file).get("bench", {}).get(set_name)
+    names = read_toml(library_file).get("bench", {}).get(set_name)
     if not names:
         raise BenchError(f"{library_file} has no bench list {set_name}")
     table = conditions(library_file)

@@ -4,11 +4,10 @@ import argparse
 import csv
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from .bench import (CELLS, PREFIXES, SHIFTER_FIGURES, BenchError, cell_netlists, condition_set,
-                    format_value, run_many)
+                    format_value, read_toml, run_many)
 from .template import ROOT
 
 STUDY_FILE = ROOT / "benches" / "shifter_study.toml"
@@ -16,11 +15,7 @@ STUDIED = ("rsc", "rsc4")
 
 
 def variants(path=STUDY_FILE):
-    try:
-        with open(path, "rb") as handle:
-            entries = tomllib.load(handle).get("variant", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
+    entries = read_toml(path).get("variant", [])
     if not entries:
         raise BenchError(f"{path} has no [[variant]]")
     result = []
