@@ -48,7 +48,8 @@ qa-stdcell: build/qa/stdcell_guard_ring.txt
 bench:
 	$(SIGNOFF) sim signoff/gatespacing.toml shifter --schematic
 
-# Shifter bench at slow and fast -40 C, slow 150 C and the paper's own conditions
+# Shifter bench at the conditions of rules/library.toml: both corners, slow and fast -40 C, slow 150 C
+# and the paper's own conditions
 corners: build/.deps
 	$(PYTHON) -m gatespacing.bench --set corners --netlist $(CORNERS_NETLIST) --folder build/corners \
 	    --csv build/corners/shifter.csv --table build/corners/shifter.txt
