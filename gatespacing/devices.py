@@ -68,10 +68,10 @@ def contact_positions(start, end, pitch, least):
     return centres
 
 
-def via1(canvas, rules, x, y, metal1_long="y", metal2_long="y"):
-    """Via1 with its Metal1 and Metal2 landings; each landing has its end cap along its long axis."""
+def via1_boxes(rules, x, y, metal1_long="y", metal2_long="y"):
+    """Boxes of a Via1 and its landings, by layer; each landing has its end cap along its long axis."""
     half = rules.V1_a / 2
-    canvas.rect("Via1", x - half, y - half, x + half, y + half)
+    boxes = [("Via1", (x - half, y - half, x + half, y + half))]
     for layer, side, cap, long_axis in (
         ("Metal1", rules.V1_c, rules.V1_c1, metal1_long),
         ("Metal2", rules.Vn_c, rules.Vn_c1, metal2_long),
@@ -79,9 +79,16 @@ def via1(canvas, rules, x, y, metal1_long="y", metal2_long="y"):
         across = half + side
         along = half + cap
         if long_axis == "y":
-            canvas.rect(layer, x - across, y - along, x + across, y + along)
+            boxes.append((layer, (x - across, y - along, x + across, y + along)))
         else:
-            canvas.rect(layer, x - along, y - across, x + along, y + across)
+            boxes.append((layer, (x - along, y - across, x + along, y + across)))
+    return [(layer, tuple(snap(v) for v in box)) for layer, box in boxes]
+
+
+def via1(canvas, rules, x, y, metal1_long="y", metal2_long="y"):
+    """Via1 with its Metal1 and Metal2 landings."""
+    for layer, box in via1_boxes(rules, x, y, metal1_long, metal2_long):
+        canvas.rect(layer, *box)
 
 
 @dataclass
@@ -236,3 +243,134 @@ def ring(canvas, rules, template, kind, box, width=None, pitch=None):
     canvas.frame("Metal1", (left - side, bottom - cap, right + side, top + cap),
                  (left + side, bottom + cap, right - side, top - cap))
     return Ring(kind, snap(left), snap(bottom), snap(right), snap(top), cap)
+
+
+@dataclass
+class Segment:
+    """Diffusion between two contacted columns, crossed by gates of one width: (x, length, group) each."""
+
+    left: float
+    right: float
+    width: float
+    gates: list
+
+
+@dataclass
+class Column:
+    x: float
+    contacts: list
+    metal: tuple
+
+
+@dataclass
+class Pad:
+    x: float
+    y: float
+    metal: tuple
+
+
+@dataclass
+class Strip:
+    kind: str
+    columns: dict
+    pads: dict
+    gates: list
+
+
+def _column_contacts(rules, width):
+    """Contact centres of a column, as distances from the Activ edge on the pad side."""
+    contact = rules.Cnt_a
+    square = contact + 2 * rules.Cnt_c
+    if width < square - 1e-9:
+        return [square / 2]
+    rows, first, _, _ = _contact_rows(rules, width)
+    return [first + contact / 2 + k * (contact + rules.Cnt_b) for k in range(rows)]
+
+
+def strip(canvas, rules, kind, pad_side, edge, pad_y, segments, pads, gate_space):
+    """Draw one Activ strip of contacted columns and vertical gates, with a poly pad for each gate group.
+
+    The Activ starts at edge on the pad side. Below the contact size a segment narrows between contact
+    squares, as the kit's own devices are drawn. Gates of one group are joined by a poly bar at pad_y.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise DrawError(f"unknown device kind {kind}")
+    if pad_side not in ("top", "bottom"):
+        raise DrawError(f"pad side {pad_side} is neither top nor bottom")
+    sign = 1 if pad_side == "bottom" else -1
+    contact = rules.Cnt_a
+    square = contact + 2 * rules.Cnt_c
+    half_square = square / 2
+
+    def span(near, far):
+        a, b = edge + sign * near, edge + sign * far
+        return (min(a, b), max(a, b))
+
+    # Diffusion, and the channel of each gate
+    gates = []
+    widths = {}
+    for segment in segments:
+        if segment.right <= segment.left or segment.width < rules.Act_a - 1e-9:
+            raise DrawError(f"{kind} segment {segment} is empty or narrower than Activ allows")
+        if segment.width < square - 1e-9:
+            low, high = span((square - segment.width) / 2, (square + segment.width) / 2)
+            canvas.rect("Activ", segment.left, low, segment.right, high)
+            for x in (segment.left, segment.right):
+                low_square, high_square = span(0, square)
+                canvas.rect("Activ", x - half_square, low_square, x + half_square, high_square)
+            clearance = half_square + rules.Gat_d
+        else:
+            low, high = span(0, segment.width)
+            canvas.rect("Activ", segment.left - half_square, low, segment.right + half_square, high)
+            clearance = contact / 2 + rules.Cnt_f
+        for x in (segment.left, segment.right):
+            widths[x] = min(widths.get(x, segment.width), segment.width)
+        xs = sorted(g[0] for g in segment.gates)
+        for x, length, group in segment.gates:
+            if x - length / 2 - segment.left < clearance - 1e-9 or segment.right - x - length / 2 < clearance - 1e-9:
+                raise DrawError(f"{kind} gate at x = {x} comes too close to a contact")
+            gates.append((x, length, group, low, high))
+        for a, b in zip(xs, xs[1:]):
+            lengths = {g[0]: g[1] for g in segment.gates}
+            if b - lengths[b] / 2 - (a + lengths[a] / 2) < gate_space - 1e-9:
+                raise DrawError(f"{kind} gates at x = {a} and {b} are closer than {gate_space}")
+
+    # Contacted columns
+    columns = {}
+    least_metal = rules.M1_d / contact
+    for x in sorted(widths):
+        centres = [snap(edge + sign * d) for d in _column_contacts(rules, widths[x])]
+        for y in centres:
+            canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
+        bottom = min(centres) - contact / 2 - rules.M1_c1
+        top = max(centres) + contact / 2 + rules.M1_c1
+        shortfall = least_metal - (top - bottom)
+        if shortfall > 0:
+            grow = snap(shortfall / 2 + GRID)
+            bottom, top = bottom - grow, top + grow
+        metal = canvas.rect("Metal1", x - contact / 2 - rules.M1_c, bottom, x + contact / 2 + rules.M1_c, top)
+        columns[x] = Column(x, sorted(centres), metal)
+
+    # Gate poly and the pads
+    pad_half = contact / 2 + rules.Cnt_d
+    metal_half = pad_metal_half(rules)
+    placed = {}
+    for group, pad_x in pads.items():
+        members = [g for g in gates if g[2] == group]
+        if not members:
+            raise DrawError(f"{kind} pad for gate group {group} has no gate")
+        if sign * (edge - pad_y) < rules.Cnt_e + contact / 2 - 1e-9 or sign * (edge - pad_y) < pad_half + rules.Gat_d - 1e-9:
+            raise DrawError(f"{kind} pad at y = {pad_y} comes too close to the Activ edge at {edge}")
+        left = min([g[0] - g[1] / 2 for g in members] + [pad_x - pad_half])
+        right = max([g[0] + g[1] / 2 for g in members] + [pad_x + pad_half])
+        canvas.rect("GatPoly", left, pad_y - pad_half, right, pad_y + pad_half)
+        for x, length, _, low, high in members:
+            far = high + rules.Gat_c if sign > 0 else low - rules.Gat_c
+            canvas.rect("GatPoly", x - length / 2, min(pad_y, far), x + length / 2, max(pad_y, far))
+        canvas.rect("Cont", pad_x - contact / 2, pad_y - contact / 2, pad_x + contact / 2, pad_y + contact / 2)
+        metal = canvas.rect("Metal1", pad_x - metal_half, pad_y - metal_half, pad_x + metal_half, pad_y + metal_half)
+        placed[group] = Pad(snap(pad_x), snap(pad_y), metal)
+    missing = {g[2] for g in gates} - set(pads)
+    if missing:
+        raise DrawError(f"{kind} gate groups {sorted(missing)} have no pad")
+    return Strip(kind, columns, placed, [(g[0], g[1], g[2]) for g in gates])
