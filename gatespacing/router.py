@@ -1,0 +1,293 @@
+"""Channel router on Metal1 trunks and Metal2 branches"""
+
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from .devices import via1_boxes
+from .template import snap
+
+
+class RouteError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A terminal that a branch leaves from: below the channel's trunks (bottom) or above them (top)."""
+
+    net: str
+    x: float
+    y: float
+    side: str
+    metal1_long: str = "y"
+
+
+@dataclass(frozen=True)
+class Track:
+    """A row for trunks; a fixed track already carries its net, such as a ring side on a supply."""
+
+    y: float
+    net: str = None
+
+
+@dataclass
+class Channel:
+    first: float
+    pitch: float
+    count: int
+    tracks: list
+    obstacles: list = field(default_factory=list)
+
+
+@dataclass
+class Subnet:
+    net: str
+    left: int
+    right: int
+
+    @property
+    def name(self):
+        return f"{self.net}[{self.left}:{self.right}]"
+
+
+@dataclass
+class Routing:
+    tracks: dict
+    shapes: list
+    vias: list
+    passes: int
+
+    def boxes(self, rules):
+        """Every drawn box as (net, layer, box), via landings included."""
+        found = [(net, layer, box) for net, layer, box in self.shapes]
+        for net, x, y, metal1_long, metal2_long in self.vias:
+            found += [(net, layer, box) for layer, box in via1_boxes(rules, x, y, metal1_long, metal2_long)]
+        return found
+
+    def draw(self, canvas, rules):
+        for _, layer, box in self.shapes:
+            canvas.rect(layer, *box)
+        for _, x, y, metal1_long, metal2_long in self.vias:
+            for layer, box in via1_boxes(rules, x, y, metal1_long, metal2_long):
+                canvas.rect(layer, *box)
+
+
+def _column(channel, x):
+    steps = (x - channel.first) / channel.pitch
+    index = round(steps)
+    if abs(steps - index) > 1e-6 or not 0 <= index < channel.count:
+        raise RouteError(f"pin at x = {x} is off the column grid ({channel.first} + k * {channel.pitch}, "
+                         f"k below {channel.count})")
+    return index
+
+
+def _apart(a, b, gap):
+    """True if boxes a and b are at least gap apart in x or in y."""
+    return (a[2] + gap <= b[0] + 1e-9 or b[2] + gap <= a[0] + 1e-9
+            or a[3] + gap <= b[1] + 1e-9 or b[3] + gap <= a[1] + 1e-9)
+
+
+class Router:
+    def __init__(self, rules, channel, pins):
+        self.rules = rules
+        self.channel = channel
+        self.half_via = rules.V1_a / 2
+        self.trunk_half = snap(self.half_via + rules.V1_c)
+        self.trunk_cap = snap(self.half_via + rules.V1_c1)
+        self.branch_half = snap(rules.Mn_a / 2)
+        self.fixed = {t.net: t.y for t in channel.tracks if t.net}
+        self.free = sorted((t.y for t in channel.tracks if not t.net), reverse=True)
+        self.pins = {}
+        for pin in sorted(pins, key=lambda p: (p.net, p.x, p.side)):
+            if pin.side not in ("bottom", "top"):
+                raise RouteError(f"pin of {pin.net} at x = {pin.x} has side {pin.side!r}, not bottom or top")
+            key = (_column(channel, pin.x), pin.side)
+            if key in self.pins:
+                raise RouteError(f"nets {self.pins[key].net} and {pin.net} both have a {pin.side} pin "
+                                 f"at x = {pin.x}")
+            self.pins[key] = pin
+        self.nets = sorted({p.net for p in self.pins.values()})
+        for net in self.nets:
+            count = sum(1 for p in self.pins.values() if p.net == net)
+            if count < 2 and net not in self.fixed:
+                raise RouteError(f"net {net} has one pin and no fixed track")
+        self.obstacles = list(channel.obstacles)
+        for (column, _), pin in self.pins.items():
+            self.obstacles += [box for layer, box in via1_boxes(rules, self.x(column), pin.y, pin.metal1_long)
+                               if layer == "Metal1"]
+
+    def x(self, column):
+        return snap(self.channel.first + column * self.channel.pitch)
+
+    def columns(self, net):
+        return sorted({c for (c, _), p in self.pins.items() if p.net == net})
+
+    # Subnets and their vertical constraints
+    def subnets(self, doglegs):
+        found = []
+        for net in self.nets:
+            if net in self.fixed:
+                continue
+            columns = self.columns(net)
+            if len(columns) == 1:
+                sides = {s for (c, s), p in self.pins.items() if p.net == net}
+                if sides != {"bottom", "top"}:
+                    raise RouteError(f"net {net} has its pins in one column on one side")
+                continue
+            pairs = zip(columns, columns[1:]) if doglegs else [(columns[0], columns[-1])]
+            found += [Subnet(net, a, b) for a, b in pairs]
+        return found
+
+    def at(self, subnets, net, column):
+        """Names of what a net's branch at this column reaches: its subnets over the column, or its fixed track."""
+        if net in self.fixed:
+            return [f"fixed:{net}"]
+        return [s.name for s in subnets if s.net == net and s.left <= column <= s.right]
+
+    def constraints(self, subnets):
+        graph = nx.DiGraph()
+        graph.add_nodes_from(s.name for s in subnets)
+        graph.add_nodes_from(f"fixed:{net}" for net in self.fixed)
+        for column in range(self.channel.count):
+            top, bottom = self.pins.get((column, "top")), self.pins.get((column, "bottom"))
+            if top and bottom and top.net != bottom.net:
+                for upper in self.at(subnets, top.net, column):
+                    for lower in self.at(subnets, bottom.net, column):
+                        graph.add_edge(upper, lower)
+        return graph
+
+    def blocked(self, subnet, y):
+        x0 = self.x(subnet.left) - self.trunk_cap
+        x1 = self.x(subnet.right) + self.trunk_cap
+        trunk = (x0, y - self.trunk_half, x1, y + self.trunk_half)
+        return any(not _apart(trunk, box, self.rules.M1_b) for box in self.obstacles)
+
+    def allowed(self, subnet, y):
+        """A trunk lies above the bottom pins and below the top pins that it serves."""
+        for column in (subnet.left, subnet.right):
+            for side in ("bottom", "top"):
+                pin = self.pins.get((column, side))
+                if pin and pin.net == subnet.net and (y <= pin.y if side == "bottom" else y >= pin.y):
+                    return False
+        return not self.blocked(subnet, y)
+
+    # Left-edge assignment, one pass for each free track from the top down
+    def assign(self, subnets, graph):
+        if not nx.is_directed_acyclic_graph(graph):
+            cycle = nx.find_cycle(graph)
+            nets = sorted({name.split("[")[0].removeprefix("fixed:") for edge in cycle for name in edge})
+            raise RouteError(f"vertical constraints form a cycle among nets {', '.join(nets)}")
+        placed = {f"fixed:{net}": y for net, y in self.fixed.items()}
+        by_name = {s.name: s for s in subnets}
+        passes = 0
+        for y in self.free:
+            passes += 1
+            ready = []
+            for s in subnets:
+                if s.name in placed:
+                    continue
+                above = list(graph.predecessors(s.name))
+                below = list(graph.successors(s.name))
+                if any(u not in placed or placed[u] <= y for u in above):
+                    continue
+                if any(v in placed and placed[v] >= y for v in below):
+                    continue
+                if self.allowed(s, y):
+                    ready.append(s)
+            last = None
+            for s in sorted(ready, key=lambda s: (s.left, s.right, s.net)):
+                if last is not None:
+                    gap = 0 if last.net == s.net else 2
+                    if s.left < last.right + gap:
+                        continue
+                placed[s.name] = y
+                last = s
+            if all(s.name in placed for s in subnets):
+                break
+        missing = [by_name[n] for n in by_name if n not in placed]
+        return {n: placed[n] for n in by_name if n in placed}, missing, passes
+
+    def route(self):
+        attempts = []
+        for doglegs in (False, True):
+            subnets = self.subnets(doglegs)
+            graph = self.constraints(subnets)
+            try:
+                placed, missing, passes = self.assign(subnets, graph)
+            except RouteError as error:
+                attempts.append(str(error))
+                continue
+            if not missing:
+                return self.shapes(subnets, placed, passes)
+            nets = sorted({s.net for s in missing})
+            attempts.append(f"nets {', '.join(nets)} did not fit in {len(self.free)} tracks")
+        raise RouteError("; then with doglegs, ".join(attempts))
+
+    # Shapes
+    def shapes(self, subnets, placed, passes):
+        shapes, vias = [], []
+        for s in subnets:
+            y = placed[s.name]
+            shapes.append((s.net, "Metal1", (self.x(s.left) - self.trunk_cap, y - self.trunk_half,
+                                             self.x(s.right) + self.trunk_cap, y + self.trunk_half)))
+        for net in self.nets:
+            for column in self.columns(net):
+                x = self.x(column)
+                ends = []
+                for side in ("bottom", "top"):
+                    pin = self.pins.get((column, side))
+                    if pin and pin.net == net:
+                        vias.append((net, x, pin.y, pin.metal1_long, "y"))
+                        ends.append(pin.y)
+                reached = [self.fixed[net]] if net in self.fixed else [placed[n] for n in self.at(subnets, net, column)]
+                for y in sorted(set(reached)):
+                    vias.append((net, x, y, "x", "x"))
+                ends += reached
+                shapes.append((net, "Metal2", self.branch(x, ends, column, net)))
+
+            # Join pads of one trunk on neighbouring columns, which would stand too close apart
+            for y in sorted({placed[s.name] for s in subnets if s.net == net} | ({self.fixed[net]} if net in self.fixed else set())):
+                columns = sorted(c for c in self.columns(net) if y in self.reach(subnets, placed, net, c))
+                for a, b in zip(columns, columns[1:]):
+                    if b == a + 1:
+                        shapes.append((net, "Metal2", (self.x(a), y - self.branch_half, self.x(b), y + self.branch_half)))
+        routing = Routing(placed, shapes, vias, passes)
+        self.check(routing)
+        return routing
+
+    def reach(self, subnets, placed, net, column):
+        if net in self.fixed:
+            return [self.fixed[net]]
+        return [placed[n] for n in self.at(subnets, net, column)]
+
+    def branch(self, x, ends, column, net):
+        low, high = min(ends), max(ends)
+        pins = [p for (c, _), p in self.pins.items() if c == column and p.net == net]
+        least = self.rules.Mn_d / (2 * self.branch_half)
+        shortfall = least - (high - low + 2 * (self.half_via + self.rules.Vn_c1))
+        if shortfall > 0:
+            # Lengthen a short branch past its pin, away from the trunks
+            grow = snap(shortfall + 0.005)
+            if any(p.side == "bottom" for p in pins):
+                low -= grow
+            else:
+                high += grow
+        return (x - self.branch_half, low, x + self.branch_half, high)
+
+    def check(self, routing):
+        """Refuse a result in which two nets touch or come closer than the layer's spacing."""
+        spacing = {"Metal1": self.rules.M1_b, "Metal2": self.rules.Mn_b, "Via1": self.rules.V1_b}
+        boxes = routing.boxes(self.rules)
+        clashes = set()
+        for i, (net_a, layer_a, a) in enumerate(boxes):
+            for net_b, layer_b, b in boxes[i + 1:]:
+                if layer_a == layer_b and net_a != net_b and not _apart(a, b, spacing[layer_a]):
+                    clashes.add(tuple(sorted((net_a, net_b))) + (layer_a,))
+        if clashes:
+            raise RouteError("routed nets come too close: " +
+                             ", ".join(f"{a} and {b} on {layer}" for a, b, layer in sorted(clashes)))
+
+
+def route(rules, channel, pins):
+    return Router(rules, channel, pins).route()
