@@ -22,6 +22,8 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 
-view.zoom_box(pya.DBox(-0.6, -0.6, 3.0, 8.2))
-view.save_image(png, 360, 800)
+# Frame the slice with a margin, at about 100 pixels per um
+box = view.active_cellview().cell.dbbox().enlarged(0.6, 0.6)
+view.zoom_box(box)
+view.save_image(png, round(box.width() * 100), round(box.height() * 100))
 print(f"render: wrote {png}")
