@@ -93,7 +93,7 @@ def via1(canvas, rules, x, y, metal1_long="y", metal2_long="y"):
 
 @dataclass
 class Ring:
-    """A drawn ring: its contact centre line and the half width of its Metal1 on the top and bottom sides."""
+    """A drawn ring: its contact centre line, and how far its Metal1 reaches out from and in from that line."""
 
     kind: str
     left: float
@@ -101,6 +101,7 @@ class Ring:
     right: float
     top: float
     metal_cap: float
+    metal_inner: float
 
 
 @dataclass
@@ -132,6 +133,11 @@ def _contact_rows(rules, width):
 def pad_metal_half(rules):
     """Half the side of a poly pad's square Metal1, large enough for the kit's least Metal1 area."""
     return snap(math.sqrt(rules.M1_d) / 2 + 0.01)
+
+
+def least_pad_half(rules):
+    """Half the side of the least square Metal1 pad that holds the kit's least Metal1 area."""
+    return snap(math.sqrt(rules.M1_d) / 2 + GRID)
 
 
 def pad_offset(rules, width):
@@ -237,12 +243,13 @@ def ring(canvas, rules, template, kind, box, width=None, pitch=None):
         canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
 
     # Metal1 over the contacts. The sides along the slice edges stay at the contact width so that
-    # abutted rings keep Metal1 spacing; the other two carry the end cap that corner contacts need.
+    # abutted rings keep Metal1 spacing; the other two carry, on their outer edge only, the end cap
+    # that corner contacts need.
     side = contact / 2 + rules.M1_c
     cap = contact / 2 + rules.M1_c1
     canvas.frame("Metal1", (left - side, bottom - cap, right + side, top + cap),
-                 (left + side, bottom + cap, right - side, top - cap))
-    return Ring(kind, snap(left), snap(bottom), snap(right), snap(top), cap)
+                 (left + side, bottom + side, right - side, top - side))
+    return Ring(kind, snap(left), snap(bottom), snap(right), snap(top), cap, side)
 
 
 @dataclass
@@ -277,61 +284,68 @@ class Strip:
     gates: list
 
 
-def _column_contacts(rules, width):
+def column_contacts(rules, width):
     """Contact centres of a column, as distances from the Activ edge on the pad side."""
     contact = rules.Cnt_a
     square = contact + 2 * rules.Cnt_c
     if width < square - 1e-9:
         return [square / 2]
     rows, first, _, _ = _contact_rows(rules, width)
-    return [first + contact / 2 + k * (contact + rules.Cnt_b) for k in range(rows)]
+    start = snap(first + contact / 2)
+    return [snap(start + k * (contact + rules.Cnt_b)) for k in range(rows)]
 
 
-def strip(canvas, rules, kind, pad_side, edge, pad_y, segments, pads, gate_space):
+def strip(canvas, rules, kind, pad_side, base, limit, segments, pads, gate_space):
     """Draw one Activ strip of contacted columns and vertical gates, with a poly pad for each gate group.
 
-    The Activ starts at edge on the pad side. Below the contact size a segment narrows between contact
-    squares, as the kit's own devices are drawn. Gates of one group are joined by a poly bar at pad_y.
+    The Activ starts at base, on the side away from the pads. Below the contact size a segment narrows
+    between contact squares, as the kit's own devices are drawn. Gates of one group are joined by a
+    poly bar beside the strip, whose pad centre may reach limit and no farther.
     """
     if kind not in ("nmos", "pmos"):
         raise DrawError(f"unknown device kind {kind}")
     if pad_side not in ("top", "bottom"):
         raise DrawError(f"pad side {pad_side} is neither top nor bottom")
-    sign = 1 if pad_side == "bottom" else -1
+    sign = 1 if pad_side == "top" else -1
     contact = rules.Cnt_a
     square = contact + 2 * rules.Cnt_c
     half_square = square / 2
 
     def span(near, far):
-        a, b = edge + sign * near, edge + sign * far
+        a, b = base + sign * near, base + sign * far
         return (min(a, b), max(a, b))
 
     # Diffusion, and the channel of each gate
     gates = []
     widths = {}
+    extents = []
+    reach = max(rules.Cnt_e + contact / 2, contact / 2 + rules.Cnt_d + rules.Gat_d)
     for segment in segments:
         if segment.right <= segment.left or segment.width < rules.Act_a - 1e-9:
             raise DrawError(f"{kind} segment {segment} is empty or narrower than Activ allows")
         if segment.width < square - 1e-9:
             low, high = span((square - segment.width) / 2, (square + segment.width) / 2)
             canvas.rect("Activ", segment.left, low, segment.right, high)
+            square_low, square_high = span(0, square)
             for x in (segment.left, segment.right):
-                low_square, high_square = span(0, square)
-                canvas.rect("Activ", x - half_square, low_square, x + half_square, high_square)
+                canvas.rect("Activ", x - half_square, square_low, x + half_square, square_high)
             clearance = half_square + rules.Gat_d
+            extents.append(((segment.left - half_square, segment.right + half_square), square))
         else:
             low, high = span(0, segment.width)
             canvas.rect("Activ", segment.left - half_square, low, segment.right + half_square, high)
             clearance = contact / 2 + rules.Cnt_f
+            extents.append(((segment.left - half_square, segment.right + half_square), segment.width))
+        # A column between segments takes the contacts of the wider one, whose Activ covers it whole
         for x in (segment.left, segment.right):
-            widths[x] = min(widths.get(x, segment.width), segment.width)
-        xs = sorted(g[0] for g in segment.gates)
+            widths[x] = max(widths.get(x, segment.width), segment.width)
+        lengths = {g[0]: g[1] for g in segment.gates}
+        xs = sorted(lengths)
         for x, length, group in segment.gates:
             if x - length / 2 - segment.left < clearance - 1e-9 or segment.right - x - length / 2 < clearance - 1e-9:
                 raise DrawError(f"{kind} gate at x = {x} comes too close to a contact")
             gates.append((x, length, group, low, high))
         for a, b in zip(xs, xs[1:]):
-            lengths = {g[0]: g[1] for g in segment.gates}
             if b - lengths[b] / 2 - (a + lengths[a] / 2) < gate_space - 1e-9:
                 raise DrawError(f"{kind} gates at x = {a} and {b} are closer than {gate_space}")
 
@@ -339,7 +353,7 @@ def strip(canvas, rules, kind, pad_side, edge, pad_y, segments, pads, gate_space
     columns = {}
     least_metal = rules.M1_d / contact
     for x in sorted(widths):
-        centres = [snap(edge + sign * d) for d in _column_contacts(rules, widths[x])]
+        centres = [snap(base + sign * d) for d in column_contacts(rules, widths[x])]
         for y in centres:
             canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
         bottom = min(centres) - contact / 2 - rules.M1_c1
@@ -351,21 +365,23 @@ def strip(canvas, rules, kind, pad_side, edge, pad_y, segments, pads, gate_space
         metal = canvas.rect("Metal1", x - contact / 2 - rules.M1_c, bottom, x + contact / 2 + rules.M1_c, top)
         columns[x] = Column(x, sorted(centres), metal)
 
-    # Gate poly and the pads
+    # Gate poly, and each group's pad just beyond the Activ that its bar passes
     pad_half = contact / 2 + rules.Cnt_d
-    metal_half = pad_metal_half(rules)
+    metal_half = least_pad_half(rules)
     placed = {}
     for group, pad_x in pads.items():
         members = [g for g in gates if g[2] == group]
         if not members:
             raise DrawError(f"{kind} pad for gate group {group} has no gate")
-        if sign * (edge - pad_y) < rules.Cnt_e + contact / 2 - 1e-9 or sign * (edge - pad_y) < pad_half + rules.Gat_d - 1e-9:
-            raise DrawError(f"{kind} pad at y = {pad_y} comes too close to the Activ edge at {edge}")
         left = min([g[0] - g[1] / 2 for g in members] + [pad_x - pad_half])
         right = max([g[0] + g[1] / 2 for g in members] + [pad_x + pad_half])
+        under = [w for (x0, x1), w in extents if x0 < right + rules.Gat_d and left - rules.Gat_d < x1]
+        pad_y = snap(base + sign * (max(under) + reach))
+        if sign * (pad_y - limit) > 1e-9:
+            raise DrawError(f"{kind} pad of {group} at y = {pad_y} passes the limit {limit}")
         canvas.rect("GatPoly", left, pad_y - pad_half, right, pad_y + pad_half)
         for x, length, _, low, high in members:
-            far = high + rules.Gat_c if sign > 0 else low - rules.Gat_c
+            far = low - rules.Gat_c if sign > 0 else high + rules.Gat_c
             canvas.rect("GatPoly", x - length / 2, min(pad_y, far), x + length / 2, max(pad_y, far))
         canvas.rect("Cont", pad_x - contact / 2, pad_y - contact / 2, pad_x + contact / 2, pad_y + contact / 2)
         metal = canvas.rect("Metal1", pad_x - metal_half, pad_y - metal_half, pad_x + metal_half, pad_y + metal_half)

@@ -8,6 +8,10 @@ from .devices import via1_boxes
 from .template import snap
 
 
+# Assignment steps before the router gives up
+STEPS = 20000
+
+
 class RouteError(Exception):
     pass
 
@@ -56,7 +60,7 @@ class Routing:
     tracks: dict
     shapes: list
     vias: list
-    passes: int
+    steps: int
 
     def boxes(self, rules):
         """Every drawn box as (net, layer, box), via landings included."""
@@ -172,41 +176,61 @@ class Router:
                     return False
         return not self.blocked(subnet, y)
 
-    # Left-edge assignment, one pass for each free track from the top down
+    def length(self, subnet, y):
+        """Metal2 that a trunk at y needs to reach the pins at its ends."""
+        return sum(abs(self.pins[(c, side)].y - y) for c in (subnet.left, subnet.right) for side in ("bottom", "top")
+                   if (c, side) in self.pins and self.pins[(c, side)].net == subnet.net)
+
+    def fits(self, subnet, y, placed, by_name, graph):
+        for other in graph.predecessors(subnet.name):
+            if other in placed and placed[other] <= y:
+                return False
+        for other in graph.successors(subnet.name):
+            if other in placed and placed[other] >= y:
+                return False
+        for name, other_y in placed.items():
+            other = by_name.get(name)
+            if other and other_y == y:
+                gap = 0 if other.net == subnet.net else 2
+                if other.left < subnet.right + gap and subnet.left < other.right + gap:
+                    return False
+        return True
+
+    # Assignment in left-edge order, each subnet trying the tracks nearest its pins first, with backtracking
+    # bounded by a count of steps
     def assign(self, subnets, graph):
         if not nx.is_directed_acyclic_graph(graph):
             cycle = nx.find_cycle(graph)
             nets = sorted({name.split("[")[0].removeprefix("fixed:") for edge in cycle for name in edge})
             raise RouteError(f"vertical constraints form a cycle among nets {', '.join(nets)}")
-        placed = {f"fixed:{net}": y for net, y in self.fixed.items()}
+        order = sorted(subnets, key=lambda s: (s.left, s.right, s.net))
         by_name = {s.name: s for s in subnets}
-        passes = 0
-        for y in self.free:
-            passes += 1
-            ready = []
-            for s in subnets:
-                if s.name in placed:
-                    continue
-                above = list(graph.predecessors(s.name))
-                below = list(graph.successors(s.name))
-                if any(u not in placed or placed[u] <= y for u in above):
-                    continue
-                if any(v in placed and placed[v] >= y for v in below):
-                    continue
-                if self.allowed(s, y):
-                    ready.append(s)
-            last = None
-            for s in sorted(ready, key=lambda s: (s.left, s.right, s.net)):
-                if last is not None:
-                    gap = 0 if last.net == s.net else 2
-                    if s.left < last.right + gap:
-                        continue
-                placed[s.name] = y
-                last = s
-            if all(s.name in placed for s in subnets):
-                break
-        missing = [by_name[n] for n in by_name if n not in placed]
-        return {n: placed[n] for n in by_name if n in placed}, missing, passes
+        choices = {s.name: sorted((y for y in self.free if self.allowed(s, y)), key=lambda y: (self.length(s, y), -y))
+                   for s in order}
+        placed = {f"fixed:{net}": y for net, y in self.fixed.items()}
+        steps = 0
+        deepest = 0
+
+        def search(index):
+            nonlocal steps, deepest
+            deepest = max(deepest, index)
+            if index == len(order):
+                return True
+            subnet = order[index]
+            for y in choices[subnet.name]:
+                steps += 1
+                if steps > STEPS:
+                    return False
+                if self.fits(subnet, y, placed, by_name, graph):
+                    placed[subnet.name] = y
+                    if search(index + 1):
+                        return True
+                    del placed[subnet.name]
+            return False
+
+        if search(0):
+            return {s.name: placed[s.name] for s in order}, [], steps
+        return {}, [order[min(deepest, len(order) - 1)]], steps
 
     def route(self):
         attempts = []
@@ -214,18 +238,18 @@ class Router:
             subnets = self.subnets(doglegs)
             graph = self.constraints(subnets)
             try:
-                placed, missing, passes = self.assign(subnets, graph)
+                placed, missing, steps = self.assign(subnets, graph)
             except RouteError as error:
                 attempts.append(str(error))
                 continue
             if not missing:
-                return self.shapes(subnets, placed, passes)
+                return self.shapes(subnets, placed, steps)
             nets = sorted({s.net for s in missing})
-            attempts.append(f"nets {', '.join(nets)} did not fit in {len(self.free)} tracks")
+            attempts.append(f"nets {', '.join(nets)} did not fit in {len(self.free)} tracks within {STEPS} steps")
         raise RouteError("; then with doglegs, ".join(attempts))
 
     # Shapes
-    def shapes(self, subnets, placed, passes):
+    def shapes(self, subnets, placed, steps):
         shapes, vias = [], []
         for s in subnets:
             y = placed[s.name]
@@ -252,7 +276,7 @@ class Router:
                 for a, b in zip(columns, columns[1:]):
                     if b == a + 1:
                         shapes.append((net, "Metal2", (self.x(a), y - self.branch_half, self.x(b), y + self.branch_half)))
-        routing = Routing(placed, shapes, vias, passes)
+        routing = Routing(placed, shapes, vias, steps)
         self.check(routing)
         return routing
 

@@ -3,37 +3,49 @@
 import math
 from dataclasses import dataclass
 
-from ..devices import DrawError, Segment, _column_contacts, strip
+from ..devices import DrawError, Segment, column_contacts, least_pad_half, strip
 from ..router import Channel, Pin, Track, route
 from ..template import snap
 from .slice import SUPPLIES, Slice
 
 LENGTH = 0.13
 
-
 @dataclass
-class Gate:
+class Chain:
+    """Gates in series on uncontacted diffusion, as close as the stated gate spacing allows: MN5 to MN8."""
+
     net: str
+    count: int
     width: float
     length: float = LENGTH
 
 
-# Drawn sizes in um. A strip lists its column nets and gates in turn, one grid column each, so that every
-# terminal sits on a Metal2 track. Each PMOS strip starts the given columns right of the NMOS strip below it.
+@dataclass
+class Gate:
+    """A finger, with the grid columns from the contact before it and to the contact after it."""
+
+    net: str
+    width: float
+    length: float = LENGTH
+    before: int = 1
+    after: int = 1
+
+
+# Drawn sizes in um. A strip lists its column nets and gates in turn on grid columns, so that every terminal
+# sits on a Metal2 track. Strips start at the given column counted from the end of D0. Only D0 and MP1 pull
+# n2 up, so n2 is kept short, and a free column parts it from n3 where the two would run side by side.
 def rsc_x1():
     return {
         "diode": 20.0,
         "nmos": [
-            ["n5", Gate("A", 1.0), "n2", Gate("A", 1.0), "n5", Gate("n4", 1.0), "VSS", Gate("n4", 1.0), "n5"],
-            "string",
-            ["n3", Gate("n2", 1.0), "VSS", Gate("n3", 0.74), "Y"],
-            ["VSS", Gate("n3", 0.15), "n4"],
+            (0, ["n4", Gate("n3", 0.15), "VSS", Gate("n4", 2.0), "n5", Gate("A", 2.0), "n2"]),
+            (9, ["VSS", Gate("n2", 1.0, after=2), "n3"]),
+            (14, ["Y", Gate("n3", 0.74), "VSS", Chain("n3", 4, 0.15), "n5"]),
         ],
         "pmos": [
-            (0, ["n1", Gate("A", 1.0), "n2"]),
-            (1, ["n2", Gate("n3", 0.15, 0.30), "VDD"]),
-            (0, ["n3", Gate("n2", 0.30), "VDD", Gate("n3", 1.12), "Y"]),
-            (0, ["VDD", Gate("n3", 0.30), "n4"]),
+            (0, ["n4", Gate("n3", 0.30), "VDD"]),
+            (4, ["n1", Gate("A", 1.0), "n2", Gate("n3", 0.15, 0.30, before=2), "VDD", Gate("n2", 0.30, after=2), "n3"]),
+            (14, ["Y", Gate("n3", 1.12), "VDD"]),
         ],
     }
 
@@ -44,26 +56,23 @@ def rsc_x4():
     return {
         "diode": 28.0,
         "nmos": [
-            ["n5", Gate("A", 1.0), "n2", Gate("A", 1.0), "n5", Gate("n4", 1.0), "VSS", Gate("n4", 1.0), "n5"],
-            "string",
-            ["VSS", Gate("n2", 0.75), "n3", Gate("n2", 0.75), "VSS"] + output,
-            ["VSS", Gate("n3", 0.15), "n4"],
+            (0, ["n4", Gate("n3", 0.15), "VSS", Gate("n4", 2.0), "n5", Gate("A", 2.0), "n2"]),
+            (9, ["VSS", Gate("n2", 1.5, after=2), "n3"]),
+            (14, ["VSS"] + output + [Chain("n3", 4, 0.15), "n5"]),
         ],
         "pmos": [
-            (0, ["n1", Gate("A", 1.0), "n2"]),
-            (1, ["n2", Gate("n3", 0.15, 0.30), "VDD"]),
-            (2, ["n3", Gate("n2", 0.60), "VDD"] + output_p),
-            (0, ["VDD", Gate("n3", 0.30), "n4"]),
+            (0, ["n4", Gate("n3", 0.30), "VDD"]),
+            (4, ["n1", Gate("A", 1.0), "n2", Gate("n3", 0.15, 0.30, before=2), "VDD", Gate("n2", 0.60, after=2), "n3"]),
+            (14, ["VDD"] + output_p),
         ],
     }
 
 
 SIZES = {"ls_rsc_x1": rsc_x1, "ls_rsc_x4": rsc_x4}
-STRING = 4
 
 
 class Rows:
-    """Columns and rows of one rsc slice."""
+    """The NMOS row in the ptap ring and the PMOS row in the ntap ring of one rsc slice."""
 
     def __init__(self, cell):
         self.cell = cell
@@ -71,96 +80,102 @@ class Rows:
         self.t = cell.template
         self.canvas = cell.canvas
         self.pins = []
+        self.last = 0
         rules = self.rules
-        pad_half = pad_metal = snap(math.sqrt(rules.M1_d) / 2 + 0.01)
-        reach = max(rules.Cnt_e + rules.Cnt_a / 2, rules.Cnt_a / 2 + rules.Cnt_d + rules.Gat_d)
+        t = self.t
 
-        # Pads face the rings, so that Metal2 climbs over each device to the trunks between the rows
+        # Gates keep the kit's pSD spacing (NMOS) and enclosure (PMOS) from each ring; pads lie between the
+        # rows, facing each other
+        self.base = {"nmos": snap(t.ring_width + rules[t.ring_enclosure_rule] + rules.pSD_j),
+                     "pmos": snap(t.height - t.ring_width - rules[t.pmos_inset_rule] - rules.pSD_i)}
         lower, upper = cell.nmos_ring, cell.pmos_ring
-        self.pad_y = {"nmos": snap(lower.bottom + lower.metal_cap + rules.M1_b + pad_metal),
-                      "pmos": snap(upper.top - upper.metal_cap - rules.M1_b - pad_half)}
-        self.edge = {"nmos": snap(self.pad_y["nmos"] + reach), "pmos": snap(self.pad_y["pmos"] - reach)}
+        self.pad_limit = {"nmos": lower.top - lower.metal_inner - rules.M1_b - least_pad_half(rules),
+                          "pmos": upper.bottom + upper.metal_inner + rules.M1_b + least_pad_half(rules)}
 
     def x(self, column):
         return snap(self.t.pin_offset + column * self.t.pin_pitch)
 
-    def row(self, kind, first, items):
-        """Draw one strip of fingers at one grid column each, and give its terminals to the router."""
-        side = "bottom" if kind == "nmos" else "top"
-        supply = "VSS" if kind == "nmos" else "VDD"
-        nets = items[0::2]
-        gates = items[1::2]
-        segments, pads = [], {}
-        for k, gate in enumerate(gates):
-            x = self.x(first + 2 * k + 1)
-            segments.append(Segment(self.x(first + 2 * k), self.x(first + 2 * k + 2), gate.width,
-                                    [(x, gate.length, gate.net)]))
-            pads.setdefault(gate.net, x)
-        drawn = strip(self.canvas, self.rules, kind, side, self.edge[kind], self.pad_y[kind], segments, pads,
-                      self.t.gate_spacing)
-        for k, net in enumerate(nets):
-            self.terminal(kind, drawn.columns[self.x(first + 2 * k)], net, supply)
+    def draw(self, kind, segments, pads):
+        side = "top" if kind == "nmos" else "bottom"
+        drawn = strip(self.canvas, self.rules, kind, side, self.base[kind], self.pad_limit[kind],
+                      segments, pads, self.t.gate_spacing)
         for net, pad in drawn.pads.items():
-            self.pins.append(Pin(net, pad.x, pad.y, side))
-        return first + 2 * len(gates)
+            self.pins.append(Pin(net, pad.x, pad.y, "bottom" if kind == "nmos" else "top"))
+        return drawn
 
-    def terminal(self, kind, column, net, supply):
+    def row(self, kind, first, items):
+        """Draw one strip of fingers on grid columns, and give its terminals to the router."""
+        column = first
+        terminals = [(column, items[0])]
+        segments, pads = [], {}
+        previous = None
+        for gate, net in zip(items[1::2], items[2::2]):
+            if isinstance(gate, Chain):
+                xs, span = self.chain(column, gate)
+            else:
+                xs, span = [self.x(column + gate.before)], gate.before + gate.after
+            segments.append(Segment(self.x(column), self.x(column + span), gate.width,
+                                    [(x, gate.length, gate.net) for x in xs]))
+            if gate.net in pads and previous != gate.net:
+                raise DrawError(f"gates of {gate.net} in one strip must stand together")
+            pads.setdefault(gate.net, xs[0])
+            previous = gate.net
+            column += span
+            terminals.append((column, net))
+        drawn = self.draw(kind, segments, pads)
+        for column, net in terminals:
+            self.terminal(kind, drawn.columns[self.x(column)], net)
+        self.last = max(self.last, column)
+
+    def chain(self, column, chain):
+        """Gate positions of a chain from a contacted column, and the grid columns to its far contact."""
+        rules = self.rules
+        square = rules.Cnt_a + 2 * rules.Cnt_c
+        offset = square / 2 + rules.Gat_d + chain.length / 2
+        pitch = chain.length + self.t.gate_spacing
+        left = self.x(column)
+        xs = [snap(left + offset + k * pitch) for k in range(chain.count)]
+        right = snap(xs[-1] + offset)
+        span = round((right - left) / self.t.pin_pitch)
+        if abs(self.x(column + span) - right) > 1e-6:
+            raise DrawError(f"the far contact of the {chain.net} chain at x = {right} is off the track grid")
+        return xs, span
+
+    def terminal(self, kind, column, net):
         """Tie a supply column to its ring, or offer any other column to the router at its contact nearest the trunks."""
         x0, y0, x1, y1 = column.metal
-        ring = self.cell.nmos_ring if kind == "nmos" else self.cell.pmos_ring
-        if net == supply:
-            if kind == "nmos":
-                self.canvas.rect("Metal1", x0, ring.bottom, x1, y1)
-            else:
-                self.canvas.rect("Metal1", x0, y0, x1, ring.top)
-            return
-        if kind == "nmos":
+        if kind == "nmos" and net == "VSS":
+            self.canvas.rect("Metal1", x0, self.cell.nmos_ring.bottom, x1, y1)
+        elif kind == "pmos" and net == "VDD":
+            self.canvas.rect("Metal1", x0, y0, x1, self.cell.pmos_ring.top)
+        elif kind == "nmos":
             self.pins.append(Pin(net, column.x, column.contacts[-1], "bottom"))
         else:
             self.pins.append(Pin(net, column.x, column.contacts[0], "top"))
 
-    def string(self, first):
-        """MN5 to MN8: one narrow strip, its inner nodes uncontacted, its gates as close as the stated spacing allows."""
-        rules = self.rules
-        square = rules.Cnt_a + 2 * rules.Cnt_c
-        offset = square / 2 + rules.Gat_d + LENGTH / 2
-        pitch = LENGTH + self.t.gate_spacing
-        left = self.x(first)
-        gates = [snap(left + offset + k * pitch) for k in range(STRING)]
-        right = snap(gates[-1] + offset)
-        last = first + round((right - left) / self.t.pin_pitch)
-        if abs(self.x(last) - right) > 1e-6:
-            raise DrawError(f"the string's far contact at x = {right} is off the track grid")
-        pad_column = first + 2
-        drawn = strip(self.canvas, self.rules, "nmos", "bottom", self.edge["nmos"], self.pad_y["nmos"],
-                      [Segment(left, right, 0.15, [(g, LENGTH, "n3") for g in gates])],
-                      {"n3": self.x(pad_column)}, self.t.gate_spacing)
-        self.terminal("nmos", drawn.columns[left], "n5", "VSS")
-        self.terminal("nmos", drawn.columns[right], "VSS", "VSS")
-        self.pins.append(Pin("n3", self.x(pad_column), drawn.pads["n3"].y, "bottom"))
-        return last, pad_column
-
     def diode(self, first, width):
-        """D0: an NMOS comb with its gates and drains on a VDD bar above and its sources on an n1 bar below."""
+        """D0: an NMOS comb with its gates and drains on a VDD bar above and its sources on an n1 bar below.
+
+        Returns the first grid column free of it.
+        """
         rules = self.rules
         canvas = self.canvas
         contact = rules.Cnt_a
-        edge = self.edge["nmos"]
+        poly = contact / 2 + rules.Cnt_d
         ring = self.cell.nmos_ring
-        ceiling = ring.top - ring.metal_cap - rules.M1_b
+        ceiling = ring.top - ring.metal_inner - rules.M1_b
         # The n1 bar runs beside the rail for more than a micron, so it keeps the wide-line spacing
-        floor = ring.bottom + ring.metal_cap + rules.M1_e
+        floor = max(ring.bottom + ring.metal_inner, self.t.rail_width / 2) + rules.M1_e
         bar = snap(rules.V1_a + 2 * rules.V1_c)
         for fingers in range(1, 64):
             finger = snap(width / fingers)
-            centres = _column_contacts(rules, finger)
+            centres = column_contacts(rules, finger)
+            edge = snap(max(self.base["nmos"], floor + bar + rules.M1_b - min(centres) + contact / 2 + rules.M1_c1))
             top = edge + finger
             source_top = edge + max(centres) + contact / 2 + rules.M1_c1
-            poly = contact / 2 + rules.Cnt_d
             low = snap(max(source_top + rules.M1_b, top + rules.Cnt_e - (bar - contact) / 2,
                            top + rules.Gat_d + poly - bar / 2))
-            drain_bottom = edge + min(centres) - contact / 2 - rules.M1_c1
-            if low + bar <= ceiling + 1e-9 and drain_bottom - rules.M1_b >= floor + bar - 1e-9:
+            if low + bar <= ceiling + 1e-9:
                 break
         else:
             raise DrawError(f"D0 of {width} um does not fit between the rings")
@@ -179,14 +194,14 @@ class Rows:
                 canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
 
         # Bars: n1 below on the sources, VDD above on the drains and the gate contacts
-        n1 = (floor, snap(floor + bar))
+        n1 = (snap(floor), snap(floor + bar))
         vdd = (low, snap(low + bar))
         contact_y = snap(low + bar / 2)
+        drain_bottom = snap(edge + min(centres) - contact / 2 - rules.M1_c1)
         for x in sources:
             canvas.rect("Metal1", x - contact / 2, n1[0], x + contact / 2, snap(source_top))
         for x in drains:
-            canvas.rect("Metal1", x - contact / 2, snap(drain_bottom), x + contact / 2, vdd[1])
-        poly = contact / 2 + rules.Cnt_d
+            canvas.rect("Metal1", x - contact / 2, drain_bottom, x + contact / 2, vdd[1])
         canvas.rect("GatPoly", gates[0] - poly, contact_y - poly, gates[-1] + poly, contact_y + poly)
         for x in gates:
             canvas.rect("GatPoly", x - LENGTH / 2, edge - rules.Gat_c, x + LENGTH / 2, contact_y)
@@ -195,7 +210,7 @@ class Rows:
         n1_box = canvas.rect("Metal1", sources[0] - contact / 2, n1[0], sources[-1] + contact / 2, n1[1])
         vdd_box = canvas.rect("Metal1", gates[0] - cap, vdd[0], max(drains[-1] + contact / 2, gates[-1] + cap), vdd[1])
 
-        # Taps on the grid columns that the bars hold, every other one free for the n1 branch
+        # Taps on the grid columns that the bars hold: n1 at the right end, VDD on every fourth column
         landing = rules.V1_a / 2 + rules.V1_c1
         inside = [c for c in range(first, first + 4 * fingers)
                   if vdd_box[0] + landing <= self.x(c) <= vdd_box[2] - landing]
@@ -206,7 +221,7 @@ class Rows:
         n1_column = n1_columns[-1]
         for c in inside[::4]:
             if abs(c - n1_column) > 1:
-                self.pins.append(Pin("VDD", self.x(c), snap(low + bar / 2), "bottom", metal1_long="x"))
+                self.pins.append(Pin("VDD", self.x(c), contact_y, "bottom", metal1_long="x"))
         self.pins.append(Pin("n1", self.x(n1_column), snap(floor + bar / 2), "bottom", metal1_long="x"))
         right = columns[-1] + half
         return math.ceil(round((right + rules.Act_b + half - self.t.pin_offset) / self.t.pin_pitch, 6))
@@ -216,16 +231,12 @@ def draw_rows(context, name, sizes, sites, ports):
     cell = Slice(context, name, sites, ports)
     cell.ringed_frame()
     rows = Rows(cell)
-    column = rows.diode(1, sizes["diode"])
-    last = column
-    for item, (offset, pmos) in zip(sizes["nmos"], sizes["pmos"]):
-        if item == "string":
-            end, _ = rows.string(column)
-        else:
-            end = rows.row("nmos", column, item)
-        last = max(end, rows.row("pmos", column + offset, pmos))
-        column = last + 2
-    return cell, rows, last
+    origin = rows.diode(1, sizes["diode"])
+    for offset, items in sizes["nmos"]:
+        rows.row("nmos", origin + offset, items)
+    for offset, items in sizes["pmos"]:
+        rows.row("pmos", origin + offset, items)
+    return cell, rows
 
 
 def build(context, name):
@@ -235,10 +246,10 @@ def build(context, name):
     ports = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL")] + SUPPLIES
 
     # Draw once on a wide slice to find the last column, then again on a slice that ends one column past it
-    _, _, last = draw_rows(context, name, sizes, 400, ports)
-    cell, rows, _ = draw_rows(context, name, sizes, last + 2, ports)
+    _, rows = draw_rows(context, name, sizes, 400, ports)
+    cell, rows = draw_rows(context, name, sizes, rows.last + 2, ports)
 
-    # Trunks between the rows, over the two ring sides that carry the supplies
+    # Trunks between the rows, and the two ring sides between them that carry the supplies
     lower, upper = cell.nmos_ring, cell.pmos_ring
     tracks = []
     for k in range(1, round(t.height / t.metal1_track)):
@@ -247,7 +258,7 @@ def build(context, name):
             tracks.append(Track(y, "VSS"))
         elif abs(y - upper.bottom) < 1e-6:
             tracks.append(Track(y, "VDD"))
-        elif rows.edge["nmos"] < y < rows.edge["pmos"]:
+        elif rows.base["nmos"] < y < rows.base["pmos"]:
             tracks.append(Track(y))
     channel = Channel(t.pin_offset, t.pin_pitch, round(cell.width / t.pin_pitch), tracks,
                       list(cell.canvas.boxes["Metal1"]))
