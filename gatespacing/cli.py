@@ -10,6 +10,8 @@ import gdstk
 from . import lef
 from .cells import GENERATORS
 from .cells.slice import Context
+from .devices import DrawError
+from .router import RouteError
 from .tech import TechError, load_rules
 from .template import ROOT, TemplateError, load
 
@@ -49,7 +51,7 @@ def main(argv=None):
 
     try:
         build(arguments.cells or sorted(GENERATORS), Path(arguments.out), arguments.library)
-    except (KeyError, TemplateError, TechError) as error:
+    except (KeyError, TemplateError, TechError, DrawError, RouteError) as error:
         message = error.args[0] if isinstance(error, KeyError) else str(error)
         print(f"build: error: {message}", file=sys.stderr)
         return 2
