@@ -7,12 +7,12 @@ CELLS := gr_inv_x1 gr_tap ls_rsc_x1 ls_rsc_x4
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
-# The layouts of the shifters are not drawn yet, so the corners run on their schematics
-CORNERS_NETLIST ?= schematic
+# Shifters that are not drawn yet, whose schematic stands in the corners on extracted netlists
+UNDRAWN := ls_bm_x1
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views qa qa-stdcell bench corners study test pytest signoff pending pictures clean
+.PHONY: all deps cells views extract qa qa-stdcell bench corners study test pytest signoff pending pictures clean
 
 all: cells
 
@@ -48,12 +48,20 @@ qa-stdcell: build/qa/stdcell_guard_ring.txt
 bench:
 	$(SIGNOFF) sim signoff/gatespacing.toml shifter --schematic
 
-# Shifter bench at the conditions of rules/library.toml: both corners, slow and fast -40 C, slow 150 C
-# and the paper's own conditions
-corners: build/.deps
-	$(PYTHON) -m gatespacing.bench --set corners --netlist $(CORNERS_NETLIST) --folder build/corners \
+# Netlists with parasitics of every drawn cell, for the corners and the characteriser
+extract: cells
+	$(SIGNOFF) extract signoff/gatespacing.toml $(CELLS)
+
+# Shifter bench at the conditions of rules/library.toml (both corners, slow and fast -40 C, slow 150 C and
+# the paper's own conditions), on the schematics and on the extracted netlists
+corners: build/.deps extract
+	$(PYTHON) -m gatespacing.bench --set corners --netlist schematic --folder build/corners/schematic \
 	    --csv build/corners/shifter.csv --table build/corners/shifter.txt
+	$(PYTHON) -m gatespacing.bench --set corners --netlist extracted $(UNDRAWN:%=--schematic %) \
+	    --folder build/corners/extracted --csv build/corners/shifter_extracted.csv \
+	    --table build/corners/shifter_extracted.txt
 	cp build/corners/shifter.txt doc/reports/shifter_corners.txt
+	cp build/corners/shifter_extracted.txt doc/reports/shifter_corners_extracted.txt
 
 # Sizing study of the rsc shifters, copied into doc/reports/ to commit after a change
 study: build/.deps
@@ -78,6 +86,7 @@ pending:
 # Pictures for the documents, rendered by KLayout in batch
 pictures: cells
 	klayout -zz -r doc/images/render.py -rd gds=build/gds/gr_inv_x1.gds -rd png=doc/images/gr_inv_x1.png
+	klayout -zz -r doc/images/render.py -rd gds=build/gds/ls_rsc_x1.gds -rd png=doc/images/ls_rsc_x1.png
 
 clean:
 	rm -rf build

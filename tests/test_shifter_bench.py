@@ -224,3 +224,29 @@ def test_study_refuses_a_bad_variant(tmp_path, text, message):
 def test_study_variants_of_the_project_apply():
     names = [name for name, _, _ in study.variants()]
     assert "chosen" in names and "first" in names
+
+
+# netlist choice
+
+def test_undrawn_cell_takes_its_schematic_among_extracted_netlists(tmp_path, monkeypatch):
+    def path(cell, kind):
+        return tmp_path / f"{cell}.{kind}"
+
+    for cell in bench.CELLS:
+        for kind in ("schematic", "extracted"):
+            path(cell, kind).write_text(f"* {cell} {kind}\n")
+    monkeypatch.setattr(bench, "netlist_path", path)
+    text = bench.cell_netlists("extracted", schematic=["ls_bm_x1"])
+    assert "* ls_rsc_x1 extracted" in text and "* ls_rsc_x4 extracted" in text
+    assert "* ls_bm_x1 schematic" in text and "ls_bm_x1 extracted" not in text
+
+
+def test_schematic_stand_in_for_a_cell_outside_the_bench_is_refused():
+    with pytest.raises(bench.BenchError, match="no_such_cell are not in the bench"):
+        bench.cell_netlists("extracted", schematic=["no_such_cell"])
+
+
+def test_missing_extracted_netlist_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "netlist_path", lambda cell, kind: tmp_path / f"{cell}.{kind}")
+    with pytest.raises(bench.BenchError, match="no extracted netlist for ls_rsc_x1"):
+        bench.cell_netlists("extracted", schematic=["ls_bm_x1"])
