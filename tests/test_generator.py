@@ -1,6 +1,7 @@
 """Drawn slices against the template"""
 
 import hashlib
+import tomllib
 import subprocess
 import sys
 
@@ -62,3 +63,15 @@ def test_build_is_deterministic(built, tmp_path):
     first, second = digest(built), digest(tmp_path)
     print(f"determinism: {len(first)} files compared")
     assert first == second
+
+
+def test_rsc_area_row_on_the_slice_outline(built):
+    rows = tomllib.loads((ROOT / "signoff" / "gatespacing.limits.toml").read_text())["spec"]
+    (row,) = [r for r in rows if r["name"] == "rsc_area"]
+    layout, cell = geometry.read(built / "gds" / "ls_rsc_x1.gds")
+    index = layout.find_layer(*LAYERS["prBoundary"])
+    outline = kdb.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+    everything = cell.dbbox()
+    print(f"ls_rsc_x1: outline {outline.width():.2f} x {outline.height():.2f} um = {outline.area():.2f} um2, "
+          f"bounding box of every layer {everything.area():.2f} um2, row at most {row['max']} um2")
+    assert outline.area() <= row["max"]
