@@ -64,7 +64,7 @@ First review
      - The string-cut and ring-gap faults patch the generator, but signoff copies the existing build, so with no ``build`` key nothing changes, and a full build for each fault costs about 9 minutes.
      - medium
      - string_cut redraws ls_rsc_x1 alone in its ``build``; ring_gap's ``command`` redraws one cell and runs the guard-ring deck on it.
-     - ring_gap: the ``[[fault]]`` entry run by signoff ``faults`` on every run. string_cut: open, written with the ls_rsc_x1 layout
+     - the ``[[fault]]`` entries ring_gap and string_cut, run by signoff ``faults`` on every run. string_cut's ``build`` redraws ls_rsc_x1 alone, and its patch cuts the diffusion between MN6 and MN7, which ``lvs`` catches. The three faults of a whole ``signoff run`` took 13 s wall on 8 cores
 
 Second review
 -------------

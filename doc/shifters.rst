@@ -3,7 +3,7 @@ Level shifters
 
 The library holds two up shifters from "Single supply CMOS up level shifter". Both take an input that swings from 0 to VDDL and drive an output that swings from 0 to VDD, inverted. rsc-ls (ls_rsc_x1 and its drive-4 sibling ls_rsc_x4) needs no second supply: it never touches VDDL. bm-ls (ls_bm_x1) is the paper's reference design, a cross-coupled half latch whose input inverter runs on VDDL.
 
-The schematics are written by hand in ``cells/CELL/CELL.spice`` from the device tables below. The layouts are not drawn yet, so every figure on this page is taken on the schematics.
+The schematics are written by hand in ``cells/CELL/CELL.spice`` from the device tables below. ls_rsc_x1 and ls_rsc_x4 are drawn by the generator (Layout, below), and ls_bm_x1 is not drawn yet. Each figure on this page names the netlist it was taken on.
 
 =========  ============  ==================  ========================================
 cell       function      ports               note
@@ -100,7 +100,7 @@ You run the bench in three ways:
 ``make study``
     ``python -m gatespacing.study``: the sizing study below, written to ``doc/reports/shifter_study.txt``.
 
-Set ``CORNERS_NETLIST=extracted`` to run ``make corners`` on the netlists that ``signoff extract`` writes, once the layouts exist. Every run uses one ngspice thread, and the runner refuses a log with any ngspice error or an unreadable figure.
+``make corners`` runs every condition twice: on the schematics, and on the netlists that ``signoff extract`` writes for the drawn cells (``make extract``), with the schematic of ls_bm_x1 in its place until it is drawn. The second table is ``doc/reports/shifter_corners_extracted.txt``. Every run uses one ngspice thread, and the runner refuses a log with any ngspice error or an unreadable figure.
 
 Sizing study
 ------------
@@ -130,6 +130,47 @@ chosen, D0 24 um     slow -40 C  0.60      678       48.1      0.180     746
 D0 sets the cold rise, because it alone charges n1 and n2 when A falls. From 4 to 20 um it takes the cold delay from no switching to about 1 ns. MP1 at 1 um instead of 2 um takes another 150 ps off (1041 to 891 ps). At a low input it is the falling output that fails, because MN1 must pull n2 down against MP1 and the keeper MP0: with D0 at 20 um and MN0 at 1 um the cold input level is 0.67 V, just under the 0.70 V limit. MN0 at 2 um and MP0 at 0.3 um length bring it to 0.60 V cold and 0.53 V at 27 C, at no cost in delay. D0 at 20 um leaves the cold delay at 904 ps against the 2000 ps limit, margin for the parasitics of the layout, while 24 um would cost area for 226 ps. ls_rsc_x4 loads n3 four times as much, so its n2 to n3 inverter is wider (MP2 0.6 um, MN2 1.5 um). With the x1 inverter it is 150 ps slower at 125 C (644 against 494 ps). Its D0 is 28 um.
 
 Every binding row of the specification and the project's rows for ls_rsc_x4 are met on the schematics at both corners and at -40 C (``make bench``). The values are in the next section.
+
+Layout
+------
+
+.. figure:: images/ls_rsc_x1.png
+
+   ls_rsc_x1 as ``python -m gatespacing build ls_rsc_x1`` draws it (``gatespacing/cells/rsc.py``), rendered by ``make pictures``. NMOS in the ptap ring below, PMOS in the ntap ring above, D0 on the left.
+
+Both cells are drawn from the widths above on the slice template, with every NMOS in the ptap ring and every PMOS in the ntap ring. D0 is a comb at the left end: 11 fingers of 1.82 um in ls_rsc_x1 and 15 of 1.865 um in ls_rsc_x4, 0.61 um apart, which is the stated gate spacing of 0.48 um plus the gate length. Its drains and its gate contacts share a VDD bar above the fingers, and its sources an n1 bar below. The other devices stand in strips of shared diffusion, with each contact column and each gate pad on a Metal2 track (0.24 um + k x 0.48 um), so gates in a strip are 0.96 um apart. The string MN5 to MN8 is one narrow strip whose inner nodes have no contact. Its gates are 0.61 um apart, it shares its VSS contact with MN3, and its gates share MN3's poly bar and pad. Devices narrower than a contact (MN4, MP0 and the string) narrow between contact squares, as the kit's own devices do.
+
+The pads of both rows face each other. Metal2 branches climb from each contact column and pad, cross the two rings and meet Metal1 trunks between the rows. The router (``gatespacing/router.py``) assigns the trunks to the Metal1 tracks (0.42 um apart) that the devices leave free: inside each ring next to the devices, and the one track between the two rings. The ring sides between the rows are themselves the VSS and VDD tracks, so D0's drains reach VDD through Metal2 taps on the ntap ring. Each trunk takes the track nearest its pins that keeps it clear of the devices and of the other trunks, and a net's trunk lies above any net whose pin stands below one of its own pins. When no assignment is found, the router splits each net at its inner pins into separate trunks (doglegs) and tries again. A net that still does not fit stops the build with exit code 2 and its name.
+
+Only D0 and MP1 pull n2 up, so its wiring is kept short and away from n3. MN1, MP1, MP0, MN2 and MP2 stand together, a free diffusion column parts the n2 gate of MN2 and MP2 from their n3 drains, and MP0's gate stands two columns from n2. The pads of each gate sit just beyond the widest diffusion under their poly bar, which leaves more tracks free over the narrow devices.
+
+=========  ================  ===========  =========================================
+cell       size (um)         area (um2)   for comparison
+=========  ================  ===========  =========================================
+ls_rsc_x1  19.20 x 7.56      145.15       paper's rsc-ls in 65 nm: 54.9 um2
+ls_rsc_x4  24.48 x 7.56      185.07       four kit sg13g2_inv_1: 4 x 5.44 = 21.8 um2
+=========  ================  ===========  =========================================
+
+The areas are the figures ``ls_rsc_x1.area_um2`` and ``ls_rsc_x4.area_um2`` of ``make signoff``. D0 covers more than a third of ls_rsc_x1's width, and the two rings and the slice height of the template cost the rest of the difference to the paper. Both cells pass the kit's DRC and LVS, abutment with gr_inv_x1 and gr_tap in every flip, the LEF, original and rebuilt checks of ``signoff run``, and the guard-ring deck.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The table compares ls_rsc_x1 on its schematic and on its extracted netlist, from the two tables of ``make corners`` (``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``).
+
+==========  ==========  ==================  ==================  ==================
+cell        condition   vin_min (V)         delay (ps)          energy (fJ)
+                        schematic, layout   schematic, layout   schematic, layout
+==========  ==========  ==================  ==================  ==================
+ls_rsc_x1   typ 27 C    0.53, 0.53          285, 522            62.9, 87.7
+ls_rsc_x1   slow 125 C  0.48, 0.49          445, 913            49.3, 69.6
+ls_rsc_x1   slow -40 C  0.60, 0.67          904, 3759           48.5, 68.9
+ls_rsc_x4   typ 27 C    0.53, 0.53          323, 481            180, 199
+ls_rsc_x4   slow 125 C  0.48, 0.49          494, 811            145, 159
+ls_rsc_x4   slow -40 C  0.60, 0.61          889, 2301           144, 157
+==========  ==========  ==================  ==================  ==================
+
+The wiring of the layout adds about 2.5 fF to n2, part of it coupled to n3 and to A, and n2 is charged only through D0 and MP1. The slowest edge is the rising output after the DC state with A high, and at slow -40 C it misses the 2000 ps limit of ``rsc_delay_cold`` (3759 ps) and of the project's ``rsc4_delay_cold`` (2301 ps). Every other binding row is met on the extracted netlists at both corners of the specification and at -40 C, within the 150 um2 of ``rsc_area``. The cold delay needs a new sizing that counts the wiring, more charge on n1 or a wider D0, and the two rows stand in ``signoff/pending`` with both values until then.
 
 Figures at each condition
 -------------------------

@@ -31,7 +31,7 @@ If a slice does not route, the height may grow only in steps of ``[site] height_
 Rings, wells and implants
 -------------------------
 
-The ptap1 ring runs from y = 0 to ``[rings] ptap_top`` over the whole width, and the ntap1 ring from ``ntap_bottom`` to the slice height. Both rings are ``[limits] ring_width`` wide on every side, lie wholly inside the slice and carry contacts on their centre lines at ``[rings] contact_pitch``, with one contact at each corner. Two abutted slices therefore form a wall of twice the ring width. The ring's Metal1 is as wide as a contact along the slice edges, so that abutted rings keep the kit's Metal1 spacing, and carries the end cap on the other two sides.
+The ptap1 ring runs from y = 0 to ``[rings] ptap_top`` over the whole width, and the ntap1 ring from ``ntap_bottom`` to the slice height. Both rings are ``[limits] ring_width`` wide on every side, lie wholly inside the slice and carry contacts on their centre lines at ``[rings] contact_pitch``, with one contact at each corner. Two abutted slices therefore form a wall of twice the ring width. The ring's Metal1 is as wide as a contact along the slice edges, so that abutted rings keep the kit's Metal1 spacing, and carries the end cap on the outer edge of the other two sides.
 
 The NWell band runs from ``[wells] nwell_lower`` to the top edge and overhangs the slice by ``nwell_overhang`` on the top and both sides, so that it merges with the band of a neighbour and of a flipped row above. The gap between the rings holds the kit's NWell space to the ptap ring and its NWell enclosure of the ntap ring.
 

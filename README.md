@@ -26,7 +26,7 @@ python -m gatespacing build                 # every cell
 python -m gatespacing build gr_inv_x1       # one cell
 ```
 
-Each cell is written to build/gds/CELL.gds and build/lef/CELL.lef, with the site in build/lef/gatespacing_site.lef. The output is the same, byte for byte, on every run. An unknown cell, or a missing or garbled template file, stops the build with exit code 2. After a change to a cell, run `make views` to copy the rebuilt LEF over the committed one, because signoff's `rebuilt` check compares them.
+Each cell is written to build/gds/CELL.gds and build/lef/CELL.lef, with the site in build/lef/gatespacing_site.lef. The output is the same, byte for byte, on every run. An unknown cell, a missing or garbled template file, or a net that the router cannot fit stops the build with exit code 2. After a change to a cell, run `make views` to copy the rebuilt LEF over the committed one, because signoff's `rebuilt` check compares them.
 
 ## Checking guard rings
 
@@ -40,11 +40,13 @@ The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the dec
 
 ## Level shifters
 
-The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 exist as hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models. Their layouts are not drawn yet. The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the bench, the sizing study and the comparison with the paper.
+The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 have hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models. ls_rsc_x1 and ls_rsc_x4 are drawn by the generator, whose channel router joins their two rows on Metal1 and Metal2. ls_bm_x1 is not drawn yet. The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the layouts, the bench, the sizing study and the comparison with the paper.
 
 ```
 make bench      # signoff sim of the bench on the schematics, at both corners and at -40 C
-make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's conditions
+make extract    # netlists with parasitics of the drawn cells, by signoff extract
+make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's conditions,
+                # on the schematics and on the extracted netlists
 make study      # the sizing study
 ```
 
@@ -54,10 +56,12 @@ make study      # the sizing study
 |---|---|---|---|---|
 | gr_inv_x1 | Y = !A | A Y VDD VSS | 2.40 x 7.56 | 18.14 |
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
+| ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
+| ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 24.48 x 7.56 | 185.07 |
 
-ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 are listed in signoff/gatespacing.toml with their schematics only, so that signoff runs the shifter bench on them. Every check that needs their layouts stands in signoff/pending.
+ls_bm_x1 is listed in signoff/gatespacing.toml with its schematic only, so that signoff runs the shifter bench on it. Every check that needs its layout stands in signoff/pending.
 
-The areas are the figures `gr_inv_x1.area_um2` and `gr_tap.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height.
+The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height. The paper's rsc-ls covers 54.9 um2 in 65 nm, and four sg13g2_inv_1 cover 21.8 um2.
 
 ## Sign-off
 
@@ -72,9 +76,10 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
 | `make bench` | runs the shifter bench on the schematics with `signoff sim` |
-| `make corners` | runs the shifter bench at the conditions of rules/library.toml and copies its table into doc/reports/ |
+| `make extract` | writes build/extracted/CELL.spice for every drawn cell with `signoff extract` |
+| `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
-| `make pictures` | renders doc/images/gr_inv_x1.png with KLayout in batch |
+| `make pictures` | renders doc/images/gr_inv_x1.png and ls_rsc_x1.png with KLayout in batch |
 | `make test` | the kit report, pytest, `signoff run` and the pending list, as CI does |
 
 CI runs .ci/run, which installs the Python packages, prints `nproc` and runs `make -j$(nproc) test` with a time-out on each stage.
