@@ -230,6 +230,8 @@ class Router:
 
         if search(0):
             return {s.name: placed[s.name] for s in order}, [], steps
+        if steps > STEPS:
+            raise RouteError(f"no track assignment was found within {STEPS} steps")
         return {}, [order[min(deepest, len(order) - 1)]], steps
 
     def route(self):
@@ -245,7 +247,7 @@ class Router:
             if not missing:
                 return self.shapes(subnets, placed, steps)
             nets = sorted({s.net for s in missing})
-            attempts.append(f"nets {', '.join(nets)} did not fit in {len(self.free)} tracks within {STEPS} steps")
+            attempts.append(f"nets {', '.join(nets)} did not fit in {len(self.free)} tracks")
         raise RouteError("; then with doglegs, ".join(attempts))
 
     # Shapes
