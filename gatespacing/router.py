@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import networkx as nx
 
 from .devices import via1_boxes
-from .template import snap
+from .template import GRID, snap
 
 
 # Assignment steps before the router gives up
@@ -116,6 +116,10 @@ class Router:
             count = sum(1 for p in self.pins.values() if p.net == net)
             if count < 2 and net not in self.fixed:
                 raise RouteError(f"net {net} has one pin and no fixed track")
+        for pin in self.pins.values():
+            if pin.net in self.fixed and (pin.y >= self.fixed[pin.net]) == (pin.side == "bottom"):
+                raise RouteError(f"{pin.side} pin of {pin.net} at y = {pin.y} lies on the wrong side of its track "
+                                 f"at y = {self.fixed[pin.net]}")
         self.obstacles = list(channel.obstacles)
         for (column, _), pin in self.pins.items():
             self.obstacles += [box for layer, box in via1_boxes(rules, self.x(column), pin.y, pin.metal1_long)
@@ -167,9 +171,13 @@ class Router:
         trunk = (x0, y - self.trunk_half, x1, y + self.trunk_half)
         return any(not _apart(trunk, box, self.rules.M1_b) for box in self.obstacles)
 
+    def served(self, subnet):
+        """The pin columns of the subnet's net that its trunk reaches."""
+        return [c for c in self.columns(subnet.net) if subnet.left <= c <= subnet.right]
+
     def allowed(self, subnet, y):
         """A trunk lies above the bottom pins and below the top pins that it serves."""
-        for column in (subnet.left, subnet.right):
+        for column in self.served(subnet):
             for side in ("bottom", "top"):
                 pin = self.pins.get((column, side))
                 if pin and pin.net == subnet.net and (y <= pin.y if side == "bottom" else y >= pin.y):
@@ -178,7 +186,7 @@ class Router:
 
     def length(self, subnet, y):
         """Metal2 that a trunk at y needs to reach the pins at its ends."""
-        return sum(abs(self.pins[(c, side)].y - y) for c in (subnet.left, subnet.right) for side in ("bottom", "top")
+        return sum(abs(self.pins[(c, side)].y - y) for c in self.served(subnet) for side in ("bottom", "top")
                    if (c, side) in self.pins and self.pins[(c, side)].net == subnet.net)
 
     def fits(self, subnet, y, placed, by_name, graph):
@@ -294,7 +302,7 @@ class Router:
         shortfall = least - (high - low + 2 * (self.half_via + self.rules.Vn_c1))
         if shortfall > 0:
             # Lengthen a short branch past its pin, away from the trunks
-            grow = snap(shortfall + 0.005)
+            grow = snap(shortfall + GRID)
             if any(p.side == "bottom" for p in pins):
                 low -= grow
             else:

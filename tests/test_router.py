@@ -141,3 +141,16 @@ def test_build_exits_2_when_a_net_does_not_fit(monkeypatch, tmp_path, capsys):
     message = capsys.readouterr().err
     print(message)
     assert "did not fit in 1 tracks" in message
+
+
+def test_trunk_lies_above_a_bottom_pin_in_one_of_its_inner_columns(context):
+    specs = [Pin("a", x(1), 0.5, "bottom"), Pin("a", x(3), 2.9, "bottom"), Pin("a", x(6), 0.5, "bottom")]
+    routing = route(context.rules, channel([2.1, 3.78]), specs)
+    assert routing.tracks == {"a[1:6]": 3.78}
+
+
+@pytest.mark.parametrize("side, y", [("bottom", 4.5), ("top", 3.9)])
+def test_supply_pin_on_the_wrong_side_of_its_track_is_refused(context, side, y):
+    specs = [Pin("VDD", x(2), y, side)]
+    with pytest.raises(RouteError, match="wrong side of its track"):
+        route(context.rules, channel([2.1], fixed=[("VDD", 4.2)]), specs)
