@@ -93,3 +93,12 @@ def test_chain_whose_far_contact_is_off_the_grid_is_refused(context):
     rows = rsc.Rows(cell)
     with pytest.raises(DrawError, match="off the track grid"):
         rows.row("nmos", 2, ["n5", rsc.Chain("n3", 3, 0.15), "VSS"])
+
+
+def test_chain_first_in_its_group_gets_its_pad_on_a_grid_column(context):
+    cell = rsc.Slice(context, "probe", 80, [])
+    cell.ringed_frame()
+    rows = rsc.Rows(cell)
+    rows.row("nmos", 2, ["n5", rsc.Chain("n3", 4, 0.15), "VSS"])
+    (pad,) = [p for p in rows.pins if p.net == "n3"]
+    assert pad.x == rows.x(4)

@@ -112,13 +112,15 @@ class Rows:
         for gate, net in zip(items[1::2], items[2::2]):
             if isinstance(gate, Chain):
                 xs, span = self.chain(column, gate)
+                pad = self.x(column + span // 2)
             else:
                 xs, span = [self.x(column + gate.before)], gate.before + gate.after
+                pad = xs[0]
             segments.append(Segment(self.x(column), self.x(column + span), gate.width,
                                     [(x, gate.length, gate.net) for x in xs]))
             if gate.net in pads and previous != gate.net:
                 raise DrawError(f"gates of {gate.net} in one strip must stand together")
-            pads.setdefault(gate.net, xs[0])
+            pads.setdefault(gate.net, pad)
             previous = gate.net
             column += span
             terminals.append((column, net))
