@@ -48,7 +48,7 @@ qa-stdcell: build/qa/stdcell_guard_ring.txt
 bench:
 	$(SIGNOFF) sim signoff/gatespacing.toml shifter --schematic
 
-# Netlists with parasitics of every drawn cell, for the corners and the characteriser
+# Netlists with parasitics of every drawn cell, for the shifter corners
 extract: cells
 	$(SIGNOFF) extract signoff/gatespacing.toml $(CELLS)
 

@@ -152,9 +152,10 @@ def cell_netlists(netlist="schematic", overrides=None, cells=CELLS, schematic=()
         raise BenchError(f"cells {', '.join(unknown)} are not in the bench")
     texts = []
     for cell in cells:
-        path = netlist_path(cell, "schematic" if cell in schematic else netlist)
+        kind = "schematic" if cell in schematic else netlist
+        path = netlist_path(cell, kind)
         if not path.is_file():
-            raise BenchError(f"no {netlist} netlist for {cell}: {path}")
+            raise BenchError(f"no {kind} netlist for {cell}: {path}")
         text = path.read_text()
         for device, values in overrides.get(cell, {}).items():
             text = override_device(text, device, values)

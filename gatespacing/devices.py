@@ -285,7 +285,7 @@ class Strip:
 
 
 def column_contacts(rules, width):
-    """Contact centres of a column, as distances from the Activ edge on the pad side."""
+    """Contact centres of a column, as distances from the Activ edge that the strip starts from."""
     contact = rules.Cnt_a
     square = contact + 2 * rules.Cnt_c
     if width < square - 1e-9:
