@@ -170,7 +170,7 @@ ls_rsc_x4   slow 125 C  0.48, 0.49          494, 811            145, 159
 ls_rsc_x4   slow -40 C  0.60, 0.61          889, 2301           144, 157
 ==========  ==========  ==================  ==================  ==================
 
-The wiring of the layout adds about 2.5 fF to n2, part of it coupled to n3 and to A, and n2 is charged only through D0 and MP1. The slowest edge is the rising output after the DC state with A high, and at slow -40 C it misses the 2000 ps limit of ``rsc_delay_cold`` (3759 ps) and of the project's ``rsc4_delay_cold`` (2301 ps). Every other binding row is met on the extracted netlists at both corners of the specification and at -40 C, within the 150 um2 of ``rsc_area``. The cold delay needs a new sizing that counts the wiring, more charge on n1 or a wider D0, and the two rows stand in ``signoff/pending`` with both values until then.
+The wiring of the layout adds about 2.5 fF to n2, part of it coupled to n3 and to A, and n2 is charged only through D0 and MP1. The slowest edge is the rising output after the DC state with A high, and at slow -40 C it misses the 2000 ps limit of ``rsc_delay_cold`` (3759 ps) and of the project's ``rsc4_delay_cold`` (2301 ps). Every other row of the two rsc cells is met on the extracted netlists at both corners of the specification and at -40 C. The slice outline of ls_rsc_x1 (145.15 um2) is within the 150 um2 of ``rsc_area``, but signoff's spec check measures the bounding box of every layer, 160.59 um2 with the rails and NWell that reach past the slice edge, so that row stands open in ``signoff/pending`` with its reason. The cold delay needs a new sizing that counts the wiring, more charge on n1 or a wider D0, and the two rows stand in ``signoff/pending`` with both values until then.
 
 Figures at each condition
 -------------------------
