@@ -1,9 +1,9 @@
 """Drawn slices against the template"""
 
 import hashlib
-import tomllib
 import subprocess
 import sys
+import tomllib
 
 import klayout.db as kdb
 import pytest
