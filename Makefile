@@ -9,10 +9,12 @@ QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
 # Shifters that are not drawn yet, whose schematic stands in the corners on extracted netlists
 UNDRAWN := ls_bm_x1
+CORNERS := typ_1p20V_27C,slow_1p08V_125C
+TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views extract qa qa-stdcell bench corners study test pytest signoff pending pictures clean
+.PHONY: all deps cells views extract liberty qa qa-stdcell bench corners study compare-kit test pytest signoff pending pictures clean
 
 all: cells
 
@@ -28,8 +30,10 @@ cells: build/.deps
 	$(PYTHON) -m gatespacing build $(CELLS)
 
 # Copy rebuilt views over the committed ones, to commit after a change
-views: cells
+views: cells liberty
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
 # Guard-ring deck on every drawn cell
 qa: cells
@@ -52,6 +56,11 @@ bench:
 extract: cells
 	$(SIGNOFF) extract signoff/gatespacing.toml $(CELLS)
 
+# Liberty of every drawn cell at both corners, on the extracted netlists, and Verilog from the typical one
+liberty: extract
+	$(STAGE) characterise 900 $(PYTHON) -m gatespacing.characterise $(CORNERS) $(CELLS)
+	$(PYTHON) -m gatespacing.verilog $(TYPICAL_LIB) --out build/verilog
+
 # Shifter bench at the conditions of rules/library.toml (both corners, slow and fast -40 C, slow 150 C and
 # the paper's own conditions), on the schematics and on the extracted netlists
 corners: build/.deps extract
@@ -68,15 +77,20 @@ study: build/.deps
 	$(PYTHON) -m gatespacing.study --folder build/study
 	cp build/study/shifter_study.txt doc/reports/shifter_study.txt
 
-test: cells build/qa/stdcell_guard_ring.txt
+# Our gr_ cells against their counterparts in the kit's sg13g2_stdcell Liberty, copied into doc/reports/ to commit
+compare-kit: build/.deps
+	$(PYTHON) -m gatespacing.compare --table build/compare/kit_comparison.txt
+	cp build/compare/kit_comparison.txt doc/reports/kit_comparison.txt
+
+test: cells liberty build/qa/stdcell_guard_ring.txt
 	$(STAGE) pytest 600 $(PYTEST)
 	@status=0; $(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest: cells
+pytest: cells extract
 	$(PYTEST)
 
-signoff: cells
+signoff: cells liberty
 	$(SIGNOFF) run signoff/gatespacing.toml
 
 pending:
