@@ -34,7 +34,7 @@ First review
      - Every level shifter was to get a VDDL pg_pin, but ls_rsc_x1 and ls_rsc_x4 have no VDDL port, so ``liberty`` fails on both.
      - medium
      - Only ls_bm_x1 has a VDDL pg_pin. The rsc cells give their input level with ``input_signal_level`` against a VDDL entry of the ``voltage_map``.
-     - open: characteriser tests and signoff ``liberty``, written with the characteriser
+     - ``make liberty`` writes no VDDL pg_pin for ls_rsc_x1 and ls_rsc_x4, and gives their input A ``input_signal_level : VDDL``. The characteriser reads each Liberty file back and holds every cell's pins and pg_pins to its ``.subckt`` line (``test_liberty_pins_equal_subckt_ports`` and ``test_cell_whose_pins_differ_fails`` in ``tests/test_characterise.py``), and ``signoff run`` passes ``liberty`` on both rsc cells at both corners. ls_bm_x1 gets its VDDL pg_pin when it is drawn and characterised
    * - 5
      - ls_bank8 was a sign-off cell with no LEF, Liberty or Verilog, and without ``levels`` its logic check would drive A at full VDD.
      - medium

@@ -1,0 +1,91 @@
+Characterisation
+================
+
+Every drawn cell gets a Liberty view at both corners of the specification and a Verilog model. The characteriser simulates the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's ngspice models for the corner, so the tables describe the cell with its wiring. signoff's ``arcs`` check simulates the same netlist again and holds the tables to it.
+
+========================  =========  ============  ========  ======
+corner                    process    res and cap   VDD       VDDL
+========================  =========  ============  ========  ======
+typ_1p20V_27C             tt         typ           1.20 V    0.80 V
+slow_1p08V_125C           ss         wcs           1.08 V    0.72 V
+========================  =========  ============  ========  ======
+
+Running it
+----------
+
+``make liberty`` extracts every drawn cell and characterises all of them at both corners::
+
+    make liberty
+
+It writes ``build/lib/gatespacing_typ_1p20V_27C.lib``, ``build/lib/gatespacing_slow_1p08V_125C.lib`` and ``build/verilog/CELL.v``. After a change to a cell, run ``make views`` and commit what it copies into ``lib/`` and ``cells/CELL/``, because signoff's ``rebuilt`` check compares the committed views with the rebuilt ones.
+
+To characterise one cell at one corner while you work on it::
+
+    make extract
+    python -m gatespacing.characterise typ_1p20V_27C gr_inv_x1 --lib build/scratch
+
+The first argument is a corner of the specification, or several joined by commas. The Liberty file holds exactly the cells that you name, in that order, so a file written for one cell must never be copied into ``lib/``. Each ngspice run has its own folder under ``build/char/CORNER/CELL/`` with its deck, its log and its waveforms, which you can open when a figure looks wrong. Progress and the CPU time of every run go to stderr. The command exits 2 when a corner, cell, netlist or model file is missing, when ngspice reports an error, when a waveform file is missing or garbled, or when a cell does not settle.
+
+Runs are spread over a pool of workers. Under make, the pool takes the job count that ``make -j`` grants, and otherwise every core (``--jobs`` overrides both). Every ngspice run uses one thread. One run holds one arc at one corner and loops over the whole grid inside its ``.control`` block, and one more run per cell and corner holds the leakage states.
+
+What the tables hold
+--------------------
+
+The grid is stated once, in the ``[characterise]`` table of ``rules/library.toml``. Every arc has 5 input slews by 5 output loads. The loads of a cell of drive N are N times those of drive 1, so the tables of ls_rsc_x4 reach 0.3 pF.
+
+=====================  ================================================================
+entry                  how it is measured
+=====================  ================================================================
+cell_rise, cell_fall   from 50% of the input's own swing to 50% of VDD at the output
+rise_transition,       20% to 80% of the output swing, written as is
+fall_transition        (``slew_derate_from_library : 1``)
+rise_power             energy from the supplies over the edge, less the standing current
+                       and less C V\ :sup:`2` of the load
+fall_power             energy from the supplies over the edge, less the standing current
+capacitance            charge delivered by the input source over a whole input edge,
+                       over the input swing, at the first slew and load
+leakage_power          supply power at the end of a hold of 2 us after a real edge
+                       into the state, one entry for every input state
+=====================  ================================================================
+
+The input is a straight ramp, which is also signoff's default driver. Its 20% to 80% time is the table's slew, so the ramp lasts the slew divided by 0.6. An input of a level shifter swings from 0 to the corner's VDDL, every other input from 0 to VDD.
+
+Each edge starts from the DC operating point of the state before it, and the run is rejected unless the output starts within 10% of its rail and ends within 2% of the other. The DC start matters for the rsc shifters. After a long high input, D0 has let n1 settle lower, so the rising output is slower than after a short high pulse (on the shifter bench at slow 125 C and 20 fF, ls_rsc_x1 rises in 913 ps from the DC state and in 657 ps within the 100 MHz cycle, as ``make corners`` reports in ``doc/reports/shifter_corners_extracted.txt``). The tables give the slower figure, which is the safe one for timing.
+
+A cell with several inputs is simulated at every level of its other inputs for which the output follows the input, and each table entry takes the slowest of these side states. The internal energy is split between the edges so that their sum is the energy that a whole cycle draws beyond the load's C V\ :sup:`2`. Coupling from the output to VDD can make the fall entry slightly negative, which is left as measured. Leakage counts the supplies only; the input source's gate current is not included. The leakage states are read after a transient rather than from a bare operating point, because the n2, n3 and MP0 loop of rsc-ls can land on a false state at an operating point.
+
+The characteriser reads every file it writes back and holds each cell's pins and pg_pins to the ports of its ``.subckt`` line, so a Liberty pin that the schematic lacks stops the run.
+
+Level shifters
+--------------
+
+ls_rsc_x1 and ls_rsc_x4 carry ``is_level_shifter : true`` and ``level_shifter_type : LH``. They have no VDDL port, so their pg_pins are VDD and VSS only. Their input A is marked ``level_shifter_data_pin`` with ``input_signal_level : VDDL``, which names the VDDL entry of the library's ``voltage_map``. ls_bm_x1 is not drawn yet and has no Liberty view. When it is characterised, its VDDL port becomes a pg_pin of its own and its input A is related to it.
+
+Verilog models
+--------------
+
+``python -m gatespacing.verilog`` writes one model per cell of the typical Liberty file. Each model is the cell's function as an ``assign`` and a ``specify`` path whose rise and fall delays are the typical table entries at the third slew (0.18 ns) and the third load (12 fF for drive 1), as ``verilog_slew_index`` and ``verilog_load_index`` state. The supply ports are declared only under ```ifdef USE_POWER_PINS``, as in other open cell libraries, so that you can run LVS on a netlist that mixes these cells with others.
+
+Checks
+------
+
+signoff checks the Liberty and Verilog views in ``logic``, ``liberty``, ``arcs`` and ``rebuilt``. The project's own tests in ``tests/test_characterise.py`` cover what signoff does not judge:
+
+* the measurement of delay, slew, energy and charge on waveforms whose figures are known by hand, and the start and settling limits just inside and just past
+* the slowest side state and the greatest input charge, with unequal values in both orders
+* missing or garbled waveform files, an ngspice error, a missing netlist, an unknown corner or cell, and the kit name ``nokit``, each of which must fail
+* the Liberty pins of every cell against its ``.subckt`` line, and a cell whose pins differ
+* the Verilog delay of gr_inv_x1 against its table entry, and the models compiled by Icarus with and without the supply ports
+* the leakage of gr_inv_x1 against an ngspice operating point, and its rise plus fall energy plus C V\ :sup:`2` against the energy of a whole input cycle, each within 5%
+
+CPU time
+--------
+
+``make liberty`` prints the ngspice CPU time of every cell and corner. In the run for this landing it took 42 s of wall time on 8 cores and 149 s of ngspice CPU time, of which ls_rsc_x4 took about 41 s at each corner, ls_rsc_x1 about 30 s and gr_inv_x1 about 3 s.
+
+Comparison with the kit
+-----------------------
+
+``make compare-kit`` reads the project's Liberty files and the kit's sg13g2_stdcell Liberty files under ``$PDK_ROOT`` and writes ``doc/reports/kit_comparison.txt``. For each gr\_ cell that has a counterpart in the kit (gr_inv_x1 against sg13g2_inv_1), it lists the area, the delay and output slew (the larger of rise and fall), the switching energy (rise plus fall) and the leakage at the input slew and load stated in ``rules/library.toml``, each beside the kit's figure and their ratio. Note that the typical corners differ by 2 C: the project's is 27 C, the kit's typical Liberty is for 25 C. The slow corners are the same (ss, 1.08 V, 125 C).
+
+Read the ratios with the layout in mind. A gr\_ cell sits in two closed guard rings on a slice twice the kit's height, so its area is several times the kit's and its wiring adds capacitance to every node. The kit's cells tie their wells and substrate under the rails and carry no rings. gr_tap, the only other gr\_ cell drawn so far, has no logic and no counterpart in the kit.

@@ -14,7 +14,7 @@ On a fresh machine, two commands are enough:
 
 ```
 make        # installs the Python packages and draws every cell into build/
-make test   # pytest, then signoff run, then prints signoff/pending
+make test   # characterisation, pytest, then signoff run, then prints signoff/pending
 ```
 
 `make` installs gdstk, numpy, networkx, klayout, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition, to measure drawn geometry in the tests.
@@ -37,6 +37,18 @@ klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 ```
 
 The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
+
+## Liberty and Verilog
+
+Every drawn cell is characterised on the netlist that `signoff extract` writes, at both corners of the specification (typ_1p20V_27C and slow_1p08V_125C). The committed views are lib/gatespacing_typ_1p20V_27C.lib, lib/gatespacing_slow_1p08V_125C.lib and a Verilog model cells/CELL/CELL.v for each cell, whose supply ports are declared under `USE_POWER_PINS` and whose path delays are entries of the typical tables.
+
+```
+make liberty                                                  # extract, characterise, write build/lib and build/verilog
+python -m gatespacing.characterise typ_1p20V_27C gr_inv_x1 --lib build/scratch    # one cell at one corner
+make compare-kit                                              # doc/reports/kit_comparison.txt
+```
+
+After a change to a cell, run `make views` and commit what it copies into lef/, lib/ and cells/. doc/characterisation.rst describes the tables, the level-shifter attributes, the Verilog models and how to read the comparison with the kit's cells. ls_bm_x1 is not drawn yet, so it has no Liberty or Verilog view, and signoff/pending lists its logic, liberty and arcs items.
 
 ## Level shifters
 
@@ -70,7 +82,9 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | target | what it does |
 |---|---|
 | `make cells` | draws every cell |
-| `make views` | copies the rebuilt LEF into lef/ |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ |
+| `make liberty` | characterises every drawn cell at both corners and writes its Liberty and Verilog views |
+| `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
 | `make qa` | runs the guard-ring deck on every drawn cell |
 | `make qa-stdcell` | runs it on the kit's cells and copies the report into doc/reports/ |
 | `make pytest` | runs the unit tests |
@@ -80,6 +94,6 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
 | `make pictures` | renders doc/images/gr_inv_x1.png and ls_rsc_x1.png with KLayout in batch |
-| `make test` | the kit report, pytest, `signoff run` and the pending list, as CI does |
+| `make test` | the characterisation, the kit report, pytest, `signoff run` and the pending list, as CI does |
 
 CI runs .ci/run, which installs the Python packages, prints `nproc` and runs `make -j$(nproc) test` with a time-out on each stage.
