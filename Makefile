@@ -78,11 +78,13 @@ study: build/.deps
 	cp build/study/shifter_study.txt doc/reports/shifter_study.txt
 
 # Our gr_ cells against their counterparts in the kit's sg13g2_stdcell Liberty, copied into doc/reports/ to commit
-compare-kit: build/.deps
-	$(PYTHON) -m gatespacing.compare --table build/compare/kit_comparison.txt
-	cp build/compare/kit_comparison.txt doc/reports/kit_comparison.txt
+build/compare/kit_comparison.txt: build/.deps gatespacing/compare.py gatespacing/liberty.py rules/library.toml lib/*.lib
+	$(PYTHON) -m gatespacing.compare --table $@
 
-test: cells liberty build/qa/stdcell_guard_ring.txt
+compare-kit: build/compare/kit_comparison.txt
+	cp $< doc/reports/kit_comparison.txt
+
+test: cells liberty build/qa/stdcell_guard_ring.txt build/compare/kit_comparison.txt
 	$(STAGE) pytest 600 $(PYTEST)
 	@status=0; $(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
