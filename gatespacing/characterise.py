@@ -4,7 +4,6 @@ import argparse
 import itertools
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
