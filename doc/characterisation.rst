@@ -81,7 +81,18 @@ signoff checks the Liberty and Verilog views in ``logic``, ``liberty``, ``arcs``
 CPU time
 --------
 
-``make liberty`` prints the ngspice CPU time of every cell and corner. In the run for this landing it took 42 s of wall time on 8 cores and 149 s of ngspice CPU time, of which ls_rsc_x4 took about 41 s at each corner, ls_rsc_x1 about 30 s and gr_inv_x1 about 3 s.
+``make liberty`` prints the ngspice CPU time of every cell and corner. In the characterise stage of ``.ci/run`` on a clean clone of this landing (8 cores), the stage took 41 s of wall time and 142 s of ngspice CPU time.
+
+=========  ================  ==================
+cell       typ_1p20V_27C     slow_1p08V_125C
+=========  ================  ==================
+gr_inv_x1  3.4 s             3.6 s
+gr_tap     0.2 s             0.2 s
+ls_rsc_x1  27.9 s            33.3 s
+ls_rsc_x4  33.6 s            39.5 s
+=========  ================  ==================
+
+The wall time is set by the longest single run, the arc of ls_rsc_x4 at the slow corner.
 
 Comparison with the kit
 -----------------------
