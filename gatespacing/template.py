@@ -48,6 +48,13 @@ class Template:
     island_spacing: float
     island_max_top: float
     island_min_bottom: float
+    island_well: tuple
+    island_ring: tuple
+    island_implant: tuple
+    island_band_end: float
+    island_ptap_end: float
+    island_ptap_start: float
+    island_slice_end: float
     ring_width: float
     ring_contact_pitch: float
     domain_nwell_spacing: float
@@ -68,6 +75,28 @@ def _number(table, section, key):
     if value < 0:
         raise TemplateError(f"rules/library.toml: [{section}] {key} is negative: {value}")
     return float(value)
+
+
+def _signed(table, section, key):
+    try:
+        value = table[section][key]
+    except (KeyError, TypeError):
+        raise TemplateError(f"rules/library.toml: [{section}] has no {key}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"rules/library.toml: [{section}] {key} is not a number: {value!r}")
+    return float(value)
+
+
+def _box(table, section, key):
+    try:
+        value = table[section][key]
+    except (KeyError, TypeError):
+        raise TemplateError(f"rules/library.toml: [{section}] has no {key}") from None
+    if (not isinstance(value, list) or len(value) != 4
+            or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in value)
+            or value[2] <= value[0] or value[3] <= value[1]):
+        raise TemplateError(f"rules/library.toml: [{section}] {key} is not a box [x0, y0, x1, y1]: {value!r}")
+    return tuple(float(v) for v in value)
 
 
 def _text(table, section, key):
@@ -114,6 +143,13 @@ def load(path=None):
         island_spacing=_number(table, "island", "spacing"),
         island_max_top=_number(table, "island", "max_top"),
         island_min_bottom=_number(table, "island", "min_bottom"),
+        island_well=_box(table, "island", "well"),
+        island_ring=_box(table, "island", "ring"),
+        island_implant=_box(table, "island", "implant"),
+        island_band_end=_signed(table, "island", "band_end"),
+        island_ptap_end=_signed(table, "island", "ptap_end"),
+        island_ptap_start=_number(table, "island", "ptap_start"),
+        island_slice_end=_number(table, "island", "slice_end"),
         ring_width=_number(table, "limits", "ring_width"),
         ring_contact_pitch=_number(table, "limits", "ring_contact_pitch"),
         domain_nwell_spacing=_number(table, "limits", "domain_nwell_spacing"),
@@ -136,6 +172,16 @@ def _check(t):
         problems.append(f"drawn contact pitch {t.contact_pitch} exceeds the stated limit {t.ring_contact_pitch}")
     if not t.ring_width < t.ptap_top < t.nwell_lower < t.ntap_bottom < t.height - t.ring_width:
         problems.append("rings and NWell edge are out of order: ptap ring, NWell edge, ntap ring")
+    well = t.island_well
+    if well[1] < t.island_min_bottom - 1e-9 or well[3] > t.island_max_top + 1e-9:
+        problems.append(f"island well {well} leaves the band from {t.island_min_bottom} to {t.island_max_top}")
+    if not (well[0] < t.island_ring[0] and t.island_ring[2] < well[2] and well[1] < t.island_ring[1]
+            and t.island_ring[3] < well[3]):
+        problems.append("island ring is not inside its well")
+    if -t.island_band_end < t.island_spacing - 1e-9 or t.island_slice_end - well[2] < t.island_spacing + t.nwell_overhang - 1e-9:
+        problems.append(f"island well comes within {t.island_spacing} of the band here or of the next slice")
+    if not t.island_band_end < t.island_ptap_end < well[0] < well[2] < t.island_ptap_start < t.island_slice_end:
+        problems.append("island band end, ptap rings and slice end are out of order")
     if t.island_max_top > t.height - t.nwell_overhang - t.island_spacing + 1e-9:
         problems.append(f"island top {t.island_max_top} comes within {t.island_spacing} of the flipped band above")
     if not on_grid(t.pin_offset, GRID) or not on_grid(t.pin_pitch, t.site_width):
