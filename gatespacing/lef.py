@@ -47,9 +47,9 @@ def macro(cell, template):
             lines += [f"      LAYER {layer} ;", f"        {_rect(box)}"]
         lines += ["    END", f"  END {name}"]
 
-    pin_boxes = [box for shapes in pins.values() for _, box in shapes]
     obstructions = []
     for layer in METALS:
+        pin_boxes = [box for shapes in pins.values() for pin_layer, box in shapes if pin_layer == layer]
         boxes = [b for b in canvas.boxes.get(layer, []) if not any(_inside(b, p) for p in pin_boxes)]
         if boxes:
             obstructions.append(f"    LAYER {layer} ;")

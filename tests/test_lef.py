@@ -49,3 +49,15 @@ def test_declared_port_without_shape_is_refused(context):
     cell.rails()
     with pytest.raises(ValueError, match="but pin shapes"):
         lef.macro(cell, context.template)
+
+
+def test_metal_under_a_pin_of_another_layer_stays_an_obstruction(context):
+    cell = GENERATORS["ls_bm_x1"](context)
+    text = "\n".join(lef.macro(cell, context.template))
+    [vddl] = rects(text, "PIN VDDL")
+    obstructions = rects(text, "OBS")
+    under = [b for b in cell.canvas.boxes["Metal1"] + cell.canvas.boxes["Metal2"]
+             if vddl[0] <= b[0] and vddl[1] <= b[1] and b[2] <= vddl[2] and b[3] <= vddl[3]]
+    print(f"ls_bm_x1: {len(under)} Metal1 and Metal2 boxes lie within the VDDL pin on Metal3")
+    assert under
+    assert all(b in obstructions for b in under)
