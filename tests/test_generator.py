@@ -75,3 +75,25 @@ def test_rsc_area_row_on_the_slice_outline(built):
     print(f"ls_rsc_x1: outline {outline.width():.2f} x {outline.height():.2f} um = {outline.area():.2f} um2, "
           f"bounding box of every layer {everything.area():.2f} um2, row at most {row['max']} um2")
     assert outline.area() <= row["max"]
+
+
+def test_island_keeps_its_stated_place(built, context):
+    t = context.template
+    layout, cell = geometry.read(built / "gds" / "ls_bm_x1.gds")
+    wells = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["NWell"]))).merged()
+    boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in wells.each()), key=lambda box: box.left)
+    assert len(boxes) == 2, f"ls_bm_x1 has {len(boxes)} NWells, not the band and the island"
+    band, island = boxes
+    outline = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["prBoundary"]))).bbox().to_dtype(layout.dbu)
+    spacing = wells.space_check(round(10 / layout.dbu)).each()
+    nearest = min(edge.distance() for edge in spacing) * layout.dbu
+    print(f"ls_bm_x1: island {island}, band {band}, nearest NWell {nearest:.3f} um, slice edge {outline.right:.2f} um")
+
+    # The island's height, its spacing to the band and to the band of the next slice
+    assert island.bottom >= t.island_min_bottom - 1e-6
+    assert island.top <= t.island_max_top + 1e-6
+    assert nearest >= t.island_spacing - 1e-6
+    assert island.left - band.right >= t.island_spacing - 1e-6
+    assert outline.right + t.nwell_overhang - island.right >= t.island_spacing + t.nwell_overhang - 1e-6
+    stated = t.island_well
+    assert (island.bottom, island.top, island.width()) == pytest.approx((stated[1], stated[3], stated[2] - stated[0]))
