@@ -3,12 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 NPROC := $(shell nproc)
-CELLS := gr_inv_x1 gr_tap ls_rsc_x1 ls_rsc_x4
+CELLS := gr_inv_x1 gr_tap ls_rsc_x1 ls_rsc_x4 ls_bm_x1
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
-# Shifters that are not drawn yet, whose schematic stands in the corners on extracted netlists
-UNDRAWN := ls_bm_x1
 CORNERS := typ_1p20V_27C,slow_1p08V_125C
 TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -66,7 +64,7 @@ liberty: extract
 corners: build/.deps extract
 	$(PYTHON) -m gatespacing.bench --set corners --netlist schematic --folder build/corners/schematic \
 	    --csv build/corners/shifter.csv --table build/corners/shifter.txt
-	$(PYTHON) -m gatespacing.bench --set corners --netlist extracted $(UNDRAWN:%=--schematic %) \
+	$(PYTHON) -m gatespacing.bench --set corners --netlist extracted \
 	    --folder build/corners/extracted --csv build/corners/shifter_extracted.csv \
 	    --table build/corners/shifter_extracted.txt
 	cp build/corners/shifter.txt doc/reports/shifter_corners.txt

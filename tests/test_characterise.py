@@ -12,7 +12,7 @@ from gatespacing.characterise import CharacteriseError
 from gatespacing.template import ROOT
 
 VDD = 1.2
-CELLS = ("gr_inv_x1", "gr_tap", "ls_rsc_x1", "ls_rsc_x4")
+CELLS = ("gr_inv_x1", "gr_tap", "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1")
 TYPICAL = ROOT / "lib" / "gatespacing_typ_1p20V_27C.lib"
 SLOW = ROOT / "lib" / "gatespacing_slow_1p08V_125C.lib"
 
@@ -248,6 +248,8 @@ def test_cell_whose_pins_differ_fails(tmp_path):
     library = liberty.read(TYPICAL)
     faults = characterise.pin_faults(library.cell("ls_rsc_x1"), ["A", "Y", "VDD", "VDDL", "VSS"])
     assert faults == ["ls_rsc_x1: supply VDDL has no pg_pin in Liberty"]
+    faults = characterise.pin_faults(library.cell("ls_bm_x1"), ["A", "Y", "VDD", "VSS"])
+    assert faults == ["ls_bm_x1: pg_pin VDDL is no supply port of the .subckt line"]
     faults = characterise.pin_faults(library.cell("gr_inv_x1"), ["B", "Y", "VDD", "VSS"])
     assert len(faults) == 2
     view = characterise.cell_view("gr_inv_x1", lef=ROOT / "lef" / "gr_inv_x1.lef")
