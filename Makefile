@@ -14,7 +14,7 @@ TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views extract liberty qa qa-stdcell bench corners study compare-kit test pytest signoff pending pictures clean
+.PHONY: all deps cells views extract liberty qa qa-stdcell bench corners kit-shifter study compare-kit test pytest signoff pending pictures clean
 
 all: cells
 
@@ -62,8 +62,8 @@ liberty: extract
 	$(PYTHON) -m gatespacing.verilog $(TYPICAL_LIB) --out build/verilog
 
 # Shifter bench at the conditions of rules/library.toml (both corners, slow and fast -40 C, slow 150 C and
-# the paper's own conditions), on the schematics and on the extracted netlists
-corners: build/.deps extract
+# the paper's own conditions), on the schematics and on the extracted netlists, and the kit's level shifter there
+corners: build/.deps extract kit-shifter
 	$(PYTHON) -m gatespacing.bench --set corners --netlist schematic --folder build/corners/schematic \
 	    --csv build/corners/shifter.csv --table build/corners/shifter.txt
 	$(PYTHON) -m gatespacing.bench --set corners --netlist extracted $(UNDRAWN:%=--schematic %) \
@@ -71,6 +71,13 @@ corners: build/.deps extract
 	    --table build/corners/shifter_extracted.txt
 	cp build/corners/shifter.txt doc/reports/shifter_corners.txt
 	cp build/corners/shifter_extracted.txt doc/reports/shifter_corners_extracted.txt
+
+# The kit's sg13g2_LevelUpInv at the same conditions, with ls_rsc_x1's area beside it. A condition where it does
+# not switch is a reported result, so this step has no cold-failure exit.
+kit-shifter: cells
+	$(PYTHON) -m gatespacing.kitshifter --set corners --folder build/corners/kit --jobs 3 \
+	    --table build/corners/kit_levelshifter.txt
+	cp build/corners/kit_levelshifter.txt doc/reports/kit_levelshifter.txt
 
 # Sizing study of the rsc shifters, copied into doc/reports/ to commit after a change
 study: build/.deps
