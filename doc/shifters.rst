@@ -227,3 +227,80 @@ lowest input of rsc-ls         0.45 V      0.53 V        0.58 V        no figure
 =============================  ==========  ============  ============  =============
 
 The figures are those of ``make corners`` (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 13% faster at 20 fF and 22% faster at 80 fF, not 69%. It draws 33% more energy at 20 fF, against the 63% less that the paper reports. Its static current is 23 times larger than that of bm-ls (5.11 against 0.222 nA at 27 C), not 110 times smaller. At 800 fF and 500 MHz no cell of drive 1 or 4 reaches the rails within the 1 ns half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
+
+The kit's level shifter
+-----------------------
+
+The kit has no level shifter among its standard cells. Its IO library sg13g2_io contains sg13g2_LevelUpInv, a cross-coupled up shifter made for a 3.3 V pad supply, and the library uses it as a reference for rsc-ls and bm-ls. Its input inverter is thin oxide on the core supply ``vdd``. The cross-coupled pair and the output inverter are thick oxide (sg13_hv_nmos and sg13_hv_pmos, L = 0.45 um) on ``iovdd``. A high input gives a low output, as in the library's shifters.
+
+=====  ================================================================
+port   use
+=====  ================================================================
+i      input, swings from 0 to the core supply
+o      output, swings from 0 to iovdd, inverted
+vdd    core supply of the input inverter, VDDL here
+iovdd  supply of the pair and the output inverter, VDD here
+vss    ground
+=====  ================================================================
+
+============  ============  ======  ================  ===========
+device        model         gate    channel           W / L (um)
+============  ============  ======  ================  ===========
+n_i_inv       sg13_lv_nmos  i       i_n to vss        2.75 / 0.13
+p_i_inv       sg13_lv_pmos  i       i_n to vdd        4.75 / 0.13
+n_lvld        sg13_hv_nmos  i       lvld to vss       1.9 / 0.45
+n_lvld_n      sg13_hv_nmos  i_n     lvld_n to vss     1.9 / 0.45
+p_lvld        sg13_hv_pmos  lvld_n  lvld to iovdd     0.3 / 0.45
+p_lvld_n      sg13_hv_pmos  lvld    lvld_n to iovdd   0.3 / 0.45
+n_lvld_n_inv  sg13_hv_nmos  lvld_n  o to vss          1.9 / 0.45
+p_lvld_n_inv  sg13_hv_pmos  lvld_n  o to iovdd        3.9 / 0.45
+============  ============  ======  ================  ===========
+
+The body of every NMOS is vss, and each PMOS has its body on its own supply.
+
+Running it
+~~~~~~~~~~
+
+You run the cell with ``make kit-shifter``, and ``make corners`` runs the same step before the shifter bench. Both call ``python -m gatespacing.kitshifter``, which places the cell in ``benches/kit_levelshifter.sp`` at every condition of the ``corners`` list in ``rules/library.toml`` and writes ``doc/reports/kit_levelshifter.txt``. The netlist is included from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi`` at run time and is not copied into the project. The thick-oxide devices need ``cornerMOShv.lib`` in addition to ``cornerMOSlv.lib``, both in the section of the condition's process (``mos_tt``, ``mos_ss`` or ``mos_ff``). The runner stops with exit code 2 when either model library or the netlist is missing, when a run fails or when a figure in the log is garbled or printed twice.
+
+The condition's VDDL is placed on ``vdd`` and its VDD on ``iovdd``, and the input swings from 0 to VDDL. The output carries the bench's 20 fF, and the paper's conditions carry their own load. The deck measures the four figures of the shifter bench, with the same input cycle, windows and judgement of switching, and draws the energy and the static current from both supplies. In the input sweep the core supply equals the input level at every step, as for ls_bm_x1.
+
+Where the cell does not switch within the half period at the condition's VDDL, the report says "no switching" for that condition. The runner then repeats the condition at the lowest input level that switched in the sweep, with VDDL at that level, in a row named lowest. Where no level of the sweep switches, it runs the top of the sweep (1.20 V) instead and reports only the output levels there. A condition where the cell does not switch is a result, not a failure, and this step has no part in the cold-failure exit of ``make corners``.
+
+Figures
+~~~~~~~
+
+From the kit step of ``make corners`` (``make kit-shifter``, ``doc/reports/kit_levelshifter.txt``), with 20 fF unless the condition states its own load.
+
+============  ======  ======  ============  ============  ============  ============
+condition     VDD     VDDL    vin_min       delay         energy        static
+              (V)     (V)     (V)           (ps)          (fJ)          (nA)
+============  ======  ======  ============  ============  ============  ============
+typ 27 C      1.20    0.80    0.79          3206          98.0          0.116
+slow 125 C    1.08    0.72    no switching  no switching  no switching  no switching
+slow -40 C    1.08    0.72    no switching  no switching  no switching  no switching
+fast -40 C    1.20    0.80    0.74          2111          85.1          0.0583
+slow 150 C    1.08    0.72    no switching  no switching  no switching  no switching
+paper 80 fF   1.20    0.70    no switching  no switching  no switching  no switching
+paper 800 fF  1.20    0.70    no switching  no switching  no switching  no switching
+============  ======  ======  ============  ============  ============  ============
+
+No condition has a row named lowest, because at every condition where the cell fails at its VDDL no level of the sweep up to 1.20 V switches either. At the slow corner the output rises at the top of the sweep but falls only to 0.87 V at 125 C, 0.83 V at 150 C and 1.06 V at -40 C within the 5 ns half period, where 0.108 V is needed. At the paper's 500 MHz the first rising output reaches only 0.40 V (80 fF) and 0.04 V (800 fF) in the 1 ns half period at 1.20 V.
+
+The falling output is the slow edge wherever the cell switches (3206 ps against 3024 ps for the rising output at typ 27 C, 2111 against 1149 ps at fast -40 C). lvld_n is pulled up only by the 0.3 um wide p_lvld_n, which must charge the gate of the output inverter. A higher VDDL only strengthens n_lvld, which pulls lvld down, and at the slow corner the edge stays outside the half period even at the top of the sweep.
+
+At typ 27 C the kit cell is about ten times slower than ls_rsc_x1 (285 ps) and ls_bm_x1 (329 ps), draws more energy (98.0 against 62.9 and 47.1 fJ) and needs a higher input (0.79 against 0.53 and 0.48 V), while its static current is the lowest of the three (0.116 against 5.11 and 0.222 nA), from ``make corners`` (``doc/reports/shifter_corners.txt``). Note that the cell is sized for a 3.3 V ``iovdd`` and its thick-oxide devices work far below their design point at 1.2 V. It is a reference for the topology and the oxide, not a candidate for the library's rows. The energy at typ 27 C is checked against C VDD^2 of the load with an unloaded run, and the static current against operating points set to each state, in ``tests/test_kitshifter.py``.
+
+Area
+~~~~
+
+sg13g2_LevelUpInv has no prBoundary, and both cells are compared by the bounding box of every layer, the kit cell's read from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds`` and ls_rsc_x1's from ``build/gds/ls_rsc_x1.gds`` (``doc/reports/kit_levelshifter.txt``).
+
+=================  ================  ===========
+cell               size (um)         area (um2)
+=================  ================  ===========
+sg13g2_LevelUpInv  4.75 x 20.04      95.19
+ls_rsc_x1          19.68 x 8.16      160.59
+=================  ================  ===========
+
+The kit cell covers 59% of ls_rsc_x1's bounding box. It is drawn 20.04 um tall for the IO ring and does not fit the 7.56 um slice of the library's rows.
