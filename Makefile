@@ -108,6 +108,7 @@ pending:
 pictures: cells
 	klayout -zz -r doc/images/render.py -rd gds=build/gds/gr_inv_x1.gds -rd png=doc/images/gr_inv_x1.png
 	klayout -zz -r doc/images/render.py -rd gds=build/gds/ls_rsc_x1.gds -rd png=doc/images/ls_rsc_x1.png
+	klayout -zz -r doc/images/render.py -rd gds=build/gds/ls_bm_x1.gds -rd png=doc/images/ls_bm_x1.png
 
 clean:
 	rm -rf build

@@ -124,7 +124,7 @@ The fixes of the second review were reviewed once more against the requirements 
      - signoff's abutment rows stack ls_bm_x1 with its mirror across the shared VSS rail. An island 0.31 um above the VSS edge sits 0.62 um from its mirror, two nets to the kit's DRC, so NW.b1 fails, and a domain deck keyed on nets would flag the pair against its own spacing.
      - high
      - The island's bottom lies at least half of NW.b1 above the VSS edge, and the domain deck names a supply by its label, so unstrapped VDDL islands are one supply.
-     - open: signoff ``abutment`` and ``drc`` on ls_bm_x1 and a domain-deck case, written with ls_bm_x1 and the domain deck
+     - The island of ls_bm_x1 lies from 0.90 to 3.39 um (``[island] well``). ``signoff run`` passes ``abutment`` and ``drc`` on ls_bm_x1, whose rows stack the cell with its mirror across the shared VSS rail, and ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` holds the island to the template. The domain-deck case is open and comes with the domain deck
    * - 17
      - A 2 us high input does not settle n1 at ss, 1.08 V, -40 C, so a delay taken after it is 1 ns short of the one after a long high input.
      - high
@@ -140,3 +140,49 @@ The fixes of the second review were reviewed once more against the requirements 
      - medium
      - The sweep stops only when all three shifters have switched, each refined inside its own bracket.
      - ``test_three_shifters_switch_in_different_steps`` in ``tests/test_shifter_bench.py``, in both orders. The bench prints every rsc4_ figure, and the project's rows hold them
+
+Review of the next builds
+-------------------------
+
+After the guard-ring deck, the shifter study and the rsc layouts had landed, the plan for ls_bm_x1, the re-sizing of the rsc cells, the kit's level shifter, ls_bank8 and the routed block was reviewed with the landed project. Short ngspice runs on the extracted ls_rsc_x1 and on the kit's sg13g2_LevelUpInv backed findings 20 and 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - ls_bank8 characterised arc by arc on its flat extracted netlist costs about 230 CPU-minutes at both corners, more than the whole CI budget.
+     - high
+     - The bank runs all eight bits in one transient, each at its own slew and load, with leakage for the all-low and all-high states.
+     - open: the characterisation stage's time printed by ``.ci/run``, written with the bank
+   * - 21
+     - The slice QA deck accepts exactly the stated exception, and the template held only the island's supply, spacing and vertical limits, so the deck would flag the gap's edges, the cut rings and the moved pSD of a legal ls_bm_x1.
+     - high
+     - The whole exception is written into ``[island]`` of ``rules/library.toml`` as boxes relative to the island's left edge (``well``, ``ring``, ``implant``, ``band_end``, ``ptap_end``, ``ptap_start``, ``slice_end``), and the generator draws ls_bm_x1 from them.
+     - ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` today. The slice QA deck's cases on ls_bm_x1 are open and come with that deck
+   * - 22
+     - The kit's sg13g2_LevelUpInv needs the thick-oxide models, which the shifter bench does not load, and at the slow corner's VDDL it does not switch within the half period, so it would trip the cold-failure exit of ``make corners``.
+     - high
+     - The kit cell runs in its own deck (``benches/kit_levelshifter.sp``) with cornerMOShv.lib, outside the sweep's stop rule and the cold-failure exit, and its table says "no switching" where that is the result.
+     - ``make corners`` (``doc/reports/kit_levelshifter.txt``) and ``tests/test_kitshifter.py``: a missing thick-oxide library, a garbled and a doubled figure each exit 2, and a run that does not switch is reported as "no switching"
+   * - 23
+     - signoff's rsc_area reads the bounding box of every layer, which holds the slice to at most 37 sites, while the re-sizing aimed at up to 41.
+     - low
+     - The re-sizing aims for 37 sites. If it cannot, the row keeps its 'tool:' reason with both values.
+     - ``gatespacing:spec:rsc_area`` in ``signoff/pending`` and ``test_rsc_area_row_on_the_slice_outline`` in ``tests/test_generator.py``
+   * - 24
+     - signoff looks ``levels`` up by exact pin name, so a key "A" or "A[7:0]" on ls_bank8 fails ``logic`` as "no port".
+     - low
+     - One key for each bit, A[0] to A[7].
+     - open: signoff ``logic`` on ls_bank8, written with the bank
+   * - 25
+     - The kit cell's 95.19 um2 is a bounding box and was set against ls_rsc_x1's outline of 145.15 um2.
+     - low
+     - Both are compared bounding box to bounding box (95.19 against 160.59 um2).
+     - ``doc/reports/kit_levelshifter.txt`` (``make corners``) and the comparison table of ``doc/shifters.rst``
+

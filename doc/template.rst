@@ -40,7 +40,28 @@ pSD follows the rings by the kit's rules named in ``[implant]``. The ptap ring h
 Domain island
 -------------
 
-A slice with a second supply (VDDL in ls_bm_x1) may cut the NWell band around an island on that supply. This is the one exception to the band. The island keeps ``[island] spacing`` to every other NWell, including the band of a flipped row above, so its top lies at or below ``max_top``. Its bottom lies at least ``min_bottom`` above the VSS edge, so that it clears its own mirror image in a row that shares the VSS rail. Its NMOS partners sit beside it in the gap of the band.
+A slice with a second supply (VDDL in ls_bm_x1) may end the NWell band before an island on that supply. This is the one exception to the band, and ``[island]`` states it as boxes whose x is counted from the island's left edge and whose y is counted from the VSS edge.
+
+.. figure:: images/ls_bm_x1.png
+
+   ls_bm_x1 as drawn by ``python -m gatespacing build ls_bm_x1``, rendered by ``make pictures``. The band and its ntap1 ring end on the left of the gap. The island with MP2 in its own ntap1 ring on VDDL stands in the gap, the ptap1 ring of the NMOS runs on under the gap up to the island, and a second ptap1 ring closes the slice on the right.
+
+================  =======================================================================
+key               what it places
+================  =======================================================================
+``well``          the island's NWell, on VDDL
+``ring``          the island's ntap1 ring, tied to the VDDL track on Metal3
+``implant``       the pSD of the island's PMOS
+``band_end``      the right edge of the NWell band; its ntap1 ring and PMOS pSD end one
+                  overhang before it
+``ptap_end``      the right edge of the ptap1 ring that holds the NMOS, cut before the island
+``ptap_start``    the left edge of the second ptap1 ring, which runs to the slice edge
+``slice_end``     the least distance of the slice's right edge from the island's left edge
+================  =======================================================================
+
+The island keeps ``spacing`` to every other NWell. The band of its own slice ends ``spacing`` before it, and the slice ends at least ``spacing`` plus the band's overhang after it, so that the band of the next slice keeps the spacing too. Because the gap runs to the slice's right edge, the next slice closes the band, and a row of ls_bm_x1 in either orientation keeps the spacing. The island's top lies at or below ``max_top``, so it keeps the spacing to the band of a flipped row above, and its bottom lies at least ``min_bottom`` above the VSS edge, so that it clears its own mirror image in a row that shares the VSS rail. Two such islands are different nets to the kit's DRC until a block straps their VDDL tracks. The NMOS partner of the island's PMOS sits beside the island, in the part of the ptap1 ring that runs on under the gap.
+
+The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures the drawn island against these numbers until the domain and slice QA decks judge it.
 
 Stated limits
 -------------
