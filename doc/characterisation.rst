@@ -59,7 +59,7 @@ The characteriser reads every file it writes back and holds each cell's pins and
 Level shifters
 --------------
 
-ls_rsc_x1 and ls_rsc_x4 carry ``is_level_shifter : true`` and ``level_shifter_type : LH``. They have no VDDL port, so their pg_pins are VDD and VSS only. Their input A is marked ``level_shifter_data_pin`` with ``input_signal_level : VDDL``, which names the VDDL entry of the library's ``voltage_map``. ls_bm_x1 is not drawn yet and has no Liberty view. When it is characterised, its VDDL port becomes a pg_pin of its own and its input A is related to it.
+ls_rsc_x1 and ls_rsc_x4 carry ``is_level_shifter : true`` and ``level_shifter_type : LH``. They have no VDDL port, so their pg_pins are VDD and VSS only. Their input A is marked ``level_shifter_data_pin`` with ``input_signal_level : VDDL``, which names the VDDL entry of the library's ``voltage_map``. ls_bm_x1 has a VDDL port, which is a pg_pin of its own (``primary_power``, with ``std_cell_main_rail`` on VDD), and its input A is related to VDDL. Its leakage and energy count the current of both supplies.
 
 Verilog models
 --------------

@@ -3,7 +3,7 @@ Level shifters
 
 The library holds two up shifters from "Single supply CMOS up level shifter". Both take an input that swings from 0 to VDDL and drive an output that swings from 0 to VDD, inverted. rsc-ls (ls_rsc_x1 and its drive-4 sibling ls_rsc_x4) needs no second supply: it never touches VDDL. bm-ls (ls_bm_x1) is the paper's reference design, a cross-coupled half latch whose input inverter runs on VDDL.
 
-The schematics are written by hand in ``cells/CELL/CELL.spice`` from the device tables below. ls_rsc_x1 and ls_rsc_x4 are drawn by the generator (Layout, below), and ls_bm_x1 is not drawn yet. Each figure on this page names the netlist it was taken on.
+The schematics are written by hand in ``cells/CELL/CELL.spice`` from the device tables below. All three are drawn by the generator (Layout, below). Each figure on this page names the netlist it was taken on.
 
 =========  ============  ==================  ========================================
 cell       function      ports               note
@@ -100,7 +100,7 @@ You run the bench in three ways:
 ``make study``
     ``python -m gatespacing.study``: the sizing study below, written to ``doc/reports/shifter_study.txt``.
 
-``make corners`` runs every condition twice: on the schematics, and on the netlists that ``signoff extract`` writes for the drawn cells (``make extract``), with the schematic of ls_bm_x1 in its place until it is drawn. The second table is ``doc/reports/shifter_corners_extracted.txt``. Every run uses one ngspice thread, and the runner refuses a log with any ngspice error or an unreadable figure.
+``make corners`` runs every condition twice: on the schematics, and on the netlists that ``signoff extract`` writes for the drawn cells (``make extract``). The second table is ``doc/reports/shifter_corners_extracted.txt``. Every run uses one ngspice thread, and the runner refuses a log with any ngspice error or an unreadable figure.
 
 Sizing study
 ------------
@@ -152,6 +152,25 @@ ls_rsc_x4  24.48 x 7.56      185.07       four kit sg13g2_inv_1: 4 x 5.44 = 21.8
 =========  ================  ===========  =========================================
 
 The areas are the figures ``ls_rsc_x1.area_um2`` and ``ls_rsc_x4.area_um2`` of ``make signoff``. D0 covers more than a third of ls_rsc_x1's width, and the two rings and the slice height of the template cost the rest of the difference to the paper. Both cells pass the kit's DRC and LVS, abutment with gr_inv_x1 and gr_tap in every flip, the LEF, original and rebuilt checks of ``signoff run``, and the guard-ring deck.
+
+ls_bm_x1
+~~~~~~~~
+
+.. figure:: images/ls_bm_x1.png
+
+   ls_bm_x1 as ``python -m gatespacing build ls_bm_x1`` draws it (``gatespacing/cells/bm.py``), rendered by ``make pictures``. The latch and the output inverter on the left, MN1 and MN2 under the gap, MP2 in its island on VDDL.
+
+ls_bm_x1 is drawn at the widths of its schematic. MP2 is the only device on VDDL, so it stands alone in an NWell island with its own ntap1 ring, which is tied to the VDDL track on Metal3 through a Via1 and a Via2 on its top side. The NWell band with the other PMOS ends 3.00 um before the island, and the slice ends far enough after it that the band of the next slice keeps the same spacing (``[island]`` of ``rules/library.toml``, described in doc/template.rst). The ptap1 ring of the NMOS runs on under the gap up to the island, so MN2 sits beside MP2 and shares its VSS column with MN1, and a second ptap1 ring closes the slice after the island.
+
+The strips are placed so that n1, n4, r and Y meet their PMOS terminals in one column, which keeps the router's vertical constraints short. The router spans the whole slice. Its trunks reach the island over the band's gap, above the island's ring, and n1, n4 and Y need no trunk at all.
+
+=========  ================  ===========
+cell       size (um)         area (um2)
+=========  ================  ===========
+ls_bm_x1   17.28 x 7.56      130.64
+=========  ================  ===========
+
+The area is the figure ``ls_bm_x1.area_um2`` of ``make signoff``. The cell passes the kit's DRC and LVS, abutment in every flip (with its mirror across the shared VSS rail too), the LEF, original and rebuilt checks of ``signoff run``, and the guard-ring deck.
 
 After extraction
 ~~~~~~~~~~~~~~~~

@@ -48,11 +48,11 @@ python -m gatespacing.characterise typ_1p20V_27C gr_inv_x1 --lib build/scratch  
 make compare-kit                                              # doc/reports/kit_comparison.txt
 ```
 
-After a change to a cell, run `make views` and commit what it copies into lef/, lib/ and cells/. doc/characterisation.rst describes the tables, the level-shifter attributes, the Verilog models and how to read the comparison with the kit's cells. ls_bm_x1 is not drawn yet, so it has no Liberty or Verilog view, and signoff/pending lists its logic, liberty and arcs items.
+After a change to a cell, run `make views` and commit what it copies into lef/, lib/ and cells/. doc/characterisation.rst describes the tables, the level-shifter attributes, the Verilog models and how to read the comparison with the kit's cells.
 
 ## Level shifters
 
-The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 have hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models. ls_rsc_x1 and ls_rsc_x4 are drawn by the generator, whose channel router joins their two rows on Metal1 and Metal2. ls_bm_x1 is not drawn yet. The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the layouts, the bench, the sizing study and the comparison with the paper.
+The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 have hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models. All three are drawn by the generator, whose channel router joins their rows on Metal1 and Metal2. ls_bm_x1 holds its input inverter's PMOS in an NWell island on VDDL, the one exception to the template's NWell band (doc/template.rst). The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the layouts, the bench, the sizing study and the comparison with the paper.
 
 ```
 make bench      # signoff sim of the bench on the schematics, at both corners and at -40 C
@@ -70,8 +70,7 @@ make study      # the sizing study
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
 | ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
 | ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 24.48 x 7.56 | 185.07 |
-
-ls_bm_x1 is listed in signoff/gatespacing.toml with its schematic only, so that signoff runs the shifter bench on it. Every check that needs its layout stands in signoff/pending.
+| ls_bm_x1 | Y = !A, A at VDDL | A Y VDD VDDL VSS | 17.28 x 7.56 | 130.64 |
 
 The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height. The paper's rsc-ls covers 54.9 um2 in 65 nm, and four sg13g2_inv_1 cover 21.8 um2.
 
