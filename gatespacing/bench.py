@@ -141,10 +141,11 @@ def netlist_path(cell, netlist):
     raise BenchError(f"unknown netlist kind {netlist}")
 
 
-def cell_netlists(netlist="schematic", overrides=None, cells=CELLS, schematic=()):
+def cell_netlists(netlist="schematic", overrides=None, cells=CELLS, schematic=(), extracted=None):
     """The cells' subcircuits, with device values replaced as overrides[cell][device] = 'w=2u l=0.13u'.
 
-    Cells named in schematic take their schematic whatever the netlist kind.
+    Cells named in schematic take their schematic whatever the netlist kind. Extracted netlists are read
+    from the folder extracted when it is given.
     """
     overrides = overrides or {}
     unknown = sorted(set(schematic) - set(cells))
@@ -153,7 +154,10 @@ def cell_netlists(netlist="schematic", overrides=None, cells=CELLS, schematic=()
     texts = []
     for cell in cells:
         kind = "schematic" if cell in schematic else netlist
-        path = netlist_path(cell, kind)
+        if kind == "extracted" and extracted is not None:
+            path = Path(extracted) / f"{cell}.spice"
+        else:
+            path = netlist_path(cell, kind)
         if not path.is_file():
             raise BenchError(f"no {kind} netlist for {cell}: {path}")
         text = path.read_text()
@@ -164,10 +168,14 @@ def cell_netlists(netlist="schematic", overrides=None, cells=CELLS, schematic=()
 
 
 def override_device(text, device, values):
+    """Replace a device's values, or drop the device for 'omit'."""
     lines = text.splitlines()
     hits = [i for i, line in enumerate(lines) if line.split()[:1] == [device]]
     if len(hits) != 1:
         raise BenchError(f"device {device} is not in the netlist exactly once")
+    if values.split() == ["omit"]:
+        del lines[hits[0]]
+        return "\n".join(lines) + "\n"
     line = lines[hits[0]]
     for assignment in values.split():
         key, _, value = assignment.partition("=")

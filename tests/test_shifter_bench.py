@@ -194,6 +194,24 @@ def test_device_override():
         bench.override_device(text, "XMP0", "nokit=1u")
 
 
+def test_device_omitted():
+    text = "XD0 VDD VDD n1 VSS sg13_lv_nmos w=12u\nXMR n1 VSS n1 VDD sg13_lv_pmos w=3u l=1.5u\n"
+    assert bench.override_device(text, "XMR", "omit") == "XD0 VDD VDD n1 VSS sg13_lv_nmos w=12u\n"
+    with pytest.raises(bench.BenchError, match="exactly once"):
+        bench.override_device(text, "XMP9", "omit")
+
+
+def test_extracted_netlists_from_a_folder_of_their_own(tmp_path):
+    for cell in ("ls_rsc_x1", "ls_rsc_x4"):
+        (tmp_path / f"{cell}.spice").write_text(f"* {cell} from the variant\n")
+    text = bench.cell_netlists("extracted", schematic=["ls_bm_x1"], extracted=tmp_path)
+    assert "* ls_rsc_x1 from the variant" in text and "* ls_rsc_x4 from the variant" in text
+    assert ".subckt ls_bm_x1" in text
+    (tmp_path / "ls_rsc_x4.spice").unlink()
+    with pytest.raises(bench.BenchError, match="no extracted netlist for ls_rsc_x4"):
+        bench.cell_netlists("extracted", schematic=["ls_bm_x1"], extracted=tmp_path)
+
+
 @pytest.mark.parametrize("missing", ["rsc", "bm"])
 def test_cold_check_names_the_shifter_that_did_not_switch(missing):
     cold = dataclasses.replace(TYPICAL, temp=-40)
