@@ -8,7 +8,7 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from gatespacing import geometry, qa
+from gatespacing import cli, geometry, qa
 from gatespacing.cells import GENERATORS
 from gatespacing.tech import LAYERS
 
@@ -75,3 +75,22 @@ def test_rsc_area_row_on_the_slice_outline(built):
     print(f"ls_rsc_x1: outline {outline.width():.2f} x {outline.height():.2f} um = {outline.area():.2f} um2, "
           f"bounding box of every layer {everything.area():.2f} um2, row at most {row['max']} um2")
     assert outline.area() <= row["max"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[ls_rsc_x1]\nXD0 = "w=16u"\n', "(17.76 x 7.56 um)"),
+    ('[ls_rsc_x1\n', "not valid TOML"),
+    ('[ls_rsc_x1]\nXD0 = 16\n', "must map device names"),
+    ('[gr_inv_x1]\nXMP = "w=1u"\n', "gr_inv_x1 has no device values"),
+    ('[nokit]\nXD0 = "w=1u"\n', "unknown cell nokit"),
+    (None, "cannot read"),
+], ids=["d0_16", "garbled", "not_text", "fixed_cell", "unknown_cell", "missing"])
+def test_build_takes_device_values_from_a_file(tmp_path, capsys, text, message):
+    sizes = tmp_path / "sizes.toml"
+    if text is not None:
+        sizes.write_text(text)
+    status = cli.main(["build", "ls_rsc_x1", "gr_inv_x1", "--out", str(tmp_path / "out"), "--sizes", str(sizes)])
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+    assert status == (0 if text and "XD0 = \"w=16u\"" in text else 2)

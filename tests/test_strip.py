@@ -5,6 +5,8 @@ import pytest
 from gatespacing.cells import rsc
 from gatespacing.devices import Canvas, DrawError, Segment, strip
 
+from .conftest import ROOT
+
 BASE = 0.69
 LIMIT = 3.0
 
@@ -102,3 +104,83 @@ def test_chain_first_in_its_group_gets_its_pad_on_a_grid_column(context):
     rows.row("nmos", 2, ["n5", rsc.Chain("n3", 4, 0.15), "VSS"])
     (pad,) = [p for p in rows.pins if p.net == "n3"]
     assert pad.x == rows.x(4)
+
+
+# device values of the rsc cells
+
+def schematic_devices(name):
+    """Width and length of each device of a hand schematic, in um."""
+    devices = {}
+    for line in (ROOT / "cells" / name / f"{name}.spice").read_text().splitlines():
+        if line.startswith("X"):
+            values = dict(word.split("=") for word in line.split() if "=" in word)
+            devices[line.split()[0]] = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
+    return devices
+
+
+@pytest.mark.parametrize("name, devices", [("ls_rsc_x1", rsc.X1), ("ls_rsc_x4", rsc.X4)])
+def test_drawn_values_are_those_of_the_hand_schematic(name, devices):
+    drawn = {device: (value.width, value.length) for device, value in devices.items()}
+    print(f"{name}: {drawn}")
+    assert drawn == schematic_devices(name)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"XMP9": "w=1u"}, "no device XMP9"),
+    ({"XD0": "omit"}, "cannot be left out"),
+    ({"XD0": "w=12"}, "cannot draw"),
+    ({"XD0": "w=abcu"}, "not a length in um"),
+    ({"XD0": "w=0u"}, "not a length"),
+    ({"XD0": "w=12u w=14u"}, "cannot draw"),
+    ({"XD0": ""}, "no values"),
+    ({"XMN6": "w=0.2u"}, "one size"),
+], ids=["unknown", "omit", "unit", "garbled", "zero", "twice", "empty", "string"])
+def test_bad_device_change_is_refused(changes, message):
+    with pytest.raises(DrawError, match=message):
+        rsc.changed(rsc.X1, changes)
+
+
+def test_device_change_and_omission():
+    devices = rsc.changed(rsc.X1, {"XD0": "w=16u", "XMR": "omit", "XMP0": "l=0.13u"})
+    assert devices["XD0"] == rsc.Device(16.0) and "XMR" not in devices
+    assert devices["XMP0"] == rsc.Device(0.15, 0.13)
+    assert not any(items[0] == "n1" and items[1].net == "VSS" for _, items in rsc.rsc_x1({"XMR": "omit"})["pmos"])
+
+
+@pytest.mark.parametrize("width, fits", [(12.0, True), (11.5, False)])
+def test_reservoir_needs_room_left_of_the_rows(context, width, fits):
+    changes = {"XD0": f"w={width}u"}
+    if fits:
+        cell = rsc.build(context, "ls_rsc_x1", changes)
+        print(f"D0 {width} um: {cell.width} um wide")
+    else:
+        with pytest.raises(DrawError, match="left of the ring"):
+            rsc.build(context, "ls_rsc_x1", changes)
+
+
+@pytest.mark.parametrize("name", sorted(rsc.SIZES))
+def test_diode_taps_keep_out_of_the_columns_of_pmos_pins(context, name):
+    cell = rsc.Slice(context, name, 80, [])
+    cell.ringed_frame()
+    rows = rsc.Rows(cell)
+    sizes = rsc.SIZES[name]()
+    origin = rows.diode(1, sizes["diode"])
+    for offset, items in sizes["pmos"]:
+        rows.row("pmos", origin + offset, items)
+    rows.diode_taps()
+    taps = sorted(p.x for p in rows.pins if p.net == "VDD" and p.side == "bottom")
+    above = {p.x for p in rows.pins if p.side == "top"}
+    print(f"{name}: VDD taps at {taps}, PMOS pins at {sorted(above)}")
+    assert taps and not above & set(taps)
+    assert min(b - a for a, b in zip(taps, taps[1:])) >= 4 * context.template.pin_pitch - 1e-6
+
+
+def test_diode_with_every_column_taken_above_is_refused(context):
+    cell = rsc.Slice(context, "probe", 80, [])
+    cell.ringed_frame()
+    rows = rsc.Rows(cell)
+    rows.diode(1, 12.0)
+    columns, _ = rows.vdd_taps
+    rows.pins += [rsc.Pin("n1", rows.x(c), 5.0, "top") for c in columns]
+    with pytest.raises(DrawError, match="no free column for a VDD tap"):
+        rows.diode_taps()

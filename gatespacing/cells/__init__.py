@@ -2,13 +2,23 @@
 
 from dataclasses import dataclass
 
+from ..devices import DrawError
 from . import inverter, rsc, tap
 
+
+def fixed(build, name):
+    def generate(context, changes=None):
+        if changes:
+            raise DrawError(f"{name} has no device values to change")
+        return build(context, name)
+    return generate
+
+
 GENERATORS = {
-    "gr_inv_x1": lambda context: inverter.build(context, "gr_inv_x1"),
-    "gr_tap": lambda context: tap.build(context, "gr_tap"),
-    "ls_rsc_x1": lambda context: rsc.build(context, "ls_rsc_x1"),
-    "ls_rsc_x4": lambda context: rsc.build(context, "ls_rsc_x4"),
+    "gr_inv_x1": fixed(inverter.build, "gr_inv_x1"),
+    "gr_tap": fixed(tap.build, "gr_tap"),
+    "ls_rsc_x1": lambda context, changes=None: rsc.build(context, "ls_rsc_x1", changes),
+    "ls_rsc_x4": lambda context, changes=None: rsc.build(context, "ls_rsc_x4", changes),
 }
 
 

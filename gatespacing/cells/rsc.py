@@ -31,39 +31,108 @@ class Gate:
     after: int = 1
 
 
-# Drawn sizes in um. A strip lists its column nets and gates in turn on grid columns, so that every terminal
-# sits on a Metal2 track. Strips start at the given column counted from the end of D0. Only D0 and MP1 pull
-# n2 up, so n2 is kept short, and a free column parts it from n3 where the two would run side by side.
-def rsc_x1():
+@dataclass(frozen=True)
+class Device:
+    width: float
+    length: float = LENGTH
+
+
+# Device values in um by instance of the hand schematic, which LVS holds to these
+STRING = ("XMN5", "XMN6", "XMN7", "XMN8")
+X1 = {
+    "XD0": Device(12.0), "XMR": Device(3.0, 1.5), "XMP1": Device(1.0), "XMN1": Device(2.0), "XMN0": Device(2.0),
+    **{name: Device(0.15) for name in STRING}, "XMP0": Device(0.15, 0.30), "XMP2": Device(0.30),
+    "XMN2": Device(1.0), "XMP4": Device(0.30), "XMN4": Device(0.15), "XMP3": Device(1.12), "XMN3": Device(0.74),
+}
+X4 = {**X1, "XMP2": Device(0.60), "XMN2": Device(1.5)}
+# Devices that a study variant may leave out of the drawing and the schematic alike
+OPTIONAL = ("XMR",)
+
+
+def changed(devices, changes):
+    """Device values with changes in the form of the study's variants applied: 'w=2u l=0.5u', or 'omit'."""
+    result = dict(devices)
+    for name, text in (changes or {}).items():
+        if name not in result:
+            raise DrawError(f"no device {name} to change")
+        if text.split() == ["omit"]:
+            if name not in OPTIONAL:
+                raise DrawError(f"device {name} cannot be left out")
+            del result[name]
+            continue
+        values = {}
+        for assignment in text.split():
+            key, _, value = assignment.partition("=")
+            if key not in ("w", "l") or key in values or not value.endswith("u"):
+                raise DrawError(f"device {name}: cannot draw {assignment!r}, only w=...u and l=...u")
+            try:
+                values[key] = float(value[:-1])
+            except ValueError:
+                raise DrawError(f"device {name}: {assignment!r} is not a length in um") from None
+            if values[key] <= 0:
+                raise DrawError(f"device {name}: {assignment!r} is not a length")
+        if not values:
+            raise DrawError(f"device {name} has no values to change")
+        device = result[name]
+        result[name] = Device(values.get("w", device.width), values.get("l", device.length))
+    if len({result[name] for name in STRING}) != 1:
+        raise DrawError(f"the string {', '.join(STRING)} is drawn as one strip and needs one size")
+    return result
+
+
+def gate(net, device, before=1, after=1):
+    return Gate(net, device.width, device.length, before, after)
+
+
+def reservoir(device, fingers):
+    """XMR: PMOS fingers with their diffusion on n1 and their gates on VSS, ending two columns before the first
+    strip of the PMOS row, over D0.
+
+    The gates are on VSS rather than on n1 with the diffusion on VDD, because n1 stands only about a threshold
+    below VDD, where a PMOS gate on n1 is hardly inverted and holds far less charge.
+    """
+    finger = Gate("VSS", snap(device.width / fingers), device.length, before=2, after=2)
+    return (-2 - 4 * fingers, ["n1"] + [finger, "n1"] * fingers)
+
+
+# A strip lists its column nets and gates in turn on grid columns, so that every terminal sits on a Metal2
+# track. Strips start at the given column counted from the end of D0. Only D0 and MP1 pull n2 up, so n2 is
+# kept short, and a free column parts it from n3 where the two would run side by side.
+def rsc_x1(changes=None):
+    d = changed(X1, changes)
     return {
-        "diode": 20.0,
+        "diode": d["XD0"].width,
         "nmos": [
-            (0, ["n4", Gate("n3", 0.15), "VSS", Gate("n4", 2.0), "n5", Gate("A", 2.0), "n2"]),
-            (9, ["VSS", Gate("n2", 1.0, after=2), "n3"]),
-            (14, ["Y", Gate("n3", 0.74), "VSS", Chain("n3", 4, 0.15), "n5"]),
+            (0, ["n4", gate("n3", d["XMN4"]), "VSS", gate("n4", d["XMN0"]), "n5", gate("A", d["XMN1"]), "n2"]),
+            (9, ["VSS", gate("n2", d["XMN2"], after=2), "n3"]),
+            (14, ["Y", gate("n3", d["XMN3"]), "VSS", Chain("n3", 4, d["XMN5"].width), "n5"]),
         ],
         "pmos": [
-            (0, ["n4", Gate("n3", 0.30), "VDD"]),
-            (4, ["n1", Gate("A", 1.0), "n2", Gate("n3", 0.15, 0.30, before=2), "VDD", Gate("n2", 0.30, after=2), "n3"]),
-            (14, ["Y", Gate("n3", 1.12), "VDD"]),
+            (0, ["n4", gate("n3", d["XMP4"]), "VDD"]),
+            (4, ["n1", gate("A", d["XMP1"]), "n2", gate("n3", d["XMP0"], before=2), "VDD",
+                 gate("n2", d["XMP2"], after=2), "n3"]),
+            (14, ["Y", gate("n3", d["XMP3"]), "VDD"]),
+            *([reservoir(d["XMR"], 2)] if "XMR" in d else []),
         ],
     }
 
 
-def rsc_x4():
-    output = [Gate("n3", 0.74), "Y", Gate("n3", 0.74), "VSS", Gate("n3", 0.74), "Y", Gate("n3", 0.74), "VSS"]
-    output_p = [Gate("n3", 1.12), "Y", Gate("n3", 1.12), "VDD", Gate("n3", 1.12), "Y", Gate("n3", 1.12), "VDD"]
+def rsc_x4(changes=None):
+    d = changed(X4, changes)
+    n, p = gate("n3", d["XMN3"]), gate("n3", d["XMP3"])
     return {
-        "diode": 28.0,
+        "diode": d["XD0"].width,
         "nmos": [
-            (0, ["n4", Gate("n3", 0.15), "VSS", Gate("n4", 2.0), "n5", Gate("A", 2.0), "n2"]),
-            (9, ["VSS", Gate("n2", 1.5, after=2), "n3"]),
-            (14, ["VSS"] + output + [Chain("n3", 4, 0.15), "n5"]),
+            (0, ["n4", gate("n3", d["XMN4"]), "VSS", gate("n4", d["XMN0"]), "n5", gate("A", d["XMN1"]), "n2"]),
+            (9, ["VSS", gate("n2", d["XMN2"], after=2), "n3"]),
+            (14, ["VSS", n, "Y", n, "VSS", n, "Y", n, "VSS", Chain("n3", 4, d["XMN5"].width), "n5"]),
         ],
         "pmos": [
-            (0, ["n4", Gate("n3", 0.30), "VDD"]),
-            (4, ["n1", Gate("A", 1.0), "n2", Gate("n3", 0.15, 0.30, before=2), "VDD", Gate("n2", 0.60, after=2), "n3"]),
-            (14, ["VDD"] + output_p),
+            (0, ["n4", gate("n3", d["XMP4"]), "VDD"]),
+            (4, ["n1", gate("A", d["XMP1"]), "n2", gate("n3", d["XMP0"], before=2), "VDD",
+                 gate("n2", d["XMP2"], after=2), "n3"]),
+            (14, ["VDD", p, "Y", p, "VDD", p, "Y", p, "VDD"]),
+            *([reservoir(d["XMR"], 2)] if "XMR" in d else []),
         ],
     }
 
@@ -212,7 +281,7 @@ class Rows:
         n1_box = canvas.rect("Metal1", sources[0] - contact / 2, n1[0], sources[-1] + contact / 2, n1[1])
         vdd_box = canvas.rect("Metal1", gates[0] - cap, vdd[0], max(drains[-1] + contact / 2, gates[-1] + cap), vdd[1])
 
-        # Taps on the grid columns that the bars hold: n1 at the right end, VDD on every fourth column
+        # Taps on the grid columns that the bars hold: n1 at the right end now, VDD once the PMOS row is drawn
         landing = rules.V1_a / 2 + rules.V1_c1
         inside = [c for c in range(first, first + 4 * fingers)
                   if vdd_box[0] + landing <= self.x(c) <= vdd_box[2] - landing]
@@ -221,12 +290,25 @@ class Rows:
         if not inside or not n1_columns:
             raise DrawError("D0 has no grid column for its taps")
         n1_column = n1_columns[-1]
-        for c in inside[::4]:
-            if abs(c - n1_column) > 1:
-                self.pins.append(Pin("VDD", self.x(c), contact_y, "bottom", metal1_long="x"))
+        self.vdd_taps = ([c for c in inside if abs(c - n1_column) > 1], contact_y)
         self.pins.append(Pin("n1", self.x(n1_column), snap(floor + bar / 2), "bottom", metal1_long="x"))
         right = columns[-1] + half
         return math.ceil(round((right + rules.Act_b + half - self.t.pin_offset) / self.t.pin_pitch, 6))
+
+    def diode_taps(self):
+        """Tie D0's VDD bar to the ring at least four columns apart.
+
+        A column that carries a pin of the PMOS row is skipped, because that pin's branch comes down it.
+        """
+        columns, y = self.vdd_taps
+        above = {round((p.x - self.t.pin_offset) / self.t.pin_pitch) for p in self.pins if p.side == "top"}
+        last = None
+        for column in columns:
+            if column not in above and (last is None or column - last >= 4):
+                self.pins.append(Pin("VDD", self.x(column), y, "bottom", metal1_long="x"))
+                last = column
+        if last is None:
+            raise DrawError("D0 has no free column for a VDD tap")
 
 
 def draw_rows(context, name, sizes, sites, ports):
@@ -234,15 +316,17 @@ def draw_rows(context, name, sizes, sites, ports):
     cell.ringed_frame()
     rows = Rows(cell)
     origin = rows.diode(1, sizes["diode"])
-    for offset, items in sizes["nmos"]:
-        rows.row("nmos", origin + offset, items)
-    for offset, items in sizes["pmos"]:
-        rows.row("pmos", origin + offset, items)
+    for kind in ("nmos", "pmos"):
+        for offset, items in sizes[kind]:
+            if origin + offset < 1:
+                raise DrawError(f"{name}: a {kind} strip starts {1 - origin - offset} columns left of the ring")
+            rows.row(kind, origin + offset, items)
+    rows.diode_taps()
     return cell, rows
 
 
-def build(context, name):
-    sizes = SIZES[name]()
+def build(context, name, changes=None):
+    sizes = SIZES[name](changes)
     t = context.template
     rules = context.rules
     ports = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL")] + SUPPLIES
