@@ -72,9 +72,10 @@ corners: build/.deps extract
 	cp build/corners/shifter.txt doc/reports/shifter_corners.txt
 	cp build/corners/shifter_extracted.txt doc/reports/shifter_corners_extracted.txt
 
-# Sizing study of the rsc shifters, copied into doc/reports/ to commit after a change
+# Sizing study of the rsc shifters, on the schematics and on drawn and extracted variants, copied into
+# doc/reports/ to commit after a change. JOBS=3 runs fewer ngspice processes at a time.
 study: build/.deps
-	$(PYTHON) -m gatespacing.study --folder build/study
+	$(PYTHON) -m gatespacing.study --folder build/study --jobs $(or $(JOBS),$(NPROC))
 	cp build/study/shifter_study.txt doc/reports/shifter_study.txt
 
 # Our gr_ cells against their counterparts in the kit's sg13g2_stdcell Liberty, copied into doc/reports/ to commit

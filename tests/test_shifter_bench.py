@@ -240,7 +240,7 @@ def test_study_refuses_a_bad_variant(tmp_path, text, message):
 
 
 def test_study_variants_of_the_project_apply():
-    names = [name for name, _, _ in study.variants()]
+    names = [variant.name for variant in study.variants()]
     assert "chosen" in names and "first" in names
 
 
