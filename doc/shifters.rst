@@ -16,50 +16,53 @@ ls_bm_x1   Y = !A        A Y VDD VDDL VSS    input inverter on VDDL
 rsc-ls
 ------
 
-The topology is the paper's (Section II and Fig. 2). When A falls, MP1 pulls n2 up towards n1, which the diode D0 holds one NMOS threshold below VDD, so an input at VDDL turns MP1 nearly off. n2 flips the inverter MP2/MN2, n3 falls, the keeper MP0 pulls n2 to VDD and the output inverter MP3/MN3 drives Y high. When A rises, MN1 and the fast path MN0 pull n2 down; once n4 falls, MN0 turns off and only the string MN5 to MN8 holds n5 low, which limits the static current.
+The topology is the paper's (Section II and Fig. 2) with one device added. When A falls, MP1 pulls n2 up towards n1, which the diode D0 holds one NMOS threshold below VDD, so an input at VDDL turns MP1 nearly off. n2 flips the inverter MP2/MN2, n3 falls, the keeper MP0 pulls n2 to VDD and the output inverter MP3/MN3 drives Y high. When A rises, MN1 and the fast path MN0 pull n2 down; once n4 falls, MN0 turns off and only the string MN5 to MN8 holds n5 low, which limits the static current.
+
+The added device is the reservoir MR, a PMOS whose channel on n1 and gate on VSS store the charge that n2 takes from n1 when A falls. It is a departure from the paper, which the drawn cells need to rise in time at -40 C (Sizing after layout, below).
 
 Every device has L = 0.13 um unless given. Widths are in um.
 
-======  ======  ===========  ===========  ===========  ==========  ==========
-device  type    drain        gate         source       ls_rsc_x1   ls_rsc_x4
-======  ======  ===========  ===========  ===========  ==========  ==========
-D0      nmos    VDD          VDD          n1           20          28
-MP1     pmos    n2           A            n1           1.0         1.0
-MN1     nmos    n2           A            n5           2.0         2.0
-MN0     nmos    n5           n4           VSS          2.0         2.0
-MN5-8   nmos    string from n5 to VSS     gates on n3  0.15 each   0.15 each
-MP0     pmos    n2           n3           VDD          0.15, L 0.3 0.15, L 0.3
-MP2     pmos    n3           n2           VDD          0.30        0.60
-MN2     nmos    n3           n2           VSS          1.0         1.5
-MP4     pmos    n4           n3           VDD          0.30        0.30
-MN4     nmos    n4           n3           VSS          0.15        0.15
-MP3     pmos    Y            n3           VDD          1.12        4 x 1.12
-MN3     nmos    Y            n3           VSS          0.74        4 x 0.74
-======  ======  ===========  ===========  ===========  ==========  ==========
+======  ======  ===========  ===========  ===========  ===========  ===========
+device  type    drain        gate         source       ls_rsc_x1    ls_rsc_x4
+======  ======  ===========  ===========  ===========  ===========  ===========
+D0      nmos    VDD          VDD          n1           12           12
+MR      pmos    n1           VSS          n1           3.0, L 1.5   3.0, L 1.5
+MP1     pmos    n2           A            n1           1.0          1.0
+MN1     nmos    n2           A            n5           2.0          2.0
+MN0     nmos    n5           n4           VSS          2.0          2.0
+MN5-8   nmos    n5           n3           VSS          0.15 each    0.15 each
+MP0     pmos    n2           n3           VDD          0.15, L 0.3  0.15, L 0.3
+MP2     pmos    n3           n2           VDD          0.30         0.60
+MN2     nmos    n3           n2           VSS          1.0          1.5
+MP4     pmos    n4           n3           VDD          0.30         0.30
+MN4     nmos    n4           n3           VSS          0.15         0.15
+MP3     pmos    Y            n3           VDD          1.12         4 x 1.12
+MN3     nmos    Y            n3           VSS          0.74         4 x 0.74
+======  ======  ===========  ===========  ===========  ===========  ===========
 
-The body of every NMOS (D0 too) is VSS and that of every PMOS is VDD.
+MN5 to MN8 stand in series from n5 to VSS. The body of every NMOS (D0 too) is VSS and that of every PMOS (MR too) is VDD.
 
 bm-ls
 -----
 
 ls_bm_x1 is the reference of the paper's Fig. 1, with the diodes D0 and D1 in place of its off-biased PMOS devices. Its widths are the architecture's and were not studied.
 
-======  ======  =====  =====  =====  ======
-device  type    drain  gate   source W (um)
-======  ======  =====  =====  =====  ======
-MP2     pmos    ab     A      VDDL   0.5
-MN2     nmos    ab     A      VSS    0.3
-MP0     pmos    n1     r      VDD    0.5
-D0      nmos    VDD    VDD    n1     0.15
-MP1     pmos    l      A      n1     0.3
-MN0     nmos    l      A      VSS    1.0
-MP4     pmos    n4     l      VDD    0.5
-D1      nmos    VDD    VDD    n4     0.15
-MP5     pmos    r      ab     n4     0.3
-MN1     nmos    r      ab     VSS    1.0
-MP3     pmos    Y      r      VDD    1.12
-MN3     nmos    Y      r      VSS    0.74
-======  ======  =====  =====  =====  ======
+======  ======  =====  =====  ======  ======
+device  type    drain  gate   source  W (um)
+======  ======  =====  =====  ======  ======
+MP2     pmos    ab     A      VDDL    0.5
+MN2     nmos    ab     A      VSS     0.3
+MP0     pmos    n1     r      VDD     0.5
+D0      nmos    VDD    VDD    n1      0.15
+MP1     pmos    l      A      n1      0.3
+MN0     nmos    l      A      VSS     1.0
+MP4     pmos    n4     l      VDD     0.5
+D1      nmos    VDD    VDD    n4      0.15
+MP5     pmos    r      ab     n4      0.3
+MN1     nmos    r      ab     VSS     1.0
+MP3     pmos    Y      r      VDD     1.12
+MN3     nmos    Y      r      VSS     0.74
+======  ======  =====  =====  ======  ======
 
 MP2 has its body on VDDL.
 
@@ -98,16 +101,16 @@ You run the bench in three ways:
     ``python -m gatespacing.bench``: the conditions of the ``[bench]`` table of ``rules/library.toml`` (both corners of the specification, slow -40 C, fast -40 C, slow 150 C, the stated upper temperature, and the paper's own conditions), one ngspice run per condition in ``build/corners/``, written to ``build/corners/shifter.csv`` and ``doc/reports/shifter_corners.txt``. It exits 1 when a shifter does not switch within the half period at -40 C, and 2 when a run fails.
 
 ``make study``
-    ``python -m gatespacing.study``: the sizing study below, written to ``doc/reports/shifter_study.txt``.
+    ``python -m gatespacing.study``: the sizing study below, on the schematics and on drawn and extracted variants, written to ``doc/reports/shifter_study.txt``. ``make study JOBS=3`` runs at most three ngspice processes at a time.
 
 ``make corners`` runs every condition twice: on the schematics, and on the netlists that ``signoff extract`` writes for the drawn cells (``make extract``), with the schematic of ls_bm_x1 in its place until it is drawn. The second table is ``doc/reports/shifter_corners_extracted.txt``. Every run uses one ngspice thread, and the runner refuses a log with any ngspice error or an unreadable figure.
 
 Sizing study
 ------------
 
-The architecture's first sizing never switches at slow, 1.08 V, -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The study therefore starts there and keeps the paper's topology. Each variant of ``benches/shifter_study.toml`` replaces device values in the committed schematics, and the whole bench runs on it at slow -40 C, typical 27 C, slow 125 C and slow 150 C. Before the study, a wider exploration with a shorter bench on rsc-ls alone, which the project does not keep, swept D0 from 4 to 32 um, MP1 from 0.5 to 4 um, MN1 from 1 to 4 um, MN0 from 1 to 2 um, MP0 from 0.15 to 1.0 um wide and 0.13 or 0.3 um long, and the n2 to n3 inverter from 0.15 to 1.0 um (MP2) and 0.5 to 4 um (MN2). The study keeps the steps that decided the choice.
+The architecture's first sizing never switches at slow, 1.08 V, -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The study therefore starts there. This first part of it was made on the schematics, before the cells were drawn, and keeps the paper's topology: each of its variants of ``benches/shifter_study.toml`` replaces device values in the committed schematics and leaves the reservoir MR out. The whole bench runs on each variant at slow -40 C, typical 27 C, slow 125 C and slow 150 C. Before the study, a wider exploration with a shorter bench on rsc-ls alone, which the project does not keep, swept D0 from 4 to 32 um, MP1 from 0.5 to 4 um, MN1 from 1 to 4 um, MN0 from 1 to 2 um, MP0 from 0.15 to 1.0 um wide and 0.13 or 0.3 um long, and the n2 to n3 inverter from 0.15 to 1.0 um (MP2) and 0.5 to 4 um (MN2). The study keeps the steps that decided the choice.
 
-The table gives ls_rsc_x1's figures from ``make study`` (``doc/reports/shifter_study.txt``), with ls_rsc_x4's delay beside them. A dash is a shifter that did not switch within the half period.
+The table gives ls_rsc_x1's figures on the schematics from ``make study`` (``doc/reports/shifter_study.txt``), with ls_rsc_x4's delay beside them. A dash is a shifter that did not switch within the half period.
 
 ===================  ==========  ========  ========  ========  ========  ========
 variant              condition   vin_min   delay     energy    static    x4 delay
@@ -119,17 +122,17 @@ first                slow 125 C  0.57      857       51.8      5.98      1083
 D0 8 um              slow -40 C  0.67      3503      54.0      0.069     4244
 D0 20 um             slow -40 C  0.67      1041      53.6      0.155     962
 D0 20 um, MP1 1 um   slow -40 C  0.67      891       51.0      0.152     877
-chosen               slow -40 C  0.60      904       48.5      0.152     889
-chosen               typ 27 C    0.53      285       62.9      5.11      323
-chosen               slow 125 C  0.48      445       49.3      13.0      494
-chosen               slow 150 C  0.46      413       49.9      29.4      462
-chosen, D0 16 um     slow -40 C  0.60      1411      48.9      0.124     1140
-chosen, D0 24 um     slow -40 C  0.60      678       48.1      0.180     746
+schematic choice     slow -40 C  0.60      904       48.5      0.152     889
+schematic choice     typ 27 C    0.53      285       62.9      5.11      323
+schematic choice     slow 125 C  0.48      445       49.3      13.0      494
+schematic choice     slow 150 C  0.46      413       49.9      29.4      462
+same, D0 16 um       slow -40 C  0.60      1411      48.9      0.124     1140
+same, D0 24 um       slow -40 C  0.60      678       48.1      0.180     746
 ===================  ==========  ========  ========  ========  ========  ========
 
-D0 sets the cold rise, because it alone charges n1 and n2 when A falls. From 4 to 20 um it takes the cold delay from no switching to about 1 ns. MP1 at 1 um instead of 2 um takes another 150 ps off (1041 to 891 ps). At a low input it is the falling output that fails, because MN1 must pull n2 down against MP1 and the keeper MP0: with D0 at 20 um and MN0 at 1 um the cold input level is 0.67 V, just under the 0.70 V limit. MN0 at 2 um and MP0 at 0.3 um length bring it to 0.60 V cold and 0.53 V at 27 C, at no cost in delay. D0 at 20 um leaves the cold delay at 904 ps against the 2000 ps limit, margin for the parasitics of the layout, while 24 um would cost area for 226 ps. ls_rsc_x4 loads n3 four times as much, so its n2 to n3 inverter is wider (MP2 0.6 um, MN2 1.5 um). With the x1 inverter it is 150 ps slower at 125 C (644 against 494 ps). Its D0 is 28 um.
+D0 sets the cold rise, because it alone charges n1 and n2 when A falls. From 4 to 20 um it takes the cold delay from no switching to about 1 ns. MP1 at 1 um instead of 2 um takes another 150 ps off (1041 to 891 ps). At a low input it is the falling output that fails, because MN1 must pull n2 down against MP1 and the keeper MP0: with D0 at 20 um and MN0 at 1 um the cold input level is 0.67 V, just under the 0.70 V limit. MN0 at 2 um and MP0 at 0.3 um length bring it to 0.60 V cold and 0.53 V at 27 C, at no cost in delay. D0 at 20 um left the cold delay at 904 ps against the 2000 ps limit as margin for the parasitics of the layout, while 24 um would have cost area for 226 ps. ls_rsc_x4 loads n3 four times as much, so its n2 to n3 inverter is wider (MP2 0.6 um, MN2 1.5 um). With the x1 inverter it is 150 ps slower at 125 C (644 against 494 ps). Its D0 was 28 um.
 
-Every binding row of the specification and the project's rows for ls_rsc_x4 are met on the schematics at both corners and at -40 C (``make bench``). The values are in the next section.
+With this choice every binding row of the specification and the project's rows for ls_rsc_x4 were met on the schematics at both corners and at -40 C. The margin proved too small for the layout (After extraction, below), and D0 and the reservoir MR were sized again on the extracted netlists (Sizing after layout). The other widths of the schematic choice were kept.
 
 Layout
 ------
@@ -138,25 +141,27 @@ Layout
 
    ls_rsc_x1 as ``python -m gatespacing build ls_rsc_x1`` draws it (``gatespacing/cells/rsc.py``), rendered by ``make pictures``. NMOS in the ptap ring below, PMOS in the ntap ring above, D0 on the left.
 
-Both cells are drawn from the widths above on the slice template, with every NMOS in the ptap ring and every PMOS in the ntap ring. D0 is a comb at the left end: 11 fingers of 1.82 um in ls_rsc_x1 and 15 of 1.865 um in ls_rsc_x4, 0.61 um apart, which is the stated gate spacing of 0.48 um plus the gate length. Its drains and its gate contacts share a VDD bar above the fingers, and its sources an n1 bar below. The other devices stand in strips of shared diffusion, with each contact column and each gate pad on a Metal2 track (0.24 um + k x 0.48 um), so gates in a strip are 0.96 um apart. The string MN5 to MN8 is one narrow strip whose inner nodes have no contact. Its gates are 0.61 um apart, it shares its VSS contact with MN3, and its gates share MN3's poly bar and pad. Devices narrower than a contact (MN4, MP0 and the string) narrow between contact squares, as the kit's own devices do.
+Both cells are drawn from the widths above on the slice template, with every NMOS in the ptap ring and every PMOS in the ntap ring. D0 is a comb at the left end: 7 fingers of 1.715 um in both cells, 0.61 um apart, which is the stated gate spacing of 0.48 um plus the gate length. Its drains and its gate contacts share a VDD bar above the fingers, and its sources an n1 bar below. The other devices stand in strips of shared diffusion, with each contact column and each gate pad on a Metal2 track (0.24 um + k x 0.48 um), so gates in a strip are 0.96 um apart. The string MN5 to MN8 is one narrow strip whose inner nodes have no contact. Its gates are 0.61 um apart, it shares its VSS contact with MN3, and its gates share MN3's poly bar and pad. Devices narrower than a contact (MN4, MP0 and the string) narrow between contact squares, as the kit's own devices do.
 
-The pads of both rows face each other. Metal2 branches climb from each contact column and pad, cross the two rings and meet Metal1 trunks between the rows. The router (``gatespacing/router.py``) assigns the trunks to the Metal1 tracks (0.42 um apart) that the devices leave free: inside each ring next to the devices, and the one track between the two rings. The ring sides between the rows are themselves the VSS and VDD tracks, so D0's drains reach VDD through Metal2 taps on the ntap ring. Each trunk takes the track nearest its pins that keeps it clear of the devices and of the other trunks, and a net's trunk lies above any net whose pin stands below one of its own pins. When no assignment is found, the router splits each net at its inner pins into separate trunks (doglegs) and tries again. A net that still does not fit stops the build with exit code 2 and its name.
+The reservoir MR stands above D0 in the PMOS row, which is otherwise empty there. It is two fingers 1.5 um wide and 1.5 um long on shared n1 diffusion, with their gates joined to one pad whose Metal2 branch runs down to the VSS side of the ptap ring. Its fingers end two columns before MP4, so D0 must leave at least ten columns for it, which D0 does from 12 um (11.5 um is refused).
+
+The pads of both rows face each other. Metal2 branches climb from each contact column and pad, cross the two rings and meet Metal1 trunks between the rows. The router (``gatespacing/router.py``) assigns the trunks to the Metal1 tracks (0.42 um apart) that the devices leave free: inside each ring next to the devices, and the one track between the two rings. The ring sides between the rows are themselves the VSS and VDD tracks, so D0's drains reach VDD through Metal2 taps on the ntap ring. The taps stand at least four columns apart, in columns that carry no pin of the PMOS row, because such a pin's branch comes down the same column. Each trunk takes the track nearest its pins that keeps it clear of the devices and of the other trunks, and a net's trunk lies above any net whose pin stands below one of its own pins. When no assignment is found, the router splits each net at its inner pins into separate trunks (doglegs) and tries again. A net that still does not fit stops the build with exit code 2 and its name.
 
 Only D0 and MP1 pull n2 up, so its wiring is kept short and away from n3. MN1, MP1, MP0, MN2 and MP2 stand together, a free diffusion column parts the n2 gate of MN2 and MP2 from their n3 drains, and MP0's gate stands two columns from n2. The pads of each gate sit just beyond the widest diffusion under their poly bar, which leaves more tracks free over the narrow devices.
 
 =========  ================  ===========  =========================================
 cell       size (um)         area (um2)   for comparison
 =========  ================  ===========  =========================================
-ls_rsc_x1  19.20 x 7.56      145.15       paper's rsc-ls in 65 nm: 54.9 um2
-ls_rsc_x4  24.48 x 7.56      185.07       four kit sg13g2_inv_1: 4 x 5.44 = 21.8 um2
+ls_rsc_x1  16.32 x 7.56      123.38       paper's rsc-ls in 65 nm: 54.9 um2
+ls_rsc_x4  19.20 x 7.56      145.15       four kit sg13g2_inv_1: 4 x 5.44 = 21.8 um2
 =========  ================  ===========  =========================================
 
-The areas are the figures ``ls_rsc_x1.area_um2`` and ``ls_rsc_x4.area_um2`` of ``make signoff``. D0 covers more than a third of ls_rsc_x1's width, and the two rings and the slice height of the template cost the rest of the difference to the paper. Both cells pass the kit's DRC and LVS, abutment with gr_inv_x1 and gr_tap in every flip, the LEF, original and rebuilt checks of ``signoff run``, and the guard-ring deck.
+ls_rsc_x1 is 34 sites wide and ls_rsc_x4 40 sites. The areas are the figures ``ls_rsc_x1.area_um2`` and ``ls_rsc_x4.area_um2`` of the lvs check of ``signoff run``, which take the slice outline. signoff's spec check measures the bounding box of every layer instead, with the rails and NWell that reach past the slice edge: 16.80 x 8.16 um = 137.09 um2 for ls_rsc_x1, within the 150 um2 of ``rsc_area``. D0 covers under a third of ls_rsc_x1's width, and the two rings and the slice height of the template cost the rest of the difference to the paper. Both cells pass the drc, lvs, pex, abutment (with gr_inv_x1 and gr_tap in every flip), lef and original checks of ``signoff run`` and the guard-ring deck. Liberty and Verilog views of this sizing were not characterised, so the rebuilt, logic, liberty and arcs checks were not run on it.
 
 After extraction
 ~~~~~~~~~~~~~~~~
 
-The table compares ls_rsc_x1 on its schematic and on its extracted netlist, from the two tables of ``make corners`` (``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``).
+The cells were first drawn with the schematic choice, D0 at 20 um (28 um in ls_rsc_x4) and no reservoir. The table compares them on their schematics and on their extracted netlists, from the variants ``schematic_choice`` and ``drawn_first`` of ``make study`` (``doc/reports/shifter_study.txt``).
 
 ==========  ==========  ==================  ==================  ==================
 cell        condition   vin_min (V)         delay (ps)          energy (fJ)
@@ -170,7 +175,55 @@ ls_rsc_x4   slow 125 C  0.48, 0.49          494, 811            145, 159
 ls_rsc_x4   slow -40 C  0.60, 0.61          889, 2301           144, 157
 ==========  ==========  ==================  ==================  ==================
 
-The wiring of the layout adds about 2.5 fF to n2, part of it coupled to n3 and to A, and n2 is charged only through D0 and MP1. The slowest edge is the rising output after the DC state with A high, and at slow -40 C it misses the 2000 ps limit of ``rsc_delay_cold`` (3759 ps) and of the project's ``rsc4_delay_cold`` (2301 ps). Every other row of the two rsc cells is met on the extracted netlists at both corners of the specification and at -40 C. The slice outline of ls_rsc_x1 (145.15 um2) is within the 150 um2 of ``rsc_area``, but signoff's spec check measures the bounding box of every layer, 160.59 um2 with the rails and NWell that reach past the slice edge, so that row stands open in ``signoff/pending`` with its reason. The cold delay needs a new sizing that counts the wiring, more charge on n1 or a wider D0, and the two rows stand in ``signoff/pending`` with both values until then.
+The wiring of the layout adds about 2.5 fF to n2, part of it coupled to n3 and to A, and n2 is charged only through D0 and MP1. The slowest edge is the rising output after the DC state with A high, and at slow -40 C it missed the 2000 ps limit of ``rsc_delay_cold`` (3759 ps) and of the project's ``rsc4_delay_cold`` (2301 ps). Every other row of the two rsc cells was met on the extracted netlists. That drawing was 40 sites wide (19.20 um), and the bounding box of every layer that signoff's spec check measures was 160.59 um2, over the 150 um2 of ``rsc_area``.
+
+Sizing after layout
+-------------------
+
+The second part of the study runs on extracted netlists, so every figure that chose a size in it counts the wiring. A variant with ``netlist = "extracted"`` in ``benches/shifter_study.toml`` is drawn by the generator with the variant's device values (``python -m gatespacing build --sizes``), and its schematics get the same values. ``signoff extract`` then extracts each drawing against those schematics, and refuses one that does not match them. The whole bench runs on the extracted ls_rsc_x1 and ls_rsc_x4 beside the schematic of ls_bm_x1. Each drawn variant has its own folder under ``build/study/`` with its layouts, schematics, extraction configuration and netlists, and the study refuses a folder that would lie in ``build/gds``, ``build/extracted`` or the committed views. The report marks every row as schematic or extracted and gives the width of each drawn cell.
+
+When A falls, MP1 shares the charge on n1 with n2, and D0 adds little to it at -40 C, because n1 then stands only about a threshold below VDD. The level that n2 reaches is set by the charge on n1 against the capacitance of n2, so the wiring on n2 leaves it near the trip point of MN2/MP2, and n3 falls slowly.
+
+The table gives the drawn variants from ``make study`` (``doc/reports/shifter_study.txt``), every figure on the extracted netlists, with widths in sites of 0.48 um. The delays are at slow -40 C and slow 125 C, and the lowest input level at slow -40 C. A dash is a shifter that did not switch within the half period.
+
+=========================  =====  =======  =======  =======  =====  =======  =======
+variant                    x1     x1       x1       x1       x4     x4       x4
+                           sites  -40 C    125 C    vin_min  sites  -40 C    125 C
+                                  (ps)     (ps)     (V)             (ps)     (ps)
+=========================  =====  =======  =======  =======  =====  =======  =======
+drawn_first                40     3759     913      0.67     51     2301     811
+drawn_d0_30                46     1611     726      0.61     60     1143     633
+drawn_low_trip             40     3653     862      0.66     51     2210     876
+drawn_reservoir_2          40     1032     638      0.61     51     955      558
+drawn_d0_16_reservoir_3    37     1056     639      0.61     43     1147     560
+drawn_d0_12_reservoir_2    34     1314     638      0.61     40     1475     627
+chosen_no_reservoir        34     -        1144     -        40     -        1212
+chosen                     34     1029     638      0.61     40     1106     559
+=========================  =====  =======  =======  =======  =====  =======  =======
+
+The variants are those of the first drawing with D0 at 30 um (42 um in ls_rsc_x4), with a lower trip point of the n2 to n3 inverter (MN2 1.5 um and MP2 0.15 um, in ls_rsc_x4 2 um and 0.3 um), and with a reservoir of 2 um by 1 um, then D0 and the reservoir together in both cells: 16 um with 3 um by 1 um, 12 um with 2 um by 1 um, and 12 um with 3 um by 1.5 um (chosen), which is also run without its reservoir. Less capacitance on n2 by placement was not tried as a drawn variant.
+
+A wider D0 or a lower trip point is not enough. D0 at 30 um brings the cold rise of ls_rsc_x1 to 1611 ps at 46 sites, and the lower trip point leaves it at 3653 ps with a slower falling output. Charge stored on n1 is what n2 needs. A reservoir of 2 um by 1 um takes ls_rsc_x1 from 3759 to 1032 ps at the first drawing's D0. D0 then has only to refill n1 between edges, so it can shrink. The chosen sizing keeps D0 at 12 um in both cells, the least that leaves room for the reservoir's two fingers, with a reservoir of 3 um by 1.5 um. Without its reservoir it does not switch at -40 C, and it takes 1144 ps at slow 125 C, over the 1000 ps of ``rsc_delay``. ls_rsc_x4 takes the same D0 and reservoir, because its n2 carries nearly the same load.
+
+The reservoir MR is the departure from the paper's topology. It is a PMOS in the ntap ring with its source, drain and channel on n1 and its gate on VSS, so its channel is inverted at the level where n1 stands. A PMOS with its gate on n1 and its diffusion on VDD would hold far less charge there, because its gate is only about a threshold below its body. MR is drawn by the generator and written into both hand schematics, and LVS matches it as any other device.
+
+The chosen sizing on the extracted netlists, from the variant ``chosen`` of ``make study``:
+
+==========  ==========  ========  ========  ========  ========
+cell        condition   vin_min   delay     energy    static
+                        (V)       (ps)      (fJ)      (nA)
+==========  ==========  ========  ========  ========  ========
+ls_rsc_x1   slow -40 C  0.61      1029      69.5      0.270
+ls_rsc_x1   typ 27 C    0.53      399       86.9      1.87
+ls_rsc_x1   slow 125 C  0.49      638       69.1      5.66
+ls_rsc_x1   slow 150 C  0.47      627       69.6      13.8
+ls_rsc_x4   slow -40 C  0.60      1106      159       0.275
+ls_rsc_x4   typ 27 C    0.53      358       197       2.10
+ls_rsc_x4   slow 125 C  0.49      559       159       7.10
+ls_rsc_x4   slow 150 C  0.47      549       160       18.4
+==========  ==========  ========  ========  ========  ========
+
+Every row of the two rsc cells is met at these four conditions, ``rsc_delay_cold`` and ``rsc4_delay_cold`` among them, and ls_rsc_x1 is 34 sites wide. On its schematics the same sizing rises in 474 ps (ls_rsc_x1) and 632 ps (ls_rsc_x4) at slow -40 C (variant ``chosen_schematic``).
 
 Figures at each condition
 -------------------------
@@ -181,29 +234,29 @@ From ``make corners`` (``doc/reports/shifter_corners.txt``), on the schematics, 
 cell        condition   vin_min     delay     energy    static
                         (V)         (ps)      (fJ)      (nA)
 ==========  ==========  ==========  ========  ========  ========
-ls_rsc_x1   typ 27 C    0.53        285       62.9      5.11
-ls_rsc_x1   slow 125 C  0.48        445       49.3      13.0
-ls_rsc_x1   slow -40 C  0.60        904       48.5      0.152
-ls_rsc_x1   slow 150 C  0.46        413       49.9      29.4
-ls_rsc_x1   fast -40 C  0.53        236       63.8      2.76
-ls_rsc_x4   typ 27 C    0.53        323       180       6.99
-ls_rsc_x4   slow 125 C  0.48        494       145       18.1
-ls_rsc_x4   slow -40 C  0.60        889       144       0.214
-ls_rsc_x4   slow 150 C  0.46        462       145       41.8
-ls_rsc_x4   fast -40 C  0.53        270       181       3.91
+ls_rsc_x1   typ 27 C    0.53        264       63.9      3.44
+ls_rsc_x1   slow 125 C  0.49        404       49.1      9.05
+ls_rsc_x1   slow -40 C  0.60        474       48.1      0.200
+ls_rsc_x1   slow 150 C  0.47        399       49.8      21.0
+ls_rsc_x1   fast -40 C  0.53        214       66.4      1.87
+ls_rsc_x4   typ 27 C    0.53        305       181       3.68
+ls_rsc_x4   slow 125 C  0.49        463       144       10.5
+ls_rsc_x4   slow -40 C  0.60        632       143       0.206
+ls_rsc_x4   slow 150 C  0.47        456       145       25.6
+ls_rsc_x4   fast -40 C  0.53        249       184       2.10
 ls_bm_x1    typ 27 C    0.48        329       47.1      0.222
 ls_bm_x1    slow 125 C  0.47        540       38.6      1.04
-ls_bm_x1    slow -40 C  0.58        732       37.6      0.015
-ls_bm_x1    slow 150 C  0.45        525       38.8      3.10
-ls_bm_x1    fast -40 C  0.45        259       47.0      0.188
+ls_bm_x1    slow -40 C  0.58        731       37.6      0.0148
+ls_bm_x1    slow 150 C  0.45        525       38.9      3.10
+ls_bm_x1    fast -40 C  0.45        259       46.9      0.188
 ==========  ==========  ==========  ========  ========  ========
 
-The slow conditions use 1.08 V and a VDDL of 0.72 V, the typical and fast ones 1.20 V and 0.80 V. Every shifter switches within the half period at -40 C, from the DC state with A high as well.
+The slow conditions use 1.08 V and a VDDL of 0.72 V, the typical and fast ones 1.20 V and 0.80 V. Every shifter switches within the half period at -40 C, from the DC state with A high as well. On the extracted netlists (``doc/reports/shifter_corners_extracted.txt``) the rsc cells give the figures of Sizing after layout at the four conditions of the study, and at fast -40 C an input level of 0.53 V and a delay of 314 ps (ls_rsc_x1) and 287 ps (ls_rsc_x4).
 
 After a long high input
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 904 ps from the DC state and in 322 ps in the 100 MHz cycle, and ls_rsc_x4 in 889 and 368 ps (``make corners``, edges table of ``doc/reports/shifter_corners.txt``). A bench that took only the cycle would report a third of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps.
+The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 474 ps from the DC state and in 230 ps in the 100 MHz cycle on its schematic, and in 1029 and 336 ps on its extracted netlist. ls_rsc_x4 rises in 632 and 276 ps, and in 1106 and 344 ps (``make corners``, edges tables of ``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``). A bench that took only the cycle would report a third to a half of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps on its schematic.
 
 bm-ls with VDDL following the input
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,10 +273,10 @@ claim                          paper       typ 27 C,     paper's       paper's
                                            20 fF         conditions,   conditions,
                                                          80 fF         800 fF
 =============================  ==========  ============  ============  =============
-delay, rsc over bm             0.31        0.87          0.78          no figure
-energy, rsc over bm            0.37        1.33          1.10          no figure
-static current, bm over rsc    110         0.044         0.024         0.024
-lowest input of rsc-ls         0.45 V      0.53 V        0.58 V        no figure
+delay, rsc over bm             0.31        0.80          0.72          no figure
+energy, rsc over bm            0.37        1.36          1.09          no figure
+static current, bm over rsc    110         0.065         0.037         0.037
+lowest input of rsc-ls         0.45 V      0.53 V        0.56 V        no figure
 =============================  ==========  ============  ============  =============
 
-The figures are those of ``make corners`` (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 13% faster at 20 fF and 22% faster at 80 fF, not 69%. It draws 33% more energy at 20 fF, against the 63% less that the paper reports. Its static current is 23 times larger than that of bm-ls (5.11 against 0.222 nA at 27 C), not 110 times smaller. At 800 fF and 500 MHz no cell of drive 1 or 4 reaches the rails within the 1 ns half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
+The figures are those of ``make corners`` on the schematics (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 20% faster at 20 fF and 28% faster at 80 fF, not 69%. It draws 36% more energy at 20 fF, against the 63% less that the paper reports. Its static current is 15 times larger than that of bm-ls (3.44 against 0.222 nA at 27 C), not 110 times smaller. At 800 fF and 500 MHz no cell of drive 1 or 4 reaches the rails within the 1 ns half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
