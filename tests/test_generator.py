@@ -8,7 +8,7 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from gatespacing import geometry, qa
+from gatespacing import cli, geometry, qa
 from gatespacing.cells import GENERATORS
 from gatespacing.tech import LAYERS
 
@@ -97,3 +97,22 @@ def test_island_keeps_its_stated_place(built, context):
     assert outline.right + t.nwell_overhang - island.right >= t.island_spacing + t.nwell_overhang - 1e-6
     stated = t.island_well
     assert (island.bottom, island.top, island.width()) == pytest.approx((stated[1], stated[3], stated[2] - stated[0]))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[ls_rsc_x1]\nXD0 = "w=16u"\n', "(17.76 x 7.56 um)"),
+    ('[ls_rsc_x1\n', "not valid TOML"),
+    ('[ls_rsc_x1]\nXD0 = 16\n', "must map device names"),
+    ('[gr_inv_x1]\nXMP = "w=1u"\n', "gr_inv_x1 has no device values"),
+    ('[nokit]\nXD0 = "w=1u"\n', "unknown cell nokit"),
+    (None, "cannot read"),
+], ids=["d0_16", "garbled", "not_text", "fixed_cell", "unknown_cell", "missing"])
+def test_build_takes_device_values_from_a_file(tmp_path, capsys, text, message):
+    sizes = tmp_path / "sizes.toml"
+    if text is not None:
+        sizes.write_text(text)
+    status = cli.main(["build", "ls_rsc_x1", "gr_inv_x1", "--out", str(tmp_path / "out"), "--sizes", str(sizes)])
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+    assert status == (0 if text and "XD0 = \"w=16u\"" in text else 2)
