@@ -270,17 +270,45 @@ ls_bm_x1    slow 150 C  0.45        525       38.9      3.10
 ls_bm_x1    fast -40 C  0.45        259       46.9      0.188
 ==========  ==========  ==========  ========  ========  ========
 
-The slow conditions use 1.08 V and a VDDL of 0.72 V, the typical and fast ones 1.20 V and 0.80 V. Every shifter switches within the half period at -40 C, from the DC state with A high as well. On the extracted netlists (``doc/reports/shifter_corners_extracted.txt``) the rsc cells give the figures of Sizing after layout at the four conditions of the study, and at fast -40 C an input level of 0.53 V and a delay of 314 ps (ls_rsc_x1) and 287 ps (ls_rsc_x4).
+The slow conditions use 1.08 V and a VDDL of 0.72 V, the typical and fast ones 1.20 V and 0.80 V. Every shifter switches within the half period at -40 C, from the DC state with A high as well. The figures on the extracted netlists follow.
+
+On the extracted netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``make corners`` (``doc/reports/shifter_corners_extracted.txt``), with every shifter on the netlist that ``signoff extract`` writes. These are the figures that signoff's spec check holds to the rows.
+
+==========  ==========  ==========  ========  ========  ========
+cell        condition   vin_min     delay     energy    static
+                        (V)         (ps)      (fJ)      (nA)
+==========  ==========  ==========  ========  ========  ========
+ls_rsc_x1   typ 27 C    0.53        401       86.7      1.87
+ls_rsc_x1   slow 125 C  0.49        638       69.1      5.66
+ls_rsc_x1   slow -40 C  0.61        1029      69.5      0.270
+ls_rsc_x1   slow 150 C  0.47        627       69.6      13.8
+ls_rsc_x1   fast -40 C  0.53        316       88.9      0.979
+ls_rsc_x4   typ 27 C    0.53        360       197       2.10
+ls_rsc_x4   slow 125 C  0.49        559       159       7.10
+ls_rsc_x4   slow -40 C  0.60        1106      159       0.275
+ls_rsc_x4   slow 150 C  0.47        549       160       18.4
+ls_rsc_x4   fast -40 C  0.53        290       199       1.19
+ls_bm_x1    typ 27 C    0.52        612       68.8      0.220
+ls_bm_x1    slow 125 C  0.53        1095      55.9      1.04
+ls_bm_x1    slow -40 C  0.63        1687      54.4      0.033
+ls_bm_x1    slow 150 C  0.51        1050      56.3      3.10
+ls_bm_x1    fast -40 C  0.50        464       68.9      0.183
+==========  ==========  ==========  ========  ========  ========
+
+Every binding row and the project's rsc4 rows are met. The layout slows ls_bm_x1 more than the rsc cells (612 against 329 ps on its schematic at typ 27 C), and raises its lowest input level by up to 0.06 V. Which of its nets costs the most was not studied. Its bm_delay_cold row (at most 4000 ps) keeps more than half of its margin.
 
 After a long high input
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 474 ps from the DC state and in 230 ps in the 100 MHz cycle on its schematic, and in 1029 and 336 ps on its extracted netlist. ls_rsc_x4 rises in 632 and 276 ps, and in 1106 and 344 ps (``make corners``, edges tables of ``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``). A bench that took only the cycle would report a third to a half of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps on its schematic.
+The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 474 ps from the DC state and in 230 ps in the 100 MHz cycle on its schematic, and in 1029 and 336 ps on its extracted netlist. ls_rsc_x4 rises in 632 and 276 ps, and in 1106 and 344 ps (``make corners``, edges tables of ``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``). A bench that took only the cycle would report a third to a half of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps on both netlists.
 
 bm-ls with VDDL following the input
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the input sweep VDDL of ls_bm_x1 equals the input high level, so its lowest input level is that of a low-voltage domain at that level: 0.48 V at typ 27 C, 0.47 V at slow 125 C, 0.58 V at slow -40 C and 0.45 V at fast -40 C and slow 150 C (``make corners``).
+In the input sweep VDDL of ls_bm_x1 equals the input high level, so its lowest input level is that of a low-voltage domain at that level: 0.48 V at typ 27 C, 0.47 V at slow 125 C, 0.58 V at slow -40 C and 0.45 V at fast -40 C and slow 150 C on its schematic, and 0.50 to 0.63 V on its extracted netlist (``make corners``).
 
 Comparison with the paper
 -------------------------
@@ -292,13 +320,36 @@ claim                          paper       typ 27 C,     paper's       paper's
                                            20 fF         conditions,   conditions,
                                                          80 fF         800 fF
 =============================  ==========  ============  ============  =============
-delay, rsc over bm             0.31        0.80          0.72          no figure
-energy, rsc over bm            0.37        1.36          1.09          no figure
-static current, bm over rsc    110         0.065         0.037         0.037
-lowest input of rsc-ls         0.45 V      0.53 V        0.56 V        no figure
+delay, rsc over bm             0.31        0.65          no figure     no figure
+energy, rsc over bm            0.37        1.26          no figure     no figure
+static current, bm over rsc    110         0.118         0.066         0.066
+lowest input of rsc-ls         0.45 V      0.53 V        0.61 V        no figure
 =============================  ==========  ============  ============  =============
 
-The figures are those of ``make corners`` on the schematics (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 20% faster at 20 fF and 28% faster at 80 fF, not 69%. It draws 36% more energy at 20 fF, against the 63% less that the paper reports. Its static current is 15 times larger than that of bm-ls (3.44 against 0.222 nA at 27 C), not 110 times smaller. At 800 fF and 500 MHz no cell of drive 1 or 4 reaches the rails within the 1 ns half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
+The figures are those of ``make corners`` on the extracted netlists (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners_extracted.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 35% faster than bm-ls at 20 fF, not 69%. It draws 26% more energy, against the 63% less that the paper reports, and its static current is 8.5 times larger than that of bm-ls (1.87 against 0.220 nA at 27 C), not 110 times smaller. At 80 fF and a 0.7 V input ls_bm_x1 does not switch within the 1 ns half period (its lowest input there is 0.85 V), so the delay and energy ratios have no figure, while ls_rsc_x1 switches from 0.61 V. At 800 fF no cell of drive 1 or 4 reaches the rails within the half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
+
+On the schematics (``doc/reports/shifter_corners.txt``) the same ratios at typ 27 C and 20 fF are 0.80 for delay, 1.36 for energy and 0.065 for static current, and at 80 fF 0.72 and 1.09. The layout widens the delay advantage of rsc-ls, because it slows ls_bm_x1 more than the rsc cells with their reservoir.
+
+Shifters side by side
+~~~~~~~~~~~~~~~~~~~~~
+
+The table sets the three shifters beside the kit's sg13g2_LevelUpInv (next section), at typ 27 C with 20 fF (80 fF on ls_rsc_x4) and at slow 125 C. The library's cells are on their extracted netlists (``make corners``, ``doc/reports/shifter_corners_extracted.txt``), the kit cell on the kit's own netlist (``doc/reports/kit_levelshifter.txt``). Areas are bounding boxes of every layer, because the kit cell has no prBoundary: 95.19 um2 is the kit cell's, and the library's include the NWell and rails that reach past the slice outline.
+
+===================  ===========  ==========  ==========  ========  ========  ========
+cell                 area (um2)   condition   vin_min     delay     energy    static
+                                              (V)         (ps)      (fJ)      (nA)
+===================  ===========  ==========  ==========  ========  ========  ========
+ls_rsc_x1            137.09       typ 27 C    0.53        401       86.7      1.87
+ls_rsc_x4            160.59       typ 27 C    0.53        360       197       2.10
+ls_bm_x1             143.21       typ 27 C    0.52        612       68.8      0.220
+sg13g2_LevelUpInv    95.19        typ 27 C    0.79        3206      98.0      0.116
+ls_rsc_x1                         slow 125 C  0.49        638       69.1      5.66
+ls_rsc_x4                         slow 125 C  0.49        559       159       7.10
+ls_bm_x1                          slow 125 C  0.53        1095      55.9      1.04
+sg13g2_LevelUpInv                 slow 125 C  -           -         -         -
+===================  ===========  ==========  ==========  ========  ========  ========
+
+A dash is a figure that does not exist: at the slow corner's VDDL of 0.72 V the kit cell does not switch at all, because it is made for a 3.3 V pad supply. At 1.2 V the thin-oxide shifters are five to nine times faster than the kit's thick-oxide cell, and the x1 cells take less energy, for 1.4 to 1.7 times its area. The kit cell leaks least.
 
 The kit's level shifter
 -----------------------

@@ -52,14 +52,15 @@ After a change to a cell, run `make views` and commit what it copies into lef/, 
 
 ## Level shifters
 
-The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 have hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models. All three are drawn by the generator, whose channel router joins their rows on Metal1 and Metal2. ls_bm_x1 holds its input inverter's PMOS in an NWell island on VDDL, the one exception to the template's NWell band (doc/template.rst). The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the layouts, the bench, the sizing study and the comparison with the paper.
+The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 have hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models, first on the schematics and then on drawn and extracted variants. rsc-ls carries one device beyond the paper's topology, a reservoir capacitor MR on n1 (doc/shifters.rst, Sizing after layout). All three are drawn by the generator, whose channel router joins their rows on Metal1 and Metal2. ls_bm_x1 holds its input inverter's PMOS in an NWell island on VDDL, the one exception to the template's NWell band (doc/template.rst). The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the layouts, the bench, the sizing study and the comparison with the paper.
 
 ```
 make bench      # signoff sim of the bench on the schematics, at both corners and at -40 C
 make extract    # netlists with parasitics of the drawn cells, by signoff extract
 make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's conditions,
                 # on the schematics and on the extracted netlists
-make study      # the sizing study
+make study      # the sizing study, on schematics and on drawn and extracted variants (JOBS=3 for fewer runs at a time)
+make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also part of make corners
 ```
 
 ## Cells
@@ -68,8 +69,8 @@ make study      # the sizing study
 |---|---|---|---|---|
 | gr_inv_x1 | Y = !A | A Y VDD VSS | 2.40 x 7.56 | 18.14 |
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
-| ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
-| ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 24.48 x 7.56 | 185.07 |
+| ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 16.32 x 7.56 | 123.38 |
+| ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
 | ls_bm_x1 | Y = !A, A at VDDL | A Y VDD VDDL VSS | 17.28 x 7.56 | 130.64 |
 
 The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height. The paper's rsc-ls covers 54.9 um2 in 65 nm, and four sg13g2_inv_1 cover 21.8 um2.
@@ -92,7 +93,8 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make extract` | writes build/extracted/CELL.spice for every drawn cell with `signoff extract` |
 | `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
-| `make pictures` | renders doc/images/gr_inv_x1.png and ls_rsc_x1.png with KLayout in batch |
+| `make kit-shifter` | runs the kit's sg13g2_LevelUpInv at the bench conditions and copies its table into doc/reports/ |
+| `make pictures` | renders doc/images/gr_inv_x1.png, ls_rsc_x1.png and ls_bm_x1.png with KLayout in batch |
 | `make test` | the characterisation, the kit report, pytest, `signoff run` and the pending list, as CI does |
 
 CI runs .ci/run, which installs the Python packages, prints `nproc` and runs `make -j$(nproc) test` with a time-out on each stage.
