@@ -11,6 +11,7 @@ import pytest
 
 from gatespacing import bench, kitshifter
 from gatespacing.bench import BenchError
+from gatespacing.template import load
 
 from .cases.kit_standin import KitStandin, subcircuit
 
@@ -264,8 +265,13 @@ def test_bounding_boxes(tmp_path):
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
     width, height = kitshifter.bounding_box(tmp_path / "gds" / "ls_rsc_x1.gds", "ls_rsc_x1")
-    print(f"kit cell 95.19 um2, ls_rsc_x1 {width:.2f} x {height:.2f} um")
-    assert width * height == pytest.approx(160.59, abs=0.01)
+
+    # By hand: the slice outline of the LEF, grown by the NWell overhang on both sides and half a rail above and below
+    template = load()
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", (tmp_path / "lef" / "ls_rsc_x1.lef").read_text())
+    expected = ((float(size[1]) + 2 * template.nwell_overhang), (float(size[2]) + template.rail_width))
+    print(f"kit cell 95.19 um2, ls_rsc_x1 {width:.2f} x {height:.2f} um, by hand {expected[0]:.2f} x {expected[1]:.2f} um")
+    assert (width, height) == pytest.approx(expected, abs=1e-6)
 
     with pytest.raises(BenchError, match="holds 0 cells named"):
         kitshifter.bounding_box(tmp_path / "gds" / "ls_rsc_x1.gds", kitshifter.CELL)
