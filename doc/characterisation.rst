@@ -81,22 +81,23 @@ signoff checks the Liberty and Verilog views in ``logic``, ``liberty``, ``arcs``
 CPU time
 --------
 
-``make liberty`` prints the ngspice CPU time of every cell and corner. In the characterise stage of ``.ci/run`` on a clean clone of this landing (8 cores), the stage took 41 s of wall time and 142 s of ngspice CPU time.
+``make liberty`` prints the ngspice CPU time of every cell and corner. In the characterise stage of ``.ci/run`` on a clean clone of this landing (8 cores), the stage took 34 s of wall time and 153 s of ngspice CPU time.
 
 =========  ================  ==================
 cell       typ_1p20V_27C     slow_1p08V_125C
 =========  ================  ==================
-gr_inv_x1  3.4 s             3.6 s
+gr_inv_x1  3.8 s             3.6 s
 gr_tap     0.2 s             0.2 s
-ls_rsc_x1  27.9 s            33.3 s
-ls_rsc_x4  33.6 s            39.5 s
+ls_rsc_x1  27.4 s            25.2 s
+ls_rsc_x4  34.3 s            29.5 s
+ls_bm_x1   14.3 s            14.6 s
 =========  ================  ==================
 
-The wall time is set by the longest single run, the arc of ls_rsc_x4 at the slow corner.
+The wall time is set by the longest single run, the arc of ls_rsc_x4.
 
 Comparison with the kit
 -----------------------
 
 ``make compare-kit`` reads the project's Liberty files and the kit's sg13g2_stdcell Liberty files under ``$PDK_ROOT`` and writes ``doc/reports/kit_comparison.txt``. For each gr\_ cell that has a counterpart in the kit (gr_inv_x1 against sg13g2_inv_1), it lists the area, the delay and output slew (the larger of rise and fall), the switching energy (rise plus fall) and the leakage at the input slew and load stated in ``rules/library.toml``, each beside the kit's figure and their ratio. Note that the typical corners differ by 2 C: the project's is 27 C, the kit's typical Liberty is for 25 C. The slow corners are the same (ss, 1.08 V, 125 C).
 
-Read the ratios with the layout in mind. A gr\_ cell sits in two closed guard rings on a slice twice the kit's height, so its area is several times the kit's and its wiring adds capacitance to every node. The kit's cells tie their wells and substrate under the rails and carry no rings. gr_tap, the only other gr\_ cell drawn so far, has no logic and no counterpart in the kit.
+Read the ratios with the layout in mind. A gr\_ cell sits in two closed guard rings on a slice twice the kit's height, so its area is several times the kit's and its wiring adds capacitance to every node. The kit's cells tie their wells and substrate under the rails and carry no rings. gr_tap, the only other gr\_ cell drawn so far, has no logic and no counterpart in the kit. The level shifters have none in sg13g2_stdcell either; doc/shifters.rst compares them with the kit's IO cell sg13g2_LevelUpInv.
