@@ -100,4 +100,4 @@ Comparison with the kit
 
 ``make compare-kit`` reads the project's Liberty files and the kit's sg13g2_stdcell Liberty files under ``$PDK_ROOT`` and writes ``doc/reports/kit_comparison.txt``. For each gr\_ cell that has a counterpart in the kit (gr_inv_x1 against sg13g2_inv_1), it lists the area, the delay and output slew (the larger of rise and fall), the switching energy (rise plus fall) and the leakage at the input slew and load stated in ``rules/library.toml``, each beside the kit's figure and their ratio. Note that the typical corners differ by 2 C: the project's is 27 C, the kit's typical Liberty is for 25 C. The slow corners are the same (ss, 1.08 V, 125 C).
 
-Read the ratios with the layout in mind. A gr\_ cell sits in two closed guard rings on a slice twice the kit's height, so its area is several times the kit's and its wiring adds capacitance to every node. The kit's cells tie their wells and substrate under the rails and carry no rings. gr_tap, the only other gr\_ cell drawn so far, has no logic and no counterpart in the kit. The level shifters have none in sg13g2_stdcell either; doc/shifters.rst compares them with the kit's IO cell sg13g2_LevelUpInv.
+Read the ratios with the layout in mind. A gr\_ cell sits in two closed guard rings on a slice twice the kit's height, so its area is several times the kit's and its wiring adds capacitance to every node. The kit's cells tie their wells and substrate under the rails and carry no rings. gr_tap, the only other gr\_ cell drawn so far, has no logic and no counterpart in the kit. The level shifters have none in sg13g2_stdcell either, and doc/shifters.rst compares them with the kit's IO cell sg13g2_LevelUpInv.
