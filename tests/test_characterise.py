@@ -12,7 +12,7 @@ from gatespacing.characterise import CharacteriseError
 from gatespacing.template import ROOT
 
 VDD = 1.2
-CELLS = ("gr_inv_x1", "gr_tap", "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1")
+CELLS = ("gr_inv_x1", "gr_tap", "gr_fill", "gr_end", "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1")
 TYPICAL = ROOT / "lib" / "gatespacing_typ_1p20V_27C.lib"
 SLOW = ROOT / "lib" / "gatespacing_slow_1p08V_125C.lib"
 

@@ -2,7 +2,7 @@
 
 import math
 
-from ..devices import DrawError, Segment, least_pad_half, ring, strip, via1
+from ..devices import DrawError, Segment, contact_positions, least_pad_half, ring, strip, via1
 from ..router import Channel, Pin, Track, route
 from ..template import snap
 from .rsc import Gate, Rows
@@ -66,6 +66,7 @@ class IslandSlice(Slice):
         if self.width - start < 2 * t.ring_width + rules.Act_a:
             raise DrawError(f"{self.name}: no room for the ptap ring after the island")
         ring(self.canvas, rules, t, "ptap", (start, 0, self.width, t.ptap_top))
+        self.tie_under_island(snap(self.island_left + t.island_ptap_end), start)
 
         # Island on VDDL
         well = self.island_box(t.island_well)
@@ -77,6 +78,29 @@ class IslandSlice(Slice):
             raise DrawError(f"{self.name}: the island's NWell encloses its ring by less than NW.e")
         self.island_ring = ring(self.canvas, rules, t, "ntap", outer)
         self.canvas.rect("pSD", *self.island_box(t.island_implant))
+
+
+    def tie_under_island(self, left, right):
+        """Join the two ptap rings along the VSS edge, under the island.
+
+        Without it the slice would have no Activ at its VSS edge there, and a ring of a row that shares the
+        rail could meet one of these rings corner to corner on the site grid.
+        """
+        t = self.template
+        rules = self.rules
+        width = t.ring_width
+        if t.island_well[1] - width < rules.NW_f - 1e-9:
+            raise DrawError(f"{self.name}: the tie under the island comes within NW.f of its NWell")
+        self.canvas.rect("Activ", left - width, 0, right + width, width)
+        grow = rules[t.ring_enclosure_rule]
+        self.canvas.rect("pSD", left - width, -grow, right + width, width + grow)
+        contact = rules.Cnt_a
+        y = width / 2
+        xs = contact_positions(left - width / 2, right + width / 2, t.contact_pitch, contact + rules.Cnt_b)
+        for x in xs:
+            self.canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
+        cap = contact / 2 + rules.M1_c1
+        self.canvas.rect("Metal1", xs[0] - cap, y - cap, xs[-1] + cap, y + cap)
 
 
 def layout_columns(template, rules):
