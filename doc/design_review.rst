@@ -186,3 +186,21 @@ After the guard-ring deck, the shifter study and the rsc layouts had landed, the
      - Both are compared bounding box to bounding box (95.19 against 160.59 um2).
      - ``doc/reports/kit_levelshifter.txt`` (``make corners``) and the comparison table of ``doc/shifters.rst``
 
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The plan's gr_fill holds rails, NWell and pSD only, and ls_bm_x1 had no Activ along its VSS edge under the island. In rows that share a rail with a flipped row, signoff's abutment check found the ring corners of the two rows meeting exactly on the site grid (Act.a, Act.b and pSD.a in the kit's DRC).
+     - medium
+     - gr_fill carries a strip of tap along each rail, flush with the neighbours' ring sides, and a tie of ptap1 along the VSS edge of ls_bm_x1 joins its two ptap1 rings under the island.
+     - signoff ``abutment`` on every row cell in every flip
+

@@ -37,6 +37,11 @@ The NWell band runs from ``[wells] nwell_lower`` to the top edge and overhangs t
 
 pSD follows the rings by the kit's rules named in ``[implant]``. The ptap ring has a pSD frame grown by the pSD enclosure of P+Activ in PWell. The PMOS region is the hole of the ntap ring, shrunk by the pSD space to N+Activ in NWell. The NMOS region inside the ptap ring has no pSD.
 
+Filler and row end
+------------------
+
+gr_fill and gr_end carry no device. gr_fill is one site wide and holds the rails, the NWell band, the pSD row under the ptap rings and a strip of tap along each rail, flush with the ring sides of its neighbours. The strips matter in a row that shares a rail with a flipped row: a slice with no Activ along a rail would let a ring of its neighbour meet a ring of the flipped row corner to corner, which the kit's DRC flags. gr_end is three sites wide and holds a closed ptap1 ring and a closed ntap1 ring with nothing inside, so that a row ends on tied substrate and a tied band, which overhangs past the row's end.
+
 Domain island
 -------------
 
@@ -60,6 +65,8 @@ key               what it places
 ================  =======================================================================
 
 The island keeps ``spacing`` to every other NWell. The band of its own slice ends ``spacing`` before it, and the slice ends at least ``spacing`` plus the band's overhang after it, so that the band of the next slice keeps the spacing too. Because the gap runs to the slice's right edge, the next slice closes the band, and a row of ls_bm_x1 in either orientation keeps the spacing. The island's top lies at or below ``max_top``, so it keeps the spacing to the band of a flipped row above, and its bottom lies at least ``min_bottom`` above the VSS edge, so that it clears its own mirror image in a row that shares the VSS rail. Two such islands are different nets to the kit's DRC until a block straps their VDDL tracks. The NMOS partner of the island's PMOS sits beside the island, in the part of the ptap1 ring that runs on under the gap.
+
+A tie of ptap1 along the VSS edge runs under the island and joins the two ptap1 rings, 0.54 um below the island's NWell. Without it the slice would have no Activ along its VSS edge between ``ptap_end`` and ``ptap_start``, and where a row shares that rail with a flipped row, a ring corner of one row could meet a ring corner of the other exactly on the site grid, which the kit's DRC flags (Act.a, Act.b, pSD.a).
 
 The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures the drawn island against these numbers until the domain and slice QA decks judge it.
 

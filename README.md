@@ -69,6 +69,8 @@ make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also par
 |---|---|---|---|---|
 | gr_inv_x1 | Y = !A | A Y VDD VSS | 2.40 x 7.56 | 18.14 |
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
+| gr_fill | filler, ties along both rails | VDD VSS | 0.48 x 7.56 | 3.63 |
+| gr_end | row end, two empty closed rings | VDD VSS | 1.44 x 7.56 | 10.89 |
 | ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 16.32 x 7.56 | 123.38 |
 | ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
 | ls_bm_x1 | Y = !A, A at VDDL | A Y VDD VDDL VSS | 17.28 x 7.56 | 130.64 |
