@@ -22,6 +22,8 @@ from .template import LIBRARY_FILE, ROOT
 LIMITS_FILE = ROOT / "signoff" / "gatespacing.limits.toml"
 KIT = "ihp-sg13g2"
 SUPPLY = re.compile(r"VDD\w*|VSS\w*", re.I)
+NAME = re.compile(r"[A-Za-z_]\w*(?:\[\d+\])?")
+BIT = re.compile(r"(\w+)\[(\d+)\]")
 GROUND = re.compile(r"VSS\w*", re.I)
 # Slew thresholds as shares of the swing, written into the Liberty header
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
@@ -57,6 +59,7 @@ class CellView:
     low_inputs: tuple
     drive: int
     area: float
+    parallel: bool = False
 
     def swing(self, corner, pin):
         if pin in self.low_inputs:
@@ -154,22 +157,28 @@ def cell_view(name, schematic=None, lef=None):
     if missing:
         raise CharacteriseError(f"{name}: the logic table names {', '.join(missing)}, which the .subckt line lacks")
     for output, function in logic.functions.items():
-        strangers = sorted(set(re.findall(r"[A-Za-z_]\w*", function)) - set(inputs))
+        strangers = sorted(set(NAME.findall(function)) - set(inputs))
         if strangers:
             raise CharacteriseError(f"{name}: the function of {output} reads {', '.join(strangers)}, which is no input")
     area = lef_area(lef or ROOT / "build" / "lef" / f"{name}.lef", name)
-    return CellView(name, ports, inputs, outputs, dict(logic.functions), supplies, tuple(logic.low_inputs), logic.drive, area)
+    if logic.parallel and any(len(NAME.findall(logic.functions[pin])) != 1 for pin in outputs):
+        raise CharacteriseError(f"{name}: a cell characterised bit by bit needs one input for each output")
+    return CellView(name, ports, inputs, outputs, dict(logic.functions), supplies, tuple(logic.low_inputs), logic.drive,
+                    area, logic.parallel)
 
 
 def evaluate(function, levels):
     """A Liberty function of !, &, |, ^ and parentheses, at 0 or 1 for each input."""
-    text = function.replace("!", " not ").replace("&", " and ").replace("*", " and ").replace("|", " or ").replace("+", " or ")
-    text = text.replace("^", " != ")
-    names = set(re.findall(r"[A-Za-z_]\w*", text)) - {"not", "and", "or"}
+    names = set(NAME.findall(function))
     if names - set(levels):
         raise CharacteriseError(f"function {function!r} reads {', '.join(sorted(names - set(levels)))}")
+    # Bits such as A[0] become plain names before the function is evaluated
+    plain = {name: BIT.sub(r"\1__\2", name) for name in names}
+    text = NAME.sub(lambda match: plain[match[0]], function)
+    text = text.replace("!", " not ").replace("&", " and ").replace("*", " and ").replace("|", " or ").replace("+", " or ")
+    text = text.replace("^", " != ")
     try:
-        return int(bool(eval(text, {"__builtins__": {}}, {name: bool(levels[name]) for name in names})))
+        return int(bool(eval(text, {"__builtins__": {}}, {plain[name]: bool(levels[name]) for name in names})))
     except SyntaxError:
         raise CharacteriseError(f"cannot read the function {function!r}") from None
 
@@ -269,9 +278,16 @@ def probes(view, related, output):
                      f"i(v{node(related)})"])
 
 
+def leakage_states(view):
+    """Every input state, or all inputs low and all high for independent bits."""
+    if view.parallel:
+        return [(0,) * len(view.inputs), (1,) * len(view.inputs)]
+    return list(itertools.product((0, 1), repeat=len(view.inputs))) or [()]
+
+
 def leakage_deck(view, corner, grid, netlist):
     """One deck holding each input state after a real edge into it, for the leakage of every state."""
-    states = list(itertools.product((0, 1), repeat=len(view.inputs))) or [()]
+    states = leakage_states(view)
     lines, trials = [], []
     for k, state in enumerate(states):
         levels = dict(zip(view.inputs, state))
@@ -292,6 +308,85 @@ def leakage_deck(view, corner, grid, netlist):
                       + [f".option {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", *lines,
                          "quit", ".endc", ".end"]) + "\n"
     return deck, trials
+
+
+def parallel_deck(view, corner, grid, netlist, slew):
+    """One deck in which every input switches alike at one slew, over every load and both edges."""
+    trials, lines = [], []
+    length = ramp(grid.slews[slew])
+    stop = LEAD + length + grid.settle
+    step = min(10e-12, max(1e-12, length / 10))
+    for j, rising in itertools.product(range(len(grid.loads)), (True, False)):
+        before = {pin: 0 if rising else 1 for pin in view.inputs}
+        trial = Trial(tuple(sorted(before.items())), "*", rising, slew, j, f"t{len(trials)}.txt")
+        trials.append(trial)
+        for pin in view.inputs:
+            start, end = (0, view.swing(corner, pin)) if rising else (view.swing(corner, pin), 0)
+            lines.append(f"alter @v{node(pin)}[pwl] = [ 0 {start:g} {LEAD:.6g} {start:g} {LEAD + length:.6g} {end:g} 1 {end:g} ]")
+        lines += [f"alter cload_{node(pin)} = {grid.loads[j] * view.drive:.6g}" for pin in view.outputs]
+        lines += [f"tran {step / 10:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {trial.file} {parallel_probes(view)}", "destroy all"]
+    deck = header(corner, f"{view.name} all bits at slew {grid.slews[slew] * 1e12:g} ps at {corner.name}")
+    deck += "\n".join(circuit(view, corner, netlist, {p: 0 for p in view.inputs})
+                      + [f".option {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", *lines,
+                         "quit", ".endc", ".end"]) + "\n"
+    return deck, trials
+
+
+def parallel_probes(view):
+    return " ".join([*(f"v({node(p)})" for p in view.inputs), *(f"v({node(p)})" for p in view.outputs),
+                     *(f"i(v{node(p)})" for p in view.powered), *(f"i(v{node(p)})" for p in view.inputs)])
+
+
+def bit_pairs(view):
+    """(input, output) of each bit, by the output's function."""
+    return [(NAME.findall(view.functions[output])[0], output) for output in view.outputs]
+
+
+def characterise_bits(view, corner, grid, netlist, folder, slew):
+    """Every bit at one slew; returns {(output, edge, slew, load): figures} and {(output, rising): charge}."""
+    deck, trials = parallel_deck(view, corner, grid, netlist, slew)
+    seconds = run_deck(deck, folder)
+    supplies = [view.supply_volts(corner, p) for p in view.powered]
+    count, bits = len(view.inputs), len(view.outputs)
+    found, charges = {}, {}
+    for trial in trials:
+        data = read_waves(Path(folder) / trial.file, 2 * count + bits + len(supplies))
+        currents = data[1 + count + bits:1 + count + bits + len(supplies)]
+        load = grid.loads[trial.load] * view.drive
+        for related, output in bit_pairs(view):
+            k, m = view.inputs.index(related), view.outputs.index(output)
+            rows = np.vstack([data[0], data[1 + k], data[1 + count + m], currents, data[1 + count + bits + len(supplies) + k]])
+            output_rises = evaluate(view.functions[output], dict(trial.levels)) == 0
+            try:
+                figures = measure(rows, view.swing(corner, related), corner.vdd, supplies, trial.rising, output_rises, load,
+                                  share=bits)
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{view.name} {related} to {output} at {corner.name}, slew "
+                                        f"{grid.slews[slew] * 1e12:g} ps, load {load * 1e15:g} fF: {error}") from None
+            found[(output, "rise" if output_rises else "fall", slew, trial.load)] = figures
+            if trial.load == 0:
+                charges[(output, trial.rising)] = figures["charge"]
+    return {"found": found, "charges": charges}, seconds
+
+
+def assemble_bits(view, grid, parts):
+    """The arcs of a cell characterised bit by bit, from the results of every slew."""
+    found, charges = {}, {}
+    for part in parts:
+        found |= part["found"]
+        charges |= part["charges"]
+    arcs = []
+    for related, output in bit_pairs(view):
+        result = ArcResult(related, output, timing_sense(side_states(view, related, output)))
+        for edge in ("rise", "fall"):
+            rows = {kind: [] for kind in ("delay", "transition", "energy")}
+            for i in range(len(grid.slews)):
+                for kind in rows:
+                    rows[kind].append([found[(output, edge, i, j)][kind] for j in range(len(grid.loads))])
+            result.tables[edge] = rows
+        result.charge = {rising: charges[(output, rising)] for rising in (True, False)}
+        arcs.append(result)
+    return arcs
 
 
 # Runs
@@ -364,11 +459,12 @@ def integral(times, values, start=None, stop=None):
     return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)))
 
 
-def measure(data, swing_in, vdd, supplies, rising_in, output_rises, load):
+def measure(data, swing_in, vdd, supplies, rising_in, output_rises, load, share=1):
     """Delay, output slew, internal energy and input charge of one transient.
 
     data rows: time, input, output, one current per powered supply, the input source's current.
     supplies: the volts of each powered supply, in the order of the rows.
+    share: how many outputs switched alike from the same supplies, which draw their energy together.
     """
     times, vin, vout = data[0], data[1], data[2]
     currents, source = data[3:3 + len(supplies)], data[3 + len(supplies)]
@@ -382,10 +478,10 @@ def measure(data, swing_in, vdd, supplies, rising_in, output_rises, load):
         raise CharacteriseError("the input never crosses half its swing")
     edge = times[np.flatnonzero(vin != vin[0])[0] - 1] if (vin != vin[0]).any() else t_in
     marks = {}
-    for name, share in (("lower", LOWER), ("middle", MIDDLE), ("upper", UPPER)):
-        marks[name] = crossing(times, vout, share * vdd, output_rises, after=edge)
+    for name, level in (("lower", LOWER), ("middle", MIDDLE), ("upper", UPPER)):
+        marks[name] = crossing(times, vout, level * vdd, output_rises, after=edge)
         if marks[name] is None:
-            raise CharacteriseError(f"the output never crosses {share:.0%} of VDD after the input edge")
+            raise CharacteriseError(f"the output never crosses {level:.0%} of VDD after the input edge")
 
     # Supply energy less the standing currents before and after the edge
     energy = 0.0
@@ -395,6 +491,7 @@ def measure(data, swing_in, vdd, supplies, rising_in, output_rises, load):
         whole = integral(times, drawn)
         standing = drawn[0] * (edge - times[0]) + float(np.mean(tail)) * (times[-1] - edge)
         energy += volts * (whole - standing)
+    energy /= share
     if output_rises:
         energy -= load * vdd ** 2
 
@@ -534,15 +631,48 @@ def write_liberty(corner, grid, views, results, generator):
               f"  power_lut_template (energy_{size}) {{", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;", f"    index_1 ({index(grid.slews, 1e-9)});",
               f"    index_2 ({index(grid.loads, 1e-12)});", "  }"]
+    lines += bus_types(views)
     for view in views:
         lines += cell_group(view, corner, grid, results[view.name], size)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
+def buses(names):
+    """{base: [its bits, highest first]} of the names that are bits of a bus, and the names that are not."""
+    grouped, single = {}, []
+    for name in names:
+        match = BIT.fullmatch(name)
+        if match:
+            grouped.setdefault(match[1], []).append(name)
+        else:
+            single.append(name)
+    for bits in grouped.values():
+        bits.sort(key=lambda bit: -int(BIT.fullmatch(bit)[2]))
+    return grouped, single
+
+
+def bus_type(bits):
+    indexes = [int(BIT.fullmatch(bit)[2]) for bit in bits]
+    if sorted(indexes) != list(range(min(indexes), max(indexes) + 1)):
+        raise CharacteriseError(f"bus {bits[0]} has gaps in its bits: {', '.join(bits)}")
+    return f"bus_{max(indexes)}_{min(indexes)}", max(indexes), min(indexes)
+
+
+def bus_types(views):
+    """Liberty type groups for every bus of the cells."""
+    found = {}
+    for view in views:
+        for bits in buses(view.inputs + view.outputs)[0].values():
+            name, high, low = bus_type(bits)
+            found[name] = [f"  type ({name}) {{", "    base_type : array;", "    data_type : bit;",
+                           f"    bit_width : {high - low + 1};", f"    bit_from : {high};", f"    bit_to : {low};",
+                           "    downto : true;", "  }"]
+    return [line for name in sorted(found) for line in found[name]]
+
+
 def cell_group(view, corner, grid, result, size):
     arcs, leakage = result["arcs"], result["leakage"]
-    loads = [load * view.drive for load in grid.loads]
     lines = [f"  cell ({view.name}) {{", f"    area : {view.area:.4f};"]
     if view.low_inputs:
         lines += ["    is_level_shifter : true;", "    level_shifter_type : LH;"]
@@ -558,40 +688,65 @@ def cell_group(view, corner, grid, result, size):
         if port.upper() == "VDD" and any(p.upper() == "VDDL" for p in view.supplies):
             lines.append("      std_cell_main_rail : true;")
         lines.append("    }")
+
+    # Pins, with the bits of a bus inside their bus group
+    pins = {pin: input_pin(view, corner, grid, arcs, pin) for pin in view.inputs}
+    pins |= {pin: output_pin(view, grid, arcs, pin, size) for pin in view.outputs}
+    grouped, single = buses(view.inputs + view.outputs)
+    for pin in single:
+        lines += ["    " + line for line in pins[pin]]
+    for base, bits in grouped.items():
+        direction = "input" if bits[0] in view.inputs else "output"
+        lines += [f"    bus ({base}) {{", f"      bus_type : {bus_type(bits)[0]};", f"      direction : {direction};"]
+        for pin in sorted(bits, key=lambda bit: int(BIT.fullmatch(bit)[2])):
+            lines += ["      " + line for line in pins[pin]]
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def rails(view):
     power = next(p for p in view.supplies if p.upper() == "VDD")
     ground = next(p for p in view.supplies if GROUND.fullmatch(p))
     low_rail = next((p for p in view.supplies if p.upper() == "VDDL"), None)
-    for pin in view.inputs:
-        charges = [arc.charge for arc in arcs if arc.related == pin]
-        if not charges:
-            raise CharacteriseError(f"{view.name}: input {pin} drives no output, so its capacitance was not measured")
-        swing = view.swing(corner, pin)
-        rise = max(charge[True] for charge in charges) / swing
-        fall = max(charge[False] for charge in charges) / swing
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      related_power_pin : {low_rail if pin in view.low_inputs and low_rail else power};",
-                  f"      related_ground_pin : {ground};"]
-        if pin in view.low_inputs:
-            lines += ["      level_shifter_data_pin : true;", "      input_signal_level : VDDL;"]
-        lines += [f"      capacitance : {number((rise + fall) / 2 / 1e-12)};", f"      rise_capacitance : {number(rise / 1e-12)};",
-                  f"      fall_capacitance : {number(fall / 1e-12)};", f"      max_transition : {number(grid.slews[-1] / 1e-9)};",
-                  "    }"]
-    for pin in view.outputs:
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{view.functions[pin]}";',
-                  f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
-                  f"      max_capacitance : {number(loads[-1] / 1e-12)};"]
-        for arc in (arc for arc in arcs if arc.output == pin):
-            lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
-            for edge in ("rise", "fall"):
-                lines += table(f"cell_{edge}", f"delay_{size}", grid.slews, loads, arc.tables[edge]["delay"], 1e-9, 8)
-                lines += table(f"{edge}_transition", f"delay_{size}", grid.slews, loads, arc.tables[edge]["transition"], 1e-9, 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
-            for edge in ("rise", "fall"):
-                lines += table(f"{edge}_power", f"energy_{size}", grid.slews, loads, arc.tables[edge]["energy"], 1e-12, 8)
-            lines.append("      }")
-        lines.append("    }")
-    lines.append("  }")
+    return power, ground, low_rail
+
+
+def input_pin(view, corner, grid, arcs, pin):
+    power, ground, low_rail = rails(view)
+    charges = [arc.charge for arc in arcs if arc.related == pin]
+    if not charges:
+        raise CharacteriseError(f"{view.name}: input {pin} drives no output, so its capacitance was not measured")
+    swing = view.swing(corner, pin)
+    rise = max(charge[True] for charge in charges) / swing
+    fall = max(charge[False] for charge in charges) / swing
+    lines = [f"pin ({pin}) {{", "  direction : input;",
+             f"  related_power_pin : {low_rail if pin in view.low_inputs and low_rail else power};",
+             f"  related_ground_pin : {ground};"]
+    if pin in view.low_inputs:
+        lines += ["  level_shifter_data_pin : true;", "  input_signal_level : VDDL;"]
+    lines += [f"  capacitance : {number((rise + fall) / 2 / 1e-12)};", f"  rise_capacitance : {number(rise / 1e-12)};",
+              f"  fall_capacitance : {number(fall / 1e-12)};", f"  max_transition : {number(grid.slews[-1] / 1e-9)};", "}"]
+    return lines
+
+
+def output_pin(view, grid, arcs, pin, size):
+    power, ground, _ = rails(view)
+    loads = [load * view.drive for load in grid.loads]
+    lines = [f"pin ({pin}) {{", "  direction : output;", f'  function : "{view.functions[pin]}";',
+             f"  related_power_pin : {power};", f"  related_ground_pin : {ground};",
+             f"  max_capacitance : {number(loads[-1] / 1e-12)};"]
+    for arc in (arc for arc in arcs if arc.output == pin):
+        lines += ["  timing () {", f'    related_pin : "{arc.related}";', f"    timing_sense : {arc.sense};",
+                  "    timing_type : combinational;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"cell_{edge}", f"delay_{size}", grid.slews, loads, arc.tables[edge]["delay"], 1e-9, 4)
+            lines += table(f"{edge}_transition", f"delay_{size}", grid.slews, loads, arc.tables[edge]["transition"], 1e-9, 4)
+        lines += ["  }", "  internal_power () {", f'    related_pin : "{arc.related}";']
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_power", f"energy_{size}", grid.slews, loads, arc.tables[edge]["energy"], 1e-12, 4)
+        lines.append("  }")
+    lines.append("}")
     return lines
 
 
@@ -599,7 +754,7 @@ def pin_faults(cell, ports):
     """Where a Liberty cell's pins and pg_pins differ from its .subckt ports."""
     supplies = {port for port in ports if SUPPLY.fullmatch(port)}
     signals = set(ports) - supplies
-    pins = {pin.name for pin in cell.all("pin")}
+    pins = {pin.name for pin in cell.all("pin")} | {pin.name for bus in cell.all("bus") for pin in bus.all("pin")}
     pg_pins = {pin.name for pin in cell.all("pg_pin")}
     faults = [f"{cell.name}: pin {name} is no port of the .subckt line" for name in sorted(pins - signals)]
     faults += [f"{cell.name}: port {name} has no pin in Liberty" for name in sorted(signals - pins)]
@@ -645,7 +800,12 @@ def characterise(corner_names, cell_names, folder, lib_folder, jobs, limits_file
     for corner_name, view in itertools.product(corner_names, views):
         corner, netlist = corners[corner_name], (netlists / f"{view.name}.spice").resolve()
         base = Path(folder) / corner_name / view.name
-        for output in view.outputs:
+        if view.parallel:
+            for slew in range(len(grid.slews)):
+                work.append((corner, view, f"all bits at slew {grid.slews[slew] * 1e12:g} ps", base / f"bits_{slew}",
+                             lambda c=corner, v=view, n=netlist, s=slew, f=base / f"bits_{slew}":
+                             characterise_bits(v, c, grid, n, f, s)))
+        for output in [] if view.parallel else view.outputs:
             for related in view.inputs:
                 if side_states(view, related, output):
                     work.append((corner, view, f"{related} to {output}", base / f"{related}_{output}",
@@ -673,12 +833,19 @@ def characterise(corner_names, cell_names, folder, lib_folder, jobs, limits_file
 
     results, cpu = {}, {}
     for (corner, view, what, _, _), (result, seconds) in zip(work, outcomes):
-        entry = results.setdefault(corner.name, {}).setdefault(view.name, {"arcs": [], "leakage": None})
+        entry = results.setdefault(corner.name, {}).setdefault(view.name, {"arcs": [], "leakage": None, "parts": []})
         if what == "leakage":
             entry["leakage"] = result
+        elif view.parallel:
+            entry["parts"].append(result)
         else:
             entry["arcs"].append(result)
         cpu[corner.name, view.name] = cpu.get((corner.name, view.name), 0.0) + seconds
+
+    for corner_name in corner_names:
+        for view in views:
+            if view.parallel:
+                results[corner_name][view.name]["arcs"] = assemble_bits(view, grid, results[corner_name][view.name]["parts"])
 
     lib_folder = Path(lib_folder)
     lib_folder.mkdir(parents=True, exist_ok=True)

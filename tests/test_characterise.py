@@ -13,8 +13,9 @@ from gatespacing.template import ROOT
 
 VDD = 1.2
 CELLS = ("gr_inv_x1", "gr_tap", "gr_fill", "gr_end", "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1")
-TYPICAL = ROOT / "lib" / "gatespacing_typ_1p20V_27C.lib"
-SLOW = ROOT / "lib" / "gatespacing_slow_1p08V_125C.lib"
+# The Liberty files that make liberty has just built, which signoff's rebuilt check holds equal to the committed ones
+TYPICAL = ROOT / "build" / "lib" / "gatespacing_typ_1p20V_27C.lib"
+SLOW = ROOT / "build" / "lib" / "gatespacing_slow_1p08V_125C.lib"
 
 
 # Synthetic waves: the input ramps 0 to 0.8 V from 50 to 150 ps, the output moves between 120 and 220 ps,
@@ -284,7 +285,7 @@ def test_verilog_delay_is_the_stated_table_entry():
     timing = library.cell("gr_inv_x1").first("pin", "Y").first("timing")
     expected = [liberty.Table(timing.first(f"cell_{edge}"), library).values[grid.verilog_slew][grid.verilog_load]
                 for edge in ("rise", "fall")]
-    text = (ROOT / "cells" / "gr_inv_x1" / "gr_inv_x1.v").read_text()
+    text = (ROOT / "build" / "verilog" / "gr_inv_x1.v").read_text()
     found = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text)
     print(expected, found.groups())
     assert [float(value) for value in found.groups()] == pytest.approx(expected, abs=5e-5)
@@ -298,7 +299,7 @@ def test_verilog_expressions():
 
 
 def test_verilog_models_compile(tmp_path):
-    files = [str(ROOT / "cells" / name / f"{name}.v") for name in CELLS]
+    files = [str(ROOT / "build" / "verilog" / f"{name}.v") for name in CELLS]
     for defines in ([], ["-DUSE_POWER_PINS"]):
         result = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(tmp_path / "models"), *files],
                                 capture_output=True, text=True)
