@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 NPROC := $(shell nproc)
-CELLS := gr_inv_x1 gr_tap gr_fill gr_end ls_rsc_x1 ls_rsc_x4 ls_bm_x1
+CELLS := gr_inv_x1 gr_tap gr_fill gr_end ls_rsc_x1 ls_rsc_x4 ls_bm_x1 ls_bank8
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
@@ -95,7 +95,7 @@ test: cells liberty build/qa/stdcell_guard_ring.txt build/compare/kit_comparison
 	@status=0; $(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest: cells extract
+pytest: cells liberty
 	$(PYTEST)
 
 signoff: cells liberty

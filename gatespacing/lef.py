@@ -36,8 +36,10 @@ def macro(cell, template):
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {_number(cell.width)} BY {_number(cell.height)} ;",
-             "  SYMMETRY X Y ;",
-             f"  SITE {template.site_name} ;"]
+             "  SYMMETRY X Y ;"]
+    # A block sits on no site
+    if cell.lef_class != "BLOCK":
+        lines.append(f"  SITE {template.site_name} ;")
     for name, direction, use in cell.ports:
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..devices import DrawError
-from . import bm, ends, inverter, rsc, tap
+from . import bank, bm, ends, inverter, rsc, tap
 
 
 def fixed(build, name):
@@ -23,6 +23,7 @@ GENERATORS = {
     "ls_rsc_x4": lambda context, changes=None: rsc.build(context, "ls_rsc_x4", changes),
     "ls_bm_x1": fixed(bm.build, "ls_bm_x1"),
 }
+GENERATORS["ls_bank8"] = fixed(lambda context, name: bank.build(context, name, GENERATORS), "ls_bank8")
 
 
 @dataclass(frozen=True)
@@ -32,6 +33,8 @@ class Logic:
     functions: dict
     low_inputs: tuple = ()
     drive: int = 1
+    # Independent bits, characterised all together in one transient for each grid point
+    parallel: bool = False
 
 
 LOGIC = {
@@ -42,4 +45,6 @@ LOGIC = {
     "ls_rsc_x1": Logic({"Y": "!A"}, low_inputs=("A",)),
     "ls_rsc_x4": Logic({"Y": "!A"}, low_inputs=("A",), drive=4),
     "ls_bm_x1": Logic({"Y": "!A"}, low_inputs=("A",)),
+    "ls_bank8": Logic({f"Y[{bit}]": f"!A[{bit}]" for bit in range(bank.BITS)},
+                      low_inputs=tuple(f"A[{bit}]" for bit in range(bank.BITS)), parallel=True),
 }
