@@ -10,9 +10,15 @@ PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovide
 CORNERS := typ_1p20V_27C,slow_1p08V_125C
 TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+BLOCK := build/block
+BLOCK_TAP := gr_tap
+BLOCK_END := gr_tap
+BLOCK_FILL :=
+BLOCK_GDS := build/gds
+THREADS ?= $(NPROC)
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views extract liberty qa qa-stdcell bench corners kit-shifter study compare-kit test pytest signoff pending pictures clean
+.PHONY: all deps cells views extract liberty qa qa-stdcell bench corners kit-shifter study compare-kit block test pytest signoff pending pictures clean
 
 all: cells
 
@@ -90,9 +96,25 @@ build/compare/kit_comparison.txt: build/.deps gatespacing/compare.py gatespacing
 compare-kit: build/compare/kit_comparison.txt
 	cp $< doc/reports/kit_comparison.txt
 
+# Placed and routed block of every row cell: the flow, its GDS, the guard-ring deck and its timing at both corners
+block: cells
+	$(PYTHON) block/precheck.py block/shift_block.v $(BLOCK_TAP) $(BLOCK_END) $(BLOCK_FILL) --gds $(BLOCK_GDS)
+	@mkdir -p $(BLOCK)
+	rm -f $(BLOCK)/shift_block.* $(BLOCK)/route_drc.rpt $(BLOCK)/block_timing.txt
+	THREADS=$(THREADS) TAP_CELL=$(BLOCK_TAP) END_CELL=$(BLOCK_END) FILL_CELL=$(BLOCK_FILL) BLOCK_OUT=$(BLOCK) \
+	    openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; exit 1; }
+	@grep '^flow:' $(BLOCK)/flow.log
+	$(PYTHON) block/def2gds.py $(BLOCK)/shift_block.def $(BLOCK)/shift_block.gds --cells $(BLOCK_GDS)
+	$(QA) guard_ring $(BLOCK)/shift_block.gds
+	BLOCK_OUT=$(BLOCK) sta -no_init -exit block/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -n 30 $(BLOCK)/timing.log; exit 1; }
+	@grep '^timing:' $(BLOCK)/timing.log
+	cp $(BLOCK)/block_timing.txt doc/reports/block_timing.txt
+
 test: cells liberty build/qa/stdcell_guard_ring.txt build/compare/kit_comparison.txt
 	$(STAGE) pytest 600 $(PYTEST)
-	@status=0; $(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
+	@status=0; \
+	$(STAGE) block 900 /usr/bin/time -f 'stage block: CPU %U s user, %S s system' $(MAKE) --no-print-directory block || status=$$?; \
+	$(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: cells extract
