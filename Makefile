@@ -12,10 +12,11 @@ TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 BLOCK := build/block
 BLOCK_TAP := gr_tap
-BLOCK_END := gr_tap
-BLOCK_FILL :=
+BLOCK_END := gr_end
+BLOCK_FILL := gr_fill
 BLOCK_GDS := build/gds
-THREADS ?= $(NPROC)
+# The block gains nothing from more than four threads, and global placement spins on the others
+THREADS ?= $(shell echo $$(( $(NPROC) < 4 ? $(NPROC) : 4 )))
 export PDK := ihp-sg13g2
 
 .PHONY: all deps cells views extract liberty qa qa-stdcell bench corners kit-shifter study compare-kit block test pytest signoff pending pictures clean

@@ -11,8 +11,8 @@ proc setting {name default} {
 set out [setting BLOCK_OUT build/block]
 set threads [setting THREADS [exec nproc]]
 set tap_cell [setting TAP_CELL gr_tap]
-set end_cell [setting END_CELL gr_tap]
-set fill_cell [setting FILL_CELL ""]
+set end_cell [setting END_CELL gr_end]
+set fill_cell [setting FILL_CELL gr_fill]
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 file mkdir $out
 set_thread_count $threads
@@ -20,13 +20,8 @@ set_thread_count $threads
 # Read the technology and the cells
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/gatespacing_site.lef
-foreach cell {gr_inv_x1 gr_tap ls_rsc_x1 ls_rsc_x4 ls_bm_x1} {
+foreach cell [lsort -unique [list gr_inv_x1 ls_rsc_x1 ls_rsc_x4 ls_bm_x1 $tap_cell $end_cell {*}$fill_cell]] {
     read_lef lef/$cell.lef
-}
-foreach cell [lsort -unique [list $end_cell $fill_cell]] {
-    if {$cell ne "" && [file exists lef/$cell.lef] && [[ord::get_db] findMaster $cell] eq "NULL"} {
-        read_lef lef/$cell.lef
-    }
 }
 read_liberty lib/gatespacing_typ_1p20V_27C.lib
 
@@ -61,13 +56,13 @@ global_connect
 set_voltage_domain -name Core -power VDD -ground VSS -secondary_power VDDL
 define_pdn_grid -name grid -voltage_domains Core -pins Metal5
 add_pdn_stripe -grid grid -layer Metal1 -width 0.60 -followpins
-add_pdn_stripe -grid grid -layer Metal3 -width 0.40 -pitch 7.56 -offset 3.58 -nets VDDL
+add_pdn_stripe -grid grid -layer Metal3 -width 0.40 -pitch 7.56 -offset 3.78 -nets VDDL
 add_pdn_stripe -grid grid -layer Metal4 -width 1.20 -pitch 24.00 -offset 4.00 -spacing 1.20 -nets {VDD VSS VDDL}
 add_pdn_stripe -grid grid -layer Metal5 -width 1.20 -pitch 15.12 -offset 1.00 -spacing 1.20 -nets {VDD VSS VDDL} -extend_to_boundary
 add_pdn_connect -grid grid -layers {Metal1 Metal4}
 add_pdn_connect -grid grid -layers {Metal3 Metal4}
 add_pdn_connect -grid grid -layers {Metal4 Metal5}
-pdngen
+pdngen -skip_trim
 
 # Signal pins
 # The low-voltage byte enters on the left and the full-swing byte leaves on the right.
