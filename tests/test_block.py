@@ -1,0 +1,322 @@
+"""Routed block: views, flow, GDS stream and timing"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "block" / "shift_block.v"
+PHYSICAL = ["gr_tap", "gr_end", "gr_fill"]
+LIBERTY = ["gatespacing_typ_1p20V_27C.lib", "gatespacing_slow_1p08V_125C.lib"]
+LOGIC = ["ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "gr_inv_x1"]
+
+
+def run(argv, **options):
+    print("run:", " ".join(map(str, argv)))
+    result = subprocess.run(list(map(str, argv)), capture_output=True, text=True, **options)
+    print(result.stdout[-3000:], result.stderr[-3000:])
+    return result
+
+
+@pytest.fixture
+def views(tmp_path, built):
+    """A copy of every view that the pre-check reads, to take files away from."""
+    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    shutil.copytree(ROOT / "lib", tmp_path / "lib")
+    shutil.copytree(built / "gds", tmp_path / "gds")
+    return tmp_path
+
+
+def precheck(folder, *extra):
+    return run([sys.executable, ROOT / "block" / "precheck.py", NETLIST, *PHYSICAL, "--lef", folder / "lef",
+                "--gds", folder / "gds", "--lib", folder / "lib", *extra])
+
+
+# Pre-check of the views
+
+def test_precheck_passes_with_every_view(views):
+    result = precheck(views)
+    assert result.returncode == 0
+    for cell in LOGIC + PHYSICAL:
+        assert cell in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["lef/ls_bm_x1.lef", "lef/gr_end.lef", "lef/gatespacing_site.lef",
+                                     "gds/ls_rsc_x4.gds", "gds/gr_fill.gds",
+                                     f"lib/{LIBERTY[0]}", f"lib/{LIBERTY[1]}"])
+def test_precheck_names_a_missing_file(views, missing):
+    (views / missing).unlink()
+    result = precheck(views)
+    assert result.returncode == 2
+    assert str(views / missing) in result.stderr
+
+
+def test_precheck_names_a_liberty_file_without_one_cell(views):
+    path = views / "lib" / LIBERTY[1]
+    text = path.read_text()
+    start = text.index("  cell (gr_fill)")
+    end = text.index("  cell (", start + 1) if "  cell (" in text[start + 1:] else text.rindex("}")
+    path.write_text(text[:start] + text[end:])
+    result = precheck(views)
+    assert result.returncode == 2
+    assert str(path) in result.stderr and "gr_fill" in result.stderr
+
+
+def test_precheck_refuses_a_garbled_liberty_file(views):
+    (views / "lib" / LIBERTY[0]).write_text("cell (gr_inv_x1) {\n")
+    result = precheck(views)
+    assert result.returncode == 2
+    assert "not a Liberty library" in result.stderr
+
+
+def test_precheck_refuses_a_netlist_without_module(views, tmp_path):
+    netlist = tmp_path / "garbled.v"
+    netlist.write_text("ls_rsc_x1 shift0 (.A(a), .Y(y));\n")
+    result = run([sys.executable, ROOT / "block" / "precheck.py", netlist, "--lef", views / "lef",
+                  "--gds", views / "gds", "--lib", views / "lib"])
+    assert result.returncode == 2
+    assert "holds no module" in result.stderr
+
+
+def test_make_block_stops_on_a_missing_gds(views, tmp_path):
+    (views / "gds" / "ls_rsc_x1.gds").unlink()
+    # -o cells keeps make from redrawing build/gds, which other tests read
+    result = run(["make", "--no-print-directory", "-o", "cells", "block", f"BLOCK_GDS={views / 'gds'}",
+                  f"BLOCK={tmp_path / 'block'}"], cwd=ROOT)
+    assert result.returncode == 2
+    assert str(views / "gds" / "ls_rsc_x1.gds") in result.stderr
+    assert not (tmp_path / "block").exists()
+
+
+# Flow
+
+def lef_sizes():
+    sizes = {}
+    for path in (ROOT / "lef").glob("*.lef"):
+        for name, width, height in re.findall(r"MACRO (\w+).*?SIZE ([\d.]+) BY ([\d.]+)", path.read_text(), re.S):
+            sizes[name] = (round(float(width) * 1000), round(float(height) * 1000))
+    return sizes
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """One run of the flow on a single thread, into a folder of its own."""
+    out = tmp_path_factory.mktemp("block")
+    result = run(["openroad", "-no_init", "-exit", ROOT / "block" / "flow.tcl"], cwd=ROOT,
+                 env={**os.environ, "BLOCK_OUT": str(out), "THREADS": "1"}, timeout=300)
+    assert result.returncode == 0
+    return out, result.stdout, (out / "shift_block.def").read_text()
+
+
+@pytest.mark.xdist_group("block_flow")
+def test_flow_routes_without_violation(routed):
+    out, log, _ = routed
+    assert (out / "route_drc.rpt").stat().st_size == 0
+    for name in ("shift_block.odb", "shift_block.v", "shift_block.spef"):
+        assert (out / name).stat().st_size > 0
+
+
+@pytest.mark.xdist_group("block_flow")
+def test_flow_fills_every_row_between_end_caps(routed):
+    _, _, text = routed
+    sizes = lef_sizes()
+    rows = {int(y): (int(x), int(count) * 480) for x, y, count in re.findall(r"^ROW \S+ gsSite (\d+) (\d+) \w+ DO (\d+)", text, re.M)}
+    assert len(rows) == 4
+    placed = {}
+    for master, x, y in re.findall(r"^\s+- \S+ (\w+) .*?(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)", text, re.M):
+        placed.setdefault(int(y), []).append((int(x), int(x) + sizes[master][0], master))
+    assert sorted(placed) == sorted(rows)
+    for y, (start, width) in rows.items():
+        cells = sorted(placed[y])
+        print(f"row at {y / 1000:.2f} um: {len(cells)} cells")
+        assert cells[0][0] == start and cells[-1][1] == start + width
+        assert cells[0][2] == "gr_end" and cells[-1][2] == "gr_end"
+        assert all(left[1] == right[0] for left, right in zip(cells, cells[1:]))
+
+
+@pytest.mark.xdist_group("block_flow")
+def test_flow_lays_vddl_along_every_row(routed):
+    _, _, text = routed
+    core = [(int(x), int(y)) for x, y in re.findall(r"^ROW \S+ gsSite (\d+) (\d+)", text, re.M)]
+    right = core[0][0] + 110 * 480
+    vddl = re.search(r"^\s+- VDDL .*?;\n", text[text.index("SPECIALNETS"):], re.M | re.S)[0]
+    stripes = {(int(y), int(x0), int(x1)) for x0, y, x1, _ in re.findall(r"Metal3 400 \+ SHAPE STRIPE \( (\d+) (\d+) \) \( (\d+) (\d+|\*) \)", vddl)}
+    assert stripes == {(y + 3780, core[0][0], right) for _, y in core}
+
+
+@pytest.mark.xdist_group("block_flow")
+def test_flow_reports_what_the_def_holds(routed):
+    _, log, text = routed
+    sizes = lef_sizes()
+    masters = re.findall(r"^\s+- \S+ (\w+) \+", text[text.index("COMPONENTS"):text.index("END COMPONENTS")], re.M)
+    logic = [master for master in masters if master not in PHYSICAL]
+    area = sum(sizes[master][0] * sizes[master][1] for master in logic) / 1e6
+    core = 110 * 0.48 * 4 * 7.56
+    assert f"flow: {len(masters)} instances, {len(logic)} logic cells and {len(masters) - len(logic)} taps" in log
+    assert f"logic cells cover {100 * area / core:.1f}% of the core ({area:.1f} um2)" in log
+    assert sorted(set(logic)) == sorted(LOGIC)
+
+
+# Function of the netlist
+
+def test_netlist_passes_the_byte_through(tmp_path):
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+    reg [7:0] a;
+    wire [7:0] y;
+    wire VDD, VDDL, VSS;
+    integer value, wrong;
+    shift_block dut (.a(a), .y(y), .VDD(VDD), .VDDL(VDDL), .VSS(VSS));
+    initial begin
+        wrong = 0;
+        for (value = 0; value < 256; value = value + 1) begin
+            a = value;
+            #5;
+            if (y !== a) wrong = wrong + 1;
+        end
+        $display("bench: %0d of 256 bytes wrong", wrong);
+        $finish;
+    end
+endmodule
+""")
+    models = [ROOT / "cells" / cell / f"{cell}.v" for cell in LOGIC]
+    compiled = run(["iverilog", "-g2012", "-o", tmp_path / "bench", bench, NETLIST, *models])
+    assert compiled.returncode == 0
+    result = run(["vvp", tmp_path / "bench"])
+    assert "bench: 0 of 256 bytes wrong" in result.stdout
+
+
+# GDS stream
+
+PAIR = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN pair ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 19680 7560 ) ;
+COMPONENTS 2 ;
+    - left gr_inv_x1 + PLACED ( 0 0 ) N ;
+    - right ls_bm_x1 + PLACED ( 2400 0 ) N ;
+END COMPONENTS
+PINS 2 ;
+    - a + NET a + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 -100 ) ( 100 100 )
+        + PLACED ( 1200 3780 ) N ;
+    - y + NET y + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 -100 ) ( 100 100 )
+        + PLACED ( 1680 3780 ) N ;
+END PINS
+NETS 2 ;
+    - a ( PIN a ) ( left A ) + USE SIGNAL ;
+    - y ( PIN y ) ( left Y ) + USE SIGNAL ;
+END NETS
+END DESIGN
+"""
+
+
+def stream(tmp_path, text, cells):
+    (tmp_path / "pair.def").write_text(text)
+    return run([sys.executable, ROOT / "block" / "def2gds.py", tmp_path / "pair.def", tmp_path / "pair.gds",
+                "--cells", cells])
+
+
+def test_stream_holds_each_cell_and_a_label_for_each_pin(tmp_path, built):
+    result = stream(tmp_path, PAIR, built / "gds")
+    assert result.returncode == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pair.gds"))
+    top = layout.cell("pair")
+    assert {layout.cell(index).name for index in top.called_cells()} >= {"gr_inv_x1", "ls_bm_x1"}
+    drawn = db.Layout()
+    drawn.read(str(built / "gds" / "ls_bm_x1.gds"))
+    assert layout.cell("ls_bm_x1").bbox() == drawn.cell("ls_bm_x1").bbox()
+    labels = {shape.text_string: layout.get_info(index).datatype
+              for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == {"a": 25, "y": 25}
+
+
+def test_stream_names_a_cell_without_gds(tmp_path, built):
+    cells = tmp_path / "gds"
+    cells.mkdir()
+    shutil.copy(built / "gds" / "gr_inv_x1.gds", cells)
+    result = stream(tmp_path, PAIR, cells)
+    assert result.returncode == 2
+    assert "cell ls_bm_x1 of the DEF has no GDS" in result.stderr
+    assert not (tmp_path / "pair.gds").exists()
+
+
+def test_stream_refuses_a_pin_without_shape(tmp_path, built):
+    text = re.sub(r"    - y \+ NET y.*?;\n(?=END PINS)", "    - y + NET y + DIRECTION OUTPUT + USE SIGNAL ;\n", PAIR, flags=re.S)
+    result = stream(tmp_path, text, built / "gds")
+    assert result.returncode == 2
+    assert "pins without a label on a metal text layer: y" in result.stderr
+
+
+@pytest.mark.parametrize("garble", ["cut", "count"])
+def test_stream_refuses_a_garbled_def(tmp_path, built, garble):
+    text = PAIR[:PAIR.index("NETS 2")] if garble == "cut" else PAIR.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;")
+    result = stream(tmp_path, text, built / "gds")
+    assert result.returncode == 2
+    assert "pair.def" in result.stderr
+
+
+# Timing report
+
+def spef(nets):
+    lines = ['*SPEF "ieee 1481-1999"', '*DESIGN "shift_block"', '*DATE "0"', '*VENDOR "test"', '*PROGRAM "test"',
+             '*VERSION "1"', '*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :",
+             "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY", ""]
+    for net, pins in nets.items():
+        ends = [pin.split()[1] for pin in pins]
+        wires = [f"{number} {net}:1 {end} 0.01" for number, end in enumerate(ends, 1)]
+        lines += [f"*D_NET {net} 0.002", "*CONN", *pins, "*CAP", f"1 {net}:1 0.002", "*RES", *wires, "*END", ""]
+    return "\n".join(lines)
+
+
+def block_nets():
+    nets = {}
+    for bit in range(8):
+        shifter = "ls_rsc_x1" if bit < 6 else "ls_rsc_x4" if bit == 6 else "ls_bm_x1"
+        nets[f"a[{bit}]"] = [f"*P a[{bit}] I", f"*I shift{bit}:A I *D {shifter}"]
+        nets[f"shifted[{bit}]"] = [f"*I shift{bit}:Y O *D {shifter}", f"*I drive{bit}:A I *D gr_inv_x1"]
+        nets[f"y[{bit}]"] = [f"*I drive{bit}:Y O *D gr_inv_x1", f"*P y[{bit}] O"]
+    return nets
+
+
+def timing(folder, text):
+    shutil.copy(NETLIST, folder / "shift_block.v")
+    (folder / "shift_block.spef").write_text(text)
+    return run(["sta", "-no_init", "-exit", ROOT / "block" / "timing.tcl"], cwd=ROOT,
+               env={**os.environ, "BLOCK_OUT": str(folder)})
+
+
+def test_timing_reports_both_corners(tmp_path):
+    result = timing(tmp_path, spef(block_nets()))
+    assert result.returncode == 0
+    report = (tmp_path / "block_timing.txt").read_text()
+    assert report.splitlines()[0].startswith("Generated by make block (sta")
+    for corner in ("typ", "slow"):
+        assert re.search(rf"^Corner {corner}\nStartpoint: a\[\d\].*?^Corner: {corner}$.*?slack \(MET\)", report, re.M | re.S)
+
+
+def test_timing_stops_on_a_net_without_parasitics(tmp_path):
+    nets = block_nets()
+    del nets["shifted[3]"]
+    result = timing(tmp_path, spef(nets))
+    assert result.returncode != 0
+    assert "drivers without parasitics: shift3/Y" in result.stdout + result.stderr
+
+
+def test_timing_stops_on_a_garbled_spef(tmp_path):
+    result = timing(tmp_path, spef(block_nets()).replace("*CONN", "*CONN (", 1))
+    assert result.returncode != 0
+    assert not (tmp_path / "block_timing.txt").exists()
