@@ -129,10 +129,12 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 # Pictures for the documents, rendered by KLayout in batch
-pictures: cells
+pictures: cells block
 	klayout -zz -r doc/images/render.py -rd gds=build/gds/gr_inv_x1.gds -rd png=doc/images/gr_inv_x1.png
 	klayout -zz -r doc/images/render.py -rd gds=build/gds/ls_rsc_x1.gds -rd png=doc/images/ls_rsc_x1.png
 	klayout -zz -r doc/images/render.py -rd gds=build/gds/ls_bm_x1.gds -rd png=doc/images/ls_bm_x1.png
+	klayout -zz -r doc/images/render.py -rd gds=$(BLOCK)/shift_block.gds -rd png=doc/images/shift_block.png \
+	    -rd picture=block -rd scale=20
 
 clean:
 	rm -rf build
