@@ -40,8 +40,8 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 }
 
 # End caps and taps
-# The slices tie their own wells inside their rings, so a tap is placed every 40 um only to keep
-# the library's tap in the block.
+# The slices tie their own wells inside their rings, so the taps are sparse and only keep the
+# library's tap in the block.
 tapcell -distance 40 -tapcell_master $tap_cell -endcap_master $end_cell
 
 # Connect the supplies
