@@ -6,7 +6,7 @@ Every NMOS sits in a closed ptap1 ring tied to VSS and every PMOS in a closed nt
 
 ## Setting up
 
-You need the tools of the chip machine on your PATH: KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys and `signoff`, with the IHP kit under `$PDK_ROOT`. The project's builds set `PDK=ihp-sg13g2` themselves.
+You need the tools of the chip machine on your PATH: KLayout, Magic, Netgen, ngspice, OpenROAD, OpenSTA (`sta`), Icarus Verilog, Yosys and `signoff`, with the IHP kit under `$PDK_ROOT`. The project's builds set `PDK=ihp-sg13g2` themselves.
 
 `signoff` is a tool that the project needs. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
@@ -14,7 +14,7 @@ On a fresh machine, two commands are enough:
 
 ```
 make        # installs the Python packages and draws every cell into build/
-make test   # characterisation, pytest, then signoff run, then prints signoff/pending
+make test   # characterisation, pytest, the routed block, then signoff run, then prints signoff/pending
 ```
 
 `make` installs gdstk, numpy, networkx, klayout, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition, to measure drawn geometry in the tests.
@@ -77,6 +77,15 @@ make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also par
 
 The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height. The paper's rsc-ls covers 54.9 um2 in 65 nm, and four sg13g2_inv_1 cover 21.8 um2.
 
+## Routed block
+
+shift_block is a placed and routed block that uses every row cell. A byte at VDDL passes through six ls_rsc_x1, one ls_rsc_x4 and one ls_bm_x1 and then through gr_inv_x1 to full-swing outputs. `make block` runs the project's OpenROAD flow (block/flow.tcl), streams the GDS with KLayout, runs the guard-ring deck on it and writes the worst path at both corners to doc/reports/block_timing.txt. signoff's `routed` check judges the result with the kit's DRC and LVS. doc/block.rst describes the flow and its results.
+
+```
+make block
+signoff run signoff/gatespacing.toml --only routed
+```
+
 ## Sign-off
 
 signoff/gatespacing.toml configures `signoff run` for the library. It includes signoff/gatespacing.limits.toml, the specification's part, which must stay equal to the locked copy (`signoff lock`). Items that are not met yet stand in signoff/pending with their reasons, and `make test` prints that list on every run.
@@ -96,7 +105,8 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
 | `make kit-shifter` | runs the kit's sg13g2_LevelUpInv at the bench conditions and copies its table into doc/reports/ |
-| `make pictures` | renders doc/images/gr_inv_x1.png, ls_rsc_x1.png and ls_bm_x1.png with KLayout in batch |
-| `make test` | the characterisation, the kit report, pytest, `signoff run` and the pending list, as CI does |
+| `make block` | places and routes shift_block, writes its GDS into build/block/ and its timing into doc/reports/ |
+| `make pictures` | renders doc/images/gr_inv_x1.png, ls_rsc_x1.png, ls_bm_x1.png and shift_block.png with KLayout in batch |
+| `make test` | the characterisation, the kit report, pytest, the block, `signoff run` and the pending list, as CI does |
 
 CI runs .ci/run, which installs the Python packages, prints `nproc` and runs `make -j$(nproc) test` with a time-out on each stage.
