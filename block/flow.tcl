@@ -29,17 +29,17 @@ read_liberty lib/gatespacing_typ_1p20V_27C.lib
 read_verilog block/shift_block.v
 link_design shift_block
 
-# Floorplan of four rows
+# Lay out four rows
 # The core starts on a whole site in x and on a whole row in y, so that the cells' pins and their
 # VDDL tracks fall on the routing tracks below.
 initialize_floorplan -site gsSite -die_area {0 0 62.40 41.16} -core_area {4.80 7.56 57.60 37.80}
 
-# Tracks over the pins in x and over the Metal1 and Metal3 tracks in y
+# Make tracks over the pins in x and over the Metal1 and Metal3 tracks in y
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 }
 
-# End caps and taps
+# Place end caps and taps
 # The slices tie their own wells inside their rings, so the taps are sparse and only keep the
 # library's tap in the block.
 tapcell -distance 40 -tapcell_master $tap_cell -endcap_master $end_cell
@@ -50,7 +50,7 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 add_global_connection -net VDDL -pin_pattern {^VDDL$} -power
 global_connect
 
-# Power grid
+# Build the power grid
 # VDDL runs on Metal3 along the middle of every row, where each slice keeps its VDDL track free, and
 # Metal4 and Metal5 straps join the rows to the block's pins on Metal5.
 set_voltage_domain -name Core -power VDD -ground VSS -secondary_power VDDL
@@ -62,10 +62,11 @@ add_pdn_stripe -grid grid -layer Metal5 -width 1.20 -pitch 15.12 -offset 1.00 -s
 add_pdn_connect -grid grid -layers {Metal1 Metal4}
 add_pdn_connect -grid grid -layers {Metal3 Metal4}
 add_pdn_connect -grid grid -layers {Metal4 Metal5}
+# Keep every stripe whole. Trimming would cut each VDDL stripe back to its outermost strap and
+# leave the ends of the rows without VDDL.
 pdngen -skip_trim
 
-# Signal pins
-# The low-voltage byte enters on the left and the full-swing byte leaves on the right.
+# Place the signal pins
 set_io_pin_constraint -pin_names {a[*]} -region left:*
 set_io_pin_constraint -pin_names {y[*]} -region right:*
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -corner_avoidance 4
