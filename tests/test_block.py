@@ -223,10 +223,10 @@ END DESIGN
 """
 
 
-def stream(tmp_path, text, cells):
+def stream(tmp_path, text, cells, lef=ROOT / "lef"):
     (tmp_path / "pair.def").write_text(text)
     return run([sys.executable, ROOT / "block" / "def2gds.py", tmp_path / "pair.def", tmp_path / "pair.gds",
-                "--cells", cells])
+                "--cells", cells, "--lef", lef])
 
 
 def test_stream_holds_each_cell_and_a_label_for_each_pin(tmp_path, built):
@@ -252,6 +252,15 @@ def test_stream_names_a_cell_without_gds(tmp_path, built):
     assert result.returncode == 2
     assert "cell ls_bm_x1 of the DEF has no GDS" in result.stderr
     assert not (tmp_path / "pair.gds").exists()
+
+
+def test_stream_names_a_cell_without_lef(tmp_path, built):
+    lef = tmp_path / "lef"
+    shutil.copytree(ROOT / "lef", lef)
+    (lef / "ls_bm_x1.lef").unlink()
+    result = stream(tmp_path, PAIR, built / "gds", lef)
+    assert result.returncode == 2
+    assert "cell ls_bm_x1 of the DEF has no LEF" in result.stderr
 
 
 def test_stream_refuses_a_pin_without_shape(tmp_path, built):
