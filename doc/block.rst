@@ -162,7 +162,7 @@ guard-ring deck                   ``python -m gatespacing.qa guard_ring build/bl
                                   block`` stopping on a missing GDS, one run of the flow (rows filled
                                   between end caps, VDDL along every row, figures against the DEF),
                                   the netlist under Icarus for all 256 bytes, def2gds on a small DEF
-                                  and on a cell without GDS, a pin without shape and a garbled DEF,
+                                  and on a cell without GDS or LEF, a pin without shape and a garbled DEF,
                                   and the timing script on whole, partial and garbled parasitics
 ================================  ===================================================================
 
