@@ -32,7 +32,7 @@ file                         written by
 shift_block.odb, .def        ``block/flow.tcl`` (OpenROAD), the placed and routed block
 shift_block.v, .spef         ``block/flow.tcl``, the netlist without physical cells and the
                              parasitics for timing
-flow.log                     the whole OpenROAD log
+flow.log                     ``make block``, the whole OpenROAD log
 route_drc.rpt                the detailed router's violations, which must be empty
 shift_block.gds              ``block/def2gds.py`` (KLayout), the block's layout
 block_timing.txt             ``block/timing.tcl`` (OpenSTA), copied to
@@ -43,7 +43,7 @@ To judge the result as sign-off does, run::
 
     signoff run signoff/gatespacing.toml --only routed
 
-The ``routed`` check reads the DEF and the GDS named in ``[routed]`` of ``signoff/gatespacing.toml``. It passes when the GDS holds every row cell exactly as the generator now draws it, the kit's KLayout DRC finds nothing and the flattened layout matches the netlist of the DEF device by device. ``make test`` runs ``make block`` as a stage of its own before ``signoff run``, and prints its wall time and its CPU time.
+The ``routed`` check reads the DEF and the GDS named in ``[routed]`` of ``signoff/gatespacing.toml``. It passes when the GDS holds every row cell exactly as the generator now draws it, the kit's KLayout DRC finds nothing and the flattened layout matches the netlist of the DEF device by device. ``make test`` runs ``make block`` as a stage of its own before ``signoff run``, and prints its wall time and its CPU time. That stage, run alone through ``scripts/stage`` on an 8-core machine that other jobs shared, took 9 s of wall time and 13.4 s of CPU time (12.3 s user, 1.1 s system). A whole ``.ci/run`` was not made for these figures.
 
 You can run the flow by hand from the project's root. It reads these environment variables, which ``make block`` sets.
 
