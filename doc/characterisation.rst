@@ -61,6 +61,11 @@ Level shifters
 
 ls_rsc_x1 and ls_rsc_x4 carry ``is_level_shifter : true`` and ``level_shifter_type : LH``. They have no VDDL port, so their pg_pins are VDD and VSS only. Their input A is marked ``level_shifter_data_pin`` with ``input_signal_level : VDDL``, which names the VDDL entry of the library's ``voltage_map``. ls_bm_x1 has a VDDL port, which is a pg_pin of its own (``primary_power``, with ``std_cell_main_rail`` on VDD), and its input A is related to VDDL. Its leakage and energy count the current of both supplies.
 
+The bank
+--------
+
+ls_bank8 holds eight independent bits, each an ls_rsc_x1, in one flat extracted netlist of about eight times the size of one shifter. It is characterised bit by bit in parallel: in each transient every input switches alike, at one slew of the grid and with one load on every output, and each bit's delay and slew are read from its own input and output. Every bit therefore gets every grid point, in 25 transients for each edge and corner. The bits share VDD, so a bit's energy is the whole supply energy divided by eight. That is why every bit switches at the same grid point in a transient, and not each at a point of its own. Leakage is given for the states with every input low and every input high. The Liberty file writes A and Y as buses (``type bus_7_0``) with one arc for each bit, and the Verilog model declares ``input [7:0] A`` and ``output [7:0] Y``. signoff's ``levels`` names each bit of A on its own.
+
 Verilog models
 --------------
 

@@ -39,7 +39,7 @@ First review
      - ls_bank8 was a sign-off cell with no LEF, Liberty or Verilog, and without ``levels`` its logic check would drive A at full VDD.
      - medium
      - ``make bank`` writes a CLASS BLOCK LEF, the bank is characterised with bus pins and one arc per bit, and carries ``levels`` on A[7:0].
-     - open: signoff ``lef``, ``logic``, ``liberty`` and ``arcs`` on ls_bank8, written with the bank
+     - ``signoff run`` passes ``drc``, ``lvs``, ``lef``, ``logic``, ``liberty``, ``arcs`` and ``rebuilt`` on ls_bank8. ``test_bank_whose_pins_differ_fails`` and ``test_bank_bit_against_its_own_simulation`` in ``tests/test_characterise.py`` hold its Liberty pins to its ``.subckt`` line and one bit's table to a run of that bit alone
    * - 6
      - A bare ``op`` lands on a false state: at ss, 150 C, A high, rsc-ls gave 15,909 nA against 7.5 nA after a settled transient.
      - medium
@@ -159,7 +159,7 @@ After the guard-ring deck, the shifter study and the rsc layouts had landed, the
      - ls_bank8 characterised arc by arc on its flat extracted netlist costs about 230 CPU-minutes at both corners, more than the whole CI budget.
      - high
      - The bank runs all eight bits in one transient, each at its own slew and load, with leakage for the all-low and all-high states.
-     - open: the characterisation stage's time printed by ``.ci/run``, written with the bank
+     - The bank's bits all switch in one transient for each grid point and edge, 50 transients a corner. They switch at one slew and load rather than each at its own, because the bits share VDD, so only a shared point lets each bit's energy be read as its share of the whole. The characterise stage of ``.ci/run`` prints the wall and CPU time, and doc/characterisation.rst states it
    * - 21
      - The slice QA deck accepts exactly the stated exception, and the template held only the island's supply, spacing and vertical limits, so the deck would flag the gap's edges, the cut rings and the moved pSD of a legal ls_bm_x1.
      - high
@@ -179,7 +179,7 @@ After the guard-ring deck, the shifter study and the rsc layouts had landed, the
      - signoff looks ``levels`` up by exact pin name, so a key "A" or "A[7:0]" on ls_bank8 fails ``logic`` as "no port".
      - low
      - One key for each bit, A[0] to A[7].
-     - open: signoff ``logic`` on ls_bank8, written with the bank
+     - ``levels`` of ls_bank8 in ``signoff/gatespacing.toml`` has one key for each bit, and signoff ``logic`` passes on the bank
    * - 25
      - The kit cell's 95.19 um2 is a bounding box and was set against ls_rsc_x1's outline of 145.15 um2.
      - low

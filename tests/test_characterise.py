@@ -12,7 +12,7 @@ from gatespacing.characterise import CharacteriseError
 from gatespacing.template import ROOT
 
 VDD = 1.2
-CELLS = ("gr_inv_x1", "gr_tap", "gr_fill", "gr_end", "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1")
+CELLS = ("gr_inv_x1", "gr_tap", "gr_fill", "gr_end", "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "ls_bank8")
 # The Liberty files that make liberty has just built, which signoff's rebuilt check holds equal to the committed ones
 TYPICAL = ROOT / "build" / "lib" / "gatespacing_typ_1p20V_27C.lib"
 SLOW = ROOT / "build" / "lib" / "gatespacing_slow_1p08V_125C.lib"
@@ -259,6 +259,34 @@ def test_cell_whose_pins_differ_fails(tmp_path):
         characterise.check_pins(TYPICAL, [view])
 
 
+def test_bank_whose_pins_differ_fails():
+    library = liberty.read(TYPICAL)
+    ports = characterise.subckt_ports(ROOT / "cells" / "ls_bank8" / "ls_bank8.spice", "ls_bank8")
+    assert characterise.pin_faults(library.cell("ls_bank8"), ports) == []
+    faults = characterise.pin_faults(library.cell("ls_bank8"), [port.replace("Y[7]", "Y[8]") for port in ports])
+    print(faults)
+    assert faults == ["ls_bank8: pin Y[7] is no port of the .subckt line", "ls_bank8: port Y[8] has no pin in Liberty"]
+
+
+@pytest.mark.parametrize("names, fails", [(["A[1]", "A[0]", "A[2]"], False), (["A[0]", "A[2]"], True)], ids=["whole", "gap"])
+def test_bus_groups(names, fails):
+    grouped, single = characterise.buses(names + ["Y"])
+    assert single == ["Y"]
+    assert grouped["A"][0] == max(names, key=lambda name: int(name[2:-1]))
+    if fails:
+        with pytest.raises(CharacteriseError, match="gaps"):
+            characterise.bus_type(grouped["A"])
+    else:
+        assert characterise.bus_type(grouped["A"]) == ("bus_2_0", 2, 0)
+
+
+def test_functions_of_bits():
+    assert characterise.evaluate("!A[3] & B", {"A[3]": 0, "B": 1}) == 1
+    assert characterise.evaluate("A[10] | A[1]", {"A[10]": 0, "A[1]": 0}) == 0
+    with pytest.raises(CharacteriseError, match="reads A\\[2\\]"):
+        characterise.evaluate("!A[2]", {"A[1]": 1})
+
+
 def test_capacitance_is_the_greatest_over_arcs():
     grid = characterise.read_grid()
     corner = characterise.read_corners()["typ_1p20V_27C"]
@@ -360,3 +388,31 @@ def test_switching_energy_against_a_whole_cycle(inverter_deck):
     expected = internal + load * corner.vdd ** 2
     print(internal, load * corner.vdd ** 2, cycle)
     assert expected == pytest.approx(cycle, rel=0.05)
+
+
+def test_bank_bit_against_its_own_simulation(inverter_deck):
+    """One bit of ls_bank8 switches alone, the others held low, from the DC state with its input high."""
+    folder, corner, _ = inverter_deck
+    grid = characterise.read_grid()
+    netlist = ROOT / "build" / "extracted" / "ls_bank8.spice"
+    assert netlist.is_file(), "run make extract first"
+    library = liberty.read(TYPICAL)
+    timing = library.cell("ls_bank8").first("bus", "Y").first("pin", "Y[3]").first("timing")
+    i, j = 1, 2
+    stated = liberty.Table(timing.first("cell_rise"), library).values[i][j] * 1e-9
+    ramp = grid.slews[i] / 0.6
+    inputs = " ".join(f"a{bit}" for bit in range(8))
+    outputs = " ".join(f"y{bit}" for bit in range(8))
+    deck = characterise.header(corner, "bank bit alone") + "\n".join([
+        f".include {netlist}", f"xdut {inputs} {outputs} vdd 0 ls_bank8", f"vvdd vdd 0 {corner.vdd}",
+        *(f"va{bit} a{bit} 0 0" for bit in range(8) if bit != 3),
+        f"va3 a3 0 pwl(0 {corner.vddl} 0.1n {corner.vddl} {0.1e-9 + ramp:.6g} 0 1 0)",
+        *(f"cl{bit} y{bit} 0 {grid.loads[j]}" for bit in range(8)),
+        ".control", "set num_threads=1", "tran 1p 8n 0 5p",
+        f"meas tran delay trig v(a3) val={corner.vddl / 2} fall=1 targ v(y3) val={corner.vdd / 2} rise=1",
+        "print delay", "quit", ".endc", ".end"])
+    found = float(run_second(folder, deck)["delay"])
+    print(f"Y[3] rise at slew {grid.slews[i] * 1e12:g} ps, load {grid.loads[j] * 1e15:g} fF: table {stated * 1e12:.1f} ps, "
+          f"alone {found * 1e12:.1f} ps")
+    assert stated == pytest.approx(found, rel=0.05)
+

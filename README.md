@@ -74,8 +74,9 @@ make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also par
 | ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 16.32 x 7.56 | 123.38 |
 | ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
 | ls_bm_x1 | Y = !A, A at VDDL | A Y VDD VDDL VSS | 17.28 x 7.56 | 130.64 |
+| ls_bank8 | Y[i] = !A[i], A at VDDL, a block | A[7:0] Y[7:0] VDD VSS | 134.40 x 7.56 | 1100.60 |
 
-The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height. The paper's rsc-ls covers 54.9 um2 in 65 nm, and four sg13g2_inv_1 cover 21.8 um2.
+The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gatespacing/report.json). For ls_bank8, a block, that figure is its bounding box, with the NWell and rails that reach past its outline (1016.06 um2). The kit's sg13g2_inv_1 covers 5.44 um2. The difference is the cost of the two rings and the double slice height. The paper's rsc-ls covers 54.9 um2 in 65 nm, and four sg13g2_inv_1 cover 21.8 um2.
 
 ## Routed block
 
