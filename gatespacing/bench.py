@@ -187,25 +187,31 @@ def override_device(text, device, values):
     return "\n".join(lines) + "\n"
 
 
-def parse(log):
-    """Figures printed by the deck; any ngspice error or unreadable figure line fails."""
+def read_figures(log, names, pattern=FIGURE_LINE, prefix=""):
+    """Figures of the given names printed as 'name = number'; any ngspice error or unreadable figure line fails."""
     figures = {}
     for number, line in enumerate(log.splitlines(), 1):
         if ERROR_LINE.search(line):
             raise BenchError(f"ngspice reported an error on log line {number}: {line.strip()}")
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) not in FIGURES:
+        match = pattern.match(line.strip())
+        if not match or match.group(1) not in names:
             continue
         name, text = match.groups()
         try:
             value = float(text)
         except ValueError:
-            raise BenchError(f"figure {name} is not a number on log line {number}: {text}") from None
+            raise BenchError(f"figure {prefix}{name} is not a number on log line {number}: {text}") from None
         if value != value or value in (float("inf"), float("-inf")):
-            raise BenchError(f"figure {name} is not finite on log line {number}")
+            raise BenchError(f"figure {prefix}{name} is not finite on log line {number}")
         if name in figures:
-            raise BenchError(f"figure {name} is printed twice")
+            raise BenchError(f"figure {prefix}{name} is printed twice, again on log line {number}")
         figures[name] = value
+    return figures
+
+
+def parse(log):
+    """Figures printed by the shifter deck."""
+    figures = read_figures(log, FIGURES)
     if "rsc_n1_edge_v" not in figures:
         raise BenchError("the log holds no figures: the deck did not reach its end")
     return figures

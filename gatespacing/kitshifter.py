@@ -85,23 +85,7 @@ def deck_condition(condition):
 
 def parse(log):
     """Figures printed by the kit deck. Any ngspice error and any unreadable or repeated figure fails."""
-    figures = {}
-    for number, line in enumerate(log.splitlines(), 1):
-        if bench.ERROR_LINE.search(line):
-            raise BenchError(f"ngspice reported an error on log line {number}: {line.strip()}")
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) not in NAMES:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"figure kit_{name} is not a number on log line {number}: {text}") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise BenchError(f"figure kit_{name} is not finite on log line {number}")
-        if name in figures:
-            raise BenchError(f"figure kit_{name} is printed twice, again on log line {number}")
-        figures[name] = value
+    figures = bench.read_figures(log, NAMES, FIGURE_LINE, prefix="kit_")
     missing = [f"kit_{n}" for n in LEVELS + ("vddl_v",) if n not in figures]
     if missing:
         raise BenchError(f"the log lacks {', '.join(missing)}: the deck did not reach its end")

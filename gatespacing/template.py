@@ -66,15 +66,10 @@ class Template:
 
 
 def _number(table, section, key):
-    try:
-        value = table[section][key]
-    except (KeyError, TypeError):
-        raise TemplateError(f"rules/library.toml: [{section}] has no {key}") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TemplateError(f"rules/library.toml: [{section}] {key} is not a number: {value!r}")
+    value = _signed(table, section, key)
     if value < 0:
-        raise TemplateError(f"rules/library.toml: [{section}] {key} is negative: {value}")
-    return float(value)
+        raise TemplateError(f"rules/library.toml: [{section}] {key} is negative: {value:g}")
+    return value
 
 
 def _signed(table, section, key):

@@ -3,9 +3,9 @@
 import math
 
 from ..devices import DrawError, Segment, contact_positions, least_pad_half, ring, strip, via1
-from ..router import Channel, Pin, Track, route
+from ..router import Pin
 from ..template import snap
-from .rsc import Gate, Rows
+from .rsc import Gate, Rows, route_rows
 from .slice import Slice
 
 PORTS = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"),
@@ -178,28 +178,5 @@ def build(context, name):
     pins, source_x = island_device(cell, island_column)
     vddl_tap(cell, source_x)
 
-    # Trunks over the whole slice; the ring sides below and above the channel carry VSS and VDD
-    lower, upper = cell.nmos_ring, cell.pmos_ring
-    tracks = []
-    for k in range(1, round(t.height / t.metal1_track)):
-        y = snap(k * t.metal1_track)
-        if abs(y - lower.top) < 1e-6:
-            tracks.append(Track(y, "VSS"))
-        elif abs(y - upper.bottom) < 1e-6:
-            tracks.append(Track(y, "VDD"))
-        elif rows.base["nmos"] < y < rows.base["pmos"]:
-            tracks.append(Track(y))
-    channel = Channel(t.pin_offset, t.pin_pitch, round(cell.width / t.pin_pitch), tracks,
-                      list(cell.canvas.boxes["Metal1"]))
-    routing = route(rules, channel, rows.pins + pins)
-    routing.draw(cell.canvas, rules)
-
-    # Pins A and Y on branches long enough for them
-    for net in ("A", "Y"):
-        branch = min((box for n, layer, box in routing.shapes if n == net and layer == "Metal2"
-                      and box[3] - box[1] >= t.pin_min_length), key=lambda b: (b[0], b[1]), default=None)
-        if branch is None:
-            raise DrawError(f"{name}: no Metal2 branch of {net} is long enough for its pin")
-        cell.canvas.pin("Metal2", net, *branch)
-    cell.routing = routing
+    route_rows(cell, rows, rows.pins + pins)
     return cell

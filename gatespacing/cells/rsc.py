@@ -327,15 +327,22 @@ def draw_rows(context, name, sizes, sites, ports):
 
 def build(context, name, changes=None):
     sizes = SIZES[name](changes)
-    t = context.template
-    rules = context.rules
     ports = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL")] + SUPPLIES
 
     # Draw once on a wide slice to find the last column, then again on a slice that ends one column past it
     _, rows = draw_rows(context, name, sizes, 400, ports)
     cell, rows = draw_rows(context, name, sizes, rows.last + 2, ports)
 
-    # Trunks between the rows, and the two ring sides between them that carry the supplies
+    route_rows(cell, rows, rows.pins)
+    return cell
+
+
+def route_rows(cell, rows, pins):
+    """Route the pins on Metal1 trunks between the two rows and put the pins A and Y on branches long enough."""
+    t = cell.template
+    rules = cell.rules
+
+    # Trunks between the rows; the ring sides below and above the channel carry VSS and VDD
     lower, upper = cell.nmos_ring, cell.pmos_ring
     tracks = []
     for k in range(1, round(t.height / t.metal1_track)):
@@ -348,7 +355,7 @@ def build(context, name, changes=None):
             tracks.append(Track(y))
     channel = Channel(t.pin_offset, t.pin_pitch, round(cell.width / t.pin_pitch), tracks,
                       list(cell.canvas.boxes["Metal1"]))
-    routing = route(rules, channel, rows.pins)
+    routing = route(rules, channel, pins)
     routing.draw(cell.canvas, rules)
 
     # Pins A and Y on the branches that join their two rows in one column
@@ -356,7 +363,7 @@ def build(context, name, changes=None):
         branch = min((box for n, layer, box in routing.shapes if n == net and layer == "Metal2"
                       and box[3] - box[1] >= t.pin_min_length), key=lambda b: (b[0], b[1]), default=None)
         if branch is None:
-            raise DrawError(f"{name}: no Metal2 branch of {net} is long enough for its pin")
+            raise DrawError(f"{cell.name}: no Metal2 branch of {net} is long enough for its pin")
         cell.canvas.pin("Metal2", net, *branch)
     cell.routing = routing
-    return cell
+
