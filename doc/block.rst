@@ -43,7 +43,7 @@ To judge the result as sign-off does, run::
 
     signoff run signoff/gatespacing.toml --only routed
 
-The ``routed`` check reads the DEF and the GDS named in ``[routed]`` of ``signoff/gatespacing.toml``. It passes when the GDS holds every row cell exactly as the generator now draws it, the kit's KLayout DRC finds nothing and the flattened layout matches the netlist of the DEF device by device. ``make test`` runs ``make block`` as a stage of its own before ``signoff run``, and prints its wall time and its CPU time. That stage, run alone through ``scripts/stage`` on an 8-core machine that other jobs shared, took 9 s of wall time and 13.4 s of CPU time (12.3 s user, 1.1 s system). A whole ``.ci/run`` was not made for these figures.
+The ``routed`` check reads the DEF and the GDS named in ``[routed]`` of ``signoff/gatespacing.toml``. It passes when the GDS holds every row cell exactly as the generator now draws it, the kit's KLayout DRC finds nothing and the flattened layout matches the netlist of the DEF device by device. ``make test`` runs ``make block`` as a stage of its own before ``signoff run``, and prints its wall time and its CPU time. In ``.ci/run`` on a clean clone of this landing (8 cores) that stage took 10 s of wall time and 16.4 s of CPU time (15.2 s user, 1.2 s system).
 
 You can run the flow by hand from the project's root. It reads these environment variables, which ``make block`` sets.
 

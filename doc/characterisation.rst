@@ -86,19 +86,22 @@ signoff checks the Liberty and Verilog views in ``logic``, ``liberty``, ``arcs``
 CPU time
 --------
 
-``make liberty`` prints the ngspice CPU time of every cell and corner. In the characterise stage of ``.ci/run`` on a clean clone of this landing (8 cores), the stage took 34 s of wall time and 153 s of ngspice CPU time.
+``make liberty`` prints the ngspice CPU time of every cell and corner. In the characterise stage of ``.ci/run`` on a clean clone of this landing (8 cores), the stage took 138 s of wall time and 698 s of ngspice CPU time.
 
 =========  ================  ==================
 cell       typ_1p20V_27C     slow_1p08V_125C
 =========  ================  ==================
-gr_inv_x1  3.8 s             3.6 s
-gr_tap     0.2 s             0.2 s
-ls_rsc_x1  27.4 s            25.2 s
-ls_rsc_x4  34.3 s            29.5 s
-ls_bm_x1   14.3 s            14.6 s
+gr_inv_x1  3.3 s             3.5 s
+gr_tap     0.2 s             0.3 s
+gr_fill    0.2 s             0.2 s
+gr_end     0.3 s             0.2 s
+ls_rsc_x1  27.8 s            28.6 s
+ls_rsc_x4  36.3 s            35.7 s
+ls_bm_x1   15.6 s            14.4 s
+ls_bank8   266.4 s           265.0 s
 =========  ================  ==================
 
-The wall time is set by the longest single run, the arc of ls_rsc_x4.
+The bank takes three quarters of the CPU time. Its run at the quickest slew, which needs the finest time step, is the longest single run and sets the wall time.
 
 Comparison with the kit
 -----------------------
