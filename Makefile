@@ -3,7 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 NPROC := $(shell nproc)
-CELLS := gr_inv_x1 gr_tap gr_fill gr_end ls_rsc_x1 ls_rsc_x4 ls_bm_x1 ls_bank8
+CELLS := gr_inv_x1 gr_inv_x4 gr_buf_x2 gr_nand2_x1 gr_nor2_x1 gr_tap gr_fill gr_end ls_rsc_x1 ls_rsc_x4 \
+	ls_bm_x1 ls_bank8
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider

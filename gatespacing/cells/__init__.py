@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..devices import DrawError
-from . import bank, bm, ends, inverter, rsc, tap
+from . import bank, bm, ends, gates, inverter, rsc, tap
 
 
 def fixed(build, name):
@@ -19,6 +19,10 @@ GENERATORS = {
     "gr_tap": fixed(tap.build, "gr_tap"),
     "gr_fill": fixed(ends.fill, "gr_fill"),
     "gr_end": fixed(ends.end, "gr_end"),
+    "gr_inv_x4": fixed(gates.build, "gr_inv_x4"),
+    "gr_buf_x2": fixed(gates.build, "gr_buf_x2"),
+    "gr_nand2_x1": fixed(gates.build, "gr_nand2_x1"),
+    "gr_nor2_x1": fixed(gates.build, "gr_nor2_x1"),
     "ls_rsc_x1": lambda context, changes=None: rsc.build(context, "ls_rsc_x1", changes),
     "ls_rsc_x4": lambda context, changes=None: rsc.build(context, "ls_rsc_x4", changes),
     "ls_bm_x1": fixed(bm.build, "ls_bm_x1"),
@@ -42,6 +46,10 @@ LOGIC = {
     "gr_tap": Logic({}),
     "gr_fill": Logic({}),
     "gr_end": Logic({}),
+    "gr_inv_x4": Logic({"Y": "!A"}, drive=4),
+    "gr_buf_x2": Logic({"Y": "A"}, drive=2),
+    "gr_nand2_x1": Logic({"Y": "!(A & B)"}),
+    "gr_nor2_x1": Logic({"Y": "!(A | B)"}),
     "ls_rsc_x1": Logic({"Y": "!A"}, low_inputs=("A",)),
     "ls_rsc_x4": Logic({"Y": "!A"}, low_inputs=("A",), drive=4),
     "ls_bm_x1": Logic({"Y": "!A"}, low_inputs=("A",)),

@@ -337,8 +337,8 @@ def build(context, name, changes=None):
     return cell
 
 
-def route_rows(cell, rows, pins):
-    """Route the pins on Metal1 trunks between the two rows and put the pins A and Y on branches long enough."""
+def route_rows(cell, rows, pins, labels=("A", "Y")):
+    """Route the pins on Metal1 trunks between the two rows and put the cell's pins on branches long enough."""
     t = cell.template
     rules = cell.rules
 
@@ -358,8 +358,8 @@ def route_rows(cell, rows, pins):
     routing = route(rules, channel, pins)
     routing.draw(cell.canvas, rules)
 
-    # Pins A and Y on the branches that join their two rows in one column
-    for net in ("A", "Y"):
+    # Pins on the branches that join their two rows in one column
+    for net in labels:
         branch = min((box for n, layer, box in routing.shapes if n == net and layer == "Metal2"
                       and box[3] - box[1] >= t.pin_min_length), key=lambda b: (b[0], b[1]), default=None)
         if branch is None:
