@@ -20,7 +20,8 @@ set_thread_count $threads
 # Read the technology and the cells
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/gatespacing_site.lef
-foreach cell [lsort -unique [list gr_inv_x1 ls_rsc_x1 ls_rsc_x4 ls_bm_x1 $tap_cell $end_cell {*}$fill_cell]] {
+foreach cell [lsort -unique [list gr_inv_x1 gr_inv_x4 gr_buf_x2 gr_nand2_x1 gr_nor2_x1 ls_rsc_x1 ls_rsc_x4 ls_bm_x1 \
+        $tap_cell $end_cell {*}$fill_cell]] {
     read_lef lef/$cell.lef
 }
 read_liberty lib/gatespacing_typ_1p20V_27C.lib
@@ -68,7 +69,7 @@ pdngen -skip_trim
 
 # Place the signal pins
 set_io_pin_constraint -pin_names {a[*]} -region left:*
-set_io_pin_constraint -pin_names {y[*]} -region right:*
+set_io_pin_constraint -pin_names {y[*] any23 all45} -region right:*
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -corner_avoidance 4
 
 # Place the cells

@@ -3,11 +3,14 @@
 module shift_block (
     input  [7:0] a,
     output [7:0] y,
+    output       any23,
+    output       all45,
     inout        VDD,
     inout        VDDL,
     inout        VSS
 );
     wire [7:0] shifted;
+    wire       restored1;
 
     // Shift bits 0 to 5 up
     ls_rsc_x1 shift0 (.A(a[0]), .Y(shifted[0]));
@@ -23,13 +26,18 @@ module shift_block (
     // Shift bit 7 up on the VDDL supply
     ls_bm_x1 shift7 (.A(a[7]), .Y(shifted[7]));
 
-    // Restore the polarity and drive the outputs
-    gr_inv_x1 drive0 (.A(shifted[0]), .Y(y[0]));
-    gr_inv_x1 drive1 (.A(shifted[1]), .Y(y[1]));
+    // Restore the polarity and drive the outputs, bit 0 with the strong inverter and bit 1 through a buffer
+    gr_inv_x4 drive0 (.A(shifted[0]), .Y(y[0]));
+    gr_buf_x2 drive1 (.A(restored1), .Y(y[1]));
+    gr_inv_x1 restore1 (.A(shifted[1]), .Y(restored1));
     gr_inv_x1 drive2 (.A(shifted[2]), .Y(y[2]));
     gr_inv_x1 drive3 (.A(shifted[3]), .Y(y[3]));
     gr_inv_x1 drive4 (.A(shifted[4]), .Y(y[4]));
     gr_inv_x1 drive5 (.A(shifted[5]), .Y(y[5]));
     gr_inv_x1 drive6 (.A(shifted[6]), .Y(y[6]));
     gr_inv_x1 drive7 (.A(shifted[7]), .Y(y[7]));
+
+    // Combine the shifted bits, which are inverted: any23 = a[2] | a[3] and all45 = a[4] & a[5]
+    gr_nand2_x1 combine23 (.A(shifted[2]), .B(shifted[3]), .Y(any23));
+    gr_nor2_x1 combine45 (.A(shifted[4]), .B(shifted[5]), .Y(all45));
 endmodule

@@ -1,13 +1,15 @@
 Routed block
 ============
 
-shift_block takes a byte that swings from 0 to VDDL and drives the same byte from 0 to VDD. Each bit passes through a level shifter, which inverts it, and then through gr_inv_x1, which restores its polarity and drives the output pin. Bits 0 to 5 use ls_rsc_x1, bit 6 uses ls_rsc_x4 and bit 7 uses ls_bm_x1, so the block holds every row cell of the library as it is drawn. The netlist is written by hand in ``block/shift_block.v``. The flow adds gr_end at both ends of every row, gr_tap inside the rows and gr_fill in every gap.
+shift_block takes a byte that swings from 0 to VDDL and drives the same byte from 0 to VDD. Each bit passes through a level shifter, which inverts it, and then through a gate that restores its polarity and drives the output pin: gr_inv_x4 for bit 0, gr_inv_x1 and gr_buf_x2 for bit 1, and gr_inv_x1 for the others. Bits 0 to 5 use ls_rsc_x1, bit 6 uses ls_rsc_x4 and bit 7 uses ls_bm_x1. gr_nand2_x1 and gr_nor2_x1 combine the shifted bits 2 and 3 and bits 4 and 5 into two more outputs, so the block holds every row cell of the library as it is drawn. The netlist is written by hand in ``block/shift_block.v``. The flow adds gr_end at both ends of every row, gr_tap inside the rows and gr_fill in every gap.
 
 =======  =========  ==============================================================
 port     direction  function
 =======  =========  ==============================================================
 a[7:0]   input      low-voltage byte, from 0 to VDDL
 y[7:0]   output     y = a, from 0 to VDD
+any23    output     a[2] | a[3], from 0 to VDD
+all45    output     a[4] & a[5], from 0 to VDD
 VDD      supply     core supply, on Metal5 at both sides of the block
 VDDL     supply     low supply, on Metal5 at both sides, used by ls_bm_x1 only
 VSS      supply     ground, on Metal5 at both sides
@@ -112,23 +114,25 @@ item                                    value
 ======================================  ==========================
 die                                     62.40 x 41.16 um (2568 um2)
 core                                    52.80 x 30.24 um (1597 um2)
-logic cells                             16 (1161.2 um2)
-utilisation of the core, logic cells    72.7%
-utilisation with end caps and taps      79.5%
-signal wire                             575 um (118 um Metal2, 456 um Metal3)
+logic cells                             19 (1266.5 um2)
+utilisation of the core, logic cells    79.3%
 ======================================  ==========================
 
-=========  =====  =======================
-cell       count  placed by
-=========  =====  =======================
-ls_rsc_x1  6      netlist
-ls_rsc_x4  1      netlist
-ls_bm_x1   1      netlist
-gr_inv_x1  8      netlist
-gr_end     8      ``tapcell``
-gr_tap     3      ``tapcell``
-gr_fill    90     ``filler_placement``
-=========  =====  =======================
+===========  =====  =======================
+cell         count  placed by
+===========  =====  =======================
+ls_rsc_x1    6      netlist
+ls_rsc_x4    1      netlist
+ls_bm_x1     1      netlist
+gr_inv_x1    7      netlist
+gr_inv_x4    1      netlist
+gr_buf_x2    1      netlist
+gr_nand2_x1  1      netlist
+gr_nor2_x1   1      netlist
+gr_end       8      ``tapcell``
+gr_tap       3      ``tapcell``
+gr_fill      61     ``filler_placement``
+===========  =====  =======================
 
 The flow is deterministic. Runs with 1, 3, 4 and 8 threads wrote the same DEF.
 
@@ -142,8 +146,8 @@ The budget in ``block/shift_block.sdc`` is the project's own and comes from no s
 =================  =====================================  ==============  ==========
 corner             worst path                             a to y delay    slack
 =================  =====================================  ==============  ==========
-typ_1p20V_27C      a[7], shift7 (ls_bm_x1), drive7, y[7]  0.718 ns        2.282 ns
-slow_1p08V_125C    a[7], shift7 (ls_bm_x1), drive7, y[7]  1.226 ns        1.774 ns
+typ_1p20V_27C      a[7], shift7 (ls_bm_x1), drive7, y[7]  0.714 ns        2.286 ns
+slow_1p08V_125C    a[7], shift7 (ls_bm_x1), drive7, y[7]  1.218 ns        1.782 ns
 =================  =====================================  ==============  ==========
 
 These are the figures of ``make block`` in ``doc/reports/block_timing.txt``. The bit through ls_bm_x1 is the slowest at both corners, as its Liberty tables lead one to expect.

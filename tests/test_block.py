@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "shift_block.v"
 PHYSICAL = ["gr_tap", "gr_end", "gr_fill"]
 LIBERTY = ["gatespacing_typ_1p20V_27C.lib", "gatespacing_slow_1p08V_125C.lib"]
-LOGIC = ["ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "gr_inv_x1"]
+LOGIC = ["ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "gr_inv_x1", "gr_inv_x4", "gr_buf_x2", "gr_nand2_x1", "gr_nor2_x1"]
 
 
 def run(argv, **options):
@@ -171,15 +171,16 @@ def test_netlist_passes_the_byte_through(tmp_path):
 module bench;
     reg [7:0] a;
     wire [7:0] y;
+    wire any23, all45;
     wire VDD, VDDL, VSS;
     integer value, wrong;
-    shift_block dut (.a(a), .y(y), .VDD(VDD), .VDDL(VDDL), .VSS(VSS));
+    shift_block dut (.a(a), .y(y), .any23(any23), .all45(all45), .VDD(VDD), .VDDL(VDDL), .VSS(VSS));
     initial begin
         wrong = 0;
         for (value = 0; value < 256; value = value + 1) begin
             a = value;
             #5;
-            if (y !== a) wrong = wrong + 1;
+            if (y !== a || any23 !== (a[2] | a[3]) || all45 !== (a[4] & a[5])) wrong = wrong + 1;
         end
         $display("bench: %0d of 256 bytes wrong", wrong);
         $finish;
@@ -293,11 +294,23 @@ def spef(nets):
 
 def block_nets():
     nets = {}
+    drivers = {0: "gr_inv_x4", 1: "gr_buf_x2"}
+    combined = {2: ("combine23", "A", "gr_nand2_x1"), 3: ("combine23", "B", "gr_nand2_x1"),
+                4: ("combine45", "A", "gr_nor2_x1"), 5: ("combine45", "B", "gr_nor2_x1")}
     for bit in range(8):
         shifter = "ls_rsc_x1" if bit < 6 else "ls_rsc_x4" if bit == 6 else "ls_bm_x1"
+        driver = drivers.get(bit, "gr_inv_x1")
         nets[f"a[{bit}]"] = [f"*P a[{bit}] I", f"*I shift{bit}:A I *D {shifter}"]
-        nets[f"shifted[{bit}]"] = [f"*I shift{bit}:Y O *D {shifter}", f"*I drive{bit}:A I *D gr_inv_x1"]
-        nets[f"y[{bit}]"] = [f"*I drive{bit}:Y O *D gr_inv_x1", f"*P y[{bit}] O"]
+        first = "restore1" if bit == 1 else f"drive{bit}"
+        nets[f"shifted[{bit}]"] = [f"*I shift{bit}:Y O *D {shifter}", f"*I {first}:A I *D gr_inv_x1" if bit == 1
+                                   else f"*I {first}:A I *D {driver}"]
+        if bit in combined:
+            gate, pin, master = combined[bit]
+            nets[f"shifted[{bit}]"].append(f"*I {gate}:{pin} I *D {master}")
+        nets[f"y[{bit}]"] = [f"*I drive{bit}:Y O *D {driver}", f"*P y[{bit}] O"]
+    nets["restored1"] = ["*I restore1:Y O *D gr_inv_x1", "*I drive1:A I *D gr_buf_x2"]
+    nets["any23"] = ["*I combine23:Y O *D gr_nand2_x1", "*P any23 O"]
+    nets["all45"] = ["*I combine45:Y O *D gr_nor2_x1", "*P all45 O"]
     return nets
 
 

@@ -68,6 +68,10 @@ make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also par
 | cell | function | ports | size (um) | area (um2) |
 |---|---|---|---|---|
 | gr_inv_x1 | Y = !A | A Y VDD VSS | 2.40 x 7.56 | 18.14 |
+| gr_inv_x4 | Y = !A | A Y VDD VSS | 5.28 x 7.56 | 39.92 |
+| gr_buf_x2 | Y = A | A Y VDD VSS | 4.32 x 7.56 | 32.66 |
+| gr_nand2_x1 | Y = !(A & B) | A B Y VDD VSS | 3.36 x 7.56 | 25.40 |
+| gr_nor2_x1 | Y = !(A \| B) | A B Y VDD VSS | 3.36 x 7.56 | 25.40 |
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
 | gr_fill | filler, ties along both rails | VDD VSS | 0.48 x 7.56 | 3.63 |
 | gr_end | row end, two empty closed rings | VDD VSS | 1.44 x 7.56 | 10.89 |
