@@ -24,6 +24,8 @@ class Deck:
     rules: tuple
     # Stated values passed as -rd variables, from the template and the kit's rule values
     variables: object
+    # What the deck's summary counts, as the words of its "judged" line
+    judged: tuple = ("cells", "diffusions", "rings")
 
 
 DECKS = {
@@ -36,9 +38,39 @@ DECKS = {
             "contact_size": rules.Cnt_a,
         },
     ),
+    "slice_qa": Deck(
+        ROOT / "rules" / "slice_qa.drc",
+        ("SQ.outline", "SQ.width", "SQ.height", "SQ.rail", "SQ.pin", "SQ.metal3", "SQ.nwell", "SQ.psd",
+         "SQ.island", "SQ.place"),
+        lambda template, rules: {
+            "site_width": template.site_width,
+            "height": template.height,
+            "rail_width": template.rail_width,
+            "pin_offset": template.pin_offset,
+            "pin_pitch": template.pin_pitch,
+            "pin_width": template.pin_width,
+            "pin_min_length": template.pin_min_length,
+            "vddl_y": template.vddl_y,
+            "vddl_width": template.vddl_width,
+            "nwell_lower": template.nwell_lower,
+            "nwell_overhang": template.nwell_overhang,
+            "ptap_top": template.ptap_top,
+            "ring_width": template.ring_width,
+            "psd_enclosure": rules[template.ring_enclosure_rule],
+            "psd_inset": rules[template.pmos_inset_rule],
+            "island_supply": template.island_supply,
+            "island_well": ",".join(map(str, template.island_well)),
+            "island_ring": ",".join(map(str, template.island_ring)),
+            "island_implant": ",".join(map(str, template.island_implant)),
+            "island_band_end": template.island_band_end,
+            "island_ptap_end": template.island_ptap_end,
+            "island_ptap_start": template.island_ptap_start,
+            "island_slice_end": template.island_slice_end,
+        },
+        ("cells", "slices", "placements"),
+    ),
 }
 
-SUMMARY = re.compile(r"judged (\d+) cells, (\d+) diffusions, (\d+) rings")
 VALUE = re.compile(r"(polygon|edge|box|text|float): (.*)", re.S)
 
 
@@ -86,10 +118,10 @@ def parse_report(path, deck):
         raise QaError(f"{path} is not a report database: root element {root.tag}")
 
     description = root.findtext("description") or ""
-    match = SUMMARY.search(description)
+    match = re.search("judged " + ", ".join(rf"(\d+) {word}" for word in deck.judged), description)
     if not match:
         raise QaError(f"{path} has no summary of what was judged (description {description!r})")
-    summary = dict(zip(("cells", "diffusions", "rings"), map(int, match.groups())))
+    summary = dict(zip(deck.judged, map(int, match.groups())))
 
     present = [c.findtext("name") for c in root.findall("categories/category")]
     unknown = sorted(set(present) - set(deck.rules))
@@ -222,7 +254,7 @@ def main(argv=None):
             report = Path(arguments.reports) / arguments.deck / f"{Path(gds).stem}.lyrdb"
             print(f"qa: {arguments.deck} on {gds}", file=sys.stderr)
             found, judged = run(arguments.deck, gds, report, arguments.cell, arguments.library)
-            print(f"qa: judged {judged['cells']} cells, {judged['diffusions']} diffusions, {judged['rings']} rings; "
+            print(f"qa: judged {', '.join(f'{number} {word}' for word, number in judged.items())}; "
                   f"{len(found)} findings; report {report}", file=sys.stderr)
             findings += found
             summary.update(judged)

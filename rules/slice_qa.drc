@@ -1,0 +1,445 @@
+# Slice QA deck
+
+verbose(false)
+
+# Stated values from the driver
+NAMES = %w[site_width height rail_width pin_offset pin_pitch pin_width pin_min_length vddl_y vddl_width
+           nwell_lower nwell_overhang ptap_top psd_enclosure psd_inset island_supply
+           island_well island_ring island_implant island_band_end island_ptap_end island_ptap_start
+           island_slice_end ring_width]
+missing = NAMES.select do |name|
+  value = eval("$#{name}")
+  value.nil? || value.to_s.strip.empty?
+end
+missing.empty? || raise("slice_qa.drc: no -rd #{missing.join(', ')}")
+number = lambda do |name, text|
+  begin
+    Float(text)
+  rescue ArgumentError, TypeError
+    raise "slice_qa.drc: -rd #{name}=#{text} is not a number"
+  end
+end
+positive = lambda do |name|
+  value = number.call(name, eval("$#{name}"))
+  value > 0 || raise("slice_qa.drc: -rd #{name}=#{value} is not positive")
+  value
+end
+box_of = lambda do |name|
+  parts = eval("$#{name}").to_s.split(",")
+  parts.size == 4 || raise("slice_qa.drc: -rd #{name} is not a box x0,y0,x1,y1")
+  values = parts.map { |part| number.call(name, part.strip) }
+  (values[2] > values[0] && values[3] > values[1]) || raise("slice_qa.drc: -rd #{name} is an empty box")
+  values
+end
+stated = {}
+%w[site_width height rail_width pin_pitch pin_width pin_min_length vddl_y vddl_width nwell_lower
+   nwell_overhang ptap_top psd_enclosure psd_inset island_ptap_start island_slice_end ring_width].each do |name|
+  stated[name] = positive.call(name)
+end
+stated["pin_offset"] = number.call("pin_offset", $pin_offset)
+%w[island_band_end island_ptap_end].each { |name| stated[name] = number.call(name, eval("$#{name}")) }
+%w[island_well island_ring island_implant].each { |name| stated[name] = box_of.call(name) }
+supply = $island_supply.to_s.strip
+
+# Read the layout
+["input", "report"].each do |name|
+  eval("$#{name}").to_s.strip.empty? && raise("slice_qa.drc: no -rd #{name}")
+end
+File.file?($input) || raise("slice_qa.drc: no such layout #{$input}")
+layout = RBA::Layout.new
+layout.read($input)
+tops = layout.top_cells
+tops.empty? && raise("slice_qa.drc: #{$input} has no cells")
+topcell = $topcell.to_s.strip
+unless topcell.empty?
+  layout.has_cell?(topcell) || raise("slice_qa.drc: #{$input} has no cell #{topcell}")
+  tops = [layout.cell(topcell)]
+end
+source(layout, tops.first.name)
+dbu_um = layout.dbu
+dbu = lambda { |value| (value / dbu_um).round }
+um = lambda { |value| (value * dbu_um).round(4) }
+s = stated.transform_values { |value| value.is_a?(Array) ? value.map { |v| dbu.call(v) } : dbu.call(value) }
+
+# Layers
+layer = lambda do |number, datatype|
+  layout.find_layer(number, datatype) || layout.insert_layer(RBA::LayerInfo.new(number, datatype))
+end
+boundary_layer = layer.call(189, 4)
+layers = {
+  "Activ" => layer.call(1, 0), "Metal1" => layer.call(8, 0), "Metal1.pin" => layer.call(8, 2),
+  "Metal1.text" => layer.call(8, 25), "Metal2.pin" => layer.call(10, 2), "Metal2.text" => layer.call(10, 25),
+  "pSD" => layer.call(14, 0), "Metal3" => layer.call(30, 0), "Metal3.text" => layer.call(30, 25),
+  "NWell" => layer.call(31, 0)
+}
+
+# Slices are the cells that carry their own prBoundary
+cells = []
+tops.each do |top|
+  cells << top.cell_index unless cells.include?(top.cell_index)
+  top.called_cells.each { |index| cells << index unless cells.include?(index) }
+end
+slice = lambda { |index| !layout.cell(index).shapes(boundary_layer).is_empty? }
+slices = cells.select { |index| slice.call(index) }
+tops.each do |top|
+  next if slice.call(top.cell_index) || top.called_cells.any? { |index| slice.call(index) }
+  raise "slice_qa.drc: #{top.name} in #{$input} holds no slice, because no cell of it has a prBoundary (189/4)"
+end
+
+# Report database, one category for each rule and one subcategory for each kind of finding
+rdb = RBA::ReportDatabase.new("slice_qa")
+rdb.generator = "slice_qa.drc"
+rdb.original_file = $input
+rdb.top_cell_name = tops.first.name
+categories = {}
+{
+  "SQ.outline" => "prBoundary is one rectangle with its origin at (0, 0)",
+  "SQ.width" => "slice width is a multiple of the site width, #{stated['site_width']} um",
+  "SQ.height" => "slice height is #{stated['height']} um",
+  "SQ.rail" => "VSS and VDD rails on Metal1, #{stated['rail_width']} um wide, centred on y = 0 and on the height, over the whole width",
+  "SQ.pin" => "Metal2 pins labelled, #{stated['pin_width']} um wide, at least #{stated['pin_min_length']} um long, on x = #{stated['pin_offset']} + k * #{stated['pin_pitch']} um",
+  "SQ.metal3" => "Metal3 only as the VDDL track, #{stated['vddl_width']} um wide, centred at y = #{stated['vddl_y']} um",
+  "SQ.nwell" => "NWell band from y = #{stated['nwell_lower']} um, overhanging the slice by #{stated['nwell_overhang']} um",
+  "SQ.psd" => "pSD edges follow the ptap1 Activ by #{stated['psd_enclosure']} um and the ntap1 Activ by #{stated['psd_inset']} um, or the pSD row under the ptap rings",
+  "SQ.island" => "the one exception to the band: an island on #{supply} as the boxes of [island] state it",
+  "SQ.place" => "slices placed on the #{stated['site_width']} um pitch and on rows of #{stated['height']} um, in no rotation"
+}.each do |name, text|
+  category = rdb.create_category(name)
+  category.description = text
+  categories[name] = category
+end
+subcategory = lambda do |rule, name|
+  categories["#{rule}/#{name}"] ||= rdb.create_category(categories[rule], name)
+end
+rdb_cells = {}
+rdb_cell = lambda do |cell|
+  rdb_cells[cell.cell_index] ||= begin
+    entry = rdb.create_cell(cell.name)
+    seen = []
+    cell.each_parent_inst do |parent|
+      index = parent.parent_cell_index
+      next if seen.include?(index)
+      seen << index
+      reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell.call(layout.cell(index)).rdb_id)
+      entry.add_reference(reference)
+    end
+    entry
+  end
+end
+report_item = lambda do |cell, rule, name, shape, text, measured = nil|
+  item = rdb.create_item(rdb_cell.call(cell).rdb_id, subcategory.call(rule, name).rdb_id)
+  item.add_value(shape.to_dtype(dbu_um))
+  item.add_value(text)
+  item.add_value(measured.to_f) unless measured.nil?
+end
+
+# Shapes of a cell with its subtree, and its labels on a text layer
+region_of = lambda { |cell, name| RBA::Region.new(cell.begin_shapes_rec(layers[name])).merged }
+labels_of = lambda do |cell, name|
+  found = []
+  shapes = cell.begin_shapes_rec(layers[name])
+  until shapes.at_end?
+    shape = shapes.shape
+    if shape.is_text?
+      text = shape.text.transformed(shapes.trans)
+      found << [text.string, RBA::Point.new(text.trans.disp.x, text.trans.disp.y)]
+    end
+    shapes.next
+  end
+  found
+end
+
+# Distance from a value to the nearest point of a grid, signed
+grid_offset = lambda do |value, pitch, offset = 0|
+  steps = ((value - offset).to_f / pitch).round
+  value - offset - steps * pitch
+end
+
+counts = { "cells" => 0, "slices" => 0, "placements" => 0 }
+
+slices.each do |index|
+  cell = layout.cell(index)
+  counts["cells"] += 1
+  counts["slices"] += 1
+
+  # Outline
+  outline = RBA::Region.new(cell.shapes(boundary_layer)).merged
+  box = outline.bbox
+  unless outline.count == 1 && outline.is_box?
+    report_item.call(cell, "SQ.outline", "shape", box, "prBoundary is #{outline.count} shapes, not one rectangle")
+  end
+  if box.left != 0 || box.bottom != 0
+    report_item.call(cell, "SQ.outline", "origin", box,
+                     "prBoundary starts at (#{um.call(box.left)}, #{um.call(box.bottom)}), not at (0, 0)")
+  end
+  width = box.width
+  off = grid_offset.call(width, s["site_width"])
+  if off != 0
+    report_item.call(cell, "SQ.width", "prBoundary", box,
+                     "width #{um.call(width)} um is #{um.call(off)} um off a multiple of #{stated['site_width']} um", um.call(width))
+  end
+  if box.height != s["height"]
+    report_item.call(cell, "SQ.height", "prBoundary", box,
+                     "height #{um.call(box.height)} um, stated #{stated['height']} um", um.call(box.height))
+  end
+  left, right = box.left, box.right
+
+  # Rails: the Metal1 pins that carry the supply's label, judged against the stated height
+  metal1 = region_of.call(cell, "Metal1")
+  rail_pins = region_of.call(cell, "Metal1.pin")
+  rail_labels = labels_of.call(cell, "Metal1.text")
+  [["VSS", 0], ["VDD", s["height"]]].each do |net, centre|
+    rails = rail_pins.each.select do |pin|
+      rail_labels.any? { |text, point| text == net && pin.inside?(point) }
+    end
+    if rails.empty?
+      report_item.call(cell, "SQ.rail", "#{net} missing", RBA::Edge.new(left, centre, right, centre),
+                       "no Metal1 pin labelled #{net} on this slice")
+      next
+    end
+    rails.each do |rail|
+      rail_box = rail.bbox
+      unless rail.is_box?
+        report_item.call(cell, "SQ.rail", "#{net} shape", rail, "#{net} rail is not a rectangle")
+      end
+      if rail_box.height != s["rail_width"]
+        report_item.call(cell, "SQ.rail", "#{net} width", rail,
+                         "#{net} rail is #{um.call(rail_box.height)} um wide, stated #{stated['rail_width']} um",
+                         um.call(rail_box.height))
+      end
+      shift = (rail_box.bottom + rail_box.top) / 2.0 - centre
+      if shift != 0
+        report_item.call(cell, "SQ.rail", "#{net} centre", rail,
+                         "#{net} rail centre lies #{um.call(shift)} um from y = #{um.call(centre)} um", um.call(shift))
+      end
+    end
+
+    # The rail's Metal1 must run along its centre line over the whole width
+    line = RBA::Edges.new(RBA::Edge.new(left, centre, right, centre))
+    covered = RBA::Region.new
+    rails.each { |rail| covered.insert(rail) }
+    line.outside_part(covered & metal1).merged.each do |gap|
+      report_item.call(cell, "SQ.rail", "#{net} length", gap,
+                       "#{net} rail leaves #{um.call(gap.length)} um of the slice's width uncovered", um.call(gap.length))
+    end
+  end
+
+  # Signal pins on Metal2 tracks, labelled, of the stated width and length
+  pin_labels = labels_of.call(cell, "Metal2.text")
+  region_of.call(cell, "Metal2.pin").each do |pin|
+    pin_box = pin.bbox
+    named = pin_labels.select { |_, point| pin.inside?(point) }.map(&:first).uniq
+    name = named.empty? ? "unlabelled pin" : "pin #{named.join('/')}"
+    if named.empty?
+      report_item.call(cell, "SQ.pin", "label", pin, "Metal2 pin without a label on Metal2 text (10/25)")
+    end
+    centre2 = pin_box.left + pin_box.right
+    shift = grid_offset.call(centre2, 2 * s["pin_pitch"], 2 * s["pin_offset"] + 2 * left) / 2.0
+    if shift != 0
+      report_item.call(cell, "SQ.pin", "track", pin,
+                       "#{name} centre lies #{um.call(shift)} um off its track (#{stated['pin_offset']} + k * #{stated['pin_pitch']} um)",
+                       um.call(shift))
+    end
+    if pin_box.width != s["pin_width"]
+      report_item.call(cell, "SQ.pin", "width", pin,
+                       "#{name} is #{um.call(pin_box.width)} um wide, stated #{stated['pin_width']} um", um.call(pin_box.width))
+    end
+    if pin_box.height < s["pin_min_length"]
+      report_item.call(cell, "SQ.pin", "length", pin,
+                       "#{name} is #{um.call(pin_box.height)} um long, at least #{stated['pin_min_length']} um",
+                       um.call(pin_box.height))
+    end
+  end
+
+  # Metal3 only as the VDDL track
+  region_of.call(cell, "Metal3").each do |shape|
+    shape_box = shape.bbox
+    crosses = shape_box.bottom < s["vddl_y"] && shape_box.top > s["vddl_y"]
+    shift = (shape_box.bottom + shape_box.top) / 2.0 - s["vddl_y"]
+    if !shape.is_box? || !crosses
+      report_item.call(cell, "SQ.metal3", "stray", shape,
+                       "Metal3 that is not the VDDL track, its middle #{um.call(shift)} um from y = #{stated['vddl_y']} um",
+                       um.call(shift))
+      next
+    end
+    if shift != 0
+      report_item.call(cell, "SQ.metal3", "track", shape,
+                       "VDDL track centre lies #{um.call(shift)} um from y = #{stated['vddl_y']} um", um.call(shift))
+    end
+    if shape_box.height != s["vddl_width"]
+      report_item.call(cell, "SQ.metal3", "width", shape,
+                       "VDDL track is #{um.call(shape_box.height)} um wide, stated #{stated['vddl_width']} um",
+                       um.call(shape_box.height))
+    end
+  end
+
+  # Island: an NWell wholly below the band, in a slice that carries the island's supply on Metal3
+  nwell = region_of.call(cell, "NWell")
+  activ = region_of.call(cell, "Activ")
+  psd = region_of.call(cell, "pSD")
+  islands = nwell.each.select { |polygon| polygon.bbox.top <= s["nwell_lower"] }
+  band_right = right + s["nwell_overhang"]
+  unless islands.empty?
+    island = islands.min_by { |polygon| polygon.bbox.left }
+    well = island.bbox
+    x0 = well.left
+    relative = lambda { |b| [b.left - x0, b.bottom, b.right - x0, b.top] }
+    stated_box = lambda { |values| RBA::Box.new(values[0] + x0, values[1], values[2] + x0, values[3]) }
+    compare = lambda do |kind, drawn, values|
+      if drawn.nil?
+        report_item.call(cell, "SQ.island", kind, stated_box.call(values), "the island has no #{kind}")
+        next
+      end
+      worst = relative.call(drawn).zip(values).map { |a, b| a - b }.max_by(&:abs)
+      next if worst == 0
+      report_item.call(cell, "SQ.island", kind, drawn,
+                       "island #{kind} [#{relative.call(drawn).map { |v| um.call(v) }.join(', ')}] from its left edge, " \
+                       "stated [#{values.map { |v| um.call(v) }.join(', ')}]", um.call(worst))
+    end
+    unless labels_of.call(cell, "Metal3.text").any? { |text, _| text == supply }
+      report_item.call(cell, "SQ.island", "supply", well, "an NWell island in a slice without a #{supply} label on Metal3")
+    end
+    unless island.is_box?
+      report_item.call(cell, "SQ.island", "well", island, "the island's NWell is not a rectangle")
+    end
+    compare.call("well", well, s["island_well"])
+    inside = RBA::Region.new(island)
+    ring = (activ & inside - psd).each.find { |polygon| polygon.holes > 0 }
+    compare.call("ring", ring && ring.bbox, s["island_ring"])
+    implant = psd & inside
+    compare.call("implant", implant.is_empty? ? nil : implant.bbox, s["island_implant"])
+    islands.each do |other|
+      next if other == island
+      report_item.call(cell, "SQ.island", "count", other, "a second NWell island in one slice")
+    end
+
+    # The ptap rings stop at ptap_end and start again at ptap_start, above the tie along the VSS edge
+    ptap_strip = (activ & psd - nwell) & RBA::Region.new(RBA::Box.new(left, s["ring_width"], right, s["ptap_top"]))
+    ends = { "ptap end" => [nil, s["island_ptap_end"]], "ptap start" => [nil, s["island_ptap_start"]] }
+    ptap_strip.each do |polygon|
+      b = polygon.bbox
+      ends["ptap end"][0] = b.right if b.right <= x0 && (ends["ptap end"][0].nil? || b.right > ends["ptap end"][0])
+      ends["ptap start"][0] = b.left if b.right > x0 && (ends["ptap start"][0].nil? || b.left < ends["ptap start"][0])
+    end
+    ends.each do |kind, (drawn, value)|
+      line = RBA::Edge.new(x0 + value, 0, x0 + value, s["ptap_top"])
+      if drawn.nil?
+        report_item.call(cell, "SQ.island", kind, line, "no ptap1 ring beside the island at its #{kind}")
+      elsif drawn - x0 != value
+        report_item.call(cell, "SQ.island", kind, line,
+                         "ptap1 ring edge #{um.call(drawn - x0)} um from the island's left edge, stated #{um.call(value)} um",
+                         um.call(drawn - x0 - value))
+      end
+    end
+    if right - x0 < s["island_slice_end"]
+      report_item.call(cell, "SQ.island", "slice end", RBA::Edge.new(right, 0, right, s["height"]),
+                       "slice ends #{um.call(right - x0)} um after the island's left edge, at least #{stated['island_slice_end']} um",
+                       um.call(right - x0))
+    end
+    band_right = x0 + s["island_band_end"]
+  end
+
+  # NWell band, with the island slices' band ending before the island
+  band = RBA::Box.new(left - s["nwell_overhang"], s["nwell_lower"], band_right, s["height"] + s["nwell_overhang"])
+  drawn_band = RBA::Region.new
+  nwell.each { |polygon| drawn_band.insert(polygon) unless islands.include?(polygon) }
+  expected = RBA::Region.new(band)
+  (drawn_band ^ expected).merged.each do |piece|
+    b = piece.bbox
+    missing_piece = (RBA::Region.new(piece) & expected).area > 0
+    word = missing_piece ? "missing" : "beyond the band"
+    kind, measured = if b.bottom <= band.bottom && b.top >= band.bottom && b.width >= band.width
+      ["lower edge", um.call(missing_piece ? b.height : -b.height)]
+    elsif b.top >= band.top && b.bottom <= band.top && b.width >= band.width
+      ["overhang top", um.call(missing_piece ? b.height : -b.height)]
+    elsif b.left <= band.left && b.right >= band.left && b.height >= band.height
+      ["overhang left", um.call(missing_piece ? b.width : -b.width)]
+    elsif b.right >= band.right && b.left <= band.right && b.height >= band.height
+      [islands.empty? ? "overhang right" : "band end", um.call(missing_piece ? b.width : -b.width)]
+    else
+      ["gap", um.call(b.width)]
+    end
+    rule = kind == "band end" ? "SQ.island" : "SQ.nwell"
+    text = case kind
+           when "lower edge" then "band's lower edge lies #{measured} um #{measured > 0 ? 'above' : 'below'} y = #{stated['nwell_lower']} um"
+           when "band end" then "band ends #{measured} um #{measured > 0 ? 'before' : 'after'} its stated end, #{-stated['island_band_end']} um before the island"
+           when "gap" then "NWell #{word}, #{um.call(b.width)} x #{um.call(b.height)} um, where no island is stated"
+           else "NWell #{word} at the #{kind}, #{measured.abs} um short of or past the stated #{stated['nwell_overhang']} um"
+           end
+    report_item.call(cell, rule, kind, piece, text, measured)
+  end
+
+  # pSD edges lie on the ptap1 Activ grown by the enclosure, on an ntap1 ring grown into its hole by the
+  # inset, or on the outline of the pSD row under the ptap rings. The ntap1 rings are taken without NWell, so
+  # that a band cut across a ring is reported once, as NWell.
+  ptap = activ & psd - nwell
+  ntap = RBA::Region.new
+  (activ - psd).each { |polygon| ntap.insert(polygon) if polygon.holes > 0 }
+  row = RBA::Box.new(left - s["psd_enclosure"], -s["psd_enclosure"], right + s["psd_enclosure"], s["ptap_top"] + s["psd_enclosure"])
+  legal = ptap.sized(s["psd_enclosure"]).edges + ntap.sized(s["psd_inset"]).edges + RBA::Region.new(row).edges
+  (psd.edges - legal).merged.each do |edge|
+    horizontal = edge.dy == 0
+    at = horizontal ? edge.p1.y : edge.p1.x
+    nearest = legal.each.select { |other| (other.dy == 0) == horizontal }.map do |other|
+      other_at = horizontal ? other.p1.y : other.p1.x
+      lo, hi = horizontal ? [other.p1.x, other.p2.x].minmax : [other.p1.y, other.p2.y].minmax
+      e_lo, e_hi = horizontal ? [edge.p1.x, edge.p2.x].minmax : [edge.p1.y, edge.p2.y].minmax
+      next nil if hi < e_lo || lo > e_hi
+      at - other_at
+    end.compact.min_by(&:abs)
+    text = "pSD edge at #{horizontal ? 'y' : 'x'} = #{um.call(at)} um"
+    if nearest == 0
+      text += " runs on #{um.call(edge.length)} um past the ring or row it follows"
+      nearest = edge.length
+    elsif nearest.nil?
+      text += " follows no ring or row"
+    else
+      text += " lies #{um.call(nearest)} um from the edge of the ring or row it follows"
+    end
+    report_item.call(cell, "SQ.psd", horizontal ? "horizontal" : "vertical", edge, text, nearest && um.call(nearest))
+  end
+end
+
+# Placements of slices in every cell that holds them, with the transformation into that cell
+placements = lambda do |cell, trans, found|
+  cell.each_inst do |inst|
+    child = inst.cell
+    inst.cell_inst.each_cplx_trans do |step|
+      total = trans * step
+      if slice.call(child.cell_index)
+        found << [child, total]
+      else
+        placements.call(child, total, found)
+      end
+    end
+  end
+  found
+end
+cells.each do |index|
+  cell = layout.cell(index)
+  found = placements.call(cell, RBA::ICplxTrans.new, [])
+  next if found.empty?
+  counts["cells"] += 1 unless slices.include?(index)
+  found.each do |child, trans|
+    counts["placements"] += 1
+    placed = RBA::Region.new(child.shapes(boundary_layer)).bbox.transformed(trans)
+    name = "#{child.name} at (#{um.call(placed.left)}, #{um.call(placed.bottom)})"
+    if trans.angle % 180 != 0 || (trans.mag - 1).abs > 1e-9
+      report_item.call(cell, "SQ.place", "rotation", placed, "#{name} is rotated by #{trans.angle} degrees or scaled")
+      next
+    end
+    off = grid_offset.call(placed.left, s["site_width"])
+    if off != 0
+      report_item.call(cell, "SQ.place", "pitch", placed,
+                       "#{name} lies #{um.call(off)} um off the #{stated['site_width']} um pitch", um.call(off))
+    end
+    off = grid_offset.call(placed.bottom, s["height"])
+    if off != 0
+      report_item.call(cell, "SQ.place", "row", placed,
+                       "#{name} lies #{um.call(off)} um off its row of #{stated['height']} um", um.call(off))
+    end
+  end
+end
+
+rdb.description = "slice QA: judged #{counts['cells']} cells, #{counts['slices']} slices, #{counts['placements']} placements"
+rdb.save($report)
