@@ -136,3 +136,54 @@ def test_deck_refuses_a_missing_stated_value(tmp_path):
     assert result.returncode != 0
     assert "no -rd ring_width" in result.stderr
     assert not (tmp_path / "r.lyrdb").exists()
+
+
+SLICE_RULES = qa.DECKS["slice_qa"].rules
+SLICE_SUMMARY = "slice QA: judged 3 cells, 2 slices, 3 placements"
+PLACE = ("SQ.place", "pitch", ["box: (2.405,0;3.365,7.56)", "text: 'gr_tap lies 0.005 um off the pitch'", "float: 0.005"])
+TRACK = ("SQ.pin", "track", ["polygon: (1.105,2.745;1.105,4.815;1.305,4.815;1.305,2.745)",
+                             "text: 'pin A centre lies 0.005 um off its track'", "float: 0.005"])
+
+
+@pytest.mark.parametrize("items, expected", [
+    ([PLACE, PLACE, TRACK], {"SQ.place": 2, "SQ.pin": 1}),
+    ([TRACK, PLACE, TRACK], {"SQ.place": 1, "SQ.pin": 2}),
+])
+def test_slice_findings_are_counted_by_rule(fake_deck, tmp_path, capsys, items, expected):
+    gds = fake_deck(report_text(items, categories=SLICE_RULES, summary=SLICE_SUMMARY))
+    assert qa.main(["slice_qa", str(gds), "--reports", str(tmp_path / "reports")]) == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    lines = captured.out.splitlines()
+    for rule in SLICE_RULES:
+        assert f"{rule}: {expected.get(rule, 0)}" in lines
+    assert "judged 3 cells, 2 slices, 3 placements; 3 findings" in captured.err
+
+
+def test_slice_report_with_the_guard_ring_summary_exits_2(fake_deck, tmp_path, capsys):
+    gds = fake_deck(report_text([], categories=SLICE_RULES))
+    assert qa.main(["slice_qa", str(gds), "--reports", str(tmp_path / "reports")]) == 2
+    assert "no summary" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("drop, value, message", [
+    ("island_well", None, "no -rd island_well"),
+    ("island_well", "0.0,0.9,2.88", "is not a box"),
+    ("pin_pitch", "wide", "is not a number"),
+])
+def test_slice_deck_refuses_a_missing_or_garbled_stated_value(tmp_path, drop, value, message):
+    gds = tmp_path / "never_read.gds"
+    values = qa.DECKS["slice_qa"].variables(qa.load(), qa.load_rules())
+    if value is None:
+        del values[drop]
+    else:
+        values[drop] = value
+    command = ["klayout", "-b", "-r", str(qa.DECKS["slice_qa"].script), "-rd", f"input={gds}",
+               "-rd", f"report={tmp_path / 'r.lyrdb'}"]
+    for key, setting in values.items():
+        command += ["-rd", f"{key}={setting}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stderr[:300])
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "r.lyrdb").exists()
