@@ -8,7 +8,7 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from gatespacing import cli, geometry, qa
+from gatespacing import cli, qa
 from gatespacing.cells import GENERATORS
 from gatespacing.tech import LAYERS
 
@@ -19,11 +19,20 @@ def digest(folder):
     return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(folder.rglob("*")) if p.is_file()}
 
 
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
 @pytest.mark.parametrize("name", sorted(GENERATORS))
-def test_cell_keeps_the_template(built, context, name):
-    problems = geometry.check(built / "gds" / f"{name}.gds", context.template)
-    print(f"{name}: {len(problems)} departures from the template")
-    assert problems == []
+def test_cell_passes_the_slice_qa_deck(built, tmp_path, name):
+    findings, judged = qa.run("slice_qa", built / "gds" / f"{name}.gds", tmp_path / f"{name}.lyrdb")
+    print(f"{name}: judged {judged}, {len(findings)} findings")
+    for finding in findings:
+        print(finding.line())
+    assert findings == []
+    assert judged == {"cells": 1, "slices": 1, "placements": 0}
 
 
 @pytest.mark.parametrize("name", sorted(GENERATORS))
@@ -68,7 +77,7 @@ def test_build_is_deterministic(built, tmp_path):
 def test_rsc_area_row_on_the_slice_outline(built):
     rows = tomllib.loads((ROOT / "signoff" / "gatespacing.limits.toml").read_text())["spec"]
     (row,) = [r for r in rows if r["name"] == "rsc_area"]
-    layout, cell = geometry.read(built / "gds" / "ls_rsc_x1.gds")
+    layout, cell = read(built / "gds" / "ls_rsc_x1.gds")
     index = layout.find_layer(*LAYERS["prBoundary"])
     outline = kdb.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
     everything = cell.dbbox()
@@ -79,7 +88,7 @@ def test_rsc_area_row_on_the_slice_outline(built):
 
 def test_island_keeps_its_stated_place(built, context):
     t = context.template
-    layout, cell = geometry.read(built / "gds" / "ls_bm_x1.gds")
+    layout, cell = read(built / "gds" / "ls_bm_x1.gds")
     wells = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["NWell"]))).merged()
     boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in wells.each()), key=lambda box: box.left)
     assert len(boxes) == 2, f"ls_bm_x1 has {len(boxes)} NWells, not the band and the island"
