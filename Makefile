@@ -40,9 +40,10 @@ views: cells liberty
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
-# Guard-ring deck on every drawn cell
+# Guard-ring deck and slice QA deck on every drawn cell
 qa: cells
 	$(QA) guard_ring $(CELLS:%=build/gds/%.gds)
+	$(QA) slice_qa $(CELLS:%=build/gds/%.gds)
 
 # Guard-ring findings on the kit's cells, which are reported and need not be zero
 build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa.py rules/library.toml

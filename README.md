@@ -97,7 +97,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ |
 | `make liberty` | characterises every drawn cell at both corners and writes its Liberty and Verilog views |
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
-| `make qa` | runs the guard-ring deck on every drawn cell |
+| `make qa` | runs the guard-ring deck and the slice QA deck on every drawn cell |
 | `make qa-stdcell` | runs it on the kit's cells and copies the report into doc/reports/ |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
