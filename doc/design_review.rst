@@ -29,7 +29,7 @@ First review
      - ls_bm_x1 cannot keep a VDDL island 3.00 um from a full-width VDD band in a 7.56 um slice, and the island's pSD would break the fixed pSD edges.
      - high
      - The band may be cut around an island on another supply. The island, its spacing, its highest top and lowest bottom are the one exception written into ``rules/library.toml``; otherwise the height grows to 9.24 um.
-     - ``tests/test_template.py`` refuses an island top that comes within the spacing of the flipped band. The island itself is drawn with ls_bm_x1
+     - ``tests/test_template.py`` refuses an island top that comes within the spacing of the flipped band. Slice QA deck cases in ``tests/test_slice_qa.py``: ``island_as_stated`` passes ls_bm_x1 as drawn, ``island_below``, ``island_above``, ``island_gap_wide`` and ``island_gap_narrow`` flag an island or gap 5 nm off the stated exception, and ``psd_edge_moved`` and ``psd_row_moved`` flag a pSD edge 5 nm off the ring it follows
    * - 4
      - Every level shifter was to get a VDDL pg_pin, but ls_rsc_x1 and ls_rsc_x4 have no VDDL port, so ``liberty`` fails on both.
      - medium
@@ -59,7 +59,7 @@ First review
      - Growing the height by one Metal1 track moves VDDL off its track or breaks flip symmetry (7.98 um puts it half a track off).
      - medium
      - The height grows only in steps of two Metal1 tracks, with VDDL at half the height.
-     - ``tests/test_template.py`` refuses a 7.98 um height and a one-track step and accepts 8.40 um
+     - ``tests/test_template.py`` refuses a 7.98 um height and a one-track step and accepts 8.40 um. Slice QA deck cases in ``tests/test_slice_qa.py``: ``slice_taller`` flags a slice 5 nm taller, ``vddl_off_track`` a VDDL track 5 nm off its place, and ``rows_flipped`` and ``rows_flipped_off_row`` pass rows in every flip and flag a flipped row 5 nm off its row
    * - 10
      - The string-cut and ring-gap faults patch the generator, but signoff copies the existing build, so with no ``build`` key nothing changes, and a full build for each fault costs about 9 minutes.
      - medium
@@ -164,7 +164,7 @@ After the guard-ring deck, the shifter study and the rsc layouts had landed, the
      - The slice QA deck accepts exactly the stated exception, and the template held only the island's supply, spacing and vertical limits, so the deck would flag the gap's edges, the cut rings and the moved pSD of a legal ls_bm_x1.
      - high
      - The whole exception is written into ``[island]`` of ``rules/library.toml`` as boxes relative to the island's left edge (``well``, ``ring``, ``implant``, ``band_end``, ``ptap_end``, ``ptap_start``, ``slice_end``), and the generator draws ls_bm_x1 from them.
-     - ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` today. The slice QA deck's cases on ls_bm_x1 are open and come with that deck
+     - slice QA deck cases in ``tests/test_slice_qa.py``: ``island_as_stated`` (legal), ``island_below`` and ``island_above`` (the island 5 nm past its stated bottom and top), ``island_gap_wide`` and ``island_gap_narrow`` (the band ending 5 nm before and after its stated end), and ``nwell_gap`` (a gap in a slice without an island). ``test_cell_passes_the_slice_qa_deck`` in ``tests/test_generator.py`` runs the deck on the built ls_bm_x1
    * - 22
      - The kit's sg13g2_LevelUpInv needs the thick-oxide models, which the shifter bench does not load, and at the slow corner's VDDL it does not switch within the half period, so it would trip the cold-failure exit of ``make corners``.
      - high

@@ -68,7 +68,7 @@ The island keeps ``spacing`` to every other NWell. The band of its own slice end
 
 A tie of ptap1 along the VSS edge runs under the island and joins the two ptap1 rings, 0.54 um below the island's NWell. Without it the slice would have no Activ along its VSS edge between ``ptap_end`` and ``ptap_start``, and where a row shares that rail with a flipped row, a ring corner of one row could meet a ring corner of the other exactly on the site grid, which the kit's DRC flags (Act.a, Act.b, pSD.a).
 
-The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures the drawn island against these numbers until the domain and slice QA decks judge it.
+The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. The slice QA deck holds the drawn island to these boxes (``decks.rst``, Slice QA deck), and ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures its spacing until the domain deck judges it.
 
 Stated limits
 -------------
@@ -78,4 +78,4 @@ The ``[limits]`` table holds the library's own limits: ring width, ring contact 
 How the template is tested
 --------------------------
 
-``tests/test_generator.py`` measures each drawn slice on its GDS (rails, pin tracks, Metal3, width and height) with ``gatespacing.geometry``, and runs the guard-ring deck on it, which must find nothing. Rings are judged only by that deck, so the project keeps one ring check. ``tests/test_geometry.py`` holds one pair for each template limit, drawn at the limit and 5 nm past it, and the check must pass the first and reject the second. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.
+The slice QA deck checks this template on a slice or an array of slices, and ``decks.rst`` describes its rules and cases. ``tests/test_generator.py`` runs it and the guard-ring deck on every drawn slice, and neither may find anything. Rings are judged only by the guard-ring deck, so the project keeps one ring check. ``tests/test_template.py`` refuses a template whose numbers contradict each other, such as a height step of one track.

@@ -1,6 +1,6 @@
 # gatespacing
 
-gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The guard-ring deck is written (doc/decks.rst). The domain and spacing deck and the slice QA deck are not written yet, and signoff/pending lists them. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
+gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The guard-ring deck and the slice QA deck are written (doc/decks.rst). The domain and spacing deck is not written yet, and signoff/pending lists it. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
 
 Every NMOS sits in a closed ptap1 ring tied to VSS and every PMOS in a closed ntap1 ring tied to VDD. Signals cross the rings on Metal2. The template is described in doc/template.rst.
 
@@ -37,6 +37,14 @@ klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 ```
 
 The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
+
+## Checking the slice template
+
+```
+python -m gatespacing.qa slice_qa build/gds/ls_bm_x1.gds       # a slice, an array of slices or a flattened block
+```
+
+The slice QA deck checks the template of rules/library.toml on every cell that carries a prBoundary, and the placement of slices in every cell that holds them. It takes the same options and gives the same exit codes as the guard-ring deck, and `make qa` runs it on every drawn cell. The routed block is not judged by it. doc/decks.rst describes its rules, the island exception of ls_bm_x1 and its cases.
 
 ## Liberty and Verilog
 
@@ -98,7 +106,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make liberty` | characterises every drawn cell at both corners and writes its Liberty and Verilog views |
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
 | `make qa` | runs the guard-ring deck and the slice QA deck on every drawn cell |
-| `make qa-stdcell` | runs it on the kit's cells and copies the report into doc/reports/ |
+| `make qa-stdcell` | runs the guard-ring deck on the kit's cells and copies the report into doc/reports/ |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
 | `make bench` | runs the shifter bench on the schematics with `signoff sim` |
