@@ -187,3 +187,13 @@ def test_slice_deck_refuses_a_missing_or_garbled_stated_value(tmp_path, drop, va
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "r.lyrdb").exists()
+
+
+def test_slice_table_names_what_was_judged(fake_deck, tmp_path, capsys):
+    gds = fake_deck(report_text([PLACE], categories=SLICE_RULES, summary=SLICE_SUMMARY))
+    table = tmp_path / "table.txt"
+    assert qa.main(["slice_qa", str(gds), "--reports", str(tmp_path / "reports"), "--table", str(table)]) == 1
+    text = table.read_text()
+    print(text)
+    assert "Judged 3 cells, 2 slices and 3 placements of slices." in text
+    assert "  SQ.place pitch: 1" in text.splitlines()
