@@ -3,11 +3,10 @@
 verbose(false)
 
 # Stated values from the driver
-NAMES = %w[site_width height rail_width pin_offset pin_pitch pin_width pin_min_length vddl_y vddl_width
-           nwell_lower nwell_overhang ptap_top psd_enclosure psd_inset island_supply
-           island_well island_ring island_implant island_band_end island_ptap_end island_ptap_start
-           island_slice_end ring_width]
-missing = NAMES.select do |name|
+names = %w[site_width height rail_width pin_offset pin_pitch pin_width pin_min_length vddl_y vddl_width
+           nwell_lower nwell_overhang ptap_top psd_enclosure psd_inset island_supply island_well island_ring
+           island_implant island_band_end island_ptap_end island_ptap_start island_slice_end ring_width]
+missing = names.select do |name|
   value = eval("$#{name}")
   value.nil? || value.to_s.strip.empty?
 end
@@ -55,7 +54,6 @@ unless topcell.empty?
   layout.has_cell?(topcell) || raise("slice_qa.drc: #{$input} has no cell #{topcell}")
   tops = [layout.cell(topcell)]
 end
-source(layout, tops.first.name)
 dbu_um = layout.dbu
 dbu = lambda { |value| (value / dbu_um).round }
 um = lambda { |value| (value * dbu_um).round(4) }
@@ -100,7 +98,7 @@ categories = {}
   "SQ.pin" => "Metal2 pins labelled, #{stated['pin_width']} um wide, at least #{stated['pin_min_length']} um long, on x = #{stated['pin_offset']} + k * #{stated['pin_pitch']} um",
   "SQ.metal3" => "Metal3 only as the VDDL track, #{stated['vddl_width']} um wide, centred at y = #{stated['vddl_y']} um",
   "SQ.nwell" => "NWell band from y = #{stated['nwell_lower']} um, overhanging the slice by #{stated['nwell_overhang']} um",
-  "SQ.psd" => "pSD edges follow the ptap1 Activ by #{stated['psd_enclosure']} um and the ntap1 Activ by #{stated['psd_inset']} um, or the pSD row under the ptap rings",
+  "SQ.psd" => "pSD edges lie #{stated['psd_enclosure']} um outside the ptap1 Activ, #{stated['psd_inset']} um inside the hole of an ntap1 ring, or on the pSD row under the ptap rings",
   "SQ.island" => "the one exception to the band: an island on #{supply} as the boxes of [island] state it",
   "SQ.place" => "slices placed on the #{stated['site_width']} um pitch and on rows of #{stated['height']} um, in no rotation"
 }.each do |name, text|
@@ -415,6 +413,7 @@ placements = lambda do |cell, trans, found|
   end
   found
 end
+outlines = {}
 cells.each do |index|
   cell = layout.cell(index)
   found = placements.call(cell, RBA::ICplxTrans.new, [])
@@ -422,7 +421,8 @@ cells.each do |index|
   counts["cells"] += 1 unless slices.include?(index)
   found.each do |child, trans|
     counts["placements"] += 1
-    placed = RBA::Region.new(child.shapes(boundary_layer)).bbox.transformed(trans)
+    outlines[child.cell_index] ||= RBA::Region.new(child.shapes(boundary_layer)).bbox
+    placed = outlines[child.cell_index].transformed(trans)
     name = "#{child.name} at (#{um.call(placed.left)}, #{um.call(placed.bottom)})"
     if trans.angle % 180 != 0 || (trans.mag - 1).abs > 1e-9
       report_item.call(cell, "SQ.place", "rotation", placed, "#{name} is rotated by #{trans.angle} degrees or scaled")
