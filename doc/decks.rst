@@ -222,7 +222,7 @@ The routed block shift_block is not judged by this deck. OpenROAD routes it on M
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/slice_qa.py``. Each takes a cell from the generator and changes one thing. pytest writes them all as top cells of ``build/cases/slice_qa.gds`` and runs the deck on that file once (``tests/test_slice_qa.py``). There are 28 cases, of which 5 are legal and 23 must be flagged with the rules and kinds given. Three more layouts, a missing one, a garbled one and gr_inv_x1 without its prBoundary, must exit 2.
+The deck's cases are Python definitions in ``tests/cases/slice_qa.py``. Each takes a cell from the generator and changes one thing. pytest writes them all as top cells of ``build/cases/slice_qa.gds`` and runs the deck on that file once (``tests/test_slice_qa.py``). There are 33 cases, of which 5 are legal and 28 must be flagged with the rules and kinds given. Three more layouts, a missing one, a garbled one and gr_inv_x1 without its prBoundary, must exit 2.
 
 ==================  ======================================================================
 family              cases
@@ -230,21 +230,22 @@ family              cases
 arrays              a row of gr_inv_x1, gr_tap and gr_inv_x1 on the pitch, and with gr_tap
                     5 nm off it; four rows upward in R0, MX, MY and R180, and the MX row
                     5 nm off its row
-pins                a pin 5 nm off its track, a pin on the next track, a pin at the stated
-                    length and 5 nm shorter, a pin without its label
+pins                a pin 5 nm right and 5 nm left of its track, a pin on the next track, a
+                    pin at the stated length and 5 nm shorter, a pin without its label
 rails               VSS 5 nm narrower, VDD 5 nm higher, VDD 5 nm short of the right edge
                     (ls_rsc_x1)
 outline             the prBoundary 5 nm wider, 5 nm taller and 5 nm off the origin
 Metal3              a stray Metal3 box, the VDDL track of ls_bm_x1 5 nm higher and 10 nm
                     narrower
 NWell and pSD       the band's lower edge 5 nm higher, its left overhang 5 nm shorter, a gap
-                    in the band of gr_inv_x1, the PMOS region's pSD 5 nm lower and the top
-                    of the ptap1 ring's pSD frame 5 nm higher
+                    in the band of gr_inv_x1, the PMOS region's pSD 5 nm lower and 5 nm
+                    higher, and the top of the ptap1 ring's pSD frame 5 nm higher
 island              ls_bm_x1 as drawn, with its island at the stated bottom and top; the
-                    island 5 nm lower and 5 nm higher; the band ending 5 nm before and
-                    5 nm after its stated end
+                    island 5 nm lower, 5 nm higher, and both at once by 5 and 10 nm in
+                    either order; the band ending 5 nm before and 5 nm after its stated
+                    end; the ptap1 ring before the island ending 5 nm early
 ==================  ======================================================================
 
-``test_measured_offsets_match_the_drawing`` compares the measured offsets of the moved slice, the moved pin, the moved band edge and both band ends with the drawn 5 nm. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:slice_qa:CASE`` in ``signoff/pending``. None is listed at present.
+``test_measured_offsets_match_the_drawing`` compares the measured offsets of the moved slice, both moved pins, the moved band edge and both band ends with the drawn 5 nm. ``test_nearest_and_worst_offsets_in_both_orders`` checks that the deck reports the nearest stated pSD edge whichever side it lies on, and the larger of two unequal steps of the island, whichever edge carries it. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:slice_qa:CASE`` in ``signoff/pending``. None is listed at present.
 
 ``tests/test_generator.py`` runs the deck on every cell that the generator builds, and each must give no finding.

@@ -320,7 +320,7 @@ slices.each do |index|
       ends["ptap start"][0] = b.left if b.right > x0 && (ends["ptap start"][0].nil? || b.left < ends["ptap start"][0])
     end
     ends.each do |kind, (drawn, value)|
-      line = RBA::Edge.new(x0 + value, 0, x0 + value, s["ptap_top"])
+      line = RBA::Edge.new(drawn || x0 + value, s["ring_width"], drawn || x0 + value, s["ptap_top"])
       if drawn.nil?
         report_item.call(cell, "SQ.island", kind, line, "no ptap1 ring beside the island at its #{kind}")
       elsif drawn - x0 != value

@@ -61,6 +61,10 @@ def test_measured_offsets_match_the_drawing(findings):
     print(f"pin_off_track: drawn {slice_cases.STEP} um off its track, measured {pin.measured}")
     assert pin.measured == slice_cases.STEP
 
+    [pin_left] = of_case(findings, "pin_off_track_left")
+    print(f"pin_off_track_left: drawn {slice_cases.STEP} um left of its track, measured {pin_left.measured}")
+    assert pin_left.measured == -slice_cases.STEP
+
     [edge] = of_case(findings, "nwell_lower_moved")
     print(f"nwell_lower_moved: band edge drawn {slice_cases.STEP} um higher, measured {edge.measured}")
     assert edge.measured == slice_cases.STEP
@@ -112,3 +116,18 @@ def test_unknown_cell_exits_2(findings, tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "has no cell nocell" in error
+
+
+def test_nearest_and_worst_offsets_in_both_orders(findings):
+    step = slice_cases.STEP
+    for name, expected in (("psd_edge_moved", -step), ("psd_edge_raised", step)):
+        [edge] = [f for f in of_case(findings, name) if f.detail == "horizontal"]
+        print(f"{name}: nearest stated pSD edge measured {edge.measured} um away, drawn {expected}")
+        assert edge.measured == expected
+    for name, expected in (("island_taller_above", 2 * step), ("island_taller_below", -2 * step)):
+        [well] = of_case(findings, name)
+        print(f"{name}: worst island edge measured {well.measured} um, drawn {expected}")
+        assert well.measured == expected
+    [end] = [f for f in of_case(findings, "island_ptap_end_moved") if f.rule == "SQ.island"]
+    print(f"island_ptap_end_moved: ptap1 ring end measured {end.measured} um from its place, drawn {-step}")
+    assert end.measured == -step

@@ -120,6 +120,8 @@ def cases(context):
     half = t.pin_width / 2
     found.append(Case("pin_off_track", expect(("SQ.pin", "track")), "gr_inv_x1",
                       move_pin(inverter, "Metal2", "A", dx=STEP), about=f"pin A {STEP} um right of its track"))
+    found.append(Case("pin_off_track_left", expect(("SQ.pin", "track")), "gr_inv_x1",
+                      move_pin(inverter, "Metal2", "A", dx=-STEP), about=f"pin A {STEP} um left of its track"))
     found.append(Case("pin_next_track", expect(), "gr_inv_x1", move_pin(inverter, "Metal2", "Y", dx=t.pin_pitch),
                       about="pin Y on the next track to the right"))
     # The shortened pin keeps its label inside it
@@ -189,11 +191,15 @@ def cases(context):
                            added=[("NWell", (1.50, band[1], band[2], band[3]))]),
                       about="the band of gr_inv_x1 cut from x = 1.00 to 1.50 um, with no island"))
     pmos_implant = max(inverter.canvas.boxes["pSD"], key=lambda b: b[1])
-    # Moving one edge also stretches the two edges beside it past the ring they follow
+    # Moving one edge outward also stretches the two edges beside it past the ring they follow
     found.append(Case("psd_edge_moved", expect(("SQ.psd", "horizontal"), ("SQ.psd", "vertical")), "gr_inv_x1",
                       Edit(resize_where(lambda _, b: same(b, pmos_implant), lambda b: (b[0], b[1] - STEP, b[2], b[3]),
                                         ("pSD",))),
                       about=f"the PMOS region's pSD {STEP} um lower, toward the ntap1 ring"))
+    found.append(Case("psd_edge_raised", expect(("SQ.psd", "horizontal")), "gr_inv_x1",
+                      Edit(resize_where(lambda _, b: same(b, pmos_implant), lambda b: (b[0], b[1] + STEP, b[2], b[3]),
+                                        ("pSD",))),
+                      about=f"the PMOS region's pSD {STEP} um higher, away from the ntap1 ring"))
     frame_top = max(b[3] for b in inverter.canvas.boxes["pSD"] if b[1] < t.nwell_lower)
     found.append(Case("psd_row_moved", expect(("SQ.psd", "horizontal"), ("SQ.psd", "vertical")), "gr_inv_x1",
                       Edit(resize_where(lambda _, b: abs(b[3] - frame_top) < 1e-6, lambda b: (b[0], b[1], b[2], b[3] + STEP),
@@ -211,6 +217,21 @@ def cases(context):
     found.append(Case("island_above", expect(("SQ.island", "well")), "ls_bm_x1",
                       Edit(resize_where(lambda _, b: same(b, island), lambda b: (b[0], b[1], b[2], b[3] + STEP), ("NWell",))),
                       about=f"the island's top {STEP} um above the stated one"))
+
+    # Both edges of the island moved by unequal steps, so that the larger is reported whichever comes first
+    for tag, down, up in (("island_taller_above", STEP, 2 * STEP), ("island_taller_below", 2 * STEP, STEP)):
+        found.append(Case(tag, expect(("SQ.island", "well")), "ls_bm_x1",
+                          Edit(resize_where(lambda _, b: same(b, island), lambda b, d=down, u=up: (b[0], b[1] - d, b[2], b[3] + u),
+                                            ("NWell",))),
+                          about=f"the island {down} um lower at its bottom and {up} um higher at its top"))
+
+    # The ptap1 ring before the island ends early, and its pSD frame, which stays, no longer follows the ring
+    ptap_end = snap(island[0] + t.island_ptap_end)
+    ptap_side = next(b for b in bm.canvas.boxes["Activ"] if abs(b[2] - ptap_end) < 1e-6 and b[1] == 0 and b[3] == t.ptap_top)
+    found.append(Case("island_ptap_end_moved",
+                      expect(("SQ.island", "ptap end"), ("SQ.psd", "vertical"), ("SQ.psd", "horizontal")), "ls_bm_x1",
+                      Edit(move_where(lambda _, b: same(b, ptap_side), dx=-STEP, layers=("Activ",))),
+                      about=f"the right side of the ptap1 ring before the island {STEP} um to the left"))
     found.append(Case("island_gap_wide", expect(("SQ.island", "band end")), "ls_bm_x1",
                       Edit(resize_where(lambda _, b: same(b, main_band), lambda b: (b[0], b[1], b[2] - STEP, b[3]), ("NWell",))),
                       about=f"the band ends {STEP} um earlier, so the gap is {STEP} um wider than stated"))
