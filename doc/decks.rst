@@ -212,7 +212,7 @@ variables                                          from
 
 A missing value, or one that is not a number or a box, stops the deck, and the driver exits 2.
 
-One run takes about 5 s, almost all of it KLayout's start-up, on ls_bank8 as on a single slice or on the whole case file.
+The deck took 3.7 s wall on ls_bank8 (``python -m gatespacing.qa slice_qa build/gds/ls_bank8.gds``), 4.1 s on the whole case file and 34 s on the eight drawn cells, one KLayout run each. Almost all of it is KLayout's start-up, which a script that only prints a line takes as well (3 to 5 s).
 
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

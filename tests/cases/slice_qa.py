@@ -17,7 +17,8 @@ STEP = 0.005
 class Case:
     name: str
     expected: frozenset
-    # A single slice: the generator's cell and its edit; an array: rows of (cells, flip, x, y)
+    # A single slice is the generator's cell with its edit. An array is rows of (cells, flip, x, y) and
+    # optionally a shift in x by position in the row.
     cell: str | None = None
     edit: object = None
     rows: list = field(default_factory=list)
@@ -95,7 +96,7 @@ def resize_where(match, change, layers):
 def cases(context):
     """Every case of the slice QA deck, with the findings it must give."""
     t = context.template
-    drawn = {name: GENERATORS[name](context) for name in ("gr_inv_x1", "gr_tap", "ls_rsc_x1", "ls_bm_x1")}
+    drawn = {name: GENERATORS[name](context) for name in ("gr_inv_x1", "ls_rsc_x1", "ls_bm_x1")}
     inverter = drawn["gr_inv_x1"]
     bm = drawn["ls_bm_x1"]
     found = []
