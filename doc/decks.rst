@@ -217,7 +217,7 @@ The deck took 3.7 s wall on ls_bank8 (``python -m gatespacing.qa slice_qa build/
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The routed block shift_block is not judged by this deck. OpenROAD routes it on Metal3 and above, so its top cell is not a slice, and only the slices placed in it keep the template. The deck does not judge shapes that an array cell draws itself, the places of the rings (the guard-ring deck judges their width and contacts), which net a rail or track carries beyond its label, or whether slices in a row abut.
+The routed block shift_block is not judged by this deck. Its top cell holds OpenROAD's own routing, Metal3 included, which is no slice and keeps no slice template, so ``make block`` runs only the guard-ring deck on it. The deck does not judge shapes that an array cell draws itself, the places of the rings (the guard-ring deck judges their width and contacts), which net a rail or track carries beyond its label, or whether slices in a row abut.
 
 Cases
 ~~~~~
