@@ -23,6 +23,14 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "prBoundary": (189, 4),
 }
 

@@ -1,0 +1,224 @@
+# Domain and spacing deck
+
+verbose(false)
+
+# Stated values from the driver
+missing = ["well_spacing", "gate_spacing"].select do |name|
+  value = eval("$#{name}")
+  value.nil? || value.to_s.strip.empty?
+end
+missing.empty? || raise("domain_spacing.lvs: no -rd #{missing.join(', ')}")
+number = lambda do |name, text|
+  begin
+    value = Float(text)
+  rescue ArgumentError, TypeError
+    raise "domain_spacing.lvs: -rd #{name}=#{text} is not a number"
+  end
+  value > 0 || raise("domain_spacing.lvs: -rd #{name}=#{text} is not positive")
+  value
+end
+well_spacing_um = number.call("well_spacing", $well_spacing)
+gate_spacing_um = number.call("gate_spacing", $gate_spacing)
+
+# Read the layout
+["input", "report"].each do |name|
+  eval("$#{name}").to_s.strip.empty? && raise("domain_spacing.lvs: no -rd #{name}")
+end
+File.file?($input) || raise("domain_spacing.lvs: no such layout #{$input}")
+layout = RBA::Layout.new
+layout.read($input)
+tops = layout.top_cells
+tops.empty? && raise("domain_spacing.lvs: #{$input} has no cells")
+topcell = $topcell.to_s.strip
+unless topcell.empty?
+  layout.has_cell?(topcell) || raise("domain_spacing.lvs: #{$input} has no cell #{topcell}")
+  tops = [layout.cell(topcell)]
+end
+source(layout, tops.first.name)
+flat
+dbu_um = layout.dbu
+um = lambda { |value| (value * dbu_um).round(4) }
+
+# Cells below the tops are judged alone, with their own subtree, before each top is judged flat
+below = []
+tops.each do |top|
+  top.called_cells.each { |index| below << index unless below.include?(index) }
+end
+judged = below.map { |index| layout.cell(index) } + tops
+
+# Report database with the rule categories, each split by direction, supply or kind
+rdb = RBA::ReportDatabase.new("domain_spacing")
+rdb.generator = "domain_spacing.lvs"
+rdb.original_file = $input
+rdb.top_cell_name = tops.first.name
+categories = {}
+{
+  "DS.well_space" => "NWells on different supplies closer than #{well_spacing_um} um",
+  "DS.well_supply" => "NWell whose net reaches no supply label, so its spacing cannot be judged",
+  "DS.gate_space" => "gate regions (GatPoly over Activ) closer than #{gate_spacing_um} um",
+  "DS.gate_direction" => "gate region whose channel runs across the cell's other gates",
+  "DS.gate_shape" => "gate region that is not a rectangle"
+}.each do |name, text|
+  category = rdb.create_category(name)
+  category.description = text
+  categories[name] = category
+end
+subcategory = lambda do |rule, name|
+  categories["#{rule}/#{name}"] ||= rdb.create_category(categories[rule], name)
+end
+rdb_cells = {}
+rdb_cell = lambda do |cell|
+  rdb_cells[cell.cell_index] ||= begin
+    entry = rdb.create_cell(cell.name)
+    seen = []
+    cell.each_parent_inst do |parent|
+      index = parent.parent_cell_index
+      next if seen.include?(index)
+      seen << index
+      reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell.call(layout.cell(index)).rdb_id)
+      entry.add_reference(reference)
+    end
+    entry
+  end
+end
+report_item = lambda do |cell, rule, name, shape, text, measured = nil|
+  item = rdb.create_item(rdb_cell.call(cell).rdb_id, subcategory.call(rule, name).rdb_id)
+  item.add_value(shape.to_dtype(dbu_um))
+  item.add_value(text)
+  item.add_value(measured.to_f) unless measured.nil?
+end
+
+# Direction of an edge pair: facing across x, across y, or corner to corner
+facing = lambda do |pair|
+  first, second = pair.first, pair.second
+  if first.dx == 0 && second.dx == 0 && first.length > 0 && second.length > 0
+    "x"
+  elsif first.dy == 0 && second.dy == 0 && first.length > 0 && second.length > 0
+    "y"
+  else
+    "diagonal"
+  end
+end
+
+counts = { "cells" => 0, "wells" => 0, "gates" => 0 }
+metal_layers = [[8, 19], [10, 29], [30, 49], [50, 66], [67, nil]]
+
+judged.each do |judged_cell|
+  counts["cells"] += 1
+  cell(judged_cell.name)
+  clear_connections
+
+  activ = input(1, 0)
+  gatpoly = input(5, 0)
+  cont = input(6, 0)
+  psd = input(14, 0)
+  nwell = input(31, 0)
+  ntap = (activ & nwell) - psd
+
+  # Connect each NWell through its ntap1, contacts, metals and vias to the labels
+  connect(nwell, ntap)
+  connect(ntap, cont)
+  below_layer = cont
+  texts = []
+  metal_layers.each do |metal_number, via_number|
+    metal = input(metal_number, 0)
+    text = labels(metal_number, 25)
+    connect(below_layer, metal)
+    connect(metal, text)
+    texts << text
+    break if via_number.nil?
+    via = input(via_number, 0)
+    connect(metal, via)
+    below_layer = via
+  end
+
+  # Name each well's supply by the labels its net reaches
+  wells = RBA::Region.new
+  netlist_data = l2n_data
+  nets = []
+  netlist_data.netlist.each_circuit do |circuit|
+    circuit.each_net do |net|
+      shapes = netlist_data.shapes_of_net(net, nwell.data, true)
+      next if shapes.is_empty?
+      names = []
+      texts.each do |text|
+        found = RBA::Shapes.new
+        netlist_data.shapes_of_net(net, text.data, true, found)
+        found.each { |shape| names << shape.text_string if shape.is_text? }
+      end
+      nets << [shapes.merged, names.uniq.sort]
+    end
+  end
+  counts["wells"] += nets.sum { |shapes, _| shapes.count }
+
+  labelled = {}
+  nets.each do |shapes, names|
+    if names.empty?
+      shapes.each do |polygon|
+        report_item.call(judged_cell, "DS.well_supply", "no label", polygon,
+                         "NWell reaches no supply label on Metal1 to Metal5")
+      end
+    else
+      supply = names.join(",")
+      labelled[supply] ||= RBA::Region.new
+      labelled[supply] += shapes
+    end
+  end
+
+  # Spacing between wells of different supplies, each pair once
+  supplies = labelled.keys.sort
+  spacing = (well_spacing_um / dbu_um).round
+  supplies.each_with_index do |first, i|
+    supplies[i + 1..-1].each do |second|
+      pairs = labelled[first].separation_check(labelled[second], spacing, false, RBA::Metrics::Euclidian)
+      pairs.each do |pair|
+        measured = um.call(pair.distance)
+        report_item.call(judged_cell, "DS.well_space", facing.call(pair), pair,
+                         "NWells on #{first} and #{second} are #{measured} um apart, stated #{well_spacing_um} um",
+                         measured)
+      end
+    end
+  end
+
+  # Gate regions
+  gate = (gatpoly & activ).data.merged
+  counts["gates"] += gate.count
+  diffusion = (activ - gatpoly).data
+  gate_spacing = (gate_spacing_um / dbu_um).round
+  gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
+    measured = um.call(pair.distance)
+    report_item.call(judged_cell, "DS.gate_space", facing.call(pair), pair,
+                     "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
+  end
+
+  # Non-rectangular gates
+  vertical, horizontal = [], []
+  gate.each do |polygon|
+    unless polygon.is_box?
+      corners = polygon.num_points
+      report_item.call(judged_cell, "DS.gate_shape", "not a rectangle", polygon,
+                       "gate region has #{corners} corners, not 4", corners)
+      next
+    end
+    # Source and drain edges give the channel's direction
+    source_drain = RBA::Edges.new(polygon) & diffusion.edges
+    across_x = source_drain.each.any? { |edge| edge.dx == 0 }
+    across_y = source_drain.each.any? { |edge| edge.dy == 0 }
+    vertical << polygon if across_x && !across_y
+    horizontal << polygon if across_y && !across_x
+  end
+
+  # Gates in the less common direction, all of them on a tie
+  if !vertical.empty? && !horizontal.empty?
+    [[vertical, "vertical", horizontal, "horizontal"], [horizontal, "horizontal", vertical, "vertical"]].each do |few, name, many, other|
+      next if few.size > many.size
+      few.each do |polygon|
+        report_item.call(judged_cell, "DS.gate_direction", name, polygon,
+                         "#{few.size} #{name} gates among #{many.size} #{other} gates", few.size)
+      end
+    end
+  end
+end
+
+rdb.description = "domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates"
+rdb.save($report)
