@@ -1,0 +1,217 @@
+"""Domain and spacing deck on its cases"""
+
+import subprocess
+
+import pytest
+
+from gatespacing import qa
+from gatespacing.cells import GENERATORS
+from gatespacing.tech import load_rules
+from gatespacing.template import load
+
+from .cases import domain_spacing as domain_cases
+from .conftest import ROOT
+
+DECK = qa.DECKS["domain_spacing"]
+STATED = DECK.variables(load(), load_rules())
+CASES = domain_cases.cases(STATED)
+GDS = ROOT / "build" / "cases" / "domain_spacing.gds"
+# Cases that the deck gets wrong, each with its row in signoff/pending
+MISSES = {}
+# Drawn cells that the deck flags, each with its row in signoff/pending
+RESERVOIR = ("the two fingers of the reservoir capacitor XMR stand 0.42 um apart across their shared n1 column, "
+             "under the stated gate spacing")
+FLAGGED_CELLS = {name: f"gatespacing:gate_spacing:{name}: {RESERVOIR}" for name in ("ls_rsc_x1", "ls_rsc_x4", "ls_bank8")}
+
+
+@pytest.fixture(scope="module")
+def findings(context, tmp_path_factory):
+    domain_cases.write(GDS, STATED, context)
+    report = tmp_path_factory.mktemp("domain_spacing") / "cases.lyrdb"
+    found, judged = qa.run("domain_spacing", GDS, report)
+    print(f"domain_spacing cases: judged {judged}, {len(found)} findings")
+    return found, judged
+
+
+def of_case(findings, name):
+    return [f for f in findings[0] if f.cell == name or f.cell.startswith(name + "__")]
+
+
+def marked(case):
+    if case.name in MISSES:
+        return pytest.param(case, id=case.name, marks=pytest.mark.xfail(strict=True, reason=MISSES[case.name]))
+    return pytest.param(case, id=case.name)
+
+
+# One deck run over one GDS that holds every case, on one worker
+@pytest.mark.xdist_group("domain_spacing_cases")
+def test_every_case_is_judged(findings):
+    names = {case.name for case in CASES}
+    found, judged = findings
+    print(f"{len(names)} cases, judged {judged}")
+    assert len(names) == len(CASES)
+    # Every case is a top cell, and the mirrored rows' slice is judged alone below its case
+    assert judged["cells"] == len(names) + 1
+    strays = sorted({f.cell for f in found} - names - {"bm_rows_mirrored__row"})
+    assert strays == []
+
+
+@pytest.mark.xdist_group("domain_spacing_cases")
+@pytest.mark.parametrize("case", [marked(case) for case in CASES])
+def test_case(findings, case):
+    found = of_case(findings, case.name)
+    for finding in found:
+        print(f"{case.name}: {finding.line()}")
+    verdict = {(f.rule, f.detail) for f in found}
+    print(f"{case.name} ({case.about}): expected {sorted(case.expected)}, found {sorted(verdict)}")
+    assert verdict == case.expected
+
+
+@pytest.mark.xdist_group("domain_spacing_cases")
+@pytest.mark.parametrize("name, rules", [
+    ("only_wells_fail", {"DS.well_space"}),
+    ("only_gates_fail", {"DS.gate_space"}),
+])
+def test_one_rule_fails_while_the_others_pass(findings, name, rules):
+    found = {f.rule for f in of_case(findings, name)}
+    print(f"{name}: rules flagged {sorted(found)}")
+    assert found == rules
+
+
+@pytest.mark.xdist_group("domain_spacing_cases")
+def test_measured_distances_match_the_drawing(findings):
+    well = round(STATED["well_spacing"] - domain_cases.STEP, 3)
+    gate = round(STATED["gate_spacing"] - domain_cases.STEP, 3)
+    for name, detail, drawn in (("well_x_past_vdd_first", "x", well),
+                                ("well_y_past_vddl_first", "y", well),
+                                ("gates_vertical_past", "x", gate)):
+        [finding] = of_case(findings, name)
+        print(f"{name}: drawn {drawn} um apart in {detail}, measured {finding.measured} in {finding.detail}")
+        assert finding.detail == detail
+        assert finding.measured == drawn
+
+
+@pytest.mark.xdist_group("domain_spacing_cases")
+def test_one_cell_is_judged_with_its_subtree(findings, tmp_path):
+    found, judged = qa.run("domain_spacing", GDS, tmp_path / "one.lyrdb", cell="islands_metal5_cut")
+    print(f"islands_metal5_cut alone: judged {judged}, findings {[f.line() for f in found]}")
+    assert judged["cells"] == 1
+    assert {(f.cell, f.rule) for f in found} == {("islands_metal5_cut", "DS.well_supply")}
+
+
+@pytest.mark.xdist_group("domain_spacing_cases")
+def test_unknown_cell_exits_2(findings, tmp_path, capsys):
+    assert qa.main(["domain_spacing", str(GDS), "--cell", "nocell", "--reports", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "has no cell nocell" in error
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=FLAGGED_CELLS[name]))
+    if name in FLAGGED_CELLS else name for name in sorted(GENERATORS)])
+def test_drawn_cell_passes(built, tmp_path, name):
+    found, judged = qa.run("domain_spacing", built / "gds" / f"{name}.gds", tmp_path / f"{name}.lyrdb")
+    print(f"{name}: judged {judged}, {len(found)} findings")
+    for finding in found:
+        print(finding.line())
+    assert found == []
+
+
+def test_missing_layout_exits_2(tmp_path, capsys):
+    assert qa.main(["domain_spacing", str(tmp_path / "absent.gds"), "--reports", str(tmp_path)]) == 2
+    assert "no such layout" in capsys.readouterr().err
+
+
+def test_garbled_layout_exits_2(tmp_path, capsys):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"this is not a layout")
+    assert qa.main(["domain_spacing", str(gds), "--reports", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "the deck failed" in error
+
+
+def test_deck_refuses_a_missing_stated_value(tmp_path):
+    command = ["klayout", "-b", "-r", str(DECK.script), "-rd", f"input={tmp_path / 'never_read.gds'}",
+               "-rd", f"report={tmp_path / 'r.lyrdb'}", "-rd", "well_spacing=3.0"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stderr[:300])
+    assert result.returncode != 0
+    assert "no -rd gate_spacing" in result.stderr
+    assert not (tmp_path / "r.lyrdb").exists()
+
+
+# Reports as the deck writes them, for the driver alone
+SUMMARY = "domain and spacing: judged 1 cells, 2 wells, 3 gates"
+WELL = ("DS.well_space", "x", ["edge-pair: (2,0;2,2)/(4.995,2;4.995,0)", "text: 'NWells 2.995 um apart'", "float: 2.995"])
+GATE = ("DS.gate_space", "y", ["edge-pair: (0,0.43;1,0.43)/(1,0.905;0,0.905)", "text: 'gates 0.475 um apart'",
+                               "float: 0.475"])
+
+
+def report_text(items, categories=DECK.rules, summary=SUMMARY):
+    category_xml = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
+    item_xml = ""
+    for rule, detail, values in items:
+        value_xml = "".join(f"<value>{value}</value>" for value in values)
+        item_xml += (f"<item><tags/><category>'{rule}'.'{detail}'</category><cell>gr_inv_x1</cell>"
+                     f"<values>{value_xml}</values></item>")
+    return (f'<?xml version="1.0" encoding="utf-8"?>\n<report-database><description>{summary}</description>'
+            f"<categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>\n")
+
+
+@pytest.fixture
+def fake_deck(monkeypatch, tmp_path):
+    """Replace the KLayout run with one that writes a given report."""
+    def plant(text):
+        def run(command, **_):
+            report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
+            if text is not None:
+                with open(report, "w") as handle:
+                    handle.write(text)
+            return subprocess.CompletedProcess(command, 0, "", "")
+        monkeypatch.setattr(qa.subprocess, "run", run)
+        gds = tmp_path / "cell.gds"
+        gds.write_bytes(b"stand-in; the deck is not run")
+        return gds
+    return plant
+
+
+@pytest.mark.parametrize("items, expected", [
+    ([WELL, WELL, GATE], {"DS.well_space": 2, "DS.gate_space": 1}),
+    ([GATE, WELL, GATE], {"DS.well_space": 1, "DS.gate_space": 2}),
+])
+def test_findings_are_counted_by_rule(fake_deck, tmp_path, capsys, items, expected):
+    gds = fake_deck(report_text(items))
+    assert qa.main(["domain_spacing", str(gds), "--reports", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    lines = captured.out.splitlines()
+    for rule in DECK.rules:
+        assert f"{rule}: {expected.get(rule, 0)}" in lines
+    assert sum(line.startswith("DS.") and not line.split()[0].endswith(":") for line in lines) == len(items)
+    assert "judged 1 cells, 2 wells, 3 gates; 3 findings" in captured.err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "wrote no report"),
+    (report_text([], categories=DECK.rules[:-1]), "DS.gate_shape are missing"),
+    (report_text([], summary="domain and spacing: judged 1 cells, 2 diffusions, 2 rings"), "no summary"),
+])
+def test_unreadable_report_exits_2(fake_deck, tmp_path, capsys, text, message):
+    assert qa.main(["domain_spacing", str(fake_deck(text)), "--reports", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+
+
+def test_table_holds_the_counts(fake_deck, tmp_path):
+    table = tmp_path / "table.txt"
+    gds = fake_deck(report_text([WELL, GATE, GATE]))
+    assert qa.main(["domain_spacing", str(gds), "--reports", str(tmp_path), "--report-only", "--quiet",
+                    "--table", str(table)]) == 0
+    text = table.read_text()
+    print(text)
+    assert "Judged 1 cells, 2 NWells and 3 gate regions." in text
+    [total] = [line.split() for line in text.splitlines() if line.startswith("total")]
+    assert total == ["total", "1", "0", "2", "0", "0"]
