@@ -40,18 +40,25 @@ views: cells liberty
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
-# Guard-ring deck on every drawn cell
+# Guard-ring deck on every drawn cell, and the domain and spacing deck on them and the routed block of make block
 qa: cells
 	$(QA) guard_ring $(CELLS:%=build/gds/%.gds)
+	$(QA) domain_spacing $(CELLS:%=build/gds/%.gds) $(BLOCK)/shift_block.gds
 
 # Guard-ring findings on the kit's cells, which are reported and need not be zero
 build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa.py rules/library.toml
 	$(STAGE) kit-report 300 $(QA) guard_ring $(KIT_STDCELL) --report-only --quiet --table $@ \
 	    --title 'Guard-ring deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.'
 
-# Copy the rebuilt kit report over the committed one, to commit after a change
-qa-stdcell: build/qa/stdcell_guard_ring.txt
-	cp $< doc/reports/stdcell_guard_ring.txt
+# Domain and spacing findings on the kit's cells, whose dense gates are reported and need not pass
+build/qa/stdcell_domain_spacing.txt: build/.deps rules/domain_spacing.lvs gatespacing/qa.py rules/library.toml
+	$(STAGE) kit-domain-report 300 $(QA) domain_spacing $(KIT_STDCELL) --report-only --quiet --table $@ \
+	    --title 'Domain and spacing deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.'
+
+# Copy the rebuilt kit reports over the committed ones, to commit after a change
+qa-stdcell: build/qa/stdcell_guard_ring.txt build/qa/stdcell_domain_spacing.txt
+	cp build/qa/stdcell_guard_ring.txt doc/reports/stdcell_guard_ring.txt
+	cp build/qa/stdcell_domain_spacing.txt doc/reports/stdcell_domain_spacing.txt
 
 # Shifter bench on the schematics at both corners of the specification, and at -40 C for its cold rows
 bench:
@@ -111,7 +118,7 @@ block: cells
 	@grep '^timing:' $(BLOCK)/timing.log
 	cp $(BLOCK)/block_timing.txt doc/reports/block_timing.txt
 
-test: cells liberty build/qa/stdcell_guard_ring.txt build/compare/kit_comparison.txt
+test: cells liberty build/qa/stdcell_guard_ring.txt build/qa/stdcell_domain_spacing.txt build/compare/kit_comparison.txt
 	$(STAGE) pytest 600 $(PYTEST)
 	@status=0; \
 	$(STAGE) block 900 /usr/bin/time -f 'stage block: CPU %U s user, %S s system' $(MAKE) --no-print-directory block || status=$$?; \
