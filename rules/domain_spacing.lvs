@@ -44,7 +44,7 @@ below = []
 tops.each do |top|
   top.called_cells.each { |index| below << index unless below.include?(index) }
 end
-judged = below.map { |index| layout.cell(index) } + tops
+judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
 
 # Report database with the rule categories, each split by direction, supply or kind
 rdb = RBA::ReportDatabase.new("domain_spacing")
@@ -54,7 +54,7 @@ rdb.top_cell_name = tops.first.name
 categories = {}
 {
   "DS.well_space" => "NWells on different supplies closer than #{well_spacing_um} um",
-  "DS.well_supply" => "NWell whose net reaches no supply label, so its spacing cannot be judged",
+  "DS.well_supply" => "NWell whose net reaches no supply label, or more than one, so its spacing cannot be judged",
   "DS.gate_space" => "gate regions (GatPoly over Activ) closer than #{gate_spacing_um} um",
   "DS.gate_direction" => "gate region whose channel runs across the cell's other gates",
   "DS.gate_shape" => "gate region that is not a rectangle"
@@ -103,7 +103,7 @@ end
 counts = { "cells" => 0, "wells" => 0, "gates" => 0 }
 metal_layers = [[8, 19], [10, 29], [30, 49], [50, 66], [67, nil]]
 
-judged.each do |judged_cell|
+judged.each do |judged_cell, mode|
   counts["cells"] += 1
   cell(judged_cell.name)
   clear_connections
@@ -132,11 +132,12 @@ judged.each do |judged_cell|
     below_layer = via
   end
 
-  # Name each well's supply by the labels its net reaches
-  wells = RBA::Region.new
+  # Name each well's supply by the labels its net reaches; a cell alone without labels leaves its wells to the cells above it
   netlist_data = l2n_data
   nets = []
+  unlabelled_cell = mode == :alone && texts.all? { |text| text.data.is_empty? }
   netlist_data.netlist.each_circuit do |circuit|
+    next if unlabelled_cell
     circuit.each_net do |net|
       shapes = netlist_data.shapes_of_net(net, nwell.data, true)
       next if shapes.is_empty?
@@ -158,10 +159,14 @@ judged.each do |judged_cell|
         report_item.call(judged_cell, "DS.well_supply", "no label", polygon,
                          "NWell reaches no supply label on Metal1 to Metal5")
       end
+    elsif names.size > 1
+      shapes.each do |polygon|
+        report_item.call(judged_cell, "DS.well_supply", "several labels", polygon,
+                         "NWell reaches the labels #{names.join(', ')}, so its supply is not one", names.size)
+      end
     else
-      supply = names.join(",")
-      labelled[supply] ||= RBA::Region.new
-      labelled[supply] += shapes
+      labelled[names.first] ||= RBA::Region.new
+      labelled[names.first] += shapes
     end
   end
 

@@ -50,9 +50,10 @@ def test_every_case_is_judged(findings):
     found, judged = findings
     print(f"{len(names)} cases, judged {judged}")
     assert len(names) == len(CASES)
-    # Every case is a top cell, and the mirrored rows' slice is judged alone below its case
-    assert judged["cells"] == len(names) + 1
-    strays = sorted({f.cell for f in found} - names - {"bm_rows_mirrored__row"})
+    # Every case is a top cell, and each slice below a case is judged alone as well
+    slices = {"bm_rows_mirrored__row", "well_labelled_by_parent__well", "well_labelled_by_parent_past__well"}
+    assert judged["cells"] == len(names) + len(slices)
+    strays = sorted({f.cell for f in found} - names - slices)
     assert strays == []
 
 

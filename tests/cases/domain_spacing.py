@@ -109,6 +109,19 @@ def mirrored_rows(canvas, stated, library, context):
     canvas.cell.add(gdstk.Reference(row, (0, 0), x_reflection=True))
 
 
+def labelled_by_parent(gap):
+    """A slice's unlabelled well, labelled VDD by its parent, beside a VDDL well drawn in the parent."""
+    def draw(canvas, stated, library, context):
+        part = Canvas(f"{canvas.cell.name}__well")
+        x, y = well(part, (0, 0, WELL, WELL))
+        library.add(part.cell)
+        canvas.cell.add(gdstk.Reference(part.cell, (0, 0)))
+        canvas.label("Metal1", "VDD", x, y)
+        offset = snap(WELL + gap)
+        well(canvas, (offset, 0, offset + WELL, WELL), "VDDL")
+    return draw
+
+
 def gate_strip(gap, turned):
     def draw(canvas, *_):
         gates(canvas, 0, 0, [gap, EASY_GAP], turned)
@@ -184,6 +197,12 @@ def cases(stated):
     found.append(Case("metal5_label_other_supply", expect(("DS.well_space", "x")),
                       well_pair("x", past, "VDDL", "VDD", "Metal5"),
                       about=f"a well labelled VDDL only on Metal5, {past} um from a VDD well"))
+    found.append(Case("well_labelled_by_parent", expect(), labelled_by_parent(spacing),
+                      about=f"a slice's unlabelled well labelled VDD by its parent, {spacing} um from a VDDL well"))
+    found.append(Case("well_labelled_by_parent_past", expect(("DS.well_space", "x")), labelled_by_parent(past),
+                      about=f"the same, {past} um from the VDDL well"))
+    found.append(Case("wells_touching", expect(("DS.well_supply", "several labels")), well_pair("x", 0.0, "VDD", "VDDL"),
+                      about="a VDD and a VDDL well that abut, so one NWell reaches both labels"))
     found.append(Case("well_unlabelled", expect(("DS.well_supply", "no label")),
                       lambda canvas, *_: well(canvas, (0, 0, WELL, WELL)),
                       about="a well tied to Metal1 that carries no label"))
@@ -223,7 +242,7 @@ def cases(stated):
 
 
 def write(path, stated, context):
-    """Write every case as a top cell of one GDS; the mirrored rows' cell sits below its case."""
+    """Write every case as a top cell of one GDS; the cells of slices sit below their case."""
     library = gdstk.Library("domain_spacing_cases", unit=1e-6, precision=1e-9)
     for case in cases(stated):
         top = Canvas(case.name)
