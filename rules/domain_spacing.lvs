@@ -89,14 +89,15 @@ report_item = lambda do |cell, rule, name, shape, text, measured = nil|
 end
 
 # Direction of an edge pair: facing across x, across y, or corner to corner
+overlap = lambda { |a0, a1, b0, b1| [a0, a1].max > [b0, b1].min && [b0, b1].max > [a0, a1].min }
 facing = lambda do |pair|
   first, second = pair.first, pair.second
-  if first.dx == 0 && second.dx == 0 && first.length > 0 && second.length > 0
+  if first.dx == 0 && second.dx == 0 && overlap.call(first.p1.y, first.p2.y, second.p1.y, second.p2.y)
     "x"
-  elsif first.dy == 0 && second.dy == 0 && first.length > 0 && second.length > 0
+  elsif first.dy == 0 && second.dy == 0 && overlap.call(first.p1.x, first.p2.x, second.p1.x, second.p2.x)
     "y"
   else
-    "diagonal"
+    "corner"
   end
 end
 

@@ -79,8 +79,8 @@ def well_pair(axis, gap, first, second, first_layer="Metal1"):
     def draw(canvas, *_):
         well(canvas, (0, 0, WELL, WELL), first, first_layer)
         offset = snap(WELL + gap)
-        box = (offset, 0, offset + WELL, WELL) if axis == "x" else (0, offset, WELL, offset + WELL)
-        well(canvas, box, second)
+        x, y = {"x": (offset, 0), "y": (0, offset), "corner": (offset, offset)}[axis]
+        well(canvas, (x, y, x + WELL, y + WELL), second)
     return draw
 
 
@@ -181,6 +181,13 @@ def cases(stated):
                                   expect() if legal else expect(("DS.well_space", axis)),
                                   well_pair(axis, gap, first, second),
                                   about=f"{first} and {second} wells {gap} um apart in {axis}"))
+
+    # Corner to corner, 2.125 um apart in x and in y (3.005 um) and one grid step less (2.998 um)
+    for legal, gap in ((True, 2.125), (False, 2.12)):
+        found.append(Case(f"well_corner_{'legal' if legal else 'past'}",
+                          expect() if legal else expect(("DS.well_space", "corner")),
+                          well_pair("corner", gap, "VDD", "VDDL"),
+                          about=f"VDD and VDDL wells corner to corner, {gap} um apart in x and in y"))
 
     # Wells of one supply, joined or not
     found.append(Case("well_same_supply_close", expect(), well_pair("x", 1.0, "VDD", "VDD"),
