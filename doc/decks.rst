@@ -1,7 +1,7 @@
 QA decks
 ========
 
-The kit's DRC and LVS do not check what guard-ringed slices rely on, so the library adds its own KLayout decks in ``rules/``. Each deck is run by the Python driver ``gatespacing.qa``, which passes it the stated limits from the ``[limits]`` table of ``rules/library.toml``, reads the report database it writes and prints one line for each finding. The guard-ring deck is written. The domain and spacing deck and the slice QA deck are not written yet and stand in ``signoff/pending``.
+The kit's DRC and LVS do not check what guard-ringed slices rely on, so the library adds its own KLayout decks in ``rules/``. Each deck is run by the Python driver ``gatespacing.qa``, which passes it the stated limits from the ``[limits]`` table of ``rules/library.toml``, reads the report database it writes and prints one line for each finding. The guard-ring deck and the domain and spacing deck are written. The slice QA deck is not written yet and stands in ``signoff/pending``.
 
 Guard-ring deck
 ---------------
@@ -120,3 +120,117 @@ The kit's cells
 ~~~~~~~~~~~~~~~
 
 ``make qa-stdcell`` runs the deck on the kit's ``sg13g2_stdcell.gds``, read in place under ``$PDK_ROOT``, and writes ``doc/reports/stdcell_guard_ring.txt``. The kit's cells tie their wells and substrate with tap strips under the rails (as read from sg13g2_inv_1 and sg13g2_nand2_1) and have no rings, so every diffusion that holds a gate is reported under ``GR.closed`` (327 in 79 of the 84 cells), and no width or pitch is judged. These findings are reported, not required to be zero. signoff's ``rebuilt`` check compares the committed report with the one that ``make test`` rebuilds.
+
+Domain and spacing deck
+-----------------------
+
+``rules/domain_spacing.lvs`` is written in KLayout's LVS language, so that it knows nets. It traces each NWell to the labels that its net reaches and checks the spacing between NWells of different supplies, and it checks the gate regions (GatPoly over Activ) of each cell for their spacing, their direction and their shape. The stated values are ``domain_nwell_spacing`` and ``gate_spacing`` of ``[limits]``.
+
+A well's net is traced through these layers, each connected to the next.
+
+=================  ==================================================================
+layer              drawn as
+=================  ==================================================================
+NWell              31/0
+ntap1              Activ inside NWell, without pSD
+Cont, Metal1       6/0, 8/0
+Via1 to Via4       19/0, 29/0, 49/0, 66/0, each between the metals it joins
+Metal2 to Metal5   10/0, 30/0, 50/0, 67/0
+labels             text on the text purpose of Metal1 to Metal5 (8/25, 10/25, 30/25,
+                   50/25, 67/25)
+=================  ==================================================================
+
+A supply is named by its label, not by its net. Two wells whose nets reach the same label are one supply, whether they are joined in the layout or not, because two rows of ls_bm_x1 mirrored across VSS hold two VDDL islands that are joined only by the block's power grid, if at all. A well that is joined to its label only through Metal4 and Metal5 is traced there.
+
+==================  ==================================================================================
+rule                a finding is
+==================  ==================================================================================
+DS.well_space       two NWells on different supplies closer than the stated well spacing. It is
+                    reported as ``x``, ``y`` or ``corner``, with the distance
+DS.well_supply      an NWell whose net reaches no label (``no label``) or labels of more than one
+                    supply (``several labels``, such as a VDD well that abuts a VDDL well). The
+                    spacing of such a well is not judged
+DS.gate_space       two gate regions closer than the stated gate spacing, reported as ``x``, ``y`` or
+                    ``corner``, with the distance
+DS.gate_direction   a gate region that runs in the less common direction of its cell (``horizontal``
+                    or ``vertical``), with the number of such gates. On a tie, every gate region of
+                    the cell is reported
+DS.gate_shape       a gate region that is not a rectangle, such as GatPoly bent over Activ or a gate
+                    over a step in the Activ edge, with its number of corners
+==================  ==================================================================================
+
+Distances are Euclidean, and two shapes at exactly the stated value pass. A gate's direction is that of the edges it shares with its source and drain, so a gate region whose GatPoly bends only outside Activ is a legal rectangle. A gate region that is not a rectangle has no direction and is reported under ``DS.gate_shape`` alone.
+
+Hierarchy
+~~~~~~~~~
+
+Cells are judged as in the guard-ring deck: every cell below the top alone, with its own subtree, and then each top cell flat. A cell below the top that carries no label at all leaves its wells to the cells above it, because its supplies are named there. Its gates are judged all the same. Note that a finding inside a slice is reported in the slice's own cell and again in each top cell that places it.
+
+Running the deck
+~~~~~~~~~~~~~~~~
+
+The driver takes the same options, prints the same progress and gives the same exit codes as for the guard-ring deck::
+
+    python -m gatespacing.qa domain_spacing build/gds/ls_rsc_x1.gds
+
+On ls_rsc_x1 as drawn by ``python -m gatespacing build ls_rsc_x1``, this prints::
+
+    DS.gate_space x                ls_rsc_x1                edge-pair (2.85,5.37;2.85,6.87)/(2.43,6.87;2.43,5.37)  gate regions are 0.42 um apart, stated 0.48 um
+    DS.well_space: 0
+    DS.well_supply: 0
+    DS.gate_space: 1
+    DS.gate_direction: 0
+    DS.gate_shape: 0
+
+A spacing is marked by the two edges that are too close, and its distance is also stored as a number. The report databases are written to ``build/qa/domain_spacing/LAYOUT.lyrdb`` and open in KLayout's marker browser as described above. KLayout is called in batch as follows::
+
+    klayout -b -r rules/domain_spacing.lvs -rd input=GDS -rd report=LYRDB \
+        -rd well_spacing=S -rd gate_spacing=G [-rd topcell=CELL]
+
+``make qa`` runs the deck on every drawn cell and on the routed block, ``build/block/shift_block.gds``. Run ``make block`` first, because without the block's GDS the driver stops with exit code 2. One KLayout run judges each layout. ``time python -m gatespacing.qa domain_spacing ...`` gave 3.3 s on gr_inv_x1, 4.7 s on shift_block and 37 s for all nine layouts of ``make qa`` on an 8-core machine, most of it KLayout's start.
+
+The library
+~~~~~~~~~~~
+
+The deck finds no well finding in the library. The two fingers of the reservoir MR in ls_rsc_x1 and ls_rsc_x4 stand 0.42 um apart across their shared n1 column, below the stated gate spacing, so the deck flags each of these cells once, ls_bank8 eight times and shift_block nine times, and ``make qa`` exits with 1 until the layout of MR changes. ``tests/test_domain_spacing.py`` holds each drawn cell to the deck, and those three cells stand there as strict expected failures.
+
+What the deck does not check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Labels on pin purposes, on NWell text or on TopMetal1 and TopMetal2 are not read, and a well tied only above Metal5 is flagged as having no label. A supply is trusted to be what its label says. The gate rules do not tell NMOS from PMOS or a capacitor from a transistor, and a gate region at 45 degrees is flagged under ``DS.gate_shape``.
+
+Cases
+~~~~~
+
+The deck's cases are Python definitions in ``tests/cases/domain_spacing.py``. pytest writes them all as top cells of ``build/cases/domain_spacing.gds`` and runs the deck on that file once (``tests/test_domain_spacing.py``). There are 33 cases, of which 13 are legal and 20 must be flagged with the rule and detail given.
+
+=========================  ==============================================================================
+family                     cases
+=========================  ==============================================================================
+well spacing               a VDD and a VDDL well at the stated spacing and 5 nm closer, apart in x and in
+                           y, with each supply first, and corner to corner at 3.005 and 2.998 um
+one supply                 two VDD wells 1.0 um apart (legal), and ``bm_rows_mirrored``, two rows of
+                           ls_bm_x1 mirrored across VSS whose VDDL tracks are not strapped (legal)
+traced supplies            ``islands_joined_metal45``, two VDDL islands 0.62 um apart, the upper one joined
+                           to the label only through Metal4 and Metal5 (legal), and
+                           ``islands_metal5_cut``, the same with the Metal5 strap cut (flagged). A well
+                           labelled only on Metal5, beside a well of its own supply (legal) and 5 nm closer
+                           than the stated spacing to another supply (flagged)
+labels                     a slice's unlabelled well labelled by its parent, at the stated spacing and 5 nm
+                           closer, a well with no label, a well with no ntap1, and a VDD and a VDDL well
+                           that abut
+gate spacing               gate regions at the stated spacing and 5 nm closer, in a strip of vertical
+                           gates and in a strip of horizontal gates
+gate direction and shape   one horizontal gate among three vertical, one vertical among three horizontal,
+                           two of each, a gate bent over Activ, a gate over a step in the Activ edge, and
+                           GatPoly bent outside Activ (legal)
+one rule alone             wells of two supplies 5 nm too close beside legal gates, and gates 5 nm too
+                           close in wells at the stated spacing, each of which must flag that rule alone
+=========================  ==============================================================================
+
+The measured distances of ``well_x_past_vdd_first``, ``well_y_past_vddl_first`` and ``gates_vertical_past`` are compared with the drawn ones. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:domain_spacing:CASE`` in ``signoff/pending``. None is listed at present.
+
+The kit's cells
+~~~~~~~~~~~~~~~
+
+``make qa-stdcell`` also runs this deck on the kit's ``sg13g2_stdcell.gds`` and writes ``doc/reports/stdcell_domain_spacing.txt``, which signoff's ``rebuilt`` check compares with the one that ``make test`` rebuilds. Each of the 84 NWells in the 84 cells reaches one label, so no well is flagged. Its gates stand closer than the stated gate spacing, and 728 pairs in 76 cells are reported under ``DS.gate_space``, all across x. No gate runs across its cell's others or is bent. These findings are reported, not required to be zero.

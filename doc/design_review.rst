@@ -99,7 +99,7 @@ These cases were found later by reading the plan and the specification. Each fin
      - Two ls_bm_x1 islands facing across a shared VSS rail are 0.62 um apart and on one VDDL net, joined only on Metal4 and Metal5. A deck that traces only to Metal3 sees two nets and flags a legal layout.
      - medium
      - The domain deck traces well supplies through Metal4, Metal5 and their vias, with a legal case of two facing islands joined only there.
-     - open: pending row scope:review:island_supply_tracing
+     - domain and spacing deck cases in ``tests/test_domain_spacing.py``: ``islands_joined_metal45``, two VDDL islands 0.62 um apart whose upper one reaches the label only through Metal4 and Metal5, legal, and ``islands_metal5_cut``, the same with the strap cut, flagged
    * - 15
      - The vin_min_v sweep lowers A but leaves the VDDL of ls_bm_x1 at the corner value, so MP2 drives ab harder than a real low-voltage domain would, and bm-ls appears to switch where it does not.
      - medium
@@ -124,7 +124,7 @@ The fixes of the second review were reviewed once more against the requirements 
      - signoff's abutment rows stack ls_bm_x1 with its mirror across the shared VSS rail. An island 0.31 um above the VSS edge sits 0.62 um from its mirror, two nets to the kit's DRC, so NW.b1 fails, and a domain deck keyed on nets would flag the pair against its own spacing.
      - high
      - The island's bottom lies at least half of NW.b1 above the VSS edge, and the domain deck names a supply by its label, so unstrapped VDDL islands are one supply.
-     - The island of ls_bm_x1 lies from 0.90 to 3.39 um (``[island] well``). ``signoff run`` passes ``abutment`` and ``drc`` on ls_bm_x1, whose rows stack the cell with its mirror across the shared VSS rail, and ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` holds the island to the template. The domain-deck case is open and comes with the domain deck
+     - The island of ls_bm_x1 lies from 0.90 to 3.39 um (``[island] well``). ``signoff run`` passes ``abutment`` and ``drc`` on ls_bm_x1, whose rows stack the cell with its mirror across the shared VSS rail, and ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` holds the island to the template. The domain and spacing deck's case ``bm_rows_mirrored`` in ``tests/test_domain_spacing.py``, two rows of ls_bm_x1 mirrored across VSS with their VDDL tracks not strapped, passes
    * - 17
      - A 2 us high input does not settle n1 at ss, 1.08 V, -40 C, so a delay taken after it is 1 ns short of the one after a long high input.
      - high

@@ -73,7 +73,7 @@ The loader refuses an ``[island]`` table whose boxes contradict each other or th
 Stated limits
 -------------
 
-The ``[limits]`` table holds the library's own limits: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The guard-ring deck checks the first two (see ``decks.rst``), and the domain deck will check the others. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
+The ``[limits]`` table holds the library's own limits: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The guard-ring deck checks the first two and the domain and spacing deck the others (see ``decks.rst``). The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
 
 How the template is tested
 --------------------------

@@ -1,6 +1,6 @@
 # gatespacing
 
-gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The guard-ring deck is written (doc/decks.rst). The domain and spacing deck and the slice QA deck are not written yet, and signoff/pending lists them. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
+gatespacing is a library of guard-ringed, wide-spaced slices for IHP SG13G2, delivered with KLayout decks that check what such slices rely on: closed guard rings, wide spacing between supply domains and straight gates. The guard-ring deck and the domain and spacing deck are written (doc/decks.rst). The slice QA deck is not written yet, and signoff/pending lists it. A Python generator draws every slice from its own device primitives on a fixed template (rules/library.toml), and the machine's sign-off command judges the result against the kit's DRC and LVS.
 
 Every NMOS sits in a closed ptap1 ring tied to VSS and every PMOS in a closed ntap1 ring tied to VDD. Signals cross the rings on Metal2. The template is described in doc/template.rst.
 
@@ -32,7 +32,8 @@ Each cell is written to build/gds/CELL.gds and build/lef/CELL.lef, with the site
 
 ```
 python -m gatespacing.qa guard_ring build/gds/gr_inv_x1.gds    # one line per finding, a count per rule
-make qa                                                       # every drawn cell
+python -m gatespacing.qa domain_spacing build/gds/ls_bm_x1.gds  # well supplies and gates, the same way
+make qa                                                       # every drawn cell, and the block for domain_spacing
 klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 ```
 
@@ -97,8 +98,8 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ |
 | `make liberty` | characterises every drawn cell at both corners and writes its Liberty and Verilog views |
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
-| `make qa` | runs the guard-ring deck on every drawn cell |
-| `make qa-stdcell` | runs it on the kit's cells and copies the report into doc/reports/ |
+| `make qa` | runs the guard-ring deck on every drawn cell, and the domain and spacing deck on them and the routed block |
+| `make qa-stdcell` | runs both decks on the kit's cells and copies their reports into doc/reports/ |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
 | `make bench` | runs the shifter bench on the schematics with `signoff sim` |
