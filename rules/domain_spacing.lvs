@@ -133,7 +133,8 @@ judged.each do |judged_cell, mode|
     below_layer = via
   end
 
-  # Name each well's supply by the labels its net reaches; a cell alone without labels leaves its wells to the cells above it
+  # Name each well's supply by the labels its net reaches
+  # A cell alone that carries no label leaves its wells to the cells above it, where its supplies are named
   netlist_data = l2n_data
   nets = []
   unlabelled_cell = mode == :alone && texts.all? { |text| text.data.is_empty? }
@@ -189,7 +190,7 @@ judged.each do |judged_cell, mode|
   # Gate regions
   gate = (gatpoly & activ).data.merged
   counts["gates"] += gate.count
-  diffusion = (activ - gatpoly).data
+  diffusion_edges = (activ - gatpoly).data.edges
   gate_spacing = (gate_spacing_um / dbu_um).round
   gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
     measured = um.call(pair.distance)
@@ -197,7 +198,7 @@ judged.each do |judged_cell, mode|
                      "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
   end
 
-  # Non-rectangular gates
+  # Gate shapes and directions
   vertical, horizontal = [], []
   gate.each do |polygon|
     unless polygon.is_box?
@@ -207,7 +208,7 @@ judged.each do |judged_cell, mode|
       next
     end
     # Source and drain edges give the channel's direction
-    source_drain = RBA::Edges.new(polygon) & diffusion.edges
+    source_drain = RBA::Edges.new(polygon) & diffusion_edges
     across_x = source_drain.each.any? { |edge| edge.dx == 0 }
     across_y = source_drain.each.any? { |edge| edge.dy == 0 }
     vertical << polygon if across_x && !across_y
