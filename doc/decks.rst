@@ -192,7 +192,7 @@ A spacing is marked by the two edges that are too close, and its distance is als
 The library
 ~~~~~~~~~~~
 
-The deck finds no well finding in the library. The two fingers of the reservoir MR in ls_rsc_x1 and ls_rsc_x4 stand 0.42 um apart across their shared n1 column, below the stated gate spacing, so the deck flags each of these cells once, ls_bank8 eight times and shift_block nine times, and ``make qa`` exits with 1 until the layout of MR changes. ``tests/test_domain_spacing.py`` holds each drawn cell to the deck, and those three cells stand there as strict expected failures.
+The deck finds no well finding in the library. The island of ls_bm_x1 lies below the lower edge of the band, so the two meet corner to corner, 3.00 um apart in x and 3.025 um in all. The two fingers of the reservoir MR in ls_rsc_x1 and ls_rsc_x4 stand 0.42 um apart across their shared n1 column, below the stated gate spacing, so the deck flags each of these cells once, ls_bank8 eight times and shift_block nine times, and ``make qa`` exits with 1 until the layout of MR changes. ``tests/test_domain_spacing.py`` holds each drawn cell to the deck, and those three cells stand there as strict expected failures.
 
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -202,13 +202,14 @@ Labels on pin purposes, on NWell text or on TopMetal1 and TopMetal2 are not read
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/domain_spacing.py``. pytest writes them all as top cells of ``build/cases/domain_spacing.gds`` and runs the deck on that file once (``tests/test_domain_spacing.py``). There are 33 cases, of which 13 are legal and 20 must be flagged with the rule and detail given.
+The deck's cases are Python definitions in ``tests/cases/domain_spacing.py``. pytest writes them all as top cells of ``build/cases/domain_spacing.gds`` and runs the deck on that file once (``tests/test_domain_spacing.py``). There are 35 cases, of which 14 are legal and 21 must be flagged with the rule and detail given.
 
 =========================  ==============================================================================
 family                     cases
 =========================  ==============================================================================
 well spacing               a VDD and a VDDL well at the stated spacing and 5 nm closer, apart in x and in
-                           y, with each supply first, and corner to corner at 3.005 and 2.998 um
+                           y, with each supply first, and corner to corner at 3.005 and 2.998 um. The
+                           island of ls_bm_x1 moved 25 and 30 nm towards the band (3.0004 and 2.9955 um)
 one supply                 two VDD wells 1.0 um apart (legal), and ``bm_rows_mirrored``, two rows of
                            ls_bm_x1 mirrored across VSS whose VDDL tracks are not strapped (legal)
 traced supplies            ``islands_joined_metal45``, two VDDL islands 0.62 um apart, the upper one joined
@@ -228,7 +229,7 @@ one rule alone             wells of two supplies 5 nm too close beside legal gat
                            close in wells at the stated spacing, each of which must flag that rule alone
 =========================  ==============================================================================
 
-The measured distances of ``well_x_past_vdd_first``, ``well_y_past_vddl_first`` and ``gates_vertical_past`` are compared with the drawn ones. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:domain_spacing:CASE`` in ``signoff/pending``. None is listed at present.
+The measured distances of ``well_x_past_vdd_first``, ``well_y_past_vddl_first``, ``gates_vertical_past`` and ``bm_island_moved_past`` are compared with the drawn ones. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:domain_spacing:CASE`` in ``signoff/pending``. None is listed at present.
 
 The kit's cells
 ~~~~~~~~~~~~~~~

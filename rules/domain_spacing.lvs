@@ -101,6 +101,20 @@ facing = lambda do |pair|
   end
 end
 
+# Distance between the two edges of a pair, in um, without rounding a corner to the database unit
+point_to_edge = lambda do |point, edge|
+  dx, dy = edge.dx.to_f, edge.dy.to_f
+  share = dx == 0 && dy == 0 ? 0.0 : ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / (dx * dx + dy * dy)
+  share = [[share, 0.0].max, 1.0].min
+  Math.hypot(edge.p1.x + share * dx - point.x, edge.p1.y + share * dy - point.y)
+end
+apart = lambda do |pair|
+  first, second = pair.first, pair.second
+  distances = [first.p1, first.p2].map { |point| point_to_edge.call(point, second) } +
+              [second.p1, second.p2].map { |point| point_to_edge.call(point, first) }
+  um.call(distances.min)
+end
+
 counts = { "cells" => 0, "wells" => 0, "gates" => 0 }
 metal_layers = [[8, 19], [10, 29], [30, 49], [50, 66], [67, nil]]
 
@@ -179,7 +193,7 @@ judged.each do |judged_cell, mode|
     supplies[i + 1..-1].each do |second|
       pairs = labelled[first].separation_check(labelled[second], spacing, false, RBA::Metrics::Euclidian)
       pairs.each do |pair|
-        measured = um.call(pair.distance)
+        measured = apart.call(pair)
         report_item.call(judged_cell, "DS.well_space", facing.call(pair), pair,
                          "NWells on #{first} and #{second} are #{measured} um apart, stated #{well_spacing_um} um",
                          measured)
@@ -193,7 +207,7 @@ judged.each do |judged_cell, mode|
   diffusion_edges = (activ - gatpoly).data.edges
   gate_spacing = (gate_spacing_um / dbu_um).round
   gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
-    measured = um.call(pair.distance)
+    measured = apart.call(pair)
     report_item.call(judged_cell, "DS.gate_space", facing.call(pair), pair,
                      "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
   end

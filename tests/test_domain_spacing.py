@@ -1,5 +1,6 @@
 """Domain and spacing deck on its cases"""
 
+import math
 import subprocess
 
 import pytest
@@ -51,7 +52,8 @@ def test_every_case_is_judged(findings):
     print(f"{len(names)} cases, judged {judged}")
     assert len(names) == len(CASES)
     # Every case is a top cell, and each slice below a case is judged alone as well
-    slices = {"bm_rows_mirrored__row", "well_labelled_by_parent__well", "well_labelled_by_parent_past__well"}
+    slices = {"bm_rows_mirrored__row", "bm_island_moved_legal__row", "bm_island_moved_past__row",
+              "well_labelled_by_parent__well", "well_labelled_by_parent_past__well"}
     assert judged["cells"] == len(names) + len(slices)
     strays = sorted({f.cell for f in found} - names - slices)
     assert strays == []
@@ -90,6 +92,12 @@ def test_measured_distances_match_the_drawing(findings):
         print(f"{name}: drawn {drawn} um apart in {detail}, measured {finding.measured} in {finding.detail}")
         assert finding.detail == detail
         assert finding.measured == drawn
+
+    # The island of ls_bm_x1 moved 30 nm nearer: 2.97 um in x and 0.39 um in y from the band's corner
+    corner = round(math.hypot(2.97, 0.39), 4)
+    measured = {(f.detail, f.measured) for f in of_case(findings, "bm_island_moved_past")}
+    print(f"bm_island_moved_past: drawn {corner} um corner to corner, measured {measured}")
+    assert measured == {("corner", corner)}
 
 
 @pytest.mark.xdist_group("domain_spacing_cases")

@@ -122,6 +122,24 @@ def labelled_by_parent(gap):
     return draw
 
 
+def island_moved(shift):
+    """ls_bm_x1 with its island's NWell moved towards the band, its ring left in place.
+
+    The island lies below the band's lower edge, so the two meet corner to corner, and the drawn 3.00 um in x
+    with 0.39 um in y is 3.025 um apart.
+    """
+    def draw(canvas, stated, library, context):
+        row = bm.build(context, f"{canvas.cell.name}__row").canvas.cell
+        island = [polygon for polygon in row.polygons if polygon.layer == 31
+                  and polygon.bounding_box()[0][1] < context.template.nwell_lower]
+        if len(island) != 1:
+            raise ValueError(f"ls_bm_x1 has {len(island)} island NWells, not one")
+        island[0].translate(-shift, 0)
+        library.add(row)
+        canvas.cell.add(gdstk.Reference(row, (0, 0)))
+    return draw
+
+
 def gate_strip(gap, turned):
     def draw(canvas, *_):
         gates(canvas, 0, 0, [gap, EASY_GAP], turned)
@@ -198,6 +216,11 @@ def cases(stated):
                       about="the same islands with the Metal5 strap cut, so the upper one reaches no label"))
     found.append(Case("bm_rows_mirrored", expect(), mirrored_rows,
                       about="two ls_bm_x1 rows mirrored across VSS, their VDDL tracks not strapped"))
+    # 2.975 um in x is 3.0004 um corner to corner, and 2.97 um is 2.9955 um
+    for legal, shift in ((True, 0.025), (False, 0.030)):
+        found.append(Case(f"bm_island_moved_{'legal' if legal else 'past'}",
+                          expect() if legal else expect(("DS.well_space", "corner")), island_moved(shift),
+                          about=f"ls_bm_x1 with its island's NWell {shift} um nearer the band"))
     found.append(Case("metal5_label_own_supply", expect(), well_pair("x", 1.0, "VDDL", "VDDL", "Metal5"),
                       about="a well labelled VDDL only on Metal5, 1.0 um from a VDDL well labelled on Metal1"))
     past = snap(spacing - STEP)
