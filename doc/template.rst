@@ -68,7 +68,7 @@ The island keeps ``spacing`` to every other NWell. The band of its own slice end
 
 A tie of ptap1 along the VSS edge runs under the island and joins the two ptap1 rings, 0.54 um below the island's NWell. Without it the slice would have no Activ along its VSS edge between ``ptap_end`` and ``ptap_start``, and where a row shares that rail with a flipped row, a ring corner of one row could meet a ring corner of the other exactly on the site grid, which the kit's DRC flags (Act.a, Act.b, pSD.a).
 
-The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures the drawn island against these numbers until the domain and slice QA decks judge it.
+The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures the drawn island against these numbers. The domain and spacing deck judges its spacing to the band, and the slice QA deck will judge the rest.
 
 Stated limits
 -------------
