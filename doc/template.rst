@@ -68,12 +68,12 @@ The island keeps ``spacing`` to every other NWell. The band of its own slice end
 
 A tie of ptap1 along the VSS edge runs under the island and joins the two ptap1 rings, 0.54 um below the island's NWell. Without it the slice would have no Activ along its VSS edge between ``ptap_end`` and ``ptap_start``, and where a row shares that rail with a flipped row, a ring corner of one row could meet a ring corner of the other exactly on the site grid, which the kit's DRC flags (Act.a, Act.b, pSD.a).
 
-The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. The slice QA deck holds the drawn island to these boxes (``decks.rst``, Slice QA deck), and ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures its spacing until the domain deck judges it.
+The loader refuses an ``[island]`` table whose boxes contradict each other or the stated spacing, and the generator refuses to draw an island whose ring is enclosed by less than the kit's NW.e. The slice QA deck holds the drawn island to these boxes, and the domain and spacing deck judges its spacing to every NWell of another supply (``decks.rst``). ``test_island_keeps_its_stated_place`` in ``tests/test_generator.py`` measures the drawn island against these numbers as well.
 
 Stated limits
 -------------
 
-The ``[limits]`` table holds the library's own limits: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The guard-ring deck checks the first two (see ``decks.rst``), and the domain deck will check the others. The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
+The ``[limits]`` table holds the library's own limits: ring width, ring contact pitch, NWell spacing between supply domains and gate-to-gate spacing in a wide-spaced slice. The guard-ring deck checks the first two and the domain and spacing deck the others (see ``decks.rst``). The drawn contact pitch must lie inside the stated one, and the loader refuses a template where it does not.
 
 How the template is tested
 --------------------------

@@ -73,9 +73,19 @@ DECKS = {
         "Judged {cells} cells, {slices} slices and {placements} placements of slices.",
         "",
     ),
+    "domain_spacing": Deck(
+        ROOT / "rules" / "domain_spacing.lvs",
+        ("DS.well_space", "DS.well_supply", "DS.gate_space", "DS.gate_direction", "DS.gate_shape"),
+        lambda template, rules: {
+            "well_spacing": template.domain_nwell_spacing,
+            "gate_spacing": template.gate_spacing,
+        },
+        ("cells", "wells", "gates"),
+        "Judged {cells} cells, {wells} NWells and {gates} gate regions.",
+    ),
 }
 
-VALUE = re.compile(r"(polygon|edge|box|text|float): (.*)", re.S)
+VALUE = re.compile(r"(polygon|edge-pair|edge|box|text|float): (.*)", re.S)
 
 
 @dataclass(frozen=True)
@@ -226,9 +236,9 @@ def write_table(path, name, findings, summary, title):
         "cell".ljust(width) + "".join(f"  {rule:>10}" for rule in deck.rules),
     ]
     for cell in sorted(by_cell):
-        lines.append(cell.ljust(width) + "".join(f"  {by_cell[cell][rule]:>10}" for rule in deck.rules))
+        lines.append(cell.ljust(width) + "".join(f"  {by_cell[cell][rule]:>{max(10, len(rule))}}" for rule in deck.rules))
     totals = count(findings, deck)
-    lines.append("total".ljust(width) + "".join(f"  {totals[rule]:>10}" for rule in deck.rules))
+    lines.append("total".ljust(width) + "".join(f"  {totals[rule]:>{max(10, len(rule))}}" for rule in deck.rules))
     lines.append("")
     lines.append(f"{len(by_cell)} of {summary['cells']} cells have findings. By rule and kind:")
     for (rule, detail), number in sorted(details.items()):
