@@ -349,6 +349,12 @@ def strip(canvas, rules, kind, pad_side, base, limit, segments, pads, gate_space
             if b - lengths[b] / 2 - (a + lengths[a] / 2) < gate_space - 1e-9:
                 raise DrawError(f"{kind} gates at x = {a} and {b} are closer than {gate_space}")
 
+    # Gates of neighbouring segments across a shared column keep the spacing too
+    ordered = sorted(gates)
+    for a, b in zip(ordered, ordered[1:]):
+        if b[0] - b[1] / 2 - (a[0] + a[1] / 2) < gate_space - 1e-9:
+            raise DrawError(f"{kind} gates at x = {a[0]} and {b[0]} are closer than {gate_space}")
+
     # Contacted columns
     columns = {}
     least_metal = rules.M1_d / contact

@@ -28,6 +28,19 @@ def test_two_gates_at_the_stated_spacing_are_drawn_and_just_closer_refused(conte
         draw(context, [close], {"g": 0.6})
 
 
+@pytest.mark.parametrize("length, refused", [(1.44, False), (1.445, True)], ids=["stated", "past"])
+def test_gates_across_a_shared_column_keep_the_spacing(context, length, refused):
+    # Long fingers on either side of one contact column, as the reservoir MR of the rsc cells is drawn
+    segments = [Segment(0.0, 1.92, 1.5, [(0.96, length, "g")]), Segment(1.92, 3.84, 1.5, [(2.88, length, "g")])]
+    print(f"fingers {length} um long, {1.92 - length:.3f} um apart across the shared column")
+    if refused:
+        with pytest.raises(DrawError, match="closer than"):
+            draw(context, segments, {"g": 0.96}, limit=5.0)
+    else:
+        _, drawn = draw(context, segments, {"g": 0.96}, limit=5.0)
+        assert len(drawn.gates) == 2
+
+
 def test_gate_just_too_close_to_a_contact_is_refused(context):
     rules = context.rules
     edge = rules.Cnt_a / 2 + rules.Cnt_f + 0.065
