@@ -19,7 +19,7 @@ First review
      - rsc-ls as first sized, at ss, 1.08 V, VDDL 0.72 V and 20 fF: the output rises in 1.72 ns at 125 C against a 1000 ps limit, and never rises at -40 C, because n2 stops near VDD less D0's threshold, below the trip point of the n2 to n3 inverter. The CI corners alone would hide the cold failure.
      - high
      - NMOS-heavy n2 to n3 inverter and a sizing study that starts at ss, 1.08 V, -40 C. The study widened D0 to 20 um, narrowed MP1 to 1 um, doubled MN0 and lengthened the keeper MP0 to 0.3 um. The locked specification holds both shifters at -40 C.
-     - ``make study`` (``doc/reports/shifter_study.txt``): the first sizing does not switch at slow -40 C, and the chosen one (D0 20 um, MP1 1 um, MN0 2 um, MP0 0.3 um long) rises in 904 ps there. The rows rsc_delay, rsc_delay_cold and rsc_vin_min_cold were met on the schematics, and ``make corners`` runs slow -40 C. The first drawing missed rsc_delay_cold on its extracted netlist (3759 ps after the DC state with A high, against 904 ps on the schematic). The sizing after layout (doc/shifters.rst), with D0 at 12 um and the reservoir MR on n1, rises in 1029 ps there, and ``signoff run`` meets rsc_delay, rsc_delay_cold and rsc_vin_min_cold on the extracted netlists
+     - ``make study`` (``doc/reports/shifter_study.txt``): the first sizing does not switch at slow -40 C, and the chosen one (D0 20 um, MP1 1 um, MN0 2 um, MP0 0.3 um long) rises in 904 ps there. The rows rsc_delay, rsc_delay_cold and rsc_vin_min_cold were met on the schematics, and ``make corners`` runs slow -40 C. The first drawing missed rsc_delay_cold on its extracted netlist (3759 ps after the DC state with A high, against 904 ps on the schematic). The sizing after layout (doc/shifters.rst), with D0 at 12 um and the reservoir MR on n1, rises in 1038 ps there, and ``signoff run`` meets rsc_delay, rsc_delay_cold and rsc_vin_min_cold on the extracted netlists
    * - 2
      - A contact-pitch check that grows each contact by half the pitch passes every 0.505 um case; one that grows contacts only along the ring flags every legal ring.
      - high
@@ -84,12 +84,12 @@ These cases were found later by reading the plan and the specification. Each fin
      - ls_rsc_x4 has its own sizing but is simulated only at 27 C and 125 C. A trip point of 0.60 V at -40 C would leave Y low after A falls, and no row would notice.
      - high
      - ls_rsc_x4 joins the shifter bench and ``make corners`` and is held to the input-level and delay limits of ls_rsc_x1, at -40 C too.
-     - ls_rsc_x4 runs in the shifter bench, ``make corners`` and ``make study``. The project's rows rsc4_vin_min, rsc4_delay, rsc4_vin_min_cold and rsc4_delay_cold in ``signoff/gatespacing.toml`` hold it to the bounds of ls_rsc_x1 and are met on the schematics. After the sizing after layout, ``signoff run`` meets all four on its extracted netlist (rsc4_delay_cold 1106 ps, against 2301 ps for the first drawing). The study's variant x4_small_inverter shows the x1 inverter 150 ps slower at 125 C
+     - ls_rsc_x4 runs in the shifter bench, ``make corners`` and ``make study``. The project's rows rsc4_vin_min, rsc4_delay, rsc4_vin_min_cold and rsc4_delay_cold in ``signoff/gatespacing.toml`` hold it to the bounds of ls_rsc_x1 and are met on the schematics. After the sizing after layout, ``signoff run`` meets all four on its extracted netlist (rsc4_delay_cold 1117 ps, against 2301 ps for the first drawing). The study's variant x4_small_inverter shows the x1 inverter 150 ps slower at 125 C
    * - 12
      - The 100 MHz input keeps n1 charged. After a long high input n1 sags, charge sharing with n2 falls short of the trip point, and Y sticks low while the cold vin_min row passes.
      - high
      - vin_min_v and delay_ps also take the falling edge after A has stayed high until n1 settles, and report the worse result.
-     - Every bench run starts from the DC state with A high, and the delay is the worst of that edge and the cycle's. ``test_worse_of_dc_edge_and_cycle_in_both_orders`` in ``tests/test_shifter_bench.py``. At slow -40 C, ``make corners`` gives ls_rsc_x1 474 ps from the DC state against 230 ps in the cycle on its schematic, and 1029 against 336 ps on its extracted netlist
+     - Every bench run starts from the DC state with A high, and the delay is the worst of that edge and the cycle's. ``test_worse_of_dc_edge_and_cycle_in_both_orders`` in ``tests/test_shifter_bench.py``. At slow -40 C, ``make corners`` gives ls_rsc_x1 477 ps from the DC state against 230 ps in the cycle on its schematic, and 1038 against 337 ps on its extracted netlist
    * - 13
      - Rings of abutted slices merge into one wall whose centre line lies on the slice edge. A legal wall is flagged, and a thinned or missing side is hidden by the neighbour.
      - high
@@ -203,4 +203,9 @@ Found while building
      - medium
      - gr_fill carries a strip of tap along each rail, flush with the neighbours' ring sides, and a tie of ptap1 along the VSS edge of ls_bm_x1 joins its two ptap1 rings under the island.
      - signoff ``abutment`` on every row cell in every flip
+   * - 27
+     - The reservoir MR that the sizing after layout added to the rsc cells had two fingers 1.5 um long on either side of one n1 contact column, 0.42 um apart, under the stated gate spacing of 0.48 um. The strip primitive checked gate spacing only within a segment, so the generator drew it, and the domain and spacing deck flagged it in ls_rsc_x1, ls_rsc_x4, ls_bank8 and the block.
+     - high
+     - MR is 1.44 um long, which sets its fingers exactly 0.48 um apart (4% less capacitance, 9 ps more cold delay), and the strip primitive now refuses gates of neighbouring segments closer than the stated spacing.
+     - ``test_gates_across_a_shared_column_keep_the_spacing`` in ``tests/test_strip.py`` (1.44 um drawn, 1.445 um refused), and ``test_drawn_cell_passes`` in ``tests/test_domain_spacing.py`` on every drawn cell
 

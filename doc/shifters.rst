@@ -143,7 +143,7 @@ Layout
 
 Both cells are drawn from the widths above on the slice template, with every NMOS in the ptap ring and every PMOS in the ntap ring. D0 is a comb at the left end: 7 fingers of 1.715 um in both cells, 0.61 um apart, which is the stated gate spacing of 0.48 um plus the gate length. Its drains and its gate contacts share a VDD bar above the fingers, and its sources an n1 bar below. The other devices stand in strips of shared diffusion, with each contact column and each gate pad on a Metal2 track (0.24 um + k x 0.48 um), so gates in a strip are 0.96 um apart. The string MN5 to MN8 is one narrow strip whose inner nodes have no contact. Its gates are 0.61 um apart, it shares its VSS contact with MN3, and its gates share MN3's poly bar and pad. Devices narrower than a contact (MN4, MP0 and the string) narrow between contact squares, as the kit's own devices do.
 
-The reservoir MR stands above D0 in the PMOS row, which is otherwise empty there. It is two fingers 1.5 um wide and 1.5 um long on shared n1 diffusion, with their gates joined to one pad whose Metal2 branch runs down to the VSS side of the ptap ring. Its fingers end two columns before MP4, so D0 must leave at least ten columns for it, which D0 does from 12 um (11.5 um is refused).
+The reservoir MR stands above D0 in the PMOS row, which is otherwise empty there. It is two fingers 1.5 um wide and 1.44 um long on shared n1 diffusion, 0.48 um apart across their shared column, which is the stated gate spacing, with their gates joined to one pad whose Metal2 branch runs down to the VSS side of the ptap ring. Its fingers end two columns before MP4, so D0 must leave at least ten columns for it, which D0 does from 12 um (11.5 um is refused).
 
 The pads of both rows face each other. Metal2 branches climb from each contact column and pad, cross the two rings and meet Metal1 trunks between the rows. The router (``gatespacing/router.py``) assigns the trunks to the Metal1 tracks (0.42 um apart) that the devices leave free: inside each ring next to the devices, and the one track between the two rings. The ring sides between the rows are themselves the VSS and VDD tracks, so D0's drains reach VDD through Metal2 taps on the ntap ring. The taps stand at least four columns apart, in columns that carry no pin of the PMOS row, because such a pin's branch comes down the same column. Each trunk takes the track nearest its pins that keeps it clear of the devices and of the other trunks, and a net's trunk lies above any net whose pin stands below one of its own pins. When no assignment is found, the router splits each net at its inner pins into separate trunks (doglegs) and tries again. A net that still does not fit stops the build with exit code 2 and its name.
 
@@ -217,12 +217,12 @@ drawn_reservoir_2          40     1032     638      0.61     51     955      558
 drawn_d0_16_reservoir_3    37     1056     639      0.61     43     1147     560
 drawn_d0_12_reservoir_2    34     1314     638      0.61     40     1475     627
 chosen_no_reservoir        34     -        1144     -        40     -        1212
-chosen                     34     1029     638      0.61     40     1106     559
+chosen                     34     1038     638      0.61     40     1117     559
 =========================  =====  =======  =======  =======  =====  =======  =======
 
-The variants are those of the first drawing with D0 at 30 um (42 um in ls_rsc_x4), with a lower trip point of the n2 to n3 inverter (MN2 1.5 um and MP2 0.15 um, in ls_rsc_x4 2 um and 0.3 um), and with a reservoir of 2 um by 1 um, then D0 and the reservoir together in both cells: 16 um with 3 um by 1 um, 12 um with 2 um by 1 um, and 12 um with 3 um by 1.5 um (chosen), which is also run without its reservoir. Less capacitance on n2 by placement was not tried as a drawn variant.
+The variants are those of the first drawing with D0 at 30 um (42 um in ls_rsc_x4), with a lower trip point of the n2 to n3 inverter (MN2 1.5 um and MP2 0.15 um, in ls_rsc_x4 2 um and 0.3 um), and with a reservoir of 2 um by 1 um, then D0 and the reservoir together in both cells: 16 um with 3 um by 1 um, 12 um with 2 um by 1 um, and 12 um with 3 um by 1.44 um (chosen), which is also run without its reservoir. Less capacitance on n2 by placement was not tried as a drawn variant.
 
-A wider D0 or a lower trip point is not enough. D0 at 30 um brings the cold rise of ls_rsc_x1 to 1611 ps at 46 sites, and the lower trip point leaves it at 3653 ps with a slower falling output. Charge stored on n1 is what n2 needs. A reservoir of 2 um by 1 um takes ls_rsc_x1 from 3759 to 1032 ps at the first drawing's D0. D0 then has only to refill n1 between edges, so it can shrink. The chosen sizing keeps D0 at 12 um in both cells, the least that leaves room for the reservoir's two fingers, with a reservoir of 3 um by 1.5 um. Without its reservoir it does not switch at -40 C, and it takes 1144 ps at slow 125 C, over the 1000 ps of ``rsc_delay``. ls_rsc_x4 takes the same D0 and reservoir, because its n2 carries nearly the same load.
+A wider D0 or a lower trip point is not enough. D0 at 30 um brings the cold rise of ls_rsc_x1 to 1611 ps at 46 sites, and the lower trip point leaves it at 3653 ps with a slower falling output. Charge stored on n1 is what n2 needs. A reservoir of 2 um by 1 um takes ls_rsc_x1 from 3759 to 1032 ps at the first drawing's D0. D0 then has only to refill n1 between edges, so it can shrink. The chosen sizing keeps D0 at 12 um in both cells, the least that leaves room for the reservoir's two fingers, with a reservoir of 3 um by 1.44 um. The reservoir was first chosen 1.5 um long, which set its two fingers 0.42 um apart, under the stated gate spacing. The domain and spacing deck flagged it, and 1.44 um keeps the fingers 0.48 um apart for 4% less capacitance and 9 ps more cold delay. Without its reservoir it does not switch at -40 C, and it takes 1144 ps at slow 125 C, over the 1000 ps of ``rsc_delay``. ls_rsc_x4 takes the same D0 and reservoir, because its n2 carries nearly the same load.
 
 The reservoir MR is the departure from the paper's topology. It is a PMOS in the ntap ring with its source, drain and channel on n1 and its gate on VSS, so its channel is inverted at the level where n1 stands. A PMOS with its gate on n1 and its diffusion on VDD would hold far less charge there, because its gate is only about a threshold below its body. MR is drawn by the generator and written into both hand schematics, and LVS matches it as any other device.
 
@@ -232,17 +232,17 @@ The chosen sizing on the extracted netlists, from the variant ``chosen`` of ``ma
 cell        condition   vin_min   delay     energy    static
                         (V)       (ps)      (fJ)      (nA)
 ==========  ==========  ========  ========  ========  ========
-ls_rsc_x1   slow -40 C  0.61      1029      69.5      0.270
-ls_rsc_x1   typ 27 C    0.53      399       86.9      1.87
+ls_rsc_x1   slow -40 C  0.61      1038      69.5      0.271
+ls_rsc_x1   typ 27 C    0.53      399       86.9      1.88
 ls_rsc_x1   slow 125 C  0.49      638       69.1      5.66
 ls_rsc_x1   slow 150 C  0.47      627       69.6      13.8
-ls_rsc_x4   slow -40 C  0.60      1106      159       0.275
-ls_rsc_x4   typ 27 C    0.53      358       197       2.10
+ls_rsc_x4   slow -40 C  0.60      1117      159       0.276
+ls_rsc_x4   typ 27 C    0.53      358       197       2.11
 ls_rsc_x4   slow 125 C  0.49      559       159       7.10
 ls_rsc_x4   slow 150 C  0.47      549       160       18.4
 ==========  ==========  ========  ========  ========  ========
 
-Every row of the two rsc cells is met at these four conditions, ``rsc_delay_cold`` and ``rsc4_delay_cold`` among them, and ls_rsc_x1 is 34 sites wide. On its schematics the same sizing rises in 474 ps (ls_rsc_x1) and 632 ps (ls_rsc_x4) at slow -40 C (variant ``chosen_schematic``).
+Every row of the two rsc cells is met at these four conditions, ``rsc_delay_cold`` and ``rsc4_delay_cold`` among them, and ls_rsc_x1 is 34 sites wide. On its schematics the same sizing rises in 477 ps (ls_rsc_x1) and 637 ps (ls_rsc_x4) at slow -40 C (variant ``chosen_schematic``).
 
 Figures at each condition
 -------------------------
@@ -253,16 +253,16 @@ From ``make corners`` (``doc/reports/shifter_corners.txt``), on the schematics, 
 cell        condition   vin_min     delay     energy    static
                         (V)         (ps)      (fJ)      (nA)
 ==========  ==========  ==========  ========  ========  ========
-ls_rsc_x1   typ 27 C    0.53        264       63.9      3.44
+ls_rsc_x1   typ 27 C    0.53        264       64.0      3.44
 ls_rsc_x1   slow 125 C  0.49        404       49.1      9.05
-ls_rsc_x1   slow -40 C  0.60        474       48.1      0.200
+ls_rsc_x1   slow -40 C  0.60        477       48.1      0.197
 ls_rsc_x1   slow 150 C  0.47        399       49.8      21.0
-ls_rsc_x1   fast -40 C  0.53        214       66.4      1.87
+ls_rsc_x1   fast -40 C  0.53        214       66.4      1.88
 ls_rsc_x4   typ 27 C    0.53        305       181       3.68
 ls_rsc_x4   slow 125 C  0.49        463       144       10.5
-ls_rsc_x4   slow -40 C  0.60        632       143       0.206
+ls_rsc_x4   slow -40 C  0.60        637       143       0.203
 ls_rsc_x4   slow 150 C  0.47        456       145       25.6
-ls_rsc_x4   fast -40 C  0.53        249       184       2.10
+ls_rsc_x4   fast -40 C  0.53        249       184       2.11
 ls_bm_x1    typ 27 C    0.48        329       47.1      0.222
 ls_bm_x1    slow 125 C  0.47        540       38.6      1.04
 ls_bm_x1    slow -40 C  0.58        731       37.6      0.0148
@@ -281,21 +281,21 @@ From ``make corners`` (``doc/reports/shifter_corners_extracted.txt``), with ever
 cell        condition   vin_min     delay     energy    static
                         (V)         (ps)      (fJ)      (nA)
 ==========  ==========  ==========  ========  ========  ========
-ls_rsc_x1   typ 27 C    0.53        401       86.7      1.87
+ls_rsc_x1   typ 27 C    0.53        401       86.7      1.88
 ls_rsc_x1   slow 125 C  0.49        638       69.1      5.66
-ls_rsc_x1   slow -40 C  0.61        1029      69.5      0.270
+ls_rsc_x1   slow -40 C  0.61        1038      69.5      0.271
 ls_rsc_x1   slow 150 C  0.47        627       69.6      13.8
-ls_rsc_x1   fast -40 C  0.53        316       88.9      0.979
-ls_rsc_x4   typ 27 C    0.53        360       197       2.10
-ls_rsc_x4   slow 125 C  0.49        559       159       7.10
-ls_rsc_x4   slow -40 C  0.60        1106      159       0.275
+ls_rsc_x1   fast -40 C  0.53        316       88.9      0.971
+ls_rsc_x4   typ 27 C    0.53        360       197       2.11
+ls_rsc_x4   slow 125 C  0.49        559       160       7.10
+ls_rsc_x4   slow -40 C  0.60        1117      159       0.276
 ls_rsc_x4   slow 150 C  0.47        549       160       18.4
 ls_rsc_x4   fast -40 C  0.53        290       199       1.19
 ls_bm_x1    typ 27 C    0.52        612       68.8      0.220
 ls_bm_x1    slow 125 C  0.53        1095      55.9      1.04
-ls_bm_x1    slow -40 C  0.63        1687      54.4      0.033
+ls_bm_x1    slow -40 C  0.63        1687      54.4      0.0330
 ls_bm_x1    slow 150 C  0.51        1050      56.3      3.10
-ls_bm_x1    fast -40 C  0.50        464       68.9      0.183
+ls_bm_x1    fast -40 C  0.50        464       68.7      0.183
 ==========  ==========  ==========  ========  ========  ========
 
 Every binding row and the project's rsc4 rows are met. The layout slows ls_bm_x1 more than the rsc cells (612 against 329 ps on its schematic at typ 27 C), and raises its lowest input level by up to 0.06 V. Which of its nets costs the most was not studied. Its bm_delay_cold row (at most 4000 ps) keeps more than half of its margin.
@@ -303,7 +303,7 @@ Every binding row and the project's rsc4 rows are met. The layout slows ls_bm_x1
 After a long high input
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 474 ps from the DC state and in 230 ps in the 100 MHz cycle on its schematic, and in 1029 and 336 ps on its extracted netlist. ls_rsc_x4 rises in 632 and 276 ps, and in 1106 and 344 ps (``make corners``, edges tables of ``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``). A bench that took only the cycle would report a third to a half of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps on both netlists.
+The rising output after the DC state with A high is the slow edge of rsc-ls when cold. At slow -40 C ls_rsc_x1 rises in 477 ps from the DC state and in 230 ps in the 100 MHz cycle on its schematic, and in 1038 and 337 ps on its extracted netlist. ls_rsc_x4 rises in 637 and 277 ps, and in 1117 and 345 ps (``make corners``, edges tables of ``doc/reports/shifter_corners.txt`` and ``doc/reports/shifter_corners_extracted.txt``). A bench that took only the cycle would report a third to a half of the true delay. bm-ls has no such node, and its two rising edges agree within 1 ps on both netlists.
 
 bm-ls with VDDL following the input
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -322,11 +322,11 @@ claim                          paper       typ 27 C,     paper's       paper's
 =============================  ==========  ============  ============  =============
 delay, rsc over bm             0.31        0.65          no figure     no figure
 energy, rsc over bm            0.37        1.26          no figure     no figure
-static current, bm over rsc    110         0.118         0.066         0.066
+static current, bm over rsc    110         0.117         0.066         0.066
 lowest input of rsc-ls         0.45 V      0.53 V        0.61 V        no figure
 =============================  ==========  ============  ============  =============
 
-The figures are those of ``make corners`` on the extracted netlists (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners_extracted.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 35% faster than bm-ls at 20 fF, not 69%. It draws 26% more energy, against the 63% less that the paper reports, and its static current is 8.5 times larger than that of bm-ls (1.87 against 0.220 nA at 27 C), not 110 times smaller. At 80 fF and a 0.7 V input ls_bm_x1 does not switch within the 1 ns half period (its lowest input there is 0.85 V), so the delay and energy ratios have no figure, while ls_rsc_x1 switches from 0.61 V. At 800 fF no cell of drive 1 or 4 reaches the rails within the half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
+The figures are those of ``make corners`` on the extracted netlists (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners_extracted.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 35% faster than bm-ls at 20 fF, not 69%. It draws 26% more energy, against the 63% less that the paper reports, and its static current is 8.5 times larger than that of bm-ls (1.88 against 0.220 nA at 27 C), not 110 times smaller. At 80 fF and a 0.7 V input ls_bm_x1 does not switch within the 1 ns half period (its lowest input there is 0.85 V), so the delay and energy ratios have no figure, while ls_rsc_x1 switches from 0.61 V. At 800 fF no cell of drive 1 or 4 reaches the rails within the half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
 
 On the schematics (``doc/reports/shifter_corners.txt``) the same ratios at typ 27 C and 20 fF are 0.80 for delay, 1.36 for energy and 0.065 for static current, and at 80 fF 0.72 and 1.09. The layout widens the delay advantage of rsc-ls, because it slows ls_bm_x1 more than the rsc cells with their reservoir.
 
@@ -339,8 +339,8 @@ The table sets the three shifters beside the kit's sg13g2_LevelUpInv (next secti
 cell                 area (um2)   condition   vin_min     delay     energy    static
                                               (V)         (ps)      (fJ)      (nA)
 ===================  ===========  ==========  ==========  ========  ========  ========
-ls_rsc_x1            137.09       typ 27 C    0.53        401       86.7      1.87
-ls_rsc_x4            160.59       typ 27 C    0.53        360       197       2.10
+ls_rsc_x1            137.09       typ 27 C    0.53        401       86.7      1.88
+ls_rsc_x4            160.59       typ 27 C    0.53        360       197       2.11
 ls_bm_x1             143.21       typ 27 C    0.52        612       68.8      0.220
 sg13g2_LevelUpInv    95.19        typ 27 C    0.79        3206      98.0      0.116
 ls_rsc_x1                         slow 125 C  0.49        638       69.1      5.66

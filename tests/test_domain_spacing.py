@@ -20,9 +20,7 @@ GDS = ROOT / "build" / "cases" / "domain_spacing.gds"
 # Cases that the deck gets wrong, each with its row in signoff/pending
 MISSES = {}
 # Drawn cells that the deck flags, each with its row in signoff/pending
-RESERVOIR = ("the two fingers of the reservoir capacitor XMR stand 0.42 um apart across their shared n1 column, "
-             "under the stated gate spacing")
-FLAGGED_CELLS = {name: f"gatespacing:gate_spacing:{name}: {RESERVOIR}" for name in ("ls_rsc_x1", "ls_rsc_x4", "ls_bank8")}
+FLAGGED_CELLS = {}
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@
 .subckt ls_rsc_x1 A Y VDD VSS
 * diode limiter, reservoir on n1 and input inverter
 XD0 VDD VDD n1 VSS sg13_lv_nmos w=12u l=0.13u ng=1 m=1
-XMR n1 VSS n1 VDD sg13_lv_pmos w=3u l=1.5u ng=1 m=1
+XMR n1 VSS n1 VDD sg13_lv_pmos w=3u l=1.44u ng=1 m=1
 XMP1 n2 A n1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN1 n2 A n5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * fast path and series string to ground

@@ -11,7 +11,7 @@ module ls_rsc_x1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.3423, 0.4377);
+        (A => Y) = (0.3441, 0.4377);
     endspecify
 endmodule
 `endcelldefine

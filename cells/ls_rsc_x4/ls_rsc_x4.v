@@ -11,7 +11,7 @@ module ls_rsc_x4 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.3551, 0.3984);
+        (A => Y) = (0.3572, 0.3984);
     endspecify
 endmodule
 `endcelldefine

@@ -40,7 +40,7 @@ class Device:
 # Device values in um by instance of the hand schematic, which LVS holds to these
 STRING = ("XMN5", "XMN6", "XMN7", "XMN8")
 X1 = {
-    "XD0": Device(12.0), "XMR": Device(3.0, 1.5), "XMP1": Device(1.0), "XMN1": Device(2.0), "XMN0": Device(2.0),
+    "XD0": Device(12.0), "XMR": Device(3.0, 1.44), "XMP1": Device(1.0), "XMN1": Device(2.0), "XMN0": Device(2.0),
     **{name: Device(0.15) for name in STRING}, "XMP0": Device(0.15, 0.30), "XMP2": Device(0.30),
     "XMN2": Device(1.0), "XMP4": Device(0.30), "XMN4": Device(0.15), "XMP3": Device(1.12), "XMN3": Device(0.74),
 }
