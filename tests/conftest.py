@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from gatespacing import qa
 from gatespacing import template as template_module
 from gatespacing.cells import GENERATORS
 from gatespacing.cells.slice import Context
@@ -33,3 +34,20 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="session")
 def cell_names():
     return sorted(GENERATORS)
+
+
+@pytest.fixture
+def fake_deck(monkeypatch, tmp_path):
+    """Replace the KLayout run with one that writes a given report."""
+    def plant(text):
+        def run(command, **_):
+            report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
+            if text is not None:
+                with open(report, "w") as handle:
+                    handle.write(text)
+            return subprocess.CompletedProcess(command, 0, "", "")
+        monkeypatch.setattr(qa.subprocess, "run", run)
+        gds = tmp_path / "cell.gds"
+        gds.write_bytes(b"stand-in; the deck is not run")
+        return gds
+    return plant

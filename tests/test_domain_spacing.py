@@ -167,23 +167,6 @@ def report_text(items, categories=DECK.rules, summary=SUMMARY):
             f"<categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>\n")
 
 
-@pytest.fixture
-def fake_deck(monkeypatch, tmp_path):
-    """Replace the KLayout run with one that writes a given report."""
-    def plant(text):
-        def run(command, **_):
-            report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
-            if text is not None:
-                with open(report, "w") as handle:
-                    handle.write(text)
-            return subprocess.CompletedProcess(command, 0, "", "")
-        monkeypatch.setattr(qa.subprocess, "run", run)
-        gds = tmp_path / "cell.gds"
-        gds.write_bytes(b"stand-in; the deck is not run")
-        return gds
-    return plant
-
-
 @pytest.mark.parametrize("items, expected", [
     ([WELL, WELL, GATE], {"DS.well_space": 2, "DS.gate_space": 1}),
     ([GATE, WELL, GATE], {"DS.well_space": 1, "DS.gate_space": 2}),

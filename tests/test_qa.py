@@ -29,23 +29,6 @@ WIDTH = ("GR.width", "ptap1 left", ["polygon: (0,0;0,1;0.1,1;0.1,0)", "text: 'pt
 PITCH = ("GR.pitch", "ntap1 top", ["edge: (0,1;0.1,1)", "text: 'contacts are 0.6 um apart'", "float: 0.6"])
 
 
-@pytest.fixture
-def fake_deck(monkeypatch, tmp_path):
-    """Replace the KLayout run with one that writes a given report."""
-    def plant(text):
-        def run(command, **_):
-            report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
-            if text is not None:
-                with open(report, "w") as handle:
-                    handle.write(text)
-            return subprocess.CompletedProcess(command, 0, "", "")
-        monkeypatch.setattr(qa.subprocess, "run", run)
-        gds = tmp_path / "cell.gds"
-        gds.write_bytes(b"stand-in; the deck is not run")
-        return gds
-    return plant
-
-
 def main(gds, tmp_path, *extra):
     return qa.main(["guard_ring", str(gds), "--reports", str(tmp_path / "reports"), *extra])
 
