@@ -302,7 +302,8 @@ def leakage_deck(view, corner, grid, netlist):
         trials.append((levels, file))
         watched = [f"v({node(p)})" for p in view.outputs] + [f"i(v{node(p)})" for p in view.powered]
         lines += [f"tran {grid.hold / 2000:.4g} {grid.hold:.6g} 0 {grid.hold / 200:.4g}",
-                  f"wrdata {file} {' '.join(watched) or 'v(' + node(view.supplies[0]) + ')'}", "destroy all"]
+                  f"wrdata {file} {' '.join(watched) or 'v(' + node(view.supplies[0]) + ')'}",
+                  f"wrnodev s{k}.nodes", "destroy all"]
     deck = header(corner, f"{view.name} leakage at {corner.name}")
     deck += "\n".join(circuit(view, corner, netlist, {p: 0 for p in view.inputs})
                       + [f".option {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", *lines,
@@ -504,21 +505,6 @@ def measure(data, swing_in, vdd, supplies, rising_in, output_rises, load, share=
     }
 
 
-def standing_power(data, supplies, outputs, expected, vdd, name):
-    """Mean supply power over the last tenth of a leakage hold, once the outputs stand at their levels."""
-    times = data[0]
-    for k, (pin, level) in enumerate(zip(outputs, expected)):
-        volts = data[1 + k][-1]
-        if abs(volts - level * vdd) > 0.1 * vdd:
-            raise CharacteriseError(f"{name}: {pin} stands at {volts:.3g} V, not within 10% of {level * vdd:g} V")
-    tail = times >= times[-1] - 0.1 * (times[-1] - times[0])
-    total = 0.0
-    for k, volts in enumerate(supplies):
-        drawn = -data[1 + len(outputs) + k][tail]
-        total += volts * integral(times[tail], drawn) / (times[tail][-1] - times[tail][0])
-    return total
-
-
 @dataclass
 class ArcResult:
     related: str
@@ -571,18 +557,69 @@ def characterise_arc(view, corner, grid, netlist, related, output, folder):
     return result, seconds
 
 
+def held_state(path):
+    """The node voltages at the end of a hold, as .nodeset lines for an operating point."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise CharacteriseError(f"ngspice wrote no {Path(path).name} in {Path(path).parent}") from None
+    found = re.findall(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise CharacteriseError(f"{path} holds no node voltage")
+    return [f".nodeset v({name})={value}" for name, value in found]
+
+
+def operating_point(view, corner, netlist, levels, nodeset, folder):
+    """Supply power and output levels at the DC operating point of one input state, started from nodeset."""
+    probes = [f"v({node(p)})" for p in view.outputs] + [f"i(v{node(p)})" for p in view.powered]
+    deck = header(corner, f"{view.name} operating point at {corner.name}")
+    deck += "\n".join(circuit(view, corner, netlist, levels) + nodeset
+                      + [f".option {OPTIONS}", ".control", "set num_threads=1", "op",
+                         *(f"print {probe}" for probe in probes), "quit", ".endc", ".end"]) + "\n"
+    seconds = run_deck(deck, folder)
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    values = {}
+    for probe in probes:
+        found = re.findall(rf"^{re.escape(probe)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if len(found) != 1:
+            raise CharacteriseError(f"the operating point in {folder} printed {probe} {len(found)} times")
+        try:
+            values[probe] = float(found[0])
+        except ValueError:
+            raise CharacteriseError(f"the operating point in {folder} printed {probe} as {found[0]!r}") from None
+    return values, seconds
+
+
 def characterise_leakage(view, corner, grid, netlist, folder):
+    """Leakage of every input state, at the operating point reached from a hold after a real edge into it.
+
+    A bare operating point can land on a false state of a latch or keeper loop, and a hold alone leaves a
+    floating stack node far from its DC level, so the hold's end state seeds the operating point.
+    """
     deck, trials = leakage_deck(view, corner, grid, netlist)
     seconds = run_deck(deck, folder)
-    supplies = [view.supply_volts(corner, p) for p in view.powered]
     powers = []
-    for levels, file in trials:
+    for k, (levels, file) in enumerate(trials):
         data = read_waves(Path(folder) / file, len(view.outputs) + len(view.powered) or 1)
         expected = [evaluate(view.functions[pin], levels) for pin in view.outputs]
         name = f"{view.name} at {corner.name} with {' '.join(f'{p}={v}' for p, v in levels.items()) or 'no input'}"
-        power = standing_power(data, supplies, view.outputs, expected, corner.vdd, name) if view.powered else 0.0
-        powers.append((levels, power))
+        check_levels(name, view.outputs, [data[1 + m][-1] for m in range(len(view.outputs))], expected, corner.vdd)
+        if not view.powered:
+            powers.append((levels, 0.0))
+            continue
+        values, more = operating_point(view, corner, netlist, levels, held_state(Path(folder) / f"s{k}.nodes"),
+                                       Path(folder) / f"op{k}")
+        seconds += more
+        check_levels(name + " at its operating point", view.outputs,
+                     [values[f"v({node(p)})"] for p in view.outputs], expected, corner.vdd)
+        powers.append((levels, sum(view.supply_volts(corner, p) * -values[f"i(v{node(p)})"] for p in view.powered)))
     return powers, seconds
+
+
+def check_levels(name, outputs, volts, expected, vdd):
+    for pin, value, level in zip(outputs, volts, expected):
+        if abs(value - level * vdd) > 0.1 * vdd:
+            raise CharacteriseError(f"{name}: {pin} stands at {value:.3g} V, not within 10% of {level * vdd:g} V")
 
 
 # Liberty
