@@ -44,15 +44,16 @@ rise_power             energy from the supplies over the edge, less the standing
 fall_power             energy from the supplies over the edge, less the standing current
 capacitance            charge delivered by the input source over a whole input edge,
                        over the input swing, at the first slew and load
-leakage_power          supply power at the end of a hold of 2 us after a real edge
-                       into the state, one entry for every input state
+leakage_power          supply power at the DC operating point of each input state,
+                       started from the node voltages at the end of a hold of 2 us
+                       after a real edge into the state
 =====================  ================================================================
 
 The input is a straight ramp, which is also signoff's default driver. Its 20% to 80% time is the table's slew, so the ramp lasts the slew divided by 0.6. An input of a level shifter swings from 0 to the corner's VDDL, every other input from 0 to VDD.
 
 Each edge starts from the DC operating point of the state before it, and the run is rejected unless the output starts within 10% of its rail and ends within 2% of the other. The DC start matters for the rsc shifters. After a long high input, D0 has let n1 settle lower, so the rising output is slower than after a short high pulse (on the shifter bench at slow 125 C and 20 fF, ls_rsc_x1 rises in 512 ps from the DC state and in 352 ps within the 100 MHz cycle, as ``make corners`` reports in ``doc/reports/shifter_corners_extracted.txt``). The tables give the slower figure, which is the safe one for timing.
 
-A cell with several inputs is simulated at every level of its other inputs for which the output follows the input, and each table entry takes the slowest of these side states. The internal energy is split between the edges so that their sum is the energy that a whole cycle draws beyond the load's C V\ :sup:`2`. Coupling from the output to VDD can make the fall entry slightly negative, which is left as measured. Leakage counts the supplies only; the input source's gate current is not included. The leakage states are read after a transient rather than from a bare operating point, because the n2, n3 and MP0 loop of rsc-ls can land on a false state at an operating point.
+A cell with several inputs is simulated at every level of its other inputs for which the output follows the input, and each table entry takes the slowest of these side states. The internal energy is split between the edges so that their sum is the energy that a whole cycle draws beyond the load's C V\ :sup:`2`. Coupling from the output to VDD can make the fall entry slightly negative, which is left as measured. Leakage counts the supplies only; the input source's gate current is not included. The leakage of a state is the operating point that starts from the end of a transient into that state, as signoff's own check does. A bare operating point can land on a false state of the n2, n3 and MP0 loop of rsc-ls, and the end of the hold alone is not yet DC where a node floats between two off devices: the node between the series NMOS of gr_nand2_x1 with both inputs low takes far longer than 2 us to settle at 125 C, and the hold alone gave a third of its leakage.
 
 The characteriser reads every file it writes back and holds each cell's pins and pg_pins to the ports of its ``.subckt`` line, so a Liberty pin that the schematic lacks stops the run.
 
