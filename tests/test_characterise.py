@@ -210,6 +210,22 @@ def test_missing_or_garbled_waves_fail(tmp_path, text, message):
         characterise.read_waves(path, 3)
 
 
+def test_held_state_becomes_nodesets(tmp_path):
+    path = tmp_path / "s0.nodes"
+    path.write_text("* Intermediate Transient Solution\n.ic v(xdut.n1) = 0.91\n.ic v(y) = 1.2\n")
+    assert characterise.held_state(path) == [".nodeset v(xdut.n1)=0.91", ".nodeset v(y)=1.2"]
+
+
+@pytest.mark.parametrize("text, message", [(None, "wrote no"), ("* Intermediate Transient Solution\n", "no node voltage")],
+                         ids=["missing", "empty"])
+def test_missing_or_empty_held_state_fails(tmp_path, text, message):
+    path = tmp_path / "s0.nodes"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.held_state(path)
+
+
 def test_ngspice_error_fails(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\nquit\n.endc\n.end\n"
     with pytest.raises(CharacteriseError, match="ngspice failed"):
