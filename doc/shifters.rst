@@ -323,10 +323,10 @@ claim                          paper       typ 27 C,     paper's       paper's
 delay, rsc over bm             0.31        0.65          no figure     no figure
 energy, rsc over bm            0.37        1.26          no figure     no figure
 static current, bm over rsc    110         0.117         0.066         0.066
-lowest input of rsc-ls         0.45 V      0.53 V        0.61 V        no figure
+lowest input of rsc-ls         0.45 V      0.53 V        0.62 V        no figure
 =============================  ==========  ============  ============  =============
 
-The figures are those of ``make corners`` on the extracted netlists (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners_extracted.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 35% faster than bm-ls at 20 fF, not 69%. It draws 26% more energy, against the 63% less that the paper reports, and its static current is 8.5 times larger than that of bm-ls (1.88 against 0.220 nA at 27 C), not 110 times smaller. At 80 fF and a 0.7 V input ls_bm_x1 does not switch within the 1 ns half period (its lowest input there is 0.85 V), so the delay and energy ratios have no figure, while ls_rsc_x1 switches from 0.61 V. At 800 fF no cell of drive 1 or 4 reaches the rails within the half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
+The figures are those of ``make corners`` on the extracted netlists (``typ_27C``, ``paper_80fF`` and ``paper_800fF`` in ``doc/reports/shifter_corners_extracted.txt``). None of the paper's claims holds in SG13G2 with these sizings. rsc-ls is 35% faster than bm-ls at 20 fF, not 69%. It draws 26% more energy, against the 63% less that the paper reports, and its static current is 8.5 times larger than that of bm-ls (1.88 against 0.220 nA at 27 C), not 110 times smaller. At 80 fF and a 0.7 V input ls_bm_x1 does not switch within the 1 ns half period (its lowest input there is 0.85 V), so the delay and energy ratios have no figure, while ls_rsc_x1 switches from 0.62 V. At 800 fF no cell of drive 1 or 4 reaches the rails within the half period, so only the static figure exists there. The paper drives that load with a 10 um output stage and a buffer.
 
 On the schematics (``doc/reports/shifter_corners.txt``) the same ratios at typ 27 C and 20 fF are 0.80 for delay, 1.36 for energy and 0.065 for static current, and at 80 fF 0.72 and 1.09. The layout widens the delay advantage of rsc-ls, because it slows ls_bm_x1 more than the rsc cells with their reservoir.
 
