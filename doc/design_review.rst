@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the statement of work and the plan, and who reported only faults they could show with a concrete case. The table keeps each finding, the fix taken and the test or run that covers it. A finding marked open has no covering test yet, and the part of the work that will write it is named.
+The plan was reviewed before design work by reviewers who had only the statement of work and the plan, and who reported only faults they could show with a concrete case. The table keeps each finding, the fix taken and the test or run that covers it. Findings found later, while building, are kept in a table of their own at the end.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-These cases were found later by reading the plan and the specification. Each finding whose part is not built yet stands as a rule for that part and as a row on signoff/pending.
+These cases were found later by reading the plan and the specification. Each row names the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
