@@ -241,19 +241,29 @@ def run(condition, folder, netlist="schematic", overrides=None, deck=DECK, cells
     return parse(log)
 
 
+def on_pool(function, items, workers, errors=BenchError):
+    """function of each item on a pool of workers, in order; an error of the given kind is returned as the result."""
+    def guarded(item):
+        try:
+            return function(item)
+        except errors as error:
+            return error
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(guarded, items))
+
+
 def run_many(jobs, workers):
     """Run (condition, folder, keyword arguments) jobs on a pool, in order; errors come back as BenchError."""
     def one(job):
         condition, folder, options = job
-        try:
-            figures = run(condition, folder, **options)
-            print(f"bench: {condition.name} done in {folder}", file=sys.stderr)
-            return figures
-        except BenchError as error:
-            print(f"bench: {condition.name} failed: {error}", file=sys.stderr)
-            return error
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(one, jobs))
+        figures = run(condition, folder, **options)
+        print(f"bench: {condition.name} done in {folder}", file=sys.stderr)
+        return figures
+    results = on_pool(one, jobs, workers)
+    for (condition, _, _), result in zip(jobs, results):
+        if isinstance(result, BenchError):
+            print(f"bench: {condition.name} failed: {result}", file=sys.stderr)
+    return results
 
 
 def cold_failures(condition, figures):

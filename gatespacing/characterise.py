@@ -8,14 +8,13 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import liberty
-from .bench import MOS_SECTIONS, BenchError, Condition, models_folder, read_toml
+from .bench import MOS_SECTIONS, BenchError, Condition, models_folder, on_pool, read_toml
 from .cells import LOGIC
 from .template import LIBRARY_FILE, ROOT
 
@@ -860,8 +859,7 @@ def characterise(corner_names, cell_names, folder, lib_folder, jobs, limits_file
     print(f"characterise: {len(work)} ngspice runs for {len(views)} cells at {len(corner_names)} corners, "
           f"{jobs} at a time", file=sys.stderr)
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        outcomes = list(pool.map(lambda item: _guarded(one, item), work))
+    outcomes = on_pool(one, work, jobs, CharacteriseError)
     failures = [outcome for outcome in outcomes if isinstance(outcome, CharacteriseError)]
     if failures:
         for error in failures:
@@ -897,13 +895,6 @@ def characterise(corner_names, cell_names, folder, lib_folder, jobs, limits_file
         print(f"characterise: {cell} at {corner_name}: {seconds:.1f} s CPU", file=sys.stderr)
     print(f"characterise: wall {time.monotonic() - start:.1f} s, ngspice CPU {sum(cpu.values()):.1f} s", file=sys.stderr)
     return written
-
-
-def _guarded(function, item):
-    try:
-        return function(item)
-    except CharacteriseError as error:
-        return error
 
 
 def main(argv=None):

@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -182,14 +181,11 @@ def characterise(condition, folder):
 
 def characterise_many(conditions, folder, workers):
     """Characterise at each condition on a pool, in order. Errors come back as BenchError."""
-    def one(condition):
-        try:
-            return characterise(condition, Path(folder) / condition.name)
-        except BenchError as error:
-            print(f"kit: {condition.name} failed: {error}", file=sys.stderr)
-            return error
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(one, conditions))
+    results = bench.on_pool(lambda condition: characterise(condition, Path(folder) / condition.name), conditions, workers)
+    for condition, result in zip(conditions, results):
+        if isinstance(result, BenchError):
+            print(f"kit: {condition.name} failed: {result}", file=sys.stderr)
+    return results
 
 
 def bounding_box(path, name):
