@@ -51,3 +51,15 @@ def fake_deck(monkeypatch, tmp_path):
         gds.write_bytes(b"stand-in; the deck is not run")
         return gds
     return plant
+
+
+def report_database(items, categories, summary):
+    """A report database as a deck writes it, with items of (rule, detail, values) in the cell gr_inv_x1."""
+    category_xml = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
+    item_xml = ""
+    for rule, detail, values in items:
+        value_xml = "".join(f"<value>{value}</value>" for value in values)
+        item_xml += (f"<item><tags/><category>'{rule}'.'{detail}'</category><cell>gr_inv_x1</cell>"
+                     f"<values>{value_xml}</values></item>")
+    return (f'<?xml version="1.0" encoding="utf-8"?>\n<report-database><description>{summary}</description>'
+            f"<categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>\n")

@@ -11,7 +11,7 @@ from gatespacing.tech import load_rules
 from gatespacing.template import load
 
 from .cases import domain_spacing as domain_cases
-from .conftest import ROOT
+from .conftest import ROOT, report_database
 
 DECK = qa.DECKS["domain_spacing"]
 STATED = DECK.variables(load(), load_rules())
@@ -157,14 +157,7 @@ GATE = ("DS.gate_space", "y", ["edge-pair: (0,0.43;1,0.43)/(1,0.905;0,0.905)", "
 
 
 def report_text(items, categories=DECK.rules, summary=SUMMARY):
-    category_xml = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
-    item_xml = ""
-    for rule, detail, values in items:
-        value_xml = "".join(f"<value>{value}</value>" for value in values)
-        item_xml += (f"<item><tags/><category>'{rule}'.'{detail}'</category><cell>gr_inv_x1</cell>"
-                     f"<values>{value_xml}</values></item>")
-    return (f'<?xml version="1.0" encoding="utf-8"?>\n<report-database><description>{summary}</description>'
-            f"<categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>\n")
+    return report_database(items, categories, summary)
 
 
 @pytest.mark.parametrize("items, expected", [

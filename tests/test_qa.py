@@ -1,28 +1,18 @@
 """Deck driver"""
 
 import subprocess
-import textwrap
 
 import pytest
 
 from gatespacing import qa
 
+from .conftest import report_database
+
 RULES = qa.DECKS["guard_ring"].rules
 
 
 def report_text(items, categories=RULES, summary="guard rings: judged 1 cells, 2 diffusions, 2 rings"):
-    """A report database as the deck writes it, with items of (rule, detail, values)."""
-    category_xml = "".join(f"<category><name>{name}</name><categories/></category>" for name in categories)
-    item_xml = ""
-    for rule, detail, values in items:
-        value_xml = "".join(f"<value>{value}</value>" for value in values)
-        item_xml += (f"<item><tags/><category>'{rule}'.'{detail}'</category><cell>gr_inv_x1</cell>"
-                     f"<values>{value_xml}</values></item>")
-    return textwrap.dedent(f"""\
-        <?xml version="1.0" encoding="utf-8"?>
-        <report-database><description>{summary}</description>
-        <categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>
-        """)
+    return report_database(items, categories, summary)
 
 
 WIDTH = ("GR.width", "ptap1 left", ["polygon: (0,0;0,1;0.1,1;0.1,0)", "text: 'ptap1 reaches 0.2 um'", "float: 0.2"])
