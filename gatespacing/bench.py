@@ -219,26 +219,33 @@ def parse(log):
 
 def run(condition, folder, netlist="schematic", overrides=None, deck=DECK, cells_text=None, schematic=()):
     """Run the deck once at a condition in its own folder, and return its figures."""
+    if cells_text is None:
+        cells_text = cell_netlists(netlist, overrides, schematic=schematic)
+    return parse(run_ngspice(header(condition) + cells_text + deck_body(condition, deck), folder, condition.name))
+
+
+def run_ngspice(text, folder, name):
+    """Run a deck text in batch mode in its own folder beside a copy of the kit's .spiceinit, and return the log.
+
+    The deck sets its own thread count. name, the condition's, goes into the error of a failed run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = models_folder() / ".spiceinit"
     if not spiceinit.is_file():
         raise BenchError(f"no .spiceinit at {spiceinit}")
     shutil.copy(spiceinit, folder / ".spiceinit")
-    if cells_text is None:
-        cells_text = cell_netlists(netlist, overrides, schematic=schematic)
-    (folder / "run.sp").write_text(header(condition) + cells_text + deck_body(condition, deck))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    (folder / "run.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
     except OSError as error:
         raise BenchError(f"cannot start ngspice: {error}") from error
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} at {condition.name}, see {folder / 'run.log'}")
-    return parse(log)
+        raise BenchError(f"ngspice exited with {result.returncode} at {name}, see {folder / 'run.log'}")
+    return log
 
 
 def on_pool(function, items, workers, errors=BenchError):

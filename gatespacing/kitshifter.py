@@ -4,8 +4,6 @@ import argparse
 import dataclasses
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -104,36 +102,18 @@ def run(condition, folder, deck=DECK, cells_text=None):
 
     cells_text, where given, stands in for the kit's netlist.
     """
-    # write the deck beside a copy of the kit's .spiceinit
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     condition = deck_condition(condition)
     text = header(condition)
     text += f".include {kit_netlist()}\n" if cells_text is None else cells_text
     text += bench.deck_body(condition, deck)
-    spiceinit = bench.models_folder() / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"no .spiceinit at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-
-    # run ngspice, whose thread count the deck sets
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice: {error}") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} at {condition.name}, see {folder / 'run.log'}")
+    log = bench.run_ngspice(text, folder, condition.name)
     figures = parse(log)
 
     # hold the deck's judgement of switching to this one
     switched = switches(figures, condition.vdd)
     if switched != ("delay_ps" in figures):
         raise BenchError(f"the deck and the runner disagree on switching at {condition.name}, "
-                         f"see {folder / 'run.log'}")
+                         f"see {Path(folder) / 'run.log'}")
     if abs(figures["vddl_v"] - condition.vddl) > 1e-6:
         raise BenchError(f"the deck ran at VDDL {figures['vddl_v']:g} V, not {condition.vddl:g} V")
     return figures, switched

@@ -202,7 +202,7 @@ def test_bad_log_exits_2(tmp_path, monkeypatch, capsys, line, message):
     def ngspice(command, **options):
         return subprocess.CompletedProcess(command, 0, GOOD_LOG + line, "")
 
-    monkeypatch.setattr(kitshifter.subprocess, "run", ngspice)
+    monkeypatch.setattr(bench.subprocess, "run", ngspice)
     monkeypatch.setattr(kitshifter, "bounding_box", lambda path, name: (1.0, 1.0))
     assert kitshifter.main(["typ_27C", "--folder", str(tmp_path)]) == 2
     assert message in capsys.readouterr().err
