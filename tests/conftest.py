@@ -63,3 +63,18 @@ def report_database(items, categories, summary):
                      f"<values>{value_xml}</values></item>")
     return (f'<?xml version="1.0" encoding="utf-8"?>\n<report-database><description>{summary}</description>'
             f"<categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>\n")
+
+
+def of_case(findings, name):
+    """The findings of a deck case: those in its own cell and in the cells named name__part below it."""
+    return [f for f in findings if f.cell == name or f.cell.startswith(name + "__")]
+
+
+def judge_case(findings, case):
+    """Print a deck case's findings and hold their (rule, detail) pairs to the ones the case expects."""
+    found = of_case(findings, case.name)
+    for finding in found:
+        print(f"{case.name}: {finding.line()}")
+    verdict = {(f.rule, f.detail) for f in found}
+    print(f"{case.name} ({case.about}): expected {sorted(case.expected)}, found {sorted(verdict)}")
+    assert verdict == case.expected

@@ -11,7 +11,8 @@ from gatespacing.tech import load_rules
 from gatespacing.template import load
 
 from .cases import domain_spacing as domain_cases
-from .conftest import ROOT, report_database
+from . import conftest
+from .conftest import ROOT, judge_case, report_database
 
 DECK = qa.DECKS["domain_spacing"]
 STATED = DECK.variables(load(), load_rules())
@@ -33,7 +34,7 @@ def findings(context, tmp_path_factory):
 
 
 def of_case(findings, name):
-    return [f for f in findings[0] if f.cell == name or f.cell.startswith(name + "__")]
+    return conftest.of_case(findings[0], name)
 
 
 def marked(case):
@@ -60,12 +61,7 @@ def test_every_case_is_judged(findings):
 @pytest.mark.xdist_group("domain_spacing_cases")
 @pytest.mark.parametrize("case", [marked(case) for case in CASES])
 def test_case(findings, case):
-    found = of_case(findings, case.name)
-    for finding in found:
-        print(f"{case.name}: {finding.line()}")
-    verdict = {(f.rule, f.detail) for f in found}
-    print(f"{case.name} ({case.about}): expected {sorted(case.expected)}, found {sorted(verdict)}")
-    assert verdict == case.expected
+    judge_case(findings[0], case)
 
 
 @pytest.mark.xdist_group("domain_spacing_cases")

@@ -11,7 +11,7 @@ from gatespacing.tech import load_rules
 from gatespacing.template import load
 
 from .cases import slice_qa as slice_cases
-from .conftest import ROOT
+from .conftest import ROOT, judge_case, of_case
 
 CONTEXT = Context(load(), load_rules())
 CASES = slice_cases.cases(CONTEXT)
@@ -30,10 +30,6 @@ def findings(tmp_path_factory):
     return found
 
 
-def of_case(findings, name):
-    return [f for f in findings if f.cell == name or f.cell.startswith(name + "__")]
-
-
 def test_every_case_is_judged(findings):
     names = {case.name for case in CASES}
     assert len(names) == len(CASES)
@@ -44,12 +40,7 @@ def test_every_case_is_judged(findings):
 
 @pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
 def test_case(findings, case):
-    found = of_case(findings, case.name)
-    for finding in found:
-        print(f"{case.name}: {finding.line()}")
-    verdict = {(f.rule, f.detail) for f in found}
-    print(f"{case.name} ({case.about}): expected {sorted(case.expected)}, found {sorted(verdict)}")
-    assert verdict == case.expected
+    judge_case(findings, case)
 
 
 def test_measured_offsets_match_the_drawing(findings):
