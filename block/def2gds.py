@@ -9,12 +9,14 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from gatespacing.tech import LAYERS  # noqa: E402
+
 KIT = Path("ihp-sg13g2")
 TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
-# Text purpose of every metal in the kit's layer map
-LABEL_DATATYPE = 25
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+# The text layer of every metal that the library and the flow draw on
+TEXT_LAYERS = [LAYERS[name] for name in LAYERS if name.endswith(".text")]
 
 
 class StreamError(Exception):
@@ -103,8 +105,8 @@ def stream(def_path, out, gds_dir, lef_dir, kit_root):
 
     # Check a label on a metal's text layer for every pin
     labelled = set()
-    for metal, number in METALS.items():
-        index = block.find_layer(number, LABEL_DATATYPE)
+    for number, datatype in TEXT_LAYERS:
+        index = block.find_layer(number, datatype)
         if index is not None:
             labelled |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
     if missing := [pin for pin in pins if pin not in labelled]:
