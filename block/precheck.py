@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from gatespacing import liberty  # noqa: E402
+
 LIBERTY = ["gatespacing_typ_1p20V_27C.lib", "gatespacing_slow_1p08V_125C.lib"]
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
 
@@ -30,13 +33,16 @@ def instantiated(netlist):
 
 
 def liberty_cells(path):
+    """The names of the cells of a Liberty library, read by the library's own Liberty parser."""
+    if not Path(path).is_file():
+        raise ViewError(f"the Liberty file {path} is missing")
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ViewError(f"the Liberty file {path} is missing or unreadable: {error.strerror}") from error
-    if not re.match(r"\s*(/\*.*?\*/\s*)?library\s*\(", text, re.S):
-        raise ViewError(f"{path} is not a Liberty library")
-    return set(re.findall(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text))
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise ViewError(f"{path} is not a Liberty library: {error}") from error
+    if library.kind != "library":
+        raise ViewError(f"{path} is not a Liberty library: it holds {library.label()}")
+    return {cell.name for cell in library.all("cell")}
 
 
 def check(cells, gds_dir, lef_dir, lib_dir, physical):

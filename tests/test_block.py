@@ -68,8 +68,9 @@ def test_precheck_names_a_liberty_file_without_one_cell(views):
     assert str(path) in result.stderr and "gr_fill" in result.stderr
 
 
-def test_precheck_refuses_a_garbled_liberty_file(views):
-    (views / "lib" / LIBERTY[0]).write_text("cell (gr_inv_x1) {\n")
+@pytest.mark.parametrize("text", ["cell (gr_inv_x1) {\n", "cell (gr_inv_x1) {\n}\n"], ids=["unclosed", "no_library"])
+def test_precheck_refuses_a_garbled_liberty_file(views, text):
+    (views / "lib" / LIBERTY[0]).write_text(text)
     result = precheck(views)
     assert result.returncode == 2
     assert "not a Liberty library" in result.stderr
