@@ -72,21 +72,22 @@ def _number(table, section, key):
     return value
 
 
-def _signed(table, section, key):
+def _value(table, section, key):
     try:
-        value = table[section][key]
+        return table[section][key]
     except (KeyError, TypeError):
         raise TemplateError(f"rules/library.toml: [{section}] has no {key}") from None
+
+
+def _signed(table, section, key):
+    value = _value(table, section, key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise TemplateError(f"rules/library.toml: [{section}] {key} is not a number: {value!r}")
     return float(value)
 
 
 def _box(table, section, key):
-    try:
-        value = table[section][key]
-    except (KeyError, TypeError):
-        raise TemplateError(f"rules/library.toml: [{section}] has no {key}") from None
+    value = _value(table, section, key)
     if (not isinstance(value, list) or len(value) != 4
             or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in value)
             or value[2] <= value[0] or value[3] <= value[1]):
@@ -95,10 +96,7 @@ def _box(table, section, key):
 
 
 def _text(table, section, key):
-    try:
-        value = table[section][key]
-    except (KeyError, TypeError):
-        raise TemplateError(f"rules/library.toml: [{section}] has no {key}") from None
+    value = _value(table, section, key)
     if not isinstance(value, str) or not value:
         raise TemplateError(f"rules/library.toml: [{section}] {key} is not a name: {value!r}")
     return value
