@@ -64,6 +64,19 @@ def test_non_number_is_refused(tmp_path):
         template.load(edited(tmp_path, "width = 0.60", 'width = "wide"'))
 
 
+@pytest.mark.parametrize("new", ["well = [0.00, 0.90, 2.88]", "well = [0.00, 0.90, 2.88, \"top\"]",
+                                 "well = [2.88, 0.90, 0.00, 3.39]", "well = [0.00, 3.39, 2.88, 0.90]",
+                                 "well = 2.88"], ids=["three", "text", "x_reversed", "y_reversed", "number"])
+def test_garbled_box_is_refused(tmp_path, new):
+    with pytest.raises(TemplateError, match="not a box"):
+        template.load(edited(tmp_path, "well = [0.00, 0.90, 2.88, 3.39]", new))
+
+
+def test_missing_box_is_refused(tmp_path):
+    with pytest.raises(TemplateError, match=r"\[island\] has no well"):
+        template.load(edited(tmp_path, "well = [0.00, 0.90, 2.88, 3.39]", ""))
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["build", "nosuchcell"], "unknown cell nosuchcell"),
     (["build", "--library", "{missing}", "gr_inv_x1"], "cannot read"),
