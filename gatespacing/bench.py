@@ -221,13 +221,15 @@ def run(condition, folder, netlist="schematic", overrides=None, deck=DECK, cells
     """Run the deck once at a condition in its own folder, and return its figures."""
     if cells_text is None:
         cells_text = cell_netlists(netlist, overrides, schematic=schematic)
-    return parse(run_ngspice(header(condition) + cells_text + deck_body(condition, deck), folder, condition.name))
+    log, _ = run_ngspice(header(condition) + cells_text + deck_body(condition, deck), folder, condition.name)
+    return parse(log)
 
 
 def run_ngspice(text, folder, name):
-    """Run a deck text in batch mode in its own folder beside a copy of the kit's .spiceinit, and return the log.
+    """Run a deck text in batch mode in its own folder beside a copy of the kit's .spiceinit.
 
-    The deck sets its own thread count. name, the condition's, goes into the error of a failed run.
+    Returns the log and the CPU seconds that ngspice took. The deck sets its own thread count, and OpenMP is held
+    to one thread too. name, the condition's, goes into the error of a failed run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -236,16 +238,17 @@ def run_ngspice(text, folder, name):
         raise BenchError(f"no .spiceinit at {spiceinit}")
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice: {error}") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} at {name}, see {folder / 'run.log'}")
-    return log
+    with open(folder / "run.log", "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+        except OSError as error:
+            raise BenchError(f"cannot start ngspice: {error}") from error
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode} at {name}, see {folder / 'run.log'}")
+    return (folder / "run.log").read_text(errors="replace"), usage.ru_utime + usage.ru_stime
 
 
 def on_pool(function, items, workers, errors=BenchError):

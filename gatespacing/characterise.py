@@ -5,7 +5,6 @@ import itertools
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
-from .bench import MOS_SECTIONS, BenchError, Condition, models_folder, on_pool, read_toml
+from .bench import MOS_SECTIONS, BenchError, Condition, models_folder, on_pool, read_toml, run_ngspice
 from .cells import LOGIC
 from .template import LIBRARY_FILE, ROOT
 
@@ -392,32 +391,22 @@ def assemble_bits(view, grid, parts):
 # Runs
 
 def run_deck(deck, folder):
-    """Run one deck in its own folder with one thread; return the CPU seconds that ngspice took."""
+    """Run one deck in a fresh folder through the bench's runner; return the CPU seconds that ngspice took.
+
+    An error line in the log fails the run as well as a non-zero exit.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = models_folder() / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CharacteriseError(f"no .spiceinit at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log,
-                                       stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise CharacteriseError(f"cannot start ngspice: {error}") from None
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "run.log").read_text(errors="replace")
+    try:
+        text, seconds = run_ngspice(deck, folder, folder.name)
+    except BenchError as error:
+        raise CharacteriseError(f"ngspice failed in {folder}: {error}") from None
     errors = [line.strip() for line in text.splitlines()
               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
-    if process.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {process.returncode}"
-        raise CharacteriseError(f"ngspice failed in {folder}: {reason}")
-    return usage.ru_utime + usage.ru_stime
+    if errors:
+        raise CharacteriseError(f"ngspice failed in {folder}: {errors[0]}")
+    return seconds
 
 
 def read_waves(path, columns):

@@ -106,7 +106,7 @@ def run(condition, folder, deck=DECK, cells_text=None):
     text = header(condition)
     text += f".include {kit_netlist()}\n" if cells_text is None else cells_text
     text += bench.deck_body(condition, deck)
-    log = bench.run_ngspice(text, folder, condition.name)
+    log, _ = bench.run_ngspice(text, folder, condition.name)
     figures = parse(log)
 
     # hold the deck's judgement of switching to this one

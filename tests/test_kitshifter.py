@@ -199,10 +199,7 @@ def test_parse_refuses_a_bad_log(log, message):
     ("kit_energy_fj = 98\nkit_energy_fj = 98\n", "kit_energy_fj is printed twice"),
 ], ids=["garbled", "twice"])
 def test_bad_log_exits_2(tmp_path, monkeypatch, capsys, line, message):
-    def ngspice(command, **options):
-        return subprocess.CompletedProcess(command, 0, GOOD_LOG + line, "")
-
-    monkeypatch.setattr(bench.subprocess, "run", ngspice)
+    monkeypatch.setattr(bench, "run_ngspice", lambda text, folder, name: (GOOD_LOG + line, 0.0))
     monkeypatch.setattr(kitshifter, "bounding_box", lambda path, name: (1.0, 1.0))
     assert kitshifter.main(["typ_27C", "--folder", str(tmp_path)]) == 2
     assert message in capsys.readouterr().err
