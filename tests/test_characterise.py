@@ -1,13 +1,12 @@
 """Characteriser, Liberty writer and Verilog models"""
 
 import re
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from gatespacing import characterise, liberty, verilog
+from gatespacing import bench, characterise, liberty, verilog
 from gatespacing.characterise import CharacteriseError
 from gatespacing.template import ROOT
 
@@ -363,13 +362,9 @@ def inverter_deck(tmp_path_factory):
 
 
 def run_second(folder, deck):
-    shutil.copy(characterise.models_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**__import__("os").environ, "PDK": "ihp-sg13g2"})
-    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
-    print(result.stdout[-2000:])
-    return values
+    log, _ = bench.run_ngspice(deck, folder, "second check")
+    print(log[-2000:])
+    return dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M))
 
 
 def test_leakage_against_an_operating_point(inverter_deck):

@@ -1,9 +1,7 @@
 """Kit level shifter runner, on a stand-in and on the kit cell"""
 
 import dataclasses
-import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -288,8 +286,6 @@ def typical(tmp_path_factory):
 
 def operating_point(folder, state):
     """Current drawn from both supplies at an operating point set to the state that the input gives."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(bench.models_folder() / ".spiceinit", folder / ".spiceinit")
     vdd = TYPICAL.vdd
     level, left, right, y = (TYPICAL.vddl, 0, vdd, 0) if state == "high" else (0, vdd, 0, vdd)
     lines = [
@@ -300,11 +296,9 @@ def operating_point(folder, state):
         ".control", "set num_threads=1", "op",
         "let op_drawn = -i(vio) - i(vcore)", "let op_y = v(y)", "print op_drawn", "print op_y", ".endc", ".end",
     ]
-    (folder / "op.sp").write_text(kitshifter.header(TYPICAL) + "\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    values = dict(re.findall(r"^(op_\w+) = (\S+)$", result.stdout, re.M))
-    assert result.returncode == 0 and len(values) == 2, result.stdout + result.stderr
+    log, _ = bench.run_ngspice(kitshifter.header(TYPICAL) + "\n".join(lines) + "\n", folder, f"op {state}")
+    values = dict(re.findall(r"^(op_\w+) = (\S+)$", log, re.M))
+    assert len(values) == 2, log
     return {name: float(value) for name, value in values.items()}
 
 

@@ -1,10 +1,7 @@
 """Second checks of the shifter bench's figures on the schematics"""
 
 import dataclasses
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -31,8 +28,6 @@ def typical(tmp_path_factory):
 
 def operating_point(folder, condition, state):
     """Supply currents and n1 of the three shifters at a DC operating point, set to the state that A gives."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(bench.models_folder() / ".spiceinit", folder / ".spiceinit")
     vdd = condition.vdd
     if state == "high":
         level, n2, n3, n4, y, left, right = condition.vddl, 0, vdd, 0, 0, 0, vdd
@@ -50,11 +45,10 @@ def operating_point(folder, condition, state):
         "let op_n1 = v(xrsc.n1)", "let op_y = v(y_rsc)",
         "print op_rsc", "print op_rsc4", "print op_bm", "print op_n1", "print op_y", ".endc", ".end",
     ]
-    (folder / "op.sp").write_text(bench.header(condition) + bench.cell_netlists() + "\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    values = dict(re.findall(r"^(op_\w+) = (\S+)$", result.stdout, re.M))
-    assert result.returncode == 0 and len(values) == 5, result.stdout + result.stderr
+    log, _ = bench.run_ngspice(bench.header(condition) + bench.cell_netlists() + "\n".join(lines) + "\n", folder,
+                               f"{condition.name} op {state}")
+    values = dict(re.findall(r"^(op_\w+) = (\S+)$", log, re.M))
+    assert len(values) == 5, log
     return {name: float(value) for name, value in values.items()}
 
 
