@@ -3,11 +3,11 @@
 import argparse
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
+from .bench import BenchError, read_toml
 from .liberty import LibertyError, Table
 from .template import LIBRARY_FILE, ROOT
 
@@ -52,10 +52,9 @@ class Figure:
 def stated_point(library_file=LIBRARY_FILE):
     """Input slew in s and output load in F of [characterise] in rules/library.toml."""
     try:
-        with open(library_file, "rb") as handle:
-            table = tomllib.load(handle).get("characterise", {})
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CompareError(f"cannot read {library_file}: {error}") from error
+        table = read_toml(library_file).get("characterise", {})
+    except BenchError as error:
+        raise CompareError(str(error)) from error
     point = []
     for key, scale in (("compare_slew_ns", 1e-9), ("compare_load_pf", 1e-12)):
         value = table.get(key)

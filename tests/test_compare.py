@@ -364,6 +364,14 @@ def test_unstated_point_exits_2(tmp_path, monkeypatch, capsys, stated):
     assert "library.toml" in err
 
 
+def test_missing_library_file_exits_2(tmp_path, monkeypatch, capsys):
+    arguments = write_files(tmp_path, monkeypatch)
+    (tmp_path / "library.toml").unlink()
+    status, _, err = run(arguments, capsys)
+    assert status == 2
+    assert "cannot read" in err and "library.toml" in err
+
+
 def test_run_as_a_module_without_the_kit(tmp_path):
     environment = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
     result = subprocess.run([sys.executable, "-m", "gatespacing.compare", "--lib", str(tmp_path)], cwd=ROOT,
