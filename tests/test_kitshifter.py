@@ -76,13 +76,18 @@ def test_lowest_input_just_past_a_level(tmp_path, trip, expected):
     assert figures["vin_min_v"] == pytest.approx(expected)
 
 
-def test_no_switching_at_vddl_adds_a_run_at_the_lowest_level(tmp_path, monkeypatch):
+def characterise_on_standin(monkeypatch, trip):
+    """Let kitshifter.characterise run each of its conditions on a stand-in that trips at trip volts."""
     kit_cell_run = kitshifter.run
 
     def run(condition, folder, **options):
-        return kit_cell_run(condition, folder, cells_text=subcircuit(KitStandin(trip=0.8195)), **options)
+        return kit_cell_run(condition, folder, cells_text=subcircuit(KitStandin(trip=trip)), **options)
 
     monkeypatch.setattr(kitshifter, "run", run)
+
+
+def test_no_switching_at_vddl_adds_a_run_at_the_lowest_level(tmp_path, monkeypatch):
+    characterise_on_standin(monkeypatch, 0.8195)
     result = kitshifter.characterise(dataclasses.replace(TYPICAL, params={"sweep_from": 0.75}), tmp_path)
     print(result)
     assert not result.switched and "delay_ps" not in result.figures
@@ -92,12 +97,7 @@ def test_no_switching_at_vddl_adds_a_run_at_the_lowest_level(tmp_path, monkeypat
 
 
 def test_no_switching_at_any_level_reads_the_top_of_the_sweep(tmp_path, monkeypatch):
-    kit_cell_run = kitshifter.run
-
-    def run(condition, folder, **options):
-        return kit_cell_run(condition, folder, cells_text=subcircuit(KitStandin(trip=1.3)), **options)
-
-    monkeypatch.setattr(kitshifter, "run", run)
+    characterise_on_standin(monkeypatch, 1.3)
     result = kitshifter.characterise(dataclasses.replace(TYPICAL, params={"sweep_from": 1.15}), tmp_path)
     print(result)
     assert not result.switched and "vin_min_v" not in result.figures and result.lowest is None
