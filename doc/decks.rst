@@ -3,6 +3,8 @@ QA decks
 
 The kit's DRC and LVS do not check what guard-ringed slices rely on, so the library adds its own KLayout decks in ``rules/``. Each deck is run by the Python driver ``gatespacing.qa``, which passes it the stated values of ``rules/library.toml``, reads the report database it writes and prints one line for each finding. The guard-ring deck, the slice QA deck and the domain and spacing deck are written.
 
+All three load ``rules/deck_common.rb`` from their own folder. It reads the stated values and the layout and writes the report database, so a deck copied elsewhere needs that file beside it; without it KLayout stops with an error, and the driver exits 2.
+
 Guard-ring deck
 ---------------
 

@@ -1,39 +1,16 @@
 # Domain and spacing deck
 
 verbose(false)
+load(File.join(File.dirname(File.expand_path(__FILE__)), "deck_common.rb"))
 
 # Stated values from the driver
-missing = ["well_spacing", "gate_spacing"].select do |name|
-  value = eval("$#{name}")
-  value.nil? || value.to_s.strip.empty?
-end
-missing.empty? || raise("domain_spacing.lvs: no -rd #{missing.join(', ')}")
-number = lambda do |name, text|
-  begin
-    value = Float(text)
-  rescue ArgumentError, TypeError
-    raise "domain_spacing.lvs: -rd #{name}=#{text} is not a number"
-  end
-  value > 0 || raise("domain_spacing.lvs: -rd #{name}=#{text} is not positive")
-  value
-end
+DeckCommon.require_values("domain_spacing.lvs", ["well_spacing", "gate_spacing"])
+number = lambda { |name, text| DeckCommon.positive("domain_spacing.lvs", name, text) }
 well_spacing_um = number.call("well_spacing", $well_spacing)
 gate_spacing_um = number.call("gate_spacing", $gate_spacing)
 
 # Read the layout
-["input", "report"].each do |name|
-  eval("$#{name}").to_s.strip.empty? && raise("domain_spacing.lvs: no -rd #{name}")
-end
-File.file?($input) || raise("domain_spacing.lvs: no such layout #{$input}")
-layout = RBA::Layout.new
-layout.read($input)
-tops = layout.top_cells
-tops.empty? && raise("domain_spacing.lvs: #{$input} has no cells")
-topcell = $topcell.to_s.strip
-unless topcell.empty?
-  layout.has_cell?(topcell) || raise("domain_spacing.lvs: #{$input} has no cell #{topcell}")
-  tops = [layout.cell(topcell)]
-end
+layout, tops = DeckCommon.read_layout("domain_spacing.lvs")
 source(layout, tops.first.name)
 flat
 dbu_um = layout.dbu
@@ -47,46 +24,13 @@ end
 judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
 
 # Report database with the rule categories, each split by direction, supply or kind
-rdb = RBA::ReportDatabase.new("domain_spacing")
-rdb.generator = "domain_spacing.lvs"
-rdb.original_file = $input
-rdb.top_cell_name = tops.first.name
-categories = {}
-{
+database = DeckCommon::Report.new("domain_spacing", "domain_spacing.lvs", layout, tops.first, {
   "DS.well_space" => "NWells on different supplies closer than #{well_spacing_um} um",
   "DS.well_supply" => "NWell whose net reaches no supply label, or more than one, so its spacing cannot be judged",
   "DS.gate_space" => "gate regions (GatPoly over Activ) closer than #{gate_spacing_um} um",
   "DS.gate_direction" => "gate region whose channel runs across the cell's other gates",
   "DS.gate_shape" => "gate region that is not a rectangle"
-}.each do |name, text|
-  category = rdb.create_category(name)
-  category.description = text
-  categories[name] = category
-end
-subcategory = lambda do |rule, name|
-  categories["#{rule}/#{name}"] ||= rdb.create_category(categories[rule], name)
-end
-rdb_cells = {}
-rdb_cell = lambda do |cell|
-  rdb_cells[cell.cell_index] ||= begin
-    entry = rdb.create_cell(cell.name)
-    seen = []
-    cell.each_parent_inst do |parent|
-      index = parent.parent_cell_index
-      next if seen.include?(index)
-      seen << index
-      reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell.call(layout.cell(index)).rdb_id)
-      entry.add_reference(reference)
-    end
-    entry
-  end
-end
-report_item = lambda do |cell, rule, name, shape, text, measured = nil|
-  item = rdb.create_item(rdb_cell.call(cell).rdb_id, subcategory.call(rule, name).rdb_id)
-  item.add_value(shape.to_dtype(dbu_um))
-  item.add_value(text)
-  item.add_value(measured.to_f) unless measured.nil?
-end
+})
 
 # Direction of an edge pair: facing across x, across y, or corner to corner
 overlap = lambda { |a0, a1, b0, b1| [a0, a1].max > [b0, b1].min && [b0, b1].max > [a0, a1].min }
@@ -172,12 +116,12 @@ judged.each do |judged_cell, mode|
   nets.each do |shapes, names|
     if names.empty?
       shapes.each do |polygon|
-        report_item.call(judged_cell, "DS.well_supply", "no label", polygon,
+        database.item(judged_cell, "DS.well_supply", "no label", polygon,
                          "NWell reaches no supply label on Metal1 to Metal5")
       end
     elsif names.size > 1
       shapes.each do |polygon|
-        report_item.call(judged_cell, "DS.well_supply", "several labels", polygon,
+        database.item(judged_cell, "DS.well_supply", "several labels", polygon,
                          "NWell reaches the labels #{names.join(', ')}, so its supply is not one", names.size)
       end
     else
@@ -194,7 +138,7 @@ judged.each do |judged_cell, mode|
       pairs = labelled[first].separation_check(labelled[second], spacing, false, RBA::Metrics::Euclidian)
       pairs.each do |pair|
         measured = apart.call(pair)
-        report_item.call(judged_cell, "DS.well_space", facing.call(pair), pair,
+        database.item(judged_cell, "DS.well_space", facing.call(pair), pair,
                          "NWells on #{first} and #{second} are #{measured} um apart, stated #{well_spacing_um} um",
                          measured)
       end
@@ -208,7 +152,7 @@ judged.each do |judged_cell, mode|
   gate_spacing = (gate_spacing_um / dbu_um).round
   gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
     measured = apart.call(pair)
-    report_item.call(judged_cell, "DS.gate_space", facing.call(pair), pair,
+    database.item(judged_cell, "DS.gate_space", facing.call(pair), pair,
                      "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
   end
 
@@ -217,7 +161,7 @@ judged.each do |judged_cell, mode|
   gate.each do |polygon|
     unless polygon.is_box?
       corners = polygon.num_points
-      report_item.call(judged_cell, "DS.gate_shape", "not a rectangle", polygon,
+      database.item(judged_cell, "DS.gate_shape", "not a rectangle", polygon,
                        "gate region has #{corners} corners, not 4", corners)
       next
     end
@@ -234,12 +178,11 @@ judged.each do |judged_cell, mode|
     [[vertical, "vertical", horizontal, "horizontal"], [horizontal, "horizontal", vertical, "vertical"]].each do |few, name, many, other|
       next if few.size > many.size
       few.each do |polygon|
-        report_item.call(judged_cell, "DS.gate_direction", name, polygon,
+        database.item(judged_cell, "DS.gate_direction", name, polygon,
                          "#{few.size} #{name} gates among #{many.size} #{other} gates", few.size)
       end
     end
   end
 end
 
-rdb.description = "domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates"
-rdb.save($report)
+database.save("domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates", $report)

@@ -1,41 +1,18 @@
 # Guard-ring deck
 
 verbose(false)
+load(File.join(File.dirname(File.expand_path(__FILE__)), "deck_common.rb"))
 
 # Stated values from the driver
-missing = ["ring_width", "contact_pitch", "contact_size"].select do |name|
-  value = eval("$#{name}")
-  value.nil? || value.to_s.strip.empty?
-end
-missing.empty? || raise("guard_ring.drc: no -rd #{missing.join(', ')}")
-number = lambda do |name, text|
-  begin
-    value = Float(text)
-  rescue ArgumentError, TypeError
-    raise "guard_ring.drc: -rd #{name}=#{text} is not a number"
-  end
-  value > 0 || raise("guard_ring.drc: -rd #{name}=#{text} is not positive")
-  value
-end
+DeckCommon.require_values("guard_ring.drc", ["ring_width", "contact_pitch", "contact_size"])
+number = lambda { |name, text| DeckCommon.positive("guard_ring.drc", name, text) }
 ring_width_um = number.call("ring_width", $ring_width)
 pitch_um = number.call("contact_pitch", $contact_pitch)
 contact_um = number.call("contact_size", $contact_size)
 pitch_um > contact_um || raise("guard_ring.drc: contact pitch #{pitch_um} is not larger than a contact")
 
 # Read the layout
-["input", "report"].each do |name|
-  eval("$#{name}").to_s.strip.empty? && raise("guard_ring.drc: no -rd #{name}")
-end
-File.file?($input) || raise("guard_ring.drc: no such layout #{$input}")
-layout = RBA::Layout.new
-layout.read($input)
-tops = layout.top_cells
-tops.empty? && raise("guard_ring.drc: #{$input} has no cells")
-topcell = $topcell.to_s.strip
-unless topcell.empty?
-  layout.has_cell?(topcell) || raise("guard_ring.drc: #{$input} has no cell #{topcell}")
-  tops = [layout.cell(topcell)]
-end
+layout, tops = DeckCommon.read_layout("guard_ring.drc")
 source(layout, tops.first.name)
 dbu_um = layout.dbu
 width = ring_width_um / dbu_um
@@ -50,44 +27,11 @@ end
 judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
 
 # Report database with the rule categories, each split by device or ring side
-rdb = RBA::ReportDatabase.new("guard_ring")
-rdb.generator = "guard_ring.drc"
-rdb.original_file = $input
-rdb.top_cell_name = tops.first.name
-categories = {}
-{
+database = DeckCommon::Report.new("guard_ring", "guard_ring.drc", layout, tops.first, {
   "GR.closed" => "device Activ not inside the hole of a closed tap ring of its kind (ptap1 around NMOS, ntap1 around PMOS)",
   "GR.width" => "tap ring narrower than #{ring_width_um} um, measured outward from the hole",
   "GR.pitch" => "ring contacts farther apart than #{pitch_um} um centre to centre along a side"
-}.each do |name, text|
-  category = rdb.create_category(name)
-  category.description = text
-  categories[name] = category
-end
-subcategory = lambda do |rule, name|
-  categories["#{rule}/#{name}"] ||= rdb.create_category(categories[rule], name)
-end
-rdb_cells = {}
-rdb_cell = lambda do |cell|
-  rdb_cells[cell.cell_index] ||= begin
-    entry = rdb.create_cell(cell.name)
-    seen = []
-    cell.each_parent_inst do |parent|
-      index = parent.parent_cell_index
-      next if seen.include?(index)
-      seen << index
-      reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell.call(layout.cell(index)).rdb_id)
-      entry.add_reference(reference)
-    end
-    entry
-  end
-end
-report_item = lambda do |cell, rule, name, shape, text, measured = nil|
-  item = rdb.create_item(rdb_cell.call(cell).rdb_id, subcategory.call(rule, name).rdb_id)
-  item.add_value(shape.to_dtype(dbu_um))
-  item.add_value(text)
-  item.add_value(measured.to_f) unless measured.nil?
-end
+})
 
 # Interval arithmetic along one side, in database units
 subtract = lambda do |pieces, lo, hi|
@@ -227,7 +171,7 @@ judged.each do |judged_cell, mode|
     hole_region = RBA::Region.new
     rings.each { |hole, _| hole_region.insert(hole) }
     devices.not_inside(hole_region).each do |device|
-      report_item.call(judged_cell, "GR.closed", device_name, device,
+      database.item(judged_cell, "GR.closed", device_name, device,
                        "#{device_name} Activ is not inside a closed #{tie} ring")
     end
 
@@ -254,7 +198,7 @@ judged.each do |judged_cell, mode|
         piece_region = RBA::Region.new(piece)
         best = zones.map { |zone| [(piece_region & zone[3]).area, zone] }.select { |area, _| area > 0 }.max_by { |area, _| area }
         if best.nil?
-          report_item.call(judged_cell, "GR.width", "#{tie} corner", piece,
+          database.item(judged_cell, "GR.width", "#{tie} corner", piece,
                            "#{tie} ring corner is not tap across the stated #{ring_width_um} um")
           next
         end
@@ -266,7 +210,7 @@ judged.each do |judged_cell, mode|
           end
         end
         reached = [reached, 0.0].max
-        report_item.call(judged_cell, "GR.width", "#{tie} #{side_name.call(nx, ny)}", piece,
+        database.item(judged_cell, "GR.width", "#{tie} #{side_name.call(nx, ny)}", piece,
                          "#{tie} reaches #{um.call(reached)} um out from the hole here, stated #{ring_width_um} um",
                          um.call(reached))
       end
@@ -277,7 +221,7 @@ judged.each do |judged_cell, mode|
         nx, ny = outward.call(centre_polygon, edge)
         side = side_name.call(nx, ny)
         if side == "diagonal"
-          report_item.call(judged_cell, "GR.pitch", "#{tie} diagonal", edge,
+          database.item(judged_cell, "GR.pitch", "#{tie} diagonal", edge,
                            "#{tie} ring side is not horizontal or vertical, so its contact pitch is not judged")
           next
         end
@@ -316,12 +260,11 @@ judged.each do |judged_cell, mode|
             measured = um.call(length + pitch_um / dbu_um)
             text = "contacts are #{measured} um apart centre to centre, at most #{pitch_um} um"
           end
-          report_item.call(judged_cell, "GR.pitch", "#{tie} #{side}", piece, "#{tie} #{side}: #{text}", measured)
+          database.item(judged_cell, "GR.pitch", "#{tie} #{side}", piece, "#{tie} #{side}: #{text}", measured)
         end
       end
     end
   end
 end
 
-rdb.description = "guard rings: judged #{counts['cells']} cells, #{counts['diffusions']} diffusions, #{counts['rings']} rings"
-rdb.save($report)
+database.save("guard rings: judged #{counts['cells']} cells, #{counts['diffusions']} diffusions, #{counts['rings']} rings", $report)

@@ -1,28 +1,15 @@
 # Slice QA deck
 
 verbose(false)
+load(File.join(File.dirname(File.expand_path(__FILE__)), "deck_common.rb"))
 
 # Stated values from the driver
 names = %w[site_width height rail_width pin_offset pin_pitch pin_width pin_min_length vddl_y vddl_width
            nwell_lower nwell_overhang ptap_top psd_enclosure psd_inset island_supply island_well island_ring
            island_implant island_band_end island_ptap_end island_ptap_start island_slice_end ring_width]
-missing = names.select do |name|
-  value = eval("$#{name}")
-  value.nil? || value.to_s.strip.empty?
-end
-missing.empty? || raise("slice_qa.drc: no -rd #{missing.join(', ')}")
-number = lambda do |name, text|
-  begin
-    Float(text)
-  rescue ArgumentError, TypeError
-    raise "slice_qa.drc: -rd #{name}=#{text} is not a number"
-  end
-end
-positive = lambda do |name|
-  value = number.call(name, eval("$#{name}"))
-  value > 0 || raise("slice_qa.drc: -rd #{name}=#{value} is not positive")
-  value
-end
+DeckCommon.require_values("slice_qa.drc", names)
+number = lambda { |name, text| DeckCommon.number("slice_qa.drc", name, text) }
+positive = lambda { |name| DeckCommon.positive("slice_qa.drc", name, eval("$#{name}")) }
 box_of = lambda do |name|
   parts = eval("$#{name}").to_s.split(",")
   parts.size == 4 || raise("slice_qa.drc: -rd #{name} is not a box x0,y0,x1,y1")
@@ -41,19 +28,7 @@ stated["pin_offset"] = number.call("pin_offset", $pin_offset)
 supply = $island_supply.to_s.strip
 
 # Read the layout
-["input", "report"].each do |name|
-  eval("$#{name}").to_s.strip.empty? && raise("slice_qa.drc: no -rd #{name}")
-end
-File.file?($input) || raise("slice_qa.drc: no such layout #{$input}")
-layout = RBA::Layout.new
-layout.read($input)
-tops = layout.top_cells
-tops.empty? && raise("slice_qa.drc: #{$input} has no cells")
-topcell = $topcell.to_s.strip
-unless topcell.empty?
-  layout.has_cell?(topcell) || raise("slice_qa.drc: #{$input} has no cell #{topcell}")
-  tops = [layout.cell(topcell)]
-end
+layout, tops = DeckCommon.read_layout("slice_qa.drc")
 dbu_um = layout.dbu
 dbu = lambda { |value| (value / dbu_um).round }
 um = lambda { |value| (value * dbu_um).round(4) }
@@ -85,12 +60,7 @@ tops.each do |top|
 end
 
 # Report database, one category for each rule and one subcategory for each kind of finding
-rdb = RBA::ReportDatabase.new("slice_qa")
-rdb.generator = "slice_qa.drc"
-rdb.original_file = $input
-rdb.top_cell_name = tops.first.name
-categories = {}
-{
+database = DeckCommon::Report.new("slice_qa", "slice_qa.drc", layout, tops.first, {
   "SQ.outline" => "prBoundary is one rectangle with its origin at (0, 0)",
   "SQ.width" => "slice width is a multiple of the site width, #{stated['site_width']} um",
   "SQ.height" => "slice height is #{stated['height']} um",
@@ -101,35 +71,7 @@ categories = {}
   "SQ.psd" => "pSD edges lie #{stated['psd_enclosure']} um outside the ptap1 Activ, #{stated['psd_inset']} um inside the hole of an ntap1 ring, or on the pSD row under the ptap rings",
   "SQ.island" => "the one exception to the band: an island on #{supply} as the boxes of [island] state it",
   "SQ.place" => "slices placed on the #{stated['site_width']} um pitch and on rows of #{stated['height']} um, in no rotation"
-}.each do |name, text|
-  category = rdb.create_category(name)
-  category.description = text
-  categories[name] = category
-end
-subcategory = lambda do |rule, name|
-  categories["#{rule}/#{name}"] ||= rdb.create_category(categories[rule], name)
-end
-rdb_cells = {}
-rdb_cell = lambda do |cell|
-  rdb_cells[cell.cell_index] ||= begin
-    entry = rdb.create_cell(cell.name)
-    seen = []
-    cell.each_parent_inst do |parent|
-      index = parent.parent_cell_index
-      next if seen.include?(index)
-      seen << index
-      reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell.call(layout.cell(index)).rdb_id)
-      entry.add_reference(reference)
-    end
-    entry
-  end
-end
-report_item = lambda do |cell, rule, name, shape, text, measured = nil|
-  item = rdb.create_item(rdb_cell.call(cell).rdb_id, subcategory.call(rule, name).rdb_id)
-  item.add_value(shape.to_dtype(dbu_um))
-  item.add_value(text)
-  item.add_value(measured.to_f) unless measured.nil?
-end
+})
 
 # Shapes of a cell with its subtree, and its labels on a text layer
 region_of = lambda { |cell, name| RBA::Region.new(cell.begin_shapes_rec(layers[name])).merged }
@@ -164,20 +106,20 @@ slices.each do |index|
   outline = RBA::Region.new(cell.shapes(boundary_layer)).merged
   box = outline.bbox
   unless outline.count == 1 && outline.is_box?
-    report_item.call(cell, "SQ.outline", "shape", box, "prBoundary is #{outline.count} shapes, not one rectangle")
+    database.item(cell, "SQ.outline", "shape", box, "prBoundary is #{outline.count} shapes, not one rectangle")
   end
   if box.left != 0 || box.bottom != 0
-    report_item.call(cell, "SQ.outline", "origin", box,
+    database.item(cell, "SQ.outline", "origin", box,
                      "prBoundary starts at (#{um.call(box.left)}, #{um.call(box.bottom)}), not at (0, 0)")
   end
   width = box.width
   off = grid_offset.call(width, s["site_width"])
   if off != 0
-    report_item.call(cell, "SQ.width", "prBoundary", box,
+    database.item(cell, "SQ.width", "prBoundary", box,
                      "width #{um.call(width)} um is #{um.call(off)} um off a multiple of #{stated['site_width']} um", um.call(width))
   end
   if box.height != s["height"]
-    report_item.call(cell, "SQ.height", "prBoundary", box,
+    database.item(cell, "SQ.height", "prBoundary", box,
                      "height #{um.call(box.height)} um, stated #{stated['height']} um", um.call(box.height))
   end
   left, right = box.left, box.right
@@ -191,23 +133,23 @@ slices.each do |index|
       rail_labels.any? { |text, point| text == net && pin.inside?(point) }
     end
     if rails.empty?
-      report_item.call(cell, "SQ.rail", "#{net} missing", RBA::Edge.new(left, centre, right, centre),
+      database.item(cell, "SQ.rail", "#{net} missing", RBA::Edge.new(left, centre, right, centre),
                        "no Metal1 pin labelled #{net} on this slice")
       next
     end
     rails.each do |rail|
       rail_box = rail.bbox
       unless rail.is_box?
-        report_item.call(cell, "SQ.rail", "#{net} shape", rail, "#{net} rail is not a rectangle")
+        database.item(cell, "SQ.rail", "#{net} shape", rail, "#{net} rail is not a rectangle")
       end
       if rail_box.height != s["rail_width"]
-        report_item.call(cell, "SQ.rail", "#{net} width", rail,
+        database.item(cell, "SQ.rail", "#{net} width", rail,
                          "#{net} rail is #{um.call(rail_box.height)} um wide, stated #{stated['rail_width']} um",
                          um.call(rail_box.height))
       end
       shift = (rail_box.bottom + rail_box.top) / 2.0 - centre
       if shift != 0
-        report_item.call(cell, "SQ.rail", "#{net} centre", rail,
+        database.item(cell, "SQ.rail", "#{net} centre", rail,
                          "#{net} rail centre lies #{um.call(shift)} um from y = #{um.call(centre)} um", um.call(shift))
       end
     end
@@ -217,7 +159,7 @@ slices.each do |index|
     covered = RBA::Region.new
     rails.each { |rail| covered.insert(rail) }
     line.outside_part(covered & metal1).merged.each do |gap|
-      report_item.call(cell, "SQ.rail", "#{net} length", gap,
+      database.item(cell, "SQ.rail", "#{net} length", gap,
                        "#{net} rail leaves #{um.call(gap.length)} um of the slice's width uncovered", um.call(gap.length))
     end
   end
@@ -229,21 +171,21 @@ slices.each do |index|
     named = pin_labels.select { |_, point| pin.inside?(point) }.map(&:first).uniq
     name = named.empty? ? "unlabelled pin" : "pin #{named.join('/')}"
     if named.empty?
-      report_item.call(cell, "SQ.pin", "label", pin, "Metal2 pin without a label on Metal2 text (10/25)")
+      database.item(cell, "SQ.pin", "label", pin, "Metal2 pin without a label on Metal2 text (10/25)")
     end
     centre2 = pin_box.left + pin_box.right
     shift = grid_offset.call(centre2, 2 * s["pin_pitch"], 2 * s["pin_offset"] + 2 * left) / 2.0
     if shift != 0
-      report_item.call(cell, "SQ.pin", "track", pin,
+      database.item(cell, "SQ.pin", "track", pin,
                        "#{name} centre lies #{um.call(shift)} um off its track (#{stated['pin_offset']} + k * #{stated['pin_pitch']} um)",
                        um.call(shift))
     end
     if pin_box.width != s["pin_width"]
-      report_item.call(cell, "SQ.pin", "width", pin,
+      database.item(cell, "SQ.pin", "width", pin,
                        "#{name} is #{um.call(pin_box.width)} um wide, stated #{stated['pin_width']} um", um.call(pin_box.width))
     end
     if pin_box.height < s["pin_min_length"]
-      report_item.call(cell, "SQ.pin", "length", pin,
+      database.item(cell, "SQ.pin", "length", pin,
                        "#{name} is #{um.call(pin_box.height)} um long, at least #{stated['pin_min_length']} um",
                        um.call(pin_box.height))
     end
@@ -255,17 +197,17 @@ slices.each do |index|
     crosses = shape_box.bottom < s["vddl_y"] && shape_box.top > s["vddl_y"]
     shift = (shape_box.bottom + shape_box.top) / 2.0 - s["vddl_y"]
     if !shape.is_box? || !crosses
-      report_item.call(cell, "SQ.metal3", "stray", shape,
+      database.item(cell, "SQ.metal3", "stray", shape,
                        "Metal3 that is not the VDDL track, its middle #{um.call(shift)} um from y = #{stated['vddl_y']} um",
                        um.call(shift))
       next
     end
     if shift != 0
-      report_item.call(cell, "SQ.metal3", "track", shape,
+      database.item(cell, "SQ.metal3", "track", shape,
                        "VDDL track centre lies #{um.call(shift)} um from y = #{stated['vddl_y']} um", um.call(shift))
     end
     if shape_box.height != s["vddl_width"]
-      report_item.call(cell, "SQ.metal3", "width", shape,
+      database.item(cell, "SQ.metal3", "width", shape,
                        "VDDL track is #{um.call(shape_box.height)} um wide, stated #{stated['vddl_width']} um",
                        um.call(shape_box.height))
     end
@@ -285,20 +227,20 @@ slices.each do |index|
     stated_box = lambda { |values| RBA::Box.new(values[0] + x0, values[1], values[2] + x0, values[3]) }
     compare = lambda do |kind, drawn, values|
       if drawn.nil?
-        report_item.call(cell, "SQ.island", kind, stated_box.call(values), "the island has no #{kind}")
+        database.item(cell, "SQ.island", kind, stated_box.call(values), "the island has no #{kind}")
         next
       end
       worst = relative.call(drawn).zip(values).map { |a, b| a - b }.max_by(&:abs)
       next if worst == 0
-      report_item.call(cell, "SQ.island", kind, drawn,
+      database.item(cell, "SQ.island", kind, drawn,
                        "island #{kind} [#{relative.call(drawn).map { |v| um.call(v) }.join(', ')}] from its left edge, " \
                        "stated [#{values.map { |v| um.call(v) }.join(', ')}]", um.call(worst))
     end
     unless labels_of.call(cell, "Metal3.text").any? { |text, _| text == supply }
-      report_item.call(cell, "SQ.island", "supply", well, "an NWell island in a slice without a #{supply} label on Metal3")
+      database.item(cell, "SQ.island", "supply", well, "an NWell island in a slice without a #{supply} label on Metal3")
     end
     unless island.is_box?
-      report_item.call(cell, "SQ.island", "well", island, "the island's NWell is not a rectangle")
+      database.item(cell, "SQ.island", "well", island, "the island's NWell is not a rectangle")
     end
     compare.call("well", well, s["island_well"])
     inside = RBA::Region.new(island)
@@ -308,7 +250,7 @@ slices.each do |index|
     compare.call("implant", implant.is_empty? ? nil : implant.bbox, s["island_implant"])
     islands.each do |other|
       next if other == island
-      report_item.call(cell, "SQ.island", "count", other, "a second NWell island in one slice")
+      database.item(cell, "SQ.island", "count", other, "a second NWell island in one slice")
     end
 
     # The ptap rings stop at ptap_end and start again at ptap_start, above the tie along the VSS edge
@@ -322,15 +264,15 @@ slices.each do |index|
     ends.each do |kind, (drawn, value)|
       line = RBA::Edge.new(drawn || x0 + value, s["ring_width"], drawn || x0 + value, s["ptap_top"])
       if drawn.nil?
-        report_item.call(cell, "SQ.island", kind, line, "no ptap1 ring beside the island at its #{kind}")
+        database.item(cell, "SQ.island", kind, line, "no ptap1 ring beside the island at its #{kind}")
       elsif drawn - x0 != value
-        report_item.call(cell, "SQ.island", kind, line,
+        database.item(cell, "SQ.island", kind, line,
                          "ptap1 ring edge #{um.call(drawn - x0)} um from the island's left edge, stated #{um.call(value)} um",
                          um.call(drawn - x0 - value))
       end
     end
     if right - x0 < s["island_slice_end"]
-      report_item.call(cell, "SQ.island", "slice end", RBA::Edge.new(right, 0, right, s["height"]),
+      database.item(cell, "SQ.island", "slice end", RBA::Edge.new(right, 0, right, s["height"]),
                        "slice ends #{um.call(right - x0)} um after the island's left edge, at least #{stated['island_slice_end']} um",
                        um.call(right - x0))
     end
@@ -364,7 +306,7 @@ slices.each do |index|
            when "gap" then "NWell #{word}, #{um.call(b.width)} x #{um.call(b.height)} um, where no island is stated"
            else "NWell #{word} at the #{kind}, #{measured.abs} um short of or past the stated #{stated['nwell_overhang']} um"
            end
-    report_item.call(cell, rule, kind, piece, text, measured)
+    database.item(cell, rule, kind, piece, text, measured)
   end
 
   # pSD edges lie on the ptap1 Activ grown by the enclosure, on an ntap1 ring grown into its hole by the
@@ -394,7 +336,7 @@ slices.each do |index|
     else
       text += " lies #{um.call(nearest)} um from the edge of the ring or row it follows"
     end
-    report_item.call(cell, "SQ.psd", horizontal ? "horizontal" : "vertical", edge, text, nearest && um.call(nearest))
+    database.item(cell, "SQ.psd", horizontal ? "horizontal" : "vertical", edge, text, nearest && um.call(nearest))
   end
 end
 
@@ -425,21 +367,20 @@ cells.each do |index|
     placed = outlines[child.cell_index].transformed(trans)
     name = "#{child.name} at (#{um.call(placed.left)}, #{um.call(placed.bottom)})"
     if trans.angle % 180 != 0 || (trans.mag - 1).abs > 1e-9
-      report_item.call(cell, "SQ.place", "rotation", placed, "#{name} is rotated by #{trans.angle} degrees or scaled")
+      database.item(cell, "SQ.place", "rotation", placed, "#{name} is rotated by #{trans.angle} degrees or scaled")
       next
     end
     off = grid_offset.call(placed.left, s["site_width"])
     if off != 0
-      report_item.call(cell, "SQ.place", "pitch", placed,
+      database.item(cell, "SQ.place", "pitch", placed,
                        "#{name} lies #{um.call(off)} um off the #{stated['site_width']} um pitch", um.call(off))
     end
     off = grid_offset.call(placed.bottom, s["height"])
     if off != 0
-      report_item.call(cell, "SQ.place", "row", placed,
+      database.item(cell, "SQ.place", "row", placed,
                        "#{name} lies #{um.call(off)} um off its row of #{stated['height']} um", um.call(off))
     end
   end
 end
 
-rdb.description = "slice QA: judged #{counts['cells']} cells, #{counts['slices']} slices, #{counts['placements']} placements"
-rdb.save($report)
+database.save("slice QA: judged #{counts['cells']} cells, #{counts['slices']} slices, #{counts['placements']} placements", $report)

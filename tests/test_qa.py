@@ -1,5 +1,6 @@
 """Deck driver"""
 
+import shutil
 import subprocess
 
 import pytest
@@ -108,6 +109,22 @@ def test_deck_refuses_a_missing_stated_value(tmp_path):
     print(result.stderr[:300])
     assert result.returncode != 0
     assert "no -rd ring_width" in result.stderr
+    assert not (tmp_path / "r.lyrdb").exists()
+
+
+@pytest.mark.parametrize("deck", sorted(qa.DECKS))
+def test_deck_without_its_common_file_fails(tmp_path, deck):
+    copied = tmp_path / qa.DECKS[deck].script.name
+    shutil.copy(qa.DECKS[deck].script, copied)
+    values = qa.DECKS[deck].variables(qa.load(), qa.load_rules())
+    command = ["klayout", "-b", "-r", str(copied), "-rd", f"input={tmp_path / 'never_read.gds'}",
+               "-rd", f"report={tmp_path / 'r.lyrdb'}"]
+    for key, setting in values.items():
+        command += ["-rd", f"{key}={setting}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stderr[:300])
+    assert result.returncode != 0
+    assert "deck_common.rb" in result.stderr
     assert not (tmp_path / "r.lyrdb").exists()
 
 
