@@ -78,3 +78,17 @@ def judge_case(findings, case):
     verdict = {(f.rule, f.detail) for f in found}
     print(f"{case.name} ({case.about}): expected {sorted(case.expected)}, found {sorted(verdict)}")
     assert verdict == case.expected
+
+
+def deck_refuses(script, values, tmp_path, message):
+    """Run a deck by hand with the given -rd values on a layout that is never read: it must stop, say message
+    and write no report."""
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"input={tmp_path / 'never_read.gds'}",
+               "-rd", f"report={tmp_path / 'r.lyrdb'}"]
+    for key, setting in values.items():
+        command += ["-rd", f"{key}={setting}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stderr[:300])
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "r.lyrdb").exists()

@@ -1,7 +1,6 @@
 """Domain and spacing deck on its cases"""
 
 import math
-import subprocess
 
 import pytest
 
@@ -12,7 +11,7 @@ from gatespacing.template import load
 
 from .cases import domain_spacing as domain_cases
 from . import conftest
-from .conftest import ROOT, judge_case, report_database
+from .conftest import ROOT, deck_refuses, judge_case, report_database
 
 DECK = qa.DECKS["domain_spacing"]
 STATED = DECK.variables(load(), load_rules())
@@ -136,13 +135,7 @@ def test_garbled_layout_exits_2(tmp_path, capsys):
 
 
 def test_deck_refuses_a_missing_stated_value(tmp_path):
-    command = ["klayout", "-b", "-r", str(DECK.script), "-rd", f"input={tmp_path / 'never_read.gds'}",
-               "-rd", f"report={tmp_path / 'r.lyrdb'}", "-rd", "well_spacing=3.0"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stderr[:300])
-    assert result.returncode != 0
-    assert "no -rd gate_spacing" in result.stderr
-    assert not (tmp_path / "r.lyrdb").exists()
+    deck_refuses(DECK.script, {"well_spacing": 3.0}, tmp_path, "no -rd gate_spacing")
 
 
 # Reports as the deck writes them, for the driver alone

@@ -1,13 +1,12 @@
 """Deck driver"""
 
 import shutil
-import subprocess
 
 import pytest
 
 from gatespacing import qa
 
-from .conftest import report_database
+from .conftest import deck_refuses, report_database
 
 RULES = qa.DECKS["guard_ring"].rules
 
@@ -101,31 +100,19 @@ def test_garbled_layout_exits_2(tmp_path, capsys):
     assert "the deck failed" in error
 
 
-def test_deck_refuses_a_missing_stated_value(tmp_path):
-    gds = tmp_path / "never_read.gds"
-    command = ["klayout", "-b", "-r", str(qa.DECKS["guard_ring"].script), "-rd", f"input={gds}",
-               "-rd", f"report={tmp_path / 'r.lyrdb'}", "-rd", "contact_pitch=0.5", "-rd", "contact_size=0.16"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stderr[:300])
-    assert result.returncode != 0
-    assert "no -rd ring_width" in result.stderr
-    assert not (tmp_path / "r.lyrdb").exists()
+@pytest.mark.parametrize("values, message", [
+    ({"contact_pitch": 0.5, "contact_size": 0.16}, "no -rd ring_width"),
+    ({"ring_width": 0, "contact_pitch": 0.5, "contact_size": 0.16}, "-rd ring_width=0 is not positive"),
+], ids=["missing", "zero"])
+def test_deck_refuses_a_missing_or_zero_stated_value(tmp_path, values, message):
+    deck_refuses(qa.DECKS["guard_ring"].script, values, tmp_path, message)
 
 
 @pytest.mark.parametrize("deck", sorted(qa.DECKS))
 def test_deck_without_its_common_file_fails(tmp_path, deck):
     copied = tmp_path / qa.DECKS[deck].script.name
     shutil.copy(qa.DECKS[deck].script, copied)
-    values = qa.DECKS[deck].variables(qa.load(), qa.load_rules())
-    command = ["klayout", "-b", "-r", str(copied), "-rd", f"input={tmp_path / 'never_read.gds'}",
-               "-rd", f"report={tmp_path / 'r.lyrdb'}"]
-    for key, setting in values.items():
-        command += ["-rd", f"{key}={setting}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stderr[:300])
-    assert result.returncode != 0
-    assert "deck_common.rb" in result.stderr
-    assert not (tmp_path / "r.lyrdb").exists()
+    deck_refuses(copied, qa.DECKS[deck].variables(qa.load(), qa.load_rules()), tmp_path, "deck_common.rb")
 
 
 SLICE_RULES = qa.DECKS["slice_qa"].rules
@@ -162,21 +149,12 @@ def test_slice_report_with_the_guard_ring_summary_exits_2(fake_deck, tmp_path, c
     ("pin_pitch", "wide", "is not a number"),
 ])
 def test_slice_deck_refuses_a_missing_or_garbled_stated_value(tmp_path, drop, value, message):
-    gds = tmp_path / "never_read.gds"
     values = qa.DECKS["slice_qa"].variables(qa.load(), qa.load_rules())
     if value is None:
         del values[drop]
     else:
         values[drop] = value
-    command = ["klayout", "-b", "-r", str(qa.DECKS["slice_qa"].script), "-rd", f"input={gds}",
-               "-rd", f"report={tmp_path / 'r.lyrdb'}"]
-    for key, setting in values.items():
-        command += ["-rd", f"{key}={setting}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stderr[:300])
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert not (tmp_path / "r.lyrdb").exists()
+    deck_refuses(qa.DECKS["slice_qa"].script, values, tmp_path, message)
 
 
 def test_slice_table_names_what_was_judged(fake_deck, tmp_path, capsys):
