@@ -20,7 +20,8 @@ BLOCK_GDS := build/gds
 THREADS ?= $(shell echo $$(( $(NPROC) < 4 ? $(NPROC) : 4 )))
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views extract liberty qa qa-stdcell bench corners kit-shifter study compare-kit block test pytest signoff pending pictures clean
+.PHONY: all deps cells views extract liberty qa qa-stdcell scale bench corners kit-shifter study compare-kit block test pytest \
+	signoff pending pictures clean
 
 all: cells
 
@@ -49,7 +50,7 @@ qa: cells block
 
 # Guard-ring findings on the kit's cells, which are reported and need not be zero
 build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa.py rules/library.toml
-	$(STAGE) kit-report 300 $(QA) guard_ring $(KIT_STDCELL) --report-only --quiet --table $@ \
+	$(STAGE) kit-report 300 $(QA) guard_ring $(KIT_STDCELL) --threads 1 --report-only --quiet --table $@ \
 	    --title 'Guard-ring deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.'
 
 # Domain and spacing findings on the kit's cells, whose dense gates are reported and need not pass
@@ -61,6 +62,12 @@ build/qa/stdcell_domain_spacing.txt: build/.deps rules/domain_spacing.lvs gatesp
 qa-stdcell: build/qa/stdcell_guard_ring.txt build/qa/stdcell_domain_spacing.txt
 	cp build/qa/stdcell_guard_ring.txt doc/reports/stdcell_guard_ring.txt
 	cp build/qa/stdcell_domain_spacing.txt doc/reports/stdcell_domain_spacing.txt
+
+# Decks and the kit's DRC on arrays of up to 10,000 slices, a benchmark and not a test; copied into doc/reports/ to
+# commit. It takes about half an hour and wants the machine to itself.
+scale: cells
+	$(PYTHON) -m gatespacing.scale --folder build/scale --table build/scale/deck_scale.txt
+	cp build/scale/deck_scale.txt doc/reports/deck_scale.txt
 
 # Shifter bench on the schematics at both corners of the specification, and at -40 C for its cold rows
 bench:

@@ -71,7 +71,7 @@ exit code   meaning
             that cannot be parsed
 ==========  ===================================================================================
 
-``--quiet`` prints the counts without the lines, and ``--table FILE`` also writes a table of findings per cell, as ``make qa-stdcell`` does. The report databases are written to ``build/qa/guard_ring/LAYOUT.lyrdb``. ``make qa`` runs the deck on every drawn cell, and the library must give no finding.
+``--quiet`` prints the counts without the lines, and ``--table FILE`` also writes a table of findings per cell, as ``make qa-stdcell`` does. ``--threads N`` shares the deck's work among N KLayout runs at once (see `Large layouts`_), and defaults to every core. The report databases are written to ``build/qa/guard_ring/LAYOUT.lyrdb``. ``make qa`` runs the deck on every drawn cell, and the library must give no finding.
 
 The driver calls KLayout in batch as follows, and you can do the same by hand with the values of ``[limits]`` and the kit's contact size::
 
@@ -304,12 +304,11 @@ The driver takes the same options, prints the same progress and gives the same e
 
     python -m gatespacing.qa domain_spacing build/gds/ls_rsc_x1.gds
 
-On ls_rsc_x1 as drawn by ``python -m gatespacing build ls_rsc_x1``, this prints::
+On ls_rsc_x1 as drawn by ``python -m gatespacing build ls_rsc_x1``, this prints no finding and the counts::
 
-    DS.gate_space x                ls_rsc_x1                edge-pair (2.85,5.37;2.85,6.87)/(2.43,6.87;2.43,5.37)  gate regions are 0.42 um apart, stated 0.48 um
     DS.well_space: 0
     DS.well_supply: 0
-    DS.gate_space: 1
+    DS.gate_space: 0
     DS.gate_direction: 0
     DS.gate_shape: 0
 
@@ -323,7 +322,7 @@ A spacing is marked by the two edges that are too close, and its distance is als
 The library
 ~~~~~~~~~~~
 
-The deck finds no well finding in the library. The island of ls_bm_x1 lies below the lower edge of the band, so the two meet corner to corner, 3.00 um apart in x and 3.025 um in all. The two fingers of the reservoir MR in ls_rsc_x1 and ls_rsc_x4 stand 0.42 um apart across their shared n1 column, below the stated gate spacing, so the deck flags each of these cells once, ls_bank8 eight times and shift_block nine times, and ``make qa`` exits with 1 until the layout of MR changes. ``tests/test_domain_spacing.py`` holds each drawn cell to the deck, and those three cells stand there as strict expected failures.
+The deck finds nothing in the library. The island of ls_bm_x1 lies below the lower edge of the band, so the two meet corner to corner, 3.00 um apart in x and 3.025 um in all. The reservoir MR of ls_rsc_x1 and ls_rsc_x4 is drawn 1.44 um long, so its two fingers keep the stated gate spacing across their shared n1 column. ``tests/test_domain_spacing.py`` holds each drawn cell to the deck.
 
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -366,3 +365,29 @@ The kit's cells
 ~~~~~~~~~~~~~~~
 
 ``make qa-stdcell`` also runs this deck on the kit's ``sg13g2_stdcell.gds`` and writes ``doc/reports/stdcell_domain_spacing.txt``, which signoff's ``rebuilt`` check compares with the one that ``make test`` rebuilds. Each of the 84 NWells in the 84 cells reaches one label, so no well is flagged. Its gates stand closer than the stated gate spacing, and 728 pairs in 76 cells are reported under ``DS.gate_space``, all across x. No gate runs across its cell's others or is bent. These findings are reported, not required to be zero.
+
+Large layouts
+-------------
+
+The decks are meant for whole blocks of slices, so each of them grows in step with the layout. Every step that touches the whole cell is a bulk region or edge operation of KLayout, and a Ruby loop visits only what lies near one ring or one finding.
+
+In the domain and spacing deck, a gate's direction is found for every gate at once. A strip one database unit wide beside each side of a rectangular gate region is cut with the diffusion, grown back into the gate and tested for overlap, which gives exactly the gates whose source and drain edges run across x or across y. The deck used to intersect the edges of each gate with every diffusion edge of the cell, which grew with the square of the gates and took 439 s on 2,500 slices.
+
+In the guard-ring deck, the taps of a row merge into a few polygons that hold thousands of holes, and a test of one contact or one ring against such a polygon costs as much as the whole row. The deck therefore cuts every tap polygon into trapezoids and files them on a grid of about 1.4 um, so that the contacts of a polygon, the tap near a ring and the tap under a stretched contact are found by looking up their grid squares. The holes that hold a whole device are found for every hole at once.
+
+KLayout's own threads do not speed the guard-ring deck up, because its time is spent in Ruby loops over rings and contacts, one ring at a time. ``--threads N`` therefore starts N KLayout runs of the deck on the same layout. Each run builds the same tap, holes and contacts, takes the ringed polygons that a fixed, balanced split by hole count gives it, and judges only the rings in those. One run of each cell and kind, chosen by the same split, also judges the closure of every device. The driver then joins the N report databases into one, with the counts added up, and the findings are the same as those of one run. The bulk steps are repeated in every run, so the gain is less than N.
+
+Each run of the decks reports, in its summary, how many shapes its Ruby loops visited. ``tests/test_arrays.py`` holds that count to the growth of the layout on arrays of 144 and 625 slices of gr_inv_x1, and judges an array of 625 slices, with one slice carrying a planted fault for each rule of each deck, which must give exactly one finding of that rule in that slice.
+
+``make scale`` builds arrays of 625, 2,500 and 10,000 slices of gr_inv_x1 and one of every row cell (2,548 slices), in rows of both flips with every other slice mirrored, and runs each deck and the kit's DRC (``run_drc.py --no_density``) on each. It writes ``doc/reports/deck_scale.txt``. It is a benchmark and not a test, and it takes about ten minutes, most of them in the kit's DRC. On an 8-core machine it gave these wall times:
+
+==============  ============  ============  ============  ===============
+tool            625 slices    2,500         10,000        every row cell
+==============  ============  ============  ============  ===============
+guard ring      5.0 s         9.8 s         27.7 s        14.6 s
+domain          4.7 s         6.8 s         15.4 s        11.1 s
+slice QA        3.1 s         3.4 s         2.4 s         2.9 s
+kit's DRC       37.5 s        73.2 s        258.4 s       118.5 s
+==============  ============  ============  ============  ===============
+
+On the 10,000-slice array the guard-ring deck took 0.107 of the kit's DRC time, the domain and spacing deck 0.059 and the slice QA deck 0.009, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.71, 0.56 and 0.18 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. The guard-ring deck alone on the 10,000-slice array took 84.7 s with ``--threads 1`` (0.33 of the kit's DRC time of the same ``make scale`` run, over the target) and 57.9 s with ``--threads 2`` (0.22), measured once each with ``python -m gatespacing.qa guard_ring build/scale/gr_inv_10000.gds --threads N``, so a machine of two cores just meets the target. The peak memory of one KLayout run was at most 785 MB, the kit's DRC included.

@@ -1,12 +1,14 @@
 """QA deck driver"""
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +30,8 @@ class Deck:
     judged: tuple = ("cells", "diffusions", "rings")
     judged_text: str = "Judged {cells} cells, {diffusions} diffusions that hold a gate and {rings} rings."
     table_target: str = " (make qa-stdcell)"
+    # Whether the deck can share its work among several runs at once (-rd parts, -rd part)
+    shared: bool = False
 
 
 DECKS = {
@@ -39,6 +43,7 @@ DECKS = {
             "contact_pitch": template.ring_contact_pitch,
             "contact_size": rules.Cnt_a,
         },
+        shared=True,
     ),
     "slice_qa": Deck(
         ROOT / "rules" / "slice_qa.drc",
@@ -181,8 +186,9 @@ def find_deck(name):
     return DECKS[name]
 
 
-def run(name, gds, report, cell=None, library=None):
-    """Run one deck on one layout and return its findings and what it judged."""
+def command(name, gds, report, cell=None, library=None, share=(0, 1)):
+    """The KLayout command line that runs one deck on one layout and writes its report. share is (part, parts)
+    for a deck that splits its work among several runs."""
     deck = find_deck(name)
     klayout = shutil.which("klayout")
     if klayout is None:
@@ -200,16 +206,90 @@ def run(name, gds, report, cell=None, library=None):
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
-    command = [klayout, "-b", "-r", str(deck.script), "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}"]
+    line = [klayout, "-b", "-r", str(deck.script), "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}"]
     for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
+        line += ["-rd", f"{key}={value}"]
+    if deck.shared:
+        line += ["-rd", f"part={share[0]}", "-rd", f"parts={share[1]}"]
     if cell:
-        command += ["-rd", f"topcell={cell}"]
-    result = subprocess.run(command, capture_output=True, text=True)
+        line += ["-rd", f"topcell={cell}"]
+    return line
+
+
+def parts_for(deck, threads):
+    """How many runs share a deck's work: one unless the deck can split it."""
+    if threads is None:
+        return 1
+    if isinstance(threads, bool) or not isinstance(threads, int) or threads < 1:
+        raise QaError(f"threads must be a whole number of at least 1, not {threads!r}")
+    return threads if deck.shared else 1
+
+
+def _execute(line, gds):
+    result = subprocess.run(line, capture_output=True, text=True)
     if result.returncode != 0:
         lines = (result.stderr + result.stdout).strip().splitlines()
-        tail = "\n".join([line for line in lines if line.startswith("ERROR")][:2] or lines[-6:])
+        tail = "\n".join([text for text in lines if text.startswith("ERROR")][:2] or lines[-6:])
         raise QaError(f"the deck failed on {gds} (exit {result.returncode}):\n{tail}")
+
+
+def merge_reports(paths, target, deck):
+    """Join the report databases of the runs that shared one deck's work into one, summing what they judged."""
+    roots = []
+    for path in paths:
+        parse_report(path, deck)
+        roots.append(ElementTree.parse(path).getroot())
+    base = roots[0]
+    totals = Counter()
+    for root in roots:
+        description = root.findtext("description")
+        for word in deck.judged + ("shapes",):
+            found = re.search(rf"(\d+) {word}", description)
+            if not found:
+                raise QaError(f"{paths[roots.index(root)]}: no count of {word} in {description!r}")
+            totals[word] += int(found.group(1))
+
+    categories = {c.findtext("name"): c for c in base.findall("categories/category")}
+    cells = {(c.findtext("name"), c.findtext("variant") or "") for c in base.findall("cells/cell")}
+    for root in roots[1:]:
+        for category in root.findall("categories/category"):
+            into = categories[category.findtext("name")].find("categories")
+            known = {c.findtext("name") for c in into.findall("category")}
+            for sub in category.findall("categories/category"):
+                if sub.findtext("name") not in known:
+                    into.append(sub)
+        for entry in root.findall("cells/cell"):
+            key = (entry.findtext("name"), entry.findtext("variant") or "")
+            if key not in cells:
+                cells.add(key)
+                base.find("cells").append(entry)
+        for item in root.findall("items/item"):
+            base.find("items").append(item)
+
+    description = base.find("description")
+    for word, number in totals.items():
+        description.text = re.sub(rf"\d+ {word}", f"{number} {word}", description.text, count=1)
+    ElementTree.ElementTree(base).write(target, encoding="utf-8", xml_declaration=True)
+
+
+def run(name, gds, report, cell=None, library=None, threads=None):
+    """Run one deck on one layout and return its findings and what it judged. A deck that can split its work
+    runs as threads processes at once, and their reports are joined."""
+    deck = find_deck(name)
+    parts = parts_for(deck, threads)
+    report = Path(report)
+    if parts == 1:
+        _execute(command(name, gds, report, cell, library), gds)
+        return parse_report(report, deck)
+
+    shares = [report.with_name(f"{report.stem}.part{part}{report.suffix}") for part in range(parts)]
+    lines = [command(name, gds, path, cell, library, (part, parts)) for part, path in enumerate(shares)]
+    report.unlink(missing_ok=True)
+    with ThreadPoolExecutor(parts) as pool:
+        list(pool.map(lambda line: _execute(line, gds), lines))
+    merge_reports(shares, report, deck)
+    for path in shares:
+        path.unlink()
     return parse_report(report, deck)
 
 
@@ -258,6 +338,8 @@ def main(argv=None):
     parser.add_argument("--title", default="", help="first line of the table")
     parser.add_argument("--report-only", action="store_true", help="exit 0 on findings; errors still exit 2")
     parser.add_argument("--quiet", action="store_true", help="print the counts but not each finding")
+    parser.add_argument("--threads", type=int, default=os.cpu_count() or 1,
+                        help="runs that share the work of a deck that can split it (default: every core)")
     arguments = parser.parse_args(argv)
 
     findings = []
@@ -267,7 +349,7 @@ def main(argv=None):
         for gds in arguments.gds:
             report = Path(arguments.reports) / arguments.deck / f"{Path(gds).stem}.lyrdb"
             print(f"qa: {arguments.deck} on {gds}", file=sys.stderr)
-            found, judged = run(arguments.deck, gds, report, arguments.cell, arguments.library)
+            found, judged = run(arguments.deck, gds, report, arguments.cell, arguments.library, arguments.threads)
             print(f"qa: judged {', '.join(f'{number} {word}' for word, number in judged.items())}; "
                   f"{len(found)} findings; report {report}", file=sys.stderr)
             findings += found

@@ -60,6 +60,7 @@ apart = lambda do |pair|
 end
 
 counts = { "cells" => 0, "wells" => 0, "gates" => 0 }
+visits = 0
 metal_layers = [[8, 19], [10, 29], [30, 49], [50, 66], [67, nil]]
 
 judged.each do |judged_cell, mode|
@@ -99,6 +100,7 @@ judged.each do |judged_cell, mode|
   netlist_data.netlist.each_circuit do |circuit|
     next if unlabelled_cell
     circuit.each_net do |net|
+      visits += 1
       shapes = netlist_data.shapes_of_net(net, nwell.data, true)
       next if shapes.is_empty?
       names = []
@@ -148,41 +150,47 @@ judged.each do |judged_cell, mode|
   # Gate regions
   gate = (gatpoly & activ).data.merged
   counts["gates"] += gate.count
-  diffusion_edges = (activ - gatpoly).data.edges
+  diffusion = (activ - gatpoly).data
   gate_spacing = (gate_spacing_um / dbu_um).round
   gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
     measured = apart.call(pair)
+    visits += 1
     database.item(judged_cell, "DS.gate_space", facing.call(pair), pair,
                      "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
   end
 
-  # Gate shapes and directions
-  vertical, horizontal = [], []
-  gate.each do |polygon|
-    unless polygon.is_box?
-      corners = polygon.num_points
-      database.item(judged_cell, "DS.gate_shape", "not a rectangle", polygon,
-                       "gate region has #{corners} corners, not 4", corners)
-      next
-    end
-    # Source and drain edges give the channel's direction
-    source_drain = RBA::Edges.new(polygon) & diffusion_edges
-    across_x = source_drain.each.any? { |edge| edge.dx == 0 }
-    across_y = source_drain.each.any? { |edge| edge.dy == 0 }
-    vertical << polygon if across_x && !across_y
-    horizontal << polygon if across_y && !across_x
+  # Gate shapes
+  gate.non_rectangles.each do |polygon|
+    corners = polygon.num_points
+    visits += 1
+    database.item(judged_cell, "DS.gate_shape", "not a rectangle", polygon,
+                     "gate region has #{corners} corners, not 4", corners)
   end
 
+  # Channel direction of each rectangle, from the diffusion that shares its sides: a strip one unit wide beside a
+  # side, where it lies on diffusion, is grown back into the gate, which it then overlaps
+  rectangles = gate.rectangles
+  beside = lambda do |dx, dy|
+    strips = rectangles.sized(dx, dy, 2) & diffusion
+    rectangles.overlapping(strips.sized(dx, dy, 2))
+  end
+  across_x = beside.call(1, 0)
+  across_y = beside.call(0, 1)
+  vertical = across_x.not_in(across_y)
+  horizontal = across_y.not_in(across_x)
+
   # Gates in the less common direction, all of them on a tie
-  if !vertical.empty? && !horizontal.empty?
+  if !vertical.is_empty? && !horizontal.is_empty?
     [[vertical, "vertical", horizontal, "horizontal"], [horizontal, "horizontal", vertical, "vertical"]].each do |few, name, many, other|
-      next if few.size > many.size
+      next if few.count > many.count
       few.each do |polygon|
+        visits += 1
         database.item(judged_cell, "DS.gate_direction", name, polygon,
-                         "#{few.size} #{name} gates among #{many.size} #{other} gates", few.size)
+                         "#{few.count} #{name} gates among #{many.count} #{other} gates", few.count)
       end
     end
   end
 end
 
-database.save("domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates", $report)
+database.save("domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates; " \
+              "visited #{visits} shapes one by one", $report)

@@ -11,6 +11,16 @@ pitch_um = number.call("contact_pitch", $contact_pitch)
 contact_um = number.call("contact_size", $contact_size)
 pitch_um > contact_um || raise("guard_ring.drc: contact pitch #{pitch_um} is not larger than a contact")
 
+# This run's share of the rings, when the driver runs the deck in several processes at once
+whole = lambda do |name, text, least|
+  value = Integer(text.to_s.strip.empty? ? least.to_s : text.to_s) rescue raise("guard_ring.drc: -rd #{name}=#{text} is not a whole number")
+  value >= least || raise("guard_ring.drc: -rd #{name}=#{text} is below #{least}")
+  value
+end
+parts = whole.call("parts", $parts, 1)
+part = whole.call("part", $part, 0)
+part < parts || raise("guard_ring.drc: -rd part=#{part} is not below parts=#{parts}")
+
 # Read the layout
 layout, tops = DeckCommon.read_layout("guard_ring.drc")
 source(layout, tops.first.name)
@@ -128,10 +138,47 @@ nearest_holes = lambda do |outlines, grid, x, y|
   distances.select { |_, d| d <= best + 1.0 }.keys
 end
 
+# Shapes bucketed on a grid by their boxes, so that a query near a box visits only what lies near it
+class BoxGrid
+  def initialize(size)
+    @size = size
+    @cells = Hash.new { |hash, key| hash[key] = [] }
+    @entries = []
+  end
+
+  def add(box, value)
+    index = @entries.size
+    @entries << [box, value]
+    keys(box).each { |key| @cells[key] << index }
+  end
+
+  def near(box)
+    keys(box).flat_map { |key| @cells.fetch(key, []) }.uniq.sort.map { |index| @entries[index] }
+      .select { |found, _| found.touches?(box) }.map { |_, value| value }
+  end
+
+  private
+
+  def keys(box)
+    xs = (box.left / @size).floor..(box.right / @size).floor
+    ys = (box.bottom / @size).floor..(box.top / @size).floor
+    xs.flat_map { |x| ys.map { |y| [x, y] } }
+  end
+end
+
 counts = { "cells" => 0, "diffusions" => 0, "rings" => 0 }
+visits = 0
+
+# Work goes to the least loaded share, in the same order in every run, so that the shares split it exactly
+loads = Array.new(parts, 0)
+take = lambda do |weight|
+  share = loads.index(loads.min)
+  loads[share] += weight
+  share == part
+end
 
 judged.each do |judged_cell, mode|
-  counts["cells"] += 1
+  counts["cells"] += 1 if part == 0
   cell(judged_cell.name)
   activ = input(1, 0)
   gatpoly = input(5, 0)
@@ -148,20 +195,57 @@ judged.each do |judged_cell, mode|
   kinds.each do |tie, device_name, tap, devices|
     # A cell alone with no tap of this kind leaves its devices to the cells above it
     next if mode == :alone && tap.is_empty?
-    counts["diffusions"] += devices.count if mode == :flat || !tap.is_empty?
+    lead = take.call(1)
+    counts["diffusions"] += devices.count if lead
 
-    # Holes of each tap polygon, and the contacts that each hole owns
-    rings = []
-    ringed = tap.each.select { |polygon| polygon.holes > 0 }
+    # Tap as trapezoids on a grid, each with the number of its polygon when that polygon has holes. A polygon
+    # of a merged row holds thousands of holes, so every test below asks the grid rather than the polygon.
+    tap_grid = BoxGrid.new(grid_size)
+    ringed = []
+    holes_of = []
+    mine = []
+    tap.each do |polygon|
+      number = nil
+      if polygon.holes > 0
+        number = ringed.size
+        ringed << polygon
+        holes_of << (0...polygon.holes).map { |i| RBA::Polygon.new(polygon.each_point_hole(i).to_a) }
+        mine << take.call(polygon.holes + 1)
+      end
+      polygon.decompose_trapezoids.each do |trapezoid|
+        visits += 1
+        tap_grid.add(trapezoid.bbox, [RBA::Polygon.new(trapezoid), number])
+      end
+    end
+    local_tap = lambda { |box| RBA::Region.new(tap_grid.near(box).map(&:first)) & RBA::Region.new(box) }
+
+    # Contacts on the tap, each on the ringed polygons of this share that hold its centre
+    on_polygon = ringed.map { [] }
     on_tap = (contacts & tap).each.map(&:bbox)
-    ringed.each do |polygon|
-      holes = (0...polygon.holes).map { |i| RBA::Polygon.new(polygon.each_point_hole(i).to_a) }
+    if parts > 1
+      shared = RBA::Region.new
+      ringed.each_with_index { |polygon, number| shared.insert(polygon) if mine[number] }
+      boxes = RBA::Region.new
+      boxes.merged_semantics = false
+      on_tap.each { |box| boxes.insert(box) }
+      on_tap = boxes.interacting(shared).each.map(&:bbox)
+    end
+    on_tap.each do |box|
+      visits += 1
+      point = box.center
+      numbers = tap_grid.near(RBA::Box.new(point, point)).select { |trapezoid, number| number && trapezoid.inside?(point) }
+      numbers.map(&:last).uniq.each { |number| on_polygon[number] << box if mine[number] }
+    end
+
+    # Holes of each ringed polygon of this share, and the contacts that each hole owns
+    rings = []
+    ringed.each_with_index do |polygon, number|
+      next unless mine[number]
+      holes = holes_of[number]
       outlines = holes.map { |hole| segments_of.call(hole) }
       own = holes.map { [] }
       grid = hole_grid.call(holes)
-      outer = polygon.bbox
-      on_tap.each do |box|
-        next unless outer.contains?(box.center) && polygon.inside?(box.center)
+      on_polygon[number].each do |box|
         nearest_holes.call(outlines, grid, box.center.x, box.center.y).each { |i| own[i] << box }
       end
       holes.each_with_index { |hole, i| rings << [hole, own[i]] }
@@ -169,16 +253,24 @@ judged.each do |judged_cell, mode|
 
     # Closure: every device inside some hole
     hole_region = RBA::Region.new
-    rings.each { |hole, _| hole_region.insert(hole) }
-    devices.not_inside(hole_region).each do |device|
+    holes_of.flatten.each { |hole| hole_region.insert(hole) }
+    (lead ? devices.not_inside(hole_region) : RBA::Region.new).each do |device|
       database.item(judged_cell, "GR.closed", device_name, device,
                        "#{device_name} Activ is not inside a closed #{tie} ring")
     end
 
+    # Holes that hold a whole device, found for every hole at once
+    numbered = RBA::Region.new
+    numbered.merged_semantics = false
+    rings.each_with_index { |(hole, _), i| numbered.insert(RBA::PolygonWithProperties.new(hole, { "hole" => i })) }
+    holding = numbered.and(devices.inside(numbered), RBA::PropertyConstraint::NoPropertyConstraint)
+    held = holding.each.map { |piece| piece.properties["hole"] }.uniq.sort
+    rings = held.map { |i| rings[i] }
+
     rings.each do |hole, own|
       hole_only = RBA::Region.new(hole)
-      next if devices.inside(hole_only).is_empty?
       counts["rings"] += 1
+      visits += 1
       edges = []
       hole.each_edge { |edge| edges << [edge, outward.call(hole, edge)] }
 
@@ -186,7 +278,7 @@ judged.each do |judged_cell, mode|
       band = hole_only.sized(width.round) - hole_only
       reach = band.bbox
       own.each { |box| reach += box }
-      local = tap & RBA::Region.new(reach)
+      local = local_tap.call(reach)
       gaps = band - local
       # Each missing piece is reported once, on the side it covers most, or as a corner
       zones = edges.map do |edge, (nx, ny)|
@@ -267,4 +359,5 @@ judged.each do |judged_cell, mode|
   end
 end
 
-database.save("guard rings: judged #{counts['cells']} cells, #{counts['diffusions']} diffusions, #{counts['rings']} rings", $report)
+database.save("guard rings: judged #{counts['cells']} cells, #{counts['diffusions']} diffusions, #{counts['rings']} rings; " \
+              "visited #{visits} shapes one by one", $report)

@@ -1,6 +1,7 @@
 """Deck driver"""
 
 import shutil
+import subprocess
 
 import pytest
 
@@ -20,7 +21,7 @@ PITCH = ("GR.pitch", "ntap1 top", ["edge: (0,1;0.1,1)", "text: 'contacts are 0.6
 
 
 def main(gds, tmp_path, *extra):
-    return qa.main(["guard_ring", str(gds), "--reports", str(tmp_path / "reports"), *extra])
+    return qa.main(["guard_ring", str(gds), "--reports", str(tmp_path / "reports"), "--threads", "1", *extra])
 
 
 def test_clean_report_exits_0(fake_deck, tmp_path, capsys):
@@ -165,3 +166,89 @@ def test_slice_table_names_what_was_judged(fake_deck, tmp_path, capsys):
     print(text)
     assert "Judged 3 cells, 2 slices and 3 placements of slices." in text
     assert "  SQ.place pitch: 1" in text.splitlines()
+
+
+def shared_deck(monkeypatch, tmp_path, texts):
+    """Replace the KLayout runs with ones that each write the report of their own share, or none."""
+    def run(command, **_):
+        report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
+        part = int(next(arg.split("=", 1)[1] for arg in command if arg.startswith("part=")))
+        if texts[part] is not None:
+            with open(report, "w") as handle:
+                handle.write(texts[part])
+        return subprocess.CompletedProcess(command, 0, "", "")
+    monkeypatch.setattr(qa.subprocess, "run", run)
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"stand-in; the deck is not run")
+    return gds
+
+
+SHARE_SUMMARY = "guard rings: judged {} cells, {} diffusions, {} rings; visited {} shapes one by one"
+
+
+def test_shares_are_joined_into_one_report(monkeypatch, tmp_path, capsys):
+    texts = [report_text([WIDTH], summary=SHARE_SUMMARY.format(1, 2, 3, 40)),
+             report_text([PITCH, PITCH], summary=SHARE_SUMMARY.format(0, 0, 5, 60))]
+    gds = shared_deck(monkeypatch, tmp_path, texts)
+    assert main(gds, tmp_path, "--threads", "2") == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert ["GR.closed: 0", "GR.width: 1", "GR.pitch: 2"] == captured.out.splitlines()[-3:]
+    assert "judged 1 cells, 2 diffusions, 8 rings; 3 findings" in captured.err
+    joined = tmp_path / "reports" / "guard_ring" / "cell.lyrdb"
+    text = joined.read_text()
+    assert "visited 100 shapes" in text
+    assert "ptap1 left" in text and "ntap1 top" in text
+    assert not list(joined.parent.glob("cell.part*"))
+
+
+@pytest.mark.parametrize("texts, message", [
+    ([report_text([]), None], "wrote no report"),
+    ([report_text([], summary=SHARE_SUMMARY.format(1, 2, 3, 4)), "not a report"], "is not a report database"),
+    ([report_text([], summary=SHARE_SUMMARY.format(1, 2, 3, 4)), report_text([])], "no count of shapes"),
+], ids=["missing", "garbled", "no_count"])
+def test_a_bad_share_exits_2(monkeypatch, tmp_path, capsys, texts, message):
+    gds = shared_deck(monkeypatch, tmp_path, texts)
+    assert main(gds, tmp_path, "--threads", "2") == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+
+
+@pytest.mark.parametrize("threads", [0, -1, True, "2"])
+def test_threads_must_be_a_whole_number(fake_deck, tmp_path, threads):
+    gds = fake_deck(report_text([]))
+    with pytest.raises(qa.QaError, match="threads must be a whole number"):
+        qa.run("guard_ring", gds, tmp_path / "r.lyrdb", threads=threads)
+
+
+def test_zero_threads_on_the_command_line_exits_2(fake_deck, tmp_path, capsys):
+    assert main(fake_deck(report_text([])), tmp_path, "--threads", "0") == 2
+    assert "threads must be a whole number" in capsys.readouterr().err
+
+
+def test_a_deck_that_cannot_split_runs_once(monkeypatch, tmp_path):
+    runs = []
+    def run(command, **_):
+        runs.append(command)
+        report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
+        with open(report, "w") as handle:
+            handle.write(report_text([], categories=SLICE_RULES, summary=SLICE_SUMMARY))
+        return subprocess.CompletedProcess(command, 0, "", "")
+    monkeypatch.setattr(qa.subprocess, "run", run)
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"stand-in")
+    qa.run("slice_qa", gds, tmp_path / "r.lyrdb", threads=4)
+    assert len(runs) == 1
+    assert not any(arg.startswith("parts=") for arg in runs[0])
+
+
+@pytest.mark.parametrize("share, message", [
+    ({"parts": "0", "part": "0"}, "-rd parts=0 is below 1"),
+    ({"parts": "2", "part": "2"}, "-rd part=2 is not below parts=2"),
+    ({"parts": "two", "part": "0"}, "-rd parts=two is not a whole number"),
+    ({"parts": "2", "part": "-1"}, "-rd part=-1 is below 0"),
+], ids=["no_parts", "part_past", "garbled", "negative"])
+def test_deck_refuses_a_bad_share(tmp_path, share, message):
+    values = qa.DECKS["guard_ring"].variables(qa.load(), qa.load_rules())
+    deck_refuses(qa.DECKS["guard_ring"].script, {**values, **share}, tmp_path, message)

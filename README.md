@@ -37,7 +37,7 @@ make qa                                                       # every drawn cell
 klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 ```
 
-The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
+The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The guard-ring deck shares its work among as many KLayout runs as `--threads` says (every core by default), which matters on a block of thousands of slices (doc/decks.rst, Large layouts). The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
 
 ## Checking the slice template
 
@@ -112,6 +112,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
 | `make qa` | runs the guard-ring, slice QA and domain and spacing decks on every drawn cell, and the domain deck on the routed block |
 | `make qa-stdcell` | runs the guard-ring and domain decks on the kit's cells and copies their reports into doc/reports/ |
+| `make scale` | times every deck and the kit's DRC on arrays of up to 10,000 slices and copies the table into doc/reports/deck_scale.txt, a benchmark that is not part of `make test` |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
 | `make bench` | runs the shifter bench on the schematics with `signoff sim` |
