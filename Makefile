@@ -8,7 +8,7 @@ CELLS := gr_inv_x1 gr_inv_x4 gr_buf_x2 gr_nand2_x1 gr_nor2_x1 gr_tap gr_fill gr_
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
-CORNERS := typ_1p20V_27C,slow_1p08V_125C
+CORNERS := typ_1p20V_27C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C
 TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 BLOCK := build/block
@@ -77,9 +77,9 @@ bench:
 extract: cells
 	$(SIGNOFF) extract signoff/gatespacing.toml $(CELLS)
 
-# Liberty of every drawn cell at both corners, on the extracted netlists, and Verilog from the typical one
+# Liberty of every drawn cell at the four corners, on the extracted netlists, and Verilog from the typical one
 liberty: extract
-	$(STAGE) characterise 900 $(PYTHON) -m gatespacing.characterise $(CORNERS) $(CELLS)
+	$(STAGE) characterise 600 $(PYTHON) -m gatespacing.characterise $(CORNERS) $(CELLS)
 	$(PYTHON) -m gatespacing.verilog $(TYPICAL_LIB) --out build/verilog
 
 # Shifter bench at the conditions of rules/library.toml (both corners, slow and fast -40 C, slow 150 C and
@@ -113,7 +113,7 @@ build/compare/kit_comparison.txt: build/.deps gatespacing/compare.py gatespacing
 compare-kit: build/compare/kit_comparison.txt
 	cp $< doc/reports/kit_comparison.txt
 
-# Placed and routed block of every row cell: the flow, its GDS, the guard-ring deck and its timing at both corners
+# Placed and routed block of every row cell: the flow, its GDS, the guard-ring deck and its timing at four corners
 block: cells
 	$(PYTHON) block/precheck.py block/shift_block.v $(BLOCK_TAP) $(BLOCK_END) $(BLOCK_FILL) --gds $(BLOCK_GDS)
 	@mkdir -p $(BLOCK)
@@ -130,8 +130,8 @@ block: cells
 test: cells liberty build/qa/stdcell_guard_ring.txt build/qa/stdcell_domain_spacing.txt build/compare/kit_comparison.txt
 	$(STAGE) pytest 600 $(PYTEST)
 	@status=0; \
-	$(STAGE) block 900 /usr/bin/time -f 'stage block: CPU %U s user, %S s system' $(MAKE) --no-print-directory block || status=$$?; \
-	$(STAGE) signoff 2100 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
+	$(STAGE) block 300 /usr/bin/time -f 'stage block: CPU %U s user, %S s system' $(MAKE) --no-print-directory block || status=$$?; \
+	$(STAGE) signoff 1200 $(SIGNOFF) run signoff/gatespacing.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: cells liberty

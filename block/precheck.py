@@ -8,7 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gatespacing import liberty  # noqa: E402
 
-LIBERTY = ["gatespacing_typ_1p20V_27C.lib", "gatespacing_slow_1p08V_125C.lib"]
+LIBERTY = ["gatespacing_typ_1p20V_27C.lib", "gatespacing_slow_1p08V_125C.lib", "gatespacing_slow_1p08V_m40C.lib",
+           "gatespacing_fast_1p32V_m40C.lib"]
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
 
 

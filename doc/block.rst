@@ -26,7 +26,7 @@ Draw the cells and run the whole flow with one command::
 
     make block
 
-``make block`` first checks that every cell of the block has its LEF in ``lef/``, its GDS in ``build/gds/`` and an entry in both Liberty files of ``lib/``, and exits 2 with the name of the first missing file. It then runs the steps below and writes its results into ``build/block/``.
+``make block`` first checks that every cell of the block has its LEF in ``lef/``, its GDS in ``build/gds/`` and an entry in the Liberty file of each of the four corners in ``lib/``, and exits 2 with the name of the first missing file. It then runs the steps below and writes its results into ``build/block/``.
 
 ===========================  ==============================================================
 file                         written by
@@ -139,18 +139,56 @@ The flow is deterministic. Runs with 1, 3, 4 and 8 threads wrote the same DEF.
 Timing
 ------
 
-``block/timing.tcl`` reads the routed netlist and its parasitics with OpenSTA at both corners of the library, with ``lib/gatespacing_typ_1p20V_27C.lib`` and ``lib/gatespacing_slow_1p08V_125C.lib``, and writes the worst path of each corner into ``doc/reports/block_timing.txt``. It stops if any driver other than the supply ports lacks parasitics.
+``block/timing.tcl`` reads the routed netlist and its parasitics with OpenSTA at the four corners of the library's specification, each corner from its own Liberty file in ``lib/``.
+
+================  =======  ======  ===========  =======================================  =====
+corner            process  VDD     temperature  Liberty file                             check
+================  =======  ======  ===========  =======================================  =====
+typ_1p20V_27C     tt       1.20 V  27 C         ``lib/gatespacing_typ_1p20V_27C.lib``    setup
+slow_1p08V_125C   ss       1.08 V  125 C        ``lib/gatespacing_slow_1p08V_125C.lib``  setup
+slow_1p08V_m40C   ss       1.08 V  -40 C        ``lib/gatespacing_slow_1p08V_m40C.lib``  setup
+fast_1p32V_m40C   ff       1.32 V  -40 C        ``lib/gatespacing_fast_1p32V_m40C.lib``  hold
+================  =======  ======  ===========  =======================================  =====
+
+The script writes its report into ``build/block/block_timing.txt``, and ``make block`` copies it to ``doc/reports/block_timing.txt``. The report holds the worst setup path at the typical and both slow corners and the worst hold path at the fast corner. Above the paths, a table gives the worst slack of each class of path at each corner and names the corner that limits the class, which is the corner with the least slack. Every path from a[7:0] passes through one shifter, so the classes are the paths through ls_rsc_x1 or ls_rsc_x4, the path through ls_bm_x1, and all paths for hold.
+
+The parasitics are those of the global route, and every corner uses the same ones.
+
+The script stops with an error that names the file when a corner's Liberty file is missing, is not a Liberty library, cannot be read by OpenSTA or lacks a cell of the netlist. It also stops if any driver other than the supply ports lacks parasitics. You can point it at other folders with these environment variables.
+
+============  ===========  ===================================================================
+variable      default      meaning
+============  ===========  ===================================================================
+BLOCK_OUT     build/block  folder of the netlist and parasitics, and of the report
+LIB_DIR       lib          folder of the four Liberty files, each named gatespacing_CORNER.lib
+============  ===========  ===================================================================
+
+::
+
+    BLOCK_OUT=build/block LIB_DIR=build/lib sta -no_init -exit block/timing.tcl
 
 The budget in ``block/shift_block.sdc`` is the project's own and comes from no specification. A virtual clock of 5 ns launches the inputs 1 ns after its edge and captures the outputs 1 ns before the next edge. The inputs have a slew of 0.18 ns and the outputs a load of 12 fF, the middle of the Liberty grid.
 
-=================  =====================================  ==============  ==========
-corner             worst path                             a to y delay    slack
-=================  =====================================  ==============  ==========
-typ_1p20V_27C      a[7], shift7 (ls_bm_x1), drive7, y[7]  0.714 ns        2.286 ns
-slow_1p08V_125C    a[7], shift7 (ls_bm_x1), drive7, y[7]  1.218 ns        1.782 ns
-=================  =====================================  ==============  ==========
+The figures below are those of the timing step of ``make block``, as written in ``doc/reports/block_timing.txt``.
 
-These are the figures of ``make block`` in ``doc/reports/block_timing.txt``. The bit through ls_bm_x1 is the slowest at both corners, as its Liberty tables lead one to expect.
+=================  =====  ======================================  ============  ==========
+corner             check  worst path                              a to y delay  slack
+=================  =====  ======================================  ============  ==========
+typ_1p20V_27C      setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   0.714 ns      2.286 ns
+slow_1p08V_125C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   1.218 ns      1.782 ns
+slow_1p08V_m40C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   1.810 ns      1.190 ns
+fast_1p32V_m40C    hold   a[6], shift6 (ls_rsc_x4), drive6, y[6]  0.256 ns      2.256 ns
+=================  =====  ======================================  ============  ==========
+
+====================  =====  =============  ===============  ===============  ===============  ===============
+class of path         check  typ_1p20V_27C  slow_1p08V_125C  slow_1p08V_m40C  fast_1p32V_m40C  limiting corner
+====================  =====  =============  ===============  ===============  ===============  ===============
+ls_rsc_x1, ls_rsc_x4  setup  2.405 ns       2.082 ns         1.720 ns                          slow_1p08V_m40C
+ls_bm_x1              setup  2.286 ns       1.782 ns         1.190 ns                          slow_1p08V_m40C
+all paths             hold                                                    2.256 ns         fast_1p32V_m40C
+====================  =====  =============  ===============  ===============  ===============  ===============
+
+The paths through the rsc shifters are limited at slow_1p08V_m40C, because those shifters are slowest in the cold. The path through ls_bm_x1 is limited at slow_1p08V_m40C too. Its shifter takes 1.665 ns there against 1.071 ns at slow_1p08V_125C, and it is the slowest bit at every setup corner. Hold is judged at fast_1p32V_m40C alone, where the shortest path runs through the ls_rsc_x4 of bit 6.
 
 Checks
 ------
@@ -167,13 +205,16 @@ guard-ring deck                   ``python -m gatespacing.qa guard_ring build/bl
                                   between end caps, VDDL along every row, figures against the DEF),
                                   the netlist under Icarus for all 256 bytes, def2gds on a small DEF
                                   and on a cell without GDS or LEF, a pin without shape and a garbled DEF,
-                                  and the timing script on whole, partial and garbled parasitics
+                                  the timing script on whole, partial and garbled parasitics and on
+                                  missing and garbled Liberty files, a shifter's delay at
+                                  slow_1p08V_m40C against its Liberty table, and the choice of the
+                                  limiting corner
 ================================  ===================================================================
 
 Limits of the flow
 ------------------
 
-The parasitics come from OpenROAD's estimate on the global route with the per-layer resistance and capacitance of the kit's technology LEF, because OpenROAD's extractor needs a rules file that the kit does not ship. The same parasitics serve both corners. The wires are short, and the cells' own delays make up nearly all of each path, but the figures are not a sign-off extraction.
+The parasitics come from OpenROAD's estimate on the global route with the per-layer resistance and capacitance of the kit's technology LEF, because OpenROAD's extractor needs a rules file that the kit does not ship. The same parasitics serve every corner. The wires are short, and the cells' own delays make up nearly all of each path, but the figures are not a sign-off extraction.
 
 The VDDL stripes run over ls_rsc_x1, ls_rsc_x4 and gr_inv_x1, whose Liberty tables were characterised without metal above them. The coupling of their inner nets to the stripe is in neither the tables nor the block's parasitics.
 

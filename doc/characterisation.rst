@@ -1,23 +1,25 @@
 Characterisation
 ================
 
-Every drawn cell gets a Liberty view at both corners of the specification and a Verilog model. The characteriser simulates the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's ngspice models for the corner, so the tables describe the cell with its wiring. signoff's ``arcs`` check simulates the same netlist again and holds the tables to it.
+Every drawn cell gets a Liberty view at each of the four corners of the specification and a Verilog model. The characteriser simulates the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's ngspice models for the corner, so the tables describe the cell with its wiring. signoff's ``arcs`` check simulates the same netlist again and holds the tables to it.
 
 ========================  =========  ============  ========  ======
 corner                    process    res and cap   VDD       VDDL
 ========================  =========  ============  ========  ======
 typ_1p20V_27C             tt         typ           1.20 V    0.80 V
 slow_1p08V_125C           ss         wcs           1.08 V    0.72 V
+slow_1p08V_m40C           ss         wcs           1.08 V    0.72 V
+fast_1p32V_m40C           ff         bcs           1.32 V    0.88 V
 ========================  =========  ============  ========  ======
 
 Running it
 ----------
 
-``make liberty`` extracts every drawn cell and characterises all of them at both corners::
+``make liberty`` extracts every drawn cell and characterises all of them at the four corners::
 
     make liberty
 
-It writes ``build/lib/gatespacing_typ_1p20V_27C.lib``, ``build/lib/gatespacing_slow_1p08V_125C.lib`` and ``build/verilog/CELL.v``. After a change to a cell, run ``make views`` and commit what it copies into ``lib/`` and ``cells/CELL/``, because signoff's ``rebuilt`` check compares the committed views with the rebuilt ones.
+It writes one Liberty file for each corner, ``build/lib/gatespacing_CORNER.lib``, and ``build/verilog/CELL.v``, whose delays are those of the typical file. After a change to a cell, run ``make views`` and commit what it copies into ``lib/`` and ``cells/CELL/``, because signoff's ``rebuilt`` check compares the committed views with the rebuilt ones.
 
 To characterise one cell at one corner while you work on it::
 
@@ -87,22 +89,27 @@ signoff checks the Liberty and Verilog views in ``logic``, ``liberty``, ``arcs``
 CPU time
 --------
 
-``make liberty`` prints the ngspice CPU time of every cell and corner. In the characterise stage of ``.ci/run`` on a clean clone of this landing (8 cores), the stage took 138 s of wall time and 698 s of ngspice CPU time.
+``make liberty`` prints the ngspice CPU time of every cell and corner. One ``make liberty`` of the four corners on an 8-core machine took 159 s of wall time in its characterise stage and 865 s of ngspice CPU time, while another build shared the machine. By corner, in seconds of CPU:
 
-=========  ================  ==================
-cell       typ_1p20V_27C     slow_1p08V_125C
-=========  ================  ==================
-gr_inv_x1  3.3 s             3.5 s
-gr_tap     0.2 s             0.3 s
-gr_fill    0.2 s             0.2 s
-gr_end     0.3 s             0.2 s
-ls_rsc_x1  27.8 s            28.6 s
-ls_rsc_x4  36.3 s            35.7 s
-ls_bm_x1   15.6 s            14.4 s
-ls_bank8   266.4 s           265.0 s
-=========  ================  ==================
+===========  ==============  ================  ================  ================
+cell         typ_1p20V_27C   slow_1p08V_125C   slow_1p08V_m40C   fast_1p32V_m40C
+===========  ==============  ================  ================  ================
+gr_inv_x1    3.7             2.9               1.9               2.3
+gr_inv_x4    7.2             6.7               4.6               4.6
+gr_buf_x2    6.4             5.5               3.7               4.1
+gr_nand2_x1  9.8             6.3               5.3               7.5
+gr_nor2_x1   10.0            6.4               5.8               7.1
+gr_tap       0.4             0.2               0.2               0.2
+gr_fill      0.4             0.2               0.2               0.2
+gr_end       0.4             0.3               0.2               0.3
+ls_rsc_x1    20.6            15.3              14.6              17.3
+ls_rsc_x4    23.2            18.5              18.1              24.4
+ls_bm_x1     10.1            8.1               8.3               11.9
+ls_bank8     151.0           115.1             143.6             149.9
+total        243.2           185.5             206.5             229.8
+===========  ==============  ================  ================  ================
 
-The bank takes three quarters of the CPU time. Its run at the quickest slew, which needs the finest time step, is the longest single run and sets the wall time.
+The bank takes about two thirds of the CPU time. Its run at the quickest slew, which needs the finest time step, is the longest single run and sets the wall time.
 
 Comparison with the kit
 -----------------------

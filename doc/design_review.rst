@@ -209,3 +209,58 @@ Found while building
      - MR is 1.44 um long, which sets its fingers exactly 0.48 um apart (4% less capacitance, 9 ps more cold delay), and the strip primitive now refuses gates of neighbouring segments closer than the stated spacing.
      - ``test_gates_across_a_shared_column_keep_the_spacing`` in ``tests/test_strip.py`` (1.44 um drawn, 1.445 um refused), and ``test_drawn_cell_passes`` in ``tests/test_domain_spacing.py`` on every drawn cell
 
+
+Review of the second release
+----------------------------
+
+After release 0.1.0, the plan for the second release (two corners at -40 C, the mismatch rows and the Monte Carlo study, the antenna-aware guard-ring deck with gr_antenna, and the power sequencing of the shifters) was reviewed in the same way, with ngspice decks built from the project's bench on the extracted netlists and the kit's antenna deck on three diode sizes. A finding whose part is not built yet is covered by the row of ``signoff/pending`` that names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - Every delay row held at slow -40 C, and the mismatch delay rows held at mean plus three sigma within the typical bounds there. In 30 samples at slow -40 C on the landed extraction, ls_rsc_x1 gives 1033 ± 50 ps (1184 ps at three sigma), ls_rsc_x4 1131 ± 54 ps (1295 ps) and ls_bm_x1 1766 ± 162 ps (2253 ps, and 3 samples over 2000 ps on their own), against 1000, 1000 and 2000 ps. No drawn variant of 37 sites or fewer got under 1038 ps nominal.
+     - high
+     - At -40 C the cold rows bound the delay (2000 and 4000 ps), also under mismatch (``rsc_delay_mc_cold``, ``bm_delay_mc_cold``), and the nominal delay rows are bounded at the other three corners. The 1000 ps goal at three sigma is the stretch row ``rsc_delay_mc_goal``.
+     - signoff ``spec`` rows at the four corners and with ``samples = 30``
+   * - 29
+     - The study's paper set ran at VDD 1.0 V and 500 MHz, where the extracted rsc cells never switch, even at the nominal point, because n1 recovers to only 0.58 to 0.61 V in the 1 ns half period.
+     - medium
+     - The paper set runs at the VDD of the paper's Section III (1.2 V), named as a departure, and each set runs its nominal point first and stops before its samples if that does not switch.
+     - not built yet, ``scope:study:montecarlo``
+   * - 30
+     - No set of the study used mismatch at the typical corner's conditions, so it could not be compared with ``signoff sim --samples 30`` at typ. The global set's sigma is 2.9 times the mismatch sigma (34.6 against 11.8 ps), far outside the 40% tolerance.
+     - medium
+     - A typical set (mismatch, the bench's own typical conditions) is added and compared with signoff. The global set is reported on its own.
+     - not built yet, ``scope:study:montecarlo``
+   * - 31
+     - gr_antenna was to hold a P+ diode in VDD's NWell on its input. With A at 0.8 V from a powered core and VDD at 0 V, the kit's dpantenna conducts 23 nA at -40 C, 316 nA at 27 C and 1.2 uA at 125 C for each input.
+     - medium
+     - gr_antenna holds only an N+ diode (dantenna) in its own ptap1 ring.
+     - not built yet, ``scope:cell:gr_antenna``
+   * - 32
+     - The variant deck used the kit's Ant.g only as a counting threshold, so it said nothing on a ringed 0.155 um2 diode where the kit's antenna deck reports Ant.g, nor on a diode of the wrong type for its well (Ant.h, Ant.i).
+     - medium
+     - The variant applies Ant.g, Ant.h and Ant.i as the kit does, and its cases add a ringed diode of exactly 0.160 um2.
+     - not built yet, ``scope:deck:guard_ring_antenna``
+   * - 33
+     - Power-down was held to "no node driven past its supply", but the reservoir MR leaves n1 of ls_rsc_x1 0.58 V above VDD at tt 27 C after a 1 us ramp, so every shifter fails that criterion by design.
+     - low
+     - The power-down sequence bounds the current and charge that flow back into VDD and reports how long n1 stays above it.
+     - not built yet, ``scope:sequencing:shifters``
+   * - 34
+     - ``make montecarlo`` was costed at 90 CPU-minutes, but its runs take 6 to 24 CPU-seconds each, about 190 to 250 CPU-minutes in all.
+     - low
+     - The cost is stated as about 200 CPU-minutes, and ``SAMPLES=N`` runs fewer samples.
+     - not built yet, ``scope:study:montecarlo``
+   * - 35
+     - OpenROAD's ``check_antennas`` and ``repair_antennas`` read the tech LEF's antenna rules, which differ from the kit's KLayout values, so the flow and the decks can disagree on a net.
+     - low
+     - The KLayout decks are the judge, and the block's report names any net on which the two disagree.
+     - not built yet, ``scope:block:antenna_diodes``

@@ -300,6 +300,50 @@ ls_bm_x1    fast -40 C  0.50        464       68.7      0.183
 
 Every binding row and the project's rsc4 rows are met. The layout slows ls_bm_x1 more than the rsc cells (612 against 329 ps on its schematic at typ 27 C), and raises its lowest input level by up to 0.06 V. Which of its nets costs the most was not studied. Its bm_delay_cold row (at most 4000 ps) keeps more than half of its margin.
 
+At the four corners of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification holds the shifters at four corners: typ_1p20V_27C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C (ff, 1.32 V, VDDL 0.88 V, -40 C). From ``make signoff`` (``build/signoff/gatespacing/spec/values.csv``), on the extracted netlists:
+
+==========  ================  ==========  ========  ========  ========
+cell        corner            vin_min     delay     energy    static
+                              (V)         (ps)      (fJ)      (nA)
+==========  ================  ==========  ========  ========  ========
+ls_rsc_x1   typ_1p20V_27C     0.53        401       86.7      1.88
+ls_rsc_x1   slow_1p08V_125C   0.49        638       69.1      5.66
+ls_rsc_x1   slow_1p08V_m40C   0.61        1038      69.5      0.271
+ls_rsc_x1   fast_1p32V_m40C   0.55        260       not run   1.80
+ls_rsc_x4   typ_1p20V_27C     0.53        360
+ls_rsc_x4   slow_1p08V_125C   0.49        559
+ls_rsc_x4   slow_1p08V_m40C   0.60        1117
+ls_rsc_x4   fast_1p32V_m40C   0.55        238
+ls_bm_x1    typ_1p20V_27C     0.52        612       68.8      0.220
+ls_bm_x1    slow_1p08V_125C   0.53        1095      55.9      1.04
+ls_bm_x1    slow_1p08V_m40C   0.63        1687      54.4      0.0330
+ls_bm_x1    fast_1p32V_m40C   0.50        365       not run   0.288
+==========  ================  ==========  ========  ========  ========
+
+The delay at slow_1p08V_m40C is that of the cold rows, which bound it there (2000 ps for the rsc cells, 4000 ps for ls_bm_x1). The energy rows are bounded at the nominal and slow supplies only, so signoff does not evaluate them at the fast corner, and the project has no energy or static row for ls_rsc_x4. Every binding row holds at the four corners. The rsc shifters are slowest at slow -40 C, ls_rsc_x1 by 400 ps more than at slow 125 C.
+
+Under mismatch
+~~~~~~~~~~~~~~
+
+The mismatch rows run the shifter bench 30 times at typ_1p20V_27C and at slow_1p08V_m40C, with the kit's mismatch models and a fixed seed for each sample. The delay rows hold at mean plus three sigma, and the input-level rows in every sample. The mean and sigma below were computed from the 30 sample logs of the same ``make signoff`` run (``build/signoff/gatespacing/spec/shifter/CORNER_sample_N/run.log``); mean plus three sigma agrees with what signoff reports for each row.
+
+==========  ================  ==========  ========  ================  ========  =============
+cell        corner            mean        sigma     mean + 3 sigma    bound     vin_min, worst
+                              (ps)        (ps)      (ps)              (ps)      sample (V)
+==========  ================  ==========  ========  ================  ========  =============
+ls_rsc_x1   typ_1p20V_27C     398.9       11.6      433.8             1000      0.55
+ls_rsc_x1   slow_1p08V_m40C   1017.2      49.7      1166.4            2000      0.63
+ls_rsc_x4   typ_1p20V_27C     358.3       6.3       377.1             1000      0.55
+ls_rsc_x4   slow_1p08V_m40C   1123.5      76.4      1352.6            2000      0.62
+ls_bm_x1    typ_1p20V_27C     619.8       32.6      717.4             2000      0.53
+ls_bm_x1    slow_1p08V_m40C   1776.7      159.4     2254.9            4000      0.65
+==========  ================  ==========  ========  ================  ========  =============
+
+The static current of ls_rsc_x1 is 2.44 nA at mean plus three sigma at typ_1p20V_27C, against 1000 nA. Every binding row holds. The stretch row ``rsc_delay_mc_goal``, the library's goal of 1000 ps at slow -40 C at three sigma, is missed at 1166.4 ps, because the mean alone is 1017 ps. Sizing toward it is left to the Monte Carlo study.
+
 After a long high input
 ~~~~~~~~~~~~~~~~~~~~~~~
 

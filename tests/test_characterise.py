@@ -153,6 +153,21 @@ def test_bad_limits_fail(tmp_path, change, message):
         characterise.read_corners(limits)
 
 
+def test_each_corner_takes_its_vddl_from_its_params(tmp_path):
+    corners = characterise.read_corners()
+    found = {name: (corner.process, corner.vdd, corner.vddl, corner.temp) for name, corner in corners.items()}
+    print(found)
+    assert found == {"typ_1p20V_27C": ("tt", 1.2, 0.8, 27.0), "slow_1p08V_125C": ("ss", 1.08, 0.72, 125.0),
+                     "slow_1p08V_m40C": ("ss", 1.08, 0.72, -40.0), "fast_1p32V_m40C": ("ff", 1.32, 0.88, -40.0)}
+    assert ".param vdd=1.32 vddl=0.88" in characterise.header(corners["fast_1p32V_m40C"], "fast")
+
+    # A changed VDDL in the limits reaches the corner, so none is built in
+    text = (ROOT / "signoff" / "gatespacing.limits.toml").read_text().replace("params = {vddl = 0.88}", "params = {vddl = 0.9}")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    assert characterise.read_corners(limits)["fast_1p32V_m40C"].vddl == 0.9
+
+
 @pytest.mark.parametrize("change, message", [
     (("slews_ns = [0.02, 0.06, 0.18, 0.5, 1.2]", "slews_ns = [0.02, 0.18, 0.06, 0.5, 1.2]"), "must rise"),
     (("verilog_load_index = 2", "verilog_load_index = 5"), "outside the grid"),

@@ -49,7 +49,7 @@ The slice QA deck checks the template of rules/library.toml on every cell that c
 
 ## Liberty and Verilog
 
-Every drawn cell is characterised on the netlist that `signoff extract` writes, at both corners of the specification (typ_1p20V_27C and slow_1p08V_125C). The committed views are lib/gatespacing_typ_1p20V_27C.lib, lib/gatespacing_slow_1p08V_125C.lib and a Verilog model cells/CELL/CELL.v for each cell, whose supply ports are declared under `USE_POWER_PINS` and whose path delays are entries of the typical tables.
+Every drawn cell is characterised on the netlist that `signoff extract` writes, at the four corners of the specification (typ_1p20V_27C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C). The committed views are lib/gatespacing_CORNER.lib for each corner and a Verilog model cells/CELL/CELL.v for each cell, whose supply ports are declared under `USE_POWER_PINS` and whose path delays are entries of the typical tables.
 
 ```
 make liberty                                                  # extract, characterise, write build/lib and build/verilog
@@ -64,7 +64,7 @@ After a change to a cell, run `make views` and commit what it copies into lef/, 
 The level shifters ls_rsc_x1, ls_rsc_x4 and ls_bm_x1 have hand-written schematics in cells/CELL/CELL.spice, sized by a study on the kit's models, first on the schematics and then on drawn and extracted variants. rsc-ls carries one device beyond the paper's topology, a reservoir capacitor MR on n1 (doc/shifters.rst, Sizing after layout). All three are drawn by the generator, whose channel router joins their rows on Metal1 and Metal2. ls_bm_x1 holds its input inverter's PMOS in an NWell island on VDDL, the one exception to the template's NWell band (doc/template.rst). The shifter bench, benches/shifter.sp, measures each shifter's lowest input level, delay, energy and static current, and doc/shifters.rst describes the circuits, the layouts, the bench, the sizing study and the comparison with the paper.
 
 ```
-make bench      # signoff sim of the bench on the schematics, at both corners and at -40 C
+make bench      # signoff sim of the bench on the schematics, at the four corners and at -40 C
 make extract    # netlists with parasitics of the drawn cells, by signoff extract
 make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's conditions,
                 # on the schematics and on the extracted netlists
@@ -93,7 +93,7 @@ The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gates
 
 ## Routed block
 
-shift_block is a placed and routed block that uses every row cell. A byte at VDDL passes through six ls_rsc_x1, one ls_rsc_x4 and one ls_bm_x1 and then through gr_inv_x1 to full-swing outputs. `make block` runs the project's OpenROAD flow (block/flow.tcl), streams the GDS with KLayout, runs the guard-ring deck on it and writes the worst path at both corners to doc/reports/block_timing.txt. signoff's `routed` check judges the result with the kit's DRC and LVS. doc/block.rst describes the flow and its results.
+shift_block is a placed and routed block that uses every row cell. A byte at VDDL passes through six ls_rsc_x1, one ls_rsc_x4 and one ls_bm_x1 and then through gr_inv_x1 to full-swing outputs. `make block` runs the project's OpenROAD flow (block/flow.tcl), streams the GDS with KLayout, runs the guard-ring deck on it and writes the worst setup path at each slow corner and the worst hold path at the fast corner to doc/reports/block_timing.txt. signoff's `routed` check judges the result with the kit's DRC and LVS. doc/block.rst describes the flow and its results.
 
 ```
 make block
@@ -108,7 +108,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 |---|---|
 | `make cells` | draws every cell |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ |
-| `make liberty` | characterises every drawn cell at both corners and writes its Liberty and Verilog views |
+| `make liberty` | characterises every drawn cell at the four corners and writes its Liberty and Verilog views |
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
 | `make qa` | runs the guard-ring, slice QA and domain and spacing decks on every drawn cell, and the domain deck on the routed block |
 | `make qa-stdcell` | runs the guard-ring and domain decks on the kit's cells and copies their reports into doc/reports/ |
