@@ -20,8 +20,8 @@ BLOCK_GDS := build/gds
 THREADS ?= $(shell echo $$(( $(NPROC) < 4 ? $(NPROC) : 4 )))
 export PDK := ihp-sg13g2
 
-.PHONY: all deps cells views extract liberty qa qa-stdcell scale bench corners kit-shifter study compare-kit block test pytest \
-	signoff pending pictures clean
+.PHONY: all deps cells views extract liberty qa qa-stdcell scale bench corners kit-shifter study montecarlo compare-kit block \
+	test pytest signoff pending pictures clean
 
 all: cells
 
@@ -30,7 +30,8 @@ deps: build/.deps
 
 build/.deps: pyproject.toml
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy networkx klayout pytest pytest-xdist
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy networkx klayout matplotlib pytest \
+	    pytest-xdist
 	@touch $@
 
 cells: build/.deps
@@ -105,6 +106,13 @@ kit-shifter: cells
 study: build/.deps
 	$(PYTHON) -m gatespacing.study --folder build/study --jobs $(or $(JOBS),$(NPROC))
 	cp build/study/shifter_study.txt doc/reports/shifter_study.txt
+
+# Monte Carlo study of the shifters on the extracted netlists, about 100 CPU-minutes: its report, histograms and the
+# block's derates, to commit. SAMPLES=N runs N samples in every set. Its second check runs signoff sim.
+montecarlo: build/.deps extract
+	$(PYTHON) -m gatespacing.montecarlo --folder build/montecarlo $(if $(SAMPLES),--samples $(SAMPLES)) \
+	    --report build/montecarlo/montecarlo.txt --images doc/images --derates block/derates.tcl
+	cp build/montecarlo/montecarlo.txt doc/reports/montecarlo.txt
 
 # Our gr_ cells against their counterparts in the kit's sg13g2_stdcell Liberty, copied into doc/reports/ to commit
 build/compare/kit_comparison.txt: build/.deps gatespacing/compare.py gatespacing/liberty.py rules/library.toml lib/*.lib

@@ -57,6 +57,22 @@ proc class_slack {delay corner pins} {
     return [get_property [lindex $ends 0] slack]
 }
 
+# Late derate of each shifter instance at one corner, from the Monte Carlo study; other cells keep none
+proc apply_derates {corner} {
+    global shifter_derate
+    set applied {}
+    foreach cell [get_cells *] {
+        set master [get_property $cell ref_name]
+        set derate 1.0
+        if {[info exists shifter_derate($corner,$master)]} {
+            set derate $shifter_derate($corner,$master)
+            lappend applied "$master $derate"
+        }
+        set_timing_derate -late -cell_delay $derate $cell
+    }
+    return [lsort -unique $applied]
+}
+
 proc outputs_of {masters} {
     set pins {}
     foreach cell [get_cells *] {
@@ -66,6 +82,16 @@ proc outputs_of {masters} {
     }
     return $pins
 }
+
+# Read the shifters' derates, which make montecarlo writes
+set derates_file block/derates.tcl
+if {[info exists ::env(DERATES)] && $::env(DERATES) ne ""} {
+    set derates_file $::env(DERATES)
+}
+if {![file isfile $derates_file]} {
+    error "timing: the derates file is missing: $derates_file"
+}
+source $derates_file
 
 # Read the four corners
 define_corners {*}$corners
@@ -121,10 +147,12 @@ foreach {class check pins} $classes {
     set slacks {}
     if {$check eq "setup"} {
         foreach corner $setup_corners {
+            apply_derates $corner
             lappend slacks $corner [class_slack max $corner $pins]
         }
     } else {
         foreach corner $hold_corners {
+            apply_derates $corner
             lappend slacks $corner [class_slack min $corner $pins]
         }
     }
@@ -138,6 +166,7 @@ puts $file ""
 puts $file "Netlist and parasitics: $out/shift_block.v and $out/shift_block.spef, written by block/flow.tcl"
 puts $file "Parasitics: estimated on the global route with the tech LEF's layer RC, the same at every corner"
 puts $file "Budget: block/shift_block.sdc"
+puts $file "Derates: $derates_file, late cell derates of the shifters at the typical and slow -40 C corners"
 foreach corner $corners {
     puts $file "Liberty of $corner: $liberty($corner)"
 }
@@ -157,7 +186,7 @@ foreach {class check slacks} $rows {
     foreach corner $corners {
         set slack -
         if {[dict exists $slacks $corner]} {
-            set slack [format %.3f [dict get $slacks $corner]]
+            set slack [format %.4f [dict get $slacks $corner]]
         }
         append line [format " %16s" $slack]
     }
@@ -173,10 +202,16 @@ foreach corner $corners {
         set check hold
         set delay min
     }
+    set applied [apply_derates $corner]
     set file [open $report a]
     puts $file ""
     puts $file "Corner $corner, $check"
+    if {[llength $applied] > 0} {
+        puts $file "Late cell derates of the shifters: [join $applied {, }]"
+    } else {
+        puts $file "Late cell derates of the shifters: none at this corner"
+    }
     close $file
-    report_checks -corner $corner -path_delay $delay -fields {slew cap input_pins} -digits 3 >> $report
+    report_checks -corner $corner -path_delay $delay -fields {slew cap input_pins} -digits 4 >> $report
 }
 puts "timing: wrote $report"

@@ -154,6 +154,8 @@ The script writes its report into ``build/block/block_timing.txt``, and ``make b
 
 The parasitics are those of the global route, and every corner uses the same ones.
 
+Each shifter instance gets a late cell derate at the typical and slow -40 C corners, which ``make montecarlo`` writes into ``block/derates.tcl``. It covers mean plus three sigma of the shifter's delay under mismatch (doc/montecarlo.rst, Derates for the block), so a path through a shifter is timed at its spread and not at its nominal delay. The script applies each corner's derates with ``set_timing_derate -late -cell_delay`` before it times that corner, lists them above that corner's path, and stops if the derates file is missing. The other cells and corners get no derate.
+
 The script stops with an error that names the file when a corner's Liberty file is missing, is not a Liberty library, cannot be read by OpenSTA or lacks a cell of the netlist. It also stops if any driver other than the supply ports lacks parasitics. You can point it at other folders with these environment variables.
 
 ============  ===========  ===================================================================
@@ -161,6 +163,8 @@ variable      default      meaning
 ============  ===========  ===================================================================
 BLOCK_OUT     build/block  folder of the netlist and parasitics, and of the report
 LIB_DIR       lib          folder of the four Liberty files, each named gatespacing_CORNER.lib
+DERATES       block/       the shifters' derates, written by ``make montecarlo``
+              derates.tcl
 ============  ===========  ===================================================================
 
 ::
@@ -169,26 +173,26 @@ LIB_DIR       lib          folder of the four Liberty files, each named gatespac
 
 The budget in ``block/shift_block.sdc`` is the project's own and comes from no specification. A virtual clock of 5 ns launches the inputs 1 ns after its edge and captures the outputs 1 ns before the next edge. The inputs have a slew of 0.18 ns and the outputs a load of 12 fF, the middle of the Liberty grid.
 
-The figures below are those of the timing step of ``make block``, as written in ``doc/reports/block_timing.txt``.
+The figures below are those of the timing step of ``make block``, as written in ``doc/reports/block_timing.txt``, with the derates of the last ``make montecarlo``.
 
 =================  =====  ======================================  ============  ==========
 corner             check  worst path                              a to y delay  slack
 =================  =====  ======================================  ============  ==========
-typ_1p20V_27C      setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   0.714 ns      2.286 ns
+typ_1p20V_27C      setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   0.812 ns      2.188 ns
 slow_1p08V_125C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   1.218 ns      1.782 ns
-slow_1p08V_m40C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   1.810 ns      1.190 ns
+slow_1p08V_m40C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   2.314 ns      0.686 ns
 fast_1p32V_m40C    hold   a[6], shift6 (ls_rsc_x4), drive6, y[6]  0.256 ns      2.256 ns
 =================  =====  ======================================  ============  ==========
 
 ====================  =====  =============  ===============  ===============  ===============  ===============
 class of path         check  typ_1p20V_27C  slow_1p08V_125C  slow_1p08V_m40C  fast_1p32V_m40C  limiting corner
 ====================  =====  =============  ===============  ===============  ===============  ===============
-ls_rsc_x1, ls_rsc_x4  setup  2.405 ns       2.082 ns         1.720 ns                          slow_1p08V_m40C
-ls_bm_x1              setup  2.286 ns       1.782 ns         1.190 ns                          slow_1p08V_m40C
+ls_rsc_x1, ls_rsc_x4  setup  2.372 ns       2.082 ns         1.558 ns                          slow_1p08V_m40C
+ls_bm_x1              setup  2.188 ns       1.782 ns         0.686 ns                          slow_1p08V_m40C
 all paths             hold                                                    2.256 ns         fast_1p32V_m40C
 ====================  =====  =============  ===============  ===============  ===============  ===============
 
-The paths through the rsc shifters are limited at slow_1p08V_m40C, because those shifters are slowest in the cold. The path through ls_bm_x1 is limited at slow_1p08V_m40C too. Its shifter takes 1.665 ns there against 1.071 ns at slow_1p08V_125C, and it is the slowest bit at every setup corner. Hold is judged at fast_1p32V_m40C alone, where the shortest path runs through the ls_rsc_x4 of bit 6.
+The paths through the rsc shifters are limited at slow_1p08V_m40C, because those shifters are slowest in the cold. The path through ls_bm_x1 is limited at slow_1p08V_m40C too. Its shifter takes 2.169 ns there with its derate of 1.3027 (1.673 ns without it) against 1.071 ns at slow_1p08V_125C, and it is the slowest bit at every setup corner. Without the derates the worst setup slack at slow_1p08V_m40C was 1.190 ns, so the spread under mismatch costs the block half a nanosecond in the cold. Hold is judged at fast_1p32V_m40C alone, where the shortest path runs through the ls_rsc_x4 of bit 6. A late derate does not change a hold path.
 
 Checks
 ------
@@ -207,8 +211,8 @@ guard-ring deck                   ``python -m gatespacing.qa guard_ring build/bl
                                   and on a cell without GDS or LEF, a pin without shape and a garbled DEF,
                                   the timing script on whole, partial and garbled parasitics and on
                                   missing and garbled Liberty files, a shifter's delay at
-                                  slow_1p08V_m40C against its Liberty table, and the choice of the
-                                  limiting corner
+                                  slow_1p08V_m40C against its Liberty table and with its derate, and
+                                  the choice of the limiting corner
 ================================  ===================================================================
 
 Limits of the flow

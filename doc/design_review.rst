@@ -233,12 +233,12 @@ After release 0.1.0, the plan for the second release (two corners at -40 C, the 
      - The study's paper set ran at VDD 1.0 V and 500 MHz, where the extracted rsc cells never switch, even at the nominal point, because n1 recovers to only 0.58 to 0.61 V in the 1 ns half period.
      - medium
      - The paper set runs at the VDD of the paper's Section III (1.2 V), named as a departure, and each set runs its nominal point first and stops before its samples if that does not switch.
-     - not built yet, ``scope:study:montecarlo``
+     - ``test_a_set_whose_nominal_point_does_not_switch_stops_before_its_samples`` in ``tests/test_montecarlo.py``, and ``make montecarlo`` (``doc/reports/montecarlo.txt``), in which the rsc cells switch in all 500 samples of the paper set
    * - 30
      - No set of the study used mismatch at the typical corner's conditions, so it could not be compared with ``signoff sim --samples 30`` at typ. The global set's sigma is 2.9 times the mismatch sigma (34.6 against 11.8 ps), far outside the 40% tolerance.
      - medium
      - A typical set (mismatch, the bench's own typical conditions) is added and compared with signoff. The global set is reported on its own.
-     - not built yet, ``scope:study:montecarlo``
+     - the second check of ``make montecarlo`` (mean 399.3 against 398.9 ps, sigma 10.42 against 11.63 ps) and ``test_second_check_limits`` in ``tests/test_montecarlo.py``
    * - 31
      - gr_antenna was to hold a P+ diode in VDD's NWell on its input. With A at 0.8 V from a powered core and VDD at 0 V, the kit's dpantenna conducts 23 nA at -40 C, 316 nA at 27 C and 1.2 uA at 125 C for each input.
      - medium
@@ -257,8 +257,8 @@ After release 0.1.0, the plan for the second release (two corners at -40 C, the 
    * - 34
      - ``make montecarlo`` was costed at 90 CPU-minutes, but its runs take 6 to 24 CPU-seconds each, about 190 to 250 CPU-minutes in all.
      - low
-     - The cost is stated as about 200 CPU-minutes, and ``SAMPLES=N`` runs fewer samples.
-     - not built yet, ``scope:study:montecarlo``
+     - The cost is stated as about 200 CPU-minutes, and ``SAMPLES=N`` runs fewer samples. The built study took 97.5 CPU-minutes, because a sample took 8 to 17 CPU-seconds here rather than 18 to 24.
+     - ``make montecarlo``, which prints its CPU time (``doc/reports/montecarlo.txt``)
    * - 35
      - OpenROAD's ``check_antennas`` and ``repair_antennas`` read the tech LEF's antenna rules, which differ from the kit's KLayout values, so the flow and the decks can disagree on a net.
      - low

@@ -26,6 +26,7 @@ FIGURES = (tuple(f"{p}_{f}" for p in PREFIXES for f in SHIFTER_FIGURES + EDGES) 
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^(Error|ERROR|Warning from checkvalid)|\bfatal\b|not available or has zero length")
 MOS_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+VARIATIONS = ("", "mismatch", "stat")
 # the specification's lowest temperature, where every shifter must switch from the DC state too
 COLDEST = -40
 
@@ -104,17 +105,24 @@ def models_folder():
     return folder
 
 
-def header(condition):
+def header(condition, variation="", seed=None):
+    """Model sections and supplies of a condition. variation picks the kit's "mismatch" or "stat" sections, whose
+    draws ngspice takes from the seed."""
+    if variation not in VARIATIONS:
+        raise BenchError(f"unknown model variation {variation!r}; known: mismatch, stat")
     models = models_folder() / "models"
+    suffix = f"_{variation}" if variation else ""
     lines = [
         f"* shifter bench at {condition.name}: {condition.process}, {condition.vdd:g} V, {condition.temp:g} C",
-        f".lib {models / 'cornerMOSlv.lib'} {MOS_SECTIONS[condition.process]}",
-        f".lib {models / 'cornerRES.lib'} res_{condition.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{condition.cap}",
+        f".lib {models / 'cornerMOSlv.lib'} {MOS_SECTIONS[condition.process]}{suffix}",
+        f".lib {models / 'cornerRES.lib'} res_{condition.res}{suffix}",
+        f".lib {models / 'cornerCAP.lib'} cap_{condition.cap}{suffix}",
         f".temp {condition.temp:g}",
         f".param vdd={condition.vdd:g}",
         f".param vddl={condition.vddl:g}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 

@@ -65,6 +65,15 @@ def report_database(items, categories, summary):
             f"<categories>{category_xml}</categories><cells/><items>{item_xml}</items></report-database>\n")
 
 
+def edited(source, change, folder):
+    """A copy of a project file in folder with one text replaced, which the file must hold."""
+    text = Path(source).read_text()
+    assert change[0] in text
+    copy = Path(folder) / Path(source).name
+    copy.write_text(text.replace(*change))
+    return copy
+
+
 def of_case(findings, name):
     """The findings of a deck case: those in its own cell and in the cells named name__part below it."""
     return [f for f in findings if f.cell == name or f.cell.startswith(name + "__")]

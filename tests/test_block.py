@@ -324,11 +324,17 @@ def block_nets():
     return nets
 
 
-def timing(folder, text, lib_dir=ROOT / "lib"):
+def timing(folder, text, lib_dir=ROOT / "lib", derates=ROOT / "block" / "derates.tcl"):
     shutil.copy(NETLIST, folder / "shift_block.v")
     (folder / "shift_block.spef").write_text(text)
     return run(["sta", "-no_init", "-exit", ROOT / "block" / "timing.tcl"], cwd=ROOT,
-               env={**os.environ, "BLOCK_OUT": str(folder), "LIB_DIR": str(lib_dir)})
+               env={**os.environ, "BLOCK_OUT": str(folder), "LIB_DIR": str(lib_dir), "DERATES": str(derates)})
+
+
+def committed_derate(corner, master):
+    text = (ROOT / "block" / "derates.tcl").read_text()
+    found = re.search(rf"^set shifter_derate\({corner},{master}\) (\S+)$", text, re.M)
+    return float(found.group(1)) if found else 1.0
 
 
 def section(report, corner):
@@ -412,9 +418,36 @@ def test_limiting_corner_takes_the_least_slack(slacks, limit):
     assert result.stdout.strip() == limit
 
 
+def shifter_delay(folder, derates):
+    """The worst shifter's instance, master, edge and delay at slow -40 C, from a timing run with the given derates."""
+    folder.mkdir()
+    result = timing(folder, spef(block_nets()), derates=derates)
+    assert result.returncode == 0
+    text = section((folder / "block_timing.txt").read_text(), "slow_1p08V_m40C")
+    arrival = re.search(r"^ +[\d.]+ +[\d.]+ +[\d.]+ [\^v] (shift\d)/A \((\w+)\)$", text, re.M)
+    departure = re.search(rf"^ +[\d.]+ +[\d.]+ +([\d.]+) +[\d.]+ ([\^v]) {arrival[1]}/Y \({arrival[2]}\)$", text, re.M)
+    return arrival[1], arrival[2], departure[2], float(departure[1]), text
+
+
+def test_timing_applies_the_shifters_derates(tmp_path):
+    plain = tmp_path / "no_derates.tcl"
+    plain.write_text("# no derates\n")
+    instance, master, edge, plain_delay, _ = shifter_delay(tmp_path / "plain", plain)
+    again, again_master, again_edge, derated, text = shifter_delay(tmp_path / "derated", ROOT / "block" / "derates.tcl")
+    factor = committed_derate("slow_1p08V_m40C", master)
+    print(f"{instance} ({master}, {edge}) at slow_1p08V_m40C: {plain_delay:.4f} ns plain, {derated:.4f} ns derated, "
+          f"late derate {factor}")
+    assert (again, again_master, again_edge) == (instance, master, edge)
+    assert factor > 1.0 and f"{master} {factor:.4f}" in text
+    # Both delays are printed to 0.1 ps
+    assert abs(derated - factor * plain_delay) <= 0.00005 * (1 + factor) + 1e-9
+
+
 def test_timing_shifter_delay_matches_its_liberty_table(tmp_path):
     nets = block_nets()
-    result = timing(tmp_path, spef(nets))
+    derates = tmp_path / "no_derates.tcl"
+    derates.write_text("# no derates\n")
+    result = timing(tmp_path, spef(nets), derates=derates)
     assert result.returncode == 0
     text = section((tmp_path / "block_timing.txt").read_text(), "slow_1p08V_m40C")
     arrival = re.search(r"^ +([\d.]+) +[\d.]+ +[\d.]+ [\^v] (shift(\d))/A \((\w+)\)$", text, re.M)
@@ -437,7 +470,7 @@ def test_timing_shifter_delay_matches_its_liberty_table(tmp_path):
     swapped = table_delay(library, master, other, slew, load)
     hot = table_delay(liberty.read(ROOT / "lib" / "gatespacing_slow_1p08V_125C.lib"), master, edge, slew, load)
     print(f"{instance} ({master}) at slow_1p08V_m40C: slew {slew:.3f} ns, load {load * 1000:.3f} fF "
-          f"(report {cap:.3f} pF), {edge} delay {delay:.3f} ns in the report, {expected:.4f} ns in cell_{edge}, "
+          f"(report {cap:.4f} pF), {edge} delay {delay:.4f} ns in the report, {expected:.4f} ns in cell_{edge}, "
           f"{swapped:.4f} ns in cell_{other}, {hot:.4f} ns in cell_{edge} at slow_1p08V_125C")
     assert abs(cap - load) <= 0.0005 + 1e-9
     assert abs(delay - expected) <= 0.001

@@ -10,6 +10,8 @@ from gatespacing import bench, characterise, liberty, verilog
 from gatespacing.characterise import CharacteriseError
 from gatespacing.template import ROOT
 
+from .conftest import edited
+
 VDD = 1.2
 CELLS = ("gr_inv_x1", "gr_inv_x4", "gr_buf_x2", "gr_nand2_x1", "gr_nor2_x1", "gr_tap", "gr_fill", "gr_end", "ls_rsc_x1",
          "ls_rsc_x4", "ls_bm_x1", "ls_bank8")
@@ -145,12 +147,8 @@ def test_garbled_function_fails():
     (('process = "ss"', 'process = "xx"'), "unknown process xx"),
 ], ids=["wrong_kit", "no_vddl", "process"])
 def test_bad_limits_fail(tmp_path, change, message):
-    text = (ROOT / "signoff" / "gatespacing.limits.toml").read_text()
-    assert change[0] in text
-    limits = tmp_path / "limits.toml"
-    limits.write_text(text.replace(*change))
     with pytest.raises(CharacteriseError, match=message):
-        characterise.read_corners(limits)
+        characterise.read_corners(edited(ROOT / "signoff" / "gatespacing.limits.toml", change, tmp_path))
 
 
 def test_each_corner_takes_its_vddl_from_its_params(tmp_path):

@@ -1,5 +1,7 @@
 """Deck scale benchmark"""
 
+import subprocess
+
 import pytest
 
 from gatespacing import scale
@@ -52,21 +54,15 @@ def test_table_figures_against_a_hand_calculation():
     ("scale-time: fast\n", "failed"),
 ], ids=["missing", "garbled"])
 def test_a_run_without_its_time_line_fails(monkeypatch, tmp_path, output, message):
-    class Finished:
-        returncode = 0
-        stdout = ""
-        stderr = output
-    monkeypatch.setattr(scale.subprocess, "run", lambda *args, **kwargs: Finished())
+    finished = subprocess.CompletedProcess([], 0, "", output)
+    monkeypatch.setattr(scale.subprocess, "run", lambda *args, **kwargs: finished)
     with pytest.raises(scale.ScaleError, match=message):
         scale.timed(["true"], tmp_path / "log")
 
 
 def test_time_line_is_read(monkeypatch, tmp_path):
-    class Finished:
-        returncode = 0
-        stdout = ""
-        stderr = "scale-time: 2.50 s, 1.25 s, 0.25 s, 2048 kB\n"
-    monkeypatch.setattr(scale.subprocess, "run", lambda *args, **kwargs: Finished())
+    finished = subprocess.CompletedProcess([], 0, "", "scale-time: 2.50 s, 1.25 s, 0.25 s, 2048 kB\n")
+    monkeypatch.setattr(scale.subprocess, "run", lambda *args, **kwargs: finished)
     wall, cpu, memory = scale.timed(["true"], tmp_path / "log")
     assert cpu == 1.5 and memory == 2.0
     assert wall >= 0

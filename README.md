@@ -17,7 +17,7 @@ make        # installs the Python packages and draws every cell into build/
 make test   # characterisation, pytest, the routed block, then signoff run, then prints signoff/pending
 ```
 
-`make` installs gdstk, numpy, networkx, klayout, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition, to measure drawn geometry in the tests.
+`make` installs gdstk, numpy, networkx, klayout, matplotlib, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition, to measure drawn geometry in the tests, and matplotlib draws the Monte Carlo study's histograms.
 
 ## Using the generator
 
@@ -70,6 +70,7 @@ make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's c
                 # on the schematics and on the extracted netlists
 make study      # the sizing study, on schematics and on drawn and extracted variants (JOBS=3 for fewer runs at a time)
 make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also part of make corners
+make montecarlo   # the shifters under mismatch and global variation, doc/montecarlo.rst
 ```
 
 ## Cells
@@ -119,6 +120,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make extract` | writes build/extracted/CELL.spice for every drawn cell with `signoff extract` |
 | `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
+| `make montecarlo` | runs the Monte Carlo study of the shifters (about 100 CPU-minutes, `SAMPLES=N` for fewer), writes doc/reports/montecarlo.txt, the histograms in doc/images/ and the block's derates in block/derates.tcl |
 | `make kit-shifter` | runs the kit's sg13g2_LevelUpInv at the bench conditions and copies its table into doc/reports/ |
 | `make block` | places and routes shift_block, writes its GDS into build/block/ and its timing into doc/reports/ |
 | `make pictures` | renders doc/images/gr_inv_x1.png, ls_rsc_x1.png, ls_bm_x1.png and shift_block.png with KLayout in batch |
