@@ -3,14 +3,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 NPROC := $(shell nproc)
-CELLS := gr_inv_x1 gr_inv_x4 gr_buf_x2 gr_nand2_x1 gr_nor2_x1 gr_tap gr_fill gr_end ls_rsc_x1 ls_rsc_x4 \
-	ls_bm_x1 ls_bank8
+CELLS := gr_inv_x1 gr_inv_x4 gr_buf_x2 gr_nand2_x1 gr_nor2_x1 gr_tap gr_fill gr_end gr_antenna ls_rsc_x1 \
+	ls_rsc_x4 ls_bm_x1 ls_bank8
 STAGE := scripts/stage
 QA := $(PYTHON) -m gatespacing.qa
 PYTEST := $(PYTHON) -m pytest -q -n $(NPROC) --dist loadgroup -p no:cacheprovider
 CORNERS := typ_1p20V_27C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C
 TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 BLOCK := build/block
 BLOCK_TAP := gr_tap
 BLOCK_END := gr_end
@@ -43,19 +44,22 @@ views: cells liberty
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 
-# Guard-ring, slice QA and domain decks on every drawn cell, and the domain deck on the routed block of make block
+# Guard-ring, antenna, slice QA and domain decks on every drawn cell, and the domain deck on the routed block of make block
 qa: cells block
 	$(QA) guard_ring $(CELLS:%=build/gds/%.gds)
+	$(QA) guard_ring_antenna $(CELLS:%=build/gds/%.gds)
 	$(QA) slice_qa $(CELLS:%=build/gds/%.gds)
 	$(QA) domain_spacing $(CELLS:%=build/gds/%.gds) $(BLOCK)/shift_block.gds
 
 # Guard-ring findings on the kit's cells, which are reported and need not be zero
-build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc gatespacing/qa.py rules/library.toml
+build/qa/stdcell_guard_ring.txt: build/.deps rules/guard_ring.drc rules/ring_judge.rb rules/deck_common.rb \
+	    gatespacing/qa.py rules/library.toml
 	$(STAGE) kit-report 300 $(QA) guard_ring $(KIT_STDCELL) --threads 1 --report-only --quiet --table $@ \
 	    --title 'Guard-ring deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.'
 
 # Domain and spacing findings on the kit's cells, whose dense gates are reported and need not pass
-build/qa/stdcell_domain_spacing.txt: build/.deps rules/domain_spacing.lvs gatespacing/qa.py rules/library.toml
+build/qa/stdcell_domain_spacing.txt: build/.deps rules/domain_spacing.lvs rules/deck_common.rb gatespacing/qa.py \
+	    rules/library.toml
 	$(STAGE) kit-domain-report 300 $(QA) domain_spacing $(KIT_STDCELL) --report-only --quiet --table $@ \
 	    --title 'Domain and spacing deck on the kit'"'"'s sg13g2_stdcell.gds, read in place under $$PDK_ROOT.'
 
@@ -121,16 +125,24 @@ build/compare/kit_comparison.txt: build/.deps gatespacing/compare.py gatespacing
 compare-kit: build/compare/kit_comparison.txt
 	cp $< doc/reports/kit_comparison.txt
 
-# Placed and routed block of every row cell: the flow, its GDS, the guard-ring deck and its timing at four corners
+# Placed and routed block of every row cell: the flow, its GDS, the guard-ring and antenna decks and its timing at four
+# corners
 block: cells
 	$(PYTHON) block/precheck.py block/shift_block.v $(BLOCK_TAP) $(BLOCK_END) $(BLOCK_FILL) --gds $(BLOCK_GDS)
 	@mkdir -p $(BLOCK)
-	rm -f $(BLOCK)/shift_block.* $(BLOCK)/route_drc.rpt $(BLOCK)/block_timing.txt
+	rm -rf $(BLOCK)/shift_block.* $(BLOCK)/route_drc.rpt $(BLOCK)/block_timing.txt $(BLOCK)/antenna.rpt $(BLOCK)/kit_antenna
 	THREADS=$(THREADS) TAP_CELL=$(BLOCK_TAP) END_CELL=$(BLOCK_END) FILL_CELL=$(BLOCK_FILL) BLOCK_OUT=$(BLOCK) \
 	    openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; exit 1; }
 	@grep '^flow:' $(BLOCK)/flow.log
 	$(PYTHON) block/def2gds.py $(BLOCK)/shift_block.def $(BLOCK)/shift_block.gds --cells $(BLOCK_GDS)
 	$(QA) guard_ring $(BLOCK)/shift_block.gds
+	$(QA) guard_ring_antenna $(BLOCK)/shift_block.gds --reports $(BLOCK)/qa --report-only --quiet
+	$(PYTHON) $(KIT_DRC) --path=$(BLOCK)/shift_block.gds --topcell=shift_block --run_dir=$(BLOCK)/kit_antenna \
+	    --antenna_only > $(BLOCK)/kit_antenna.log 2>&1 || [ $$? -eq 1 ] || { tail -n 20 $(BLOCK)/kit_antenna.log; exit 1; }
+	$(PYTHON) block/antenna.py --openroad $(BLOCK)/antenna.rpt --log $(BLOCK)/flow.log \
+	    --variant $(BLOCK)/qa/guard_ring_antenna/shift_block.lyrdb \
+	    --kit $(BLOCK)/kit_antenna/shift_block_shift_block_antenna.lyrdb --out $(BLOCK)/block_antenna.txt
+	cp $(BLOCK)/block_antenna.txt doc/reports/block_antenna.txt
 	BLOCK_OUT=$(BLOCK) sta -no_init -exit block/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -n 30 $(BLOCK)/timing.log; exit 1; }
 	@grep '^timing:' $(BLOCK)/timing.log
 	cp $(BLOCK)/block_timing.txt doc/reports/block_timing.txt

@@ -13,6 +13,7 @@ set threads [setting THREADS [exec nproc]]
 set tap_cell [setting TAP_CELL gr_tap]
 set end_cell [setting END_CELL gr_end]
 set fill_cell [setting FILL_CELL gr_fill]
+set diode_cell [setting DIODE_CELL gr_antenna]
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 file mkdir $out
 set_thread_count $threads
@@ -21,7 +22,7 @@ set_thread_count $threads
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/gatespacing_site.lef
 foreach cell [lsort -unique [list gr_inv_x1 gr_inv_x4 gr_buf_x2 gr_nand2_x1 gr_nor2_x1 ls_rsc_x1 ls_rsc_x4 ls_bm_x1 \
-        $tap_cell $end_cell {*}$fill_cell]] {
+        $diode_cell $tap_cell $end_cell {*}$fill_cell]] {
     read_lef lef/$cell.lef
 }
 read_liberty lib/gatespacing_typ_1p20V_27C.lib
@@ -87,7 +88,13 @@ if {$fill_cell ne ""} {
 # Route
 set_routing_layers -signal Metal2-Metal4
 global_route -verbose
+
+# Repair antennas on the global route with the library's diode, then route
+# OpenROAD judges by the tech LEF's antenna rules, which differ from the kit's KLayout deck, so the
+# KLayout decks that make block runs afterwards are the judge.
+repair_antennas $diode_cell -iterations 3
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 30 -verbose 1
+check_antennas -report_file $out/antenna.rpt -verbose
 
 # Stop on any violation that the router left
 if {[file size $out/route_drc.rpt] > 0} {
@@ -115,6 +122,13 @@ puts [format "flow: die %.2f x %.2f um, core %.2f x %.2f um in %d rows" \
 puts [format "flow: %d instances, %d logic cells and %d taps, end caps and fillers" \
     [expr {$count(logic) + $count(physical)}] $count(logic) $count(physical)]
 puts [format "flow: logic cells cover %.1f%% of the core (%.1f um2)" [expr {100 * $area(logic) / $core_area}] $area(logic)]
+set diodes 0
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq $diode_cell} {
+        incr diodes
+    }
+}
+puts [format "flow: %d %s in the block, including those that repair_antennas added" $diodes $diode_cell]
 
 # Write the database, the DEF, the netlist and the parasitics
 write_db $out/shift_block.odb

@@ -12,6 +12,16 @@ module shift_block (
     wire [7:0] shifted;
     wire       restored1;
 
+    // Drain the charge of each input's long route from the core at its shifter's input
+    gr_antenna antenna0 (.A(a[0]));
+    gr_antenna antenna1 (.A(a[1]));
+    gr_antenna antenna2 (.A(a[2]));
+    gr_antenna antenna3 (.A(a[3]));
+    gr_antenna antenna4 (.A(a[4]));
+    gr_antenna antenna5 (.A(a[5]));
+    gr_antenna antenna6 (.A(a[6]));
+    gr_antenna antenna7 (.A(a[7]));
+
     // Shift bits 0 to 5 up
     ls_rsc_x1 shift0 (.A(a[0]), .Y(shifted[0]));
     ls_rsc_x1 shift1 (.A(a[1]), .Y(shifted[1]));

@@ -173,26 +173,35 @@ DERATES       block/       the shifters' derates, written by ``make montecarlo``
 
 The budget in ``block/shift_block.sdc`` is the project's own and comes from no specification. A virtual clock of 5 ns launches the inputs 1 ns after its edge and captures the outputs 1 ns before the next edge. The inputs have a slew of 0.18 ns and the outputs a load of 12 fF, the middle of the Liberty grid.
 
-The figures below are those of the timing step of ``make block``, as written in ``doc/reports/block_timing.txt``, with the derates of the last ``make montecarlo``.
+The figures below are those of the timing step of ``make block``, as written in ``doc/reports/block_timing.txt``, with the derates of the last ``make montecarlo`` and a gr_antenna on each input.
 
 =================  =====  ======================================  ============  ==========
 corner             check  worst path                              a to y delay  slack
 =================  =====  ======================================  ============  ==========
 typ_1p20V_27C      setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   0.812 ns      2.188 ns
-slow_1p08V_125C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   1.218 ns      1.782 ns
-slow_1p08V_m40C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   2.314 ns      0.686 ns
-fast_1p32V_m40C    hold   a[6], shift6 (ls_rsc_x4), drive6, y[6]  0.256 ns      2.256 ns
+slow_1p08V_125C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   1.217 ns      1.783 ns
+slow_1p08V_m40C    setup  a[7], shift7 (ls_bm_x1), drive7, y[7]   2.313 ns      0.687 ns
+fast_1p32V_m40C    hold   a[6], shift6 (ls_rsc_x4), drive6, y[6]  0.257 ns      2.257 ns
 =================  =====  ======================================  ============  ==========
 
 ====================  =====  =============  ===============  ===============  ===============  ===============
 class of path         check  typ_1p20V_27C  slow_1p08V_125C  slow_1p08V_m40C  fast_1p32V_m40C  limiting corner
 ====================  =====  =============  ===============  ===============  ===============  ===============
-ls_rsc_x1, ls_rsc_x4  setup  2.372 ns       2.082 ns         1.558 ns                          slow_1p08V_m40C
-ls_bm_x1              setup  2.188 ns       1.782 ns         0.686 ns                          slow_1p08V_m40C
-all paths             hold                                                    2.256 ns         fast_1p32V_m40C
+ls_rsc_x1, ls_rsc_x4  setup  2.372 ns       2.082 ns         1.546 ns                          slow_1p08V_m40C
+ls_bm_x1              setup  2.188 ns       1.783 ns         0.687 ns                          slow_1p08V_m40C
+all paths             hold                                                    2.257 ns         fast_1p32V_m40C
 ====================  =====  =============  ===============  ===============  ===============  ===============
 
-The paths through the rsc shifters are limited at slow_1p08V_m40C, because those shifters are slowest in the cold. The path through ls_bm_x1 is limited at slow_1p08V_m40C too. Its shifter takes 2.169 ns there with its derate of 1.3027 (1.673 ns without it) against 1.071 ns at slow_1p08V_125C, and it is the slowest bit at every setup corner. Without the derates the worst setup slack at slow_1p08V_m40C was 1.190 ns, so the spread under mismatch costs the block half a nanosecond in the cold. Hold is judged at fast_1p32V_m40C alone, where the shortest path runs through the ls_rsc_x4 of bit 6. A late derate does not change a hold path.
+The paths through the rsc shifters are limited at slow_1p08V_m40C, because those shifters are slowest in the cold. The path through ls_bm_x1 is limited at slow_1p08V_m40C too. Its shifter takes 2.168 ns there with its derate of 1.3027 (1.673 ns without it) against 1.071 ns at slow_1p08V_125C, and it is the slowest bit at every setup corner. Without the derates the worst setup slack at slow_1p08V_m40C was 1.190 ns, so the spread under mismatch costs the block half a nanosecond in the cold. Hold is judged at fast_1p32V_m40C alone, where the shortest path runs through the ls_rsc_x4 of bit 6. A late derate does not change a hold path.
+
+Antennas
+--------
+
+The inputs a[7:0] come from the low-voltage core, often over long routes, so each of them carries a gr_antenna beside its shifter in ``block/shift_block.v``. gr_antenna holds one N+ diode (the kit's dantenna, 0.72 um2) in its own closed ptap1 ring, and its LEF gives A that diode as ``ANTENNADIFFAREA``. Every other pin of the library carries the ``ANTENNAGATEAREA`` or ``ANTENNADIFFAREA`` that the LEF writer measures on the drawn layout.
+
+The flow runs ``repair_antennas`` with gr_antenna after the global route and ``check_antennas`` after the detailed route, into ``build/block/antenna.rpt``. OpenROAD judges by the antenna rules of the kit's technology LEF, which differ from the kit's KLayout values, so ``make block`` then runs two KLayout judges on the block's GDS: the antenna-aware guard-ring deck (doc/decks.rst) and the kit's own antenna deck (``run_drc.py --antenna_only``, read in place under ``$PDK_ROOT``). ``block/antenna.py`` reads all three and writes ``doc/reports/block_antenna.txt``, which lists every finding and names each net that OpenROAD flags and the KLayout deck does not, or the other way round. It exits 1 when either KLayout deck finds anything, and 2 when a report is missing or cannot be read.
+
+In the last ``make block`` OpenROAD checked 27 nets and found no violation, so ``repair_antennas`` added no diode and the block holds the eight that the netlist places. Neither KLayout deck found anything, and the three judges agree on every net.
 
 Checks
 ------
@@ -224,4 +233,4 @@ The VDDL stripes run over ls_rsc_x1, ls_rsc_x4 and gr_inv_x1, whose Liberty tabl
 
 OpenSTA does not check that a[7:0] come from a VDDL domain, and nothing in the flow checks the voltage across devices. The detailed router skips the kit's via enclosure rules that it cannot read (``LEF58_ENCLOSURE`` without a cut class, warning DRT-0349). The block passes the kit's DRC anyway, and that deck is the judge.
 
-The signals use Metal2 and Metal3 only, and Metal4 carries no signal wire although the router may use it. The margin under the core is a whole row (7.56 um), because the rows start on whole row heights. Antennas and metal density are not checked, as signoff's ``routed`` check notes, and the flow does not size, buffer or place for timing.
+The signals use Metal2 and Metal3 only, and Metal4 carries no signal wire although the router may use it. The margin under the core is a whole row (7.56 um), because the rows start on whole row heights. Metal density is not checked, signoff's ``routed`` check does not judge antennas (the project's decks do, see Antennas), and the flow does not size, buffer or place for timing.

@@ -1,9 +1,9 @@
 QA decks
 ========
 
-The kit's DRC and LVS do not check what guard-ringed slices rely on, so the library adds its own KLayout decks in ``rules/``. Each deck is run by the Python driver ``gatespacing.qa``, which passes it the stated values of ``rules/library.toml``, reads the report database it writes and prints one line for each finding. The guard-ring deck, the slice QA deck and the domain and spacing deck are written.
+The kit's DRC and LVS do not check what guard-ringed slices rely on, so the library adds its own KLayout decks in ``rules/``. Each deck is run by the Python driver ``gatespacing.qa``, which passes it the stated values of ``rules/library.toml``, reads the report database it writes and prints one line for each finding. The guard-ring deck, the antenna-aware guard-ring deck, the slice QA deck and the domain and spacing deck are written.
 
-All three load ``rules/deck_common.rb`` from their own folder. It reads the stated values and the layout and writes the report database, so a deck copied elsewhere needs that file beside it; without it KLayout stops with an error, and the driver exits 2.
+All four load ``rules/deck_common.rb`` from their own folder, and both guard-ring decks load the ring judge, ``rules/ring_judge.rb``, from there too. It reads the stated values and the layout and writes the report database, so a deck copied elsewhere needs that file beside it; without it KLayout stops with an error, and the driver exits 2.
 
 Guard-ring deck
 ---------------
@@ -365,6 +365,142 @@ The kit's cells
 ~~~~~~~~~~~~~~~
 
 ``make qa-stdcell`` also runs this deck on the kit's ``sg13g2_stdcell.gds`` and writes ``doc/reports/stdcell_domain_spacing.txt``, which signoff's ``rebuilt`` check compares with the one that ``make test`` rebuilds. Each of the 84 NWells in the 84 cells reaches one label, so no well is flagged. Its gates stand closer than the stated gate spacing, and 728 pairs in 76 cells are reported under ``DS.gate_space``, all across x. No gate runs across its cell's others or is bent. These findings are reported, not required to be zero.
+
+Antenna-aware guard-ring deck
+-----------------------------
+
+``rules/guard_ring_antenna.drc`` judges everything that the guard-ring deck judges and, in addition, the antenna ratios of every gate net against the kit's antenna rules. A gate whose net collects more metal than the kit allows is damaged during processing unless a diode on the net drains the charge. The kit's antenna deck counts any diffusion on the net as that diode. In a guard-ringed library a diode must sit in its own closed ring like any other diffusion, so this deck counts only a ringed one.
+
+The deck loads ``rules/ring_judge.rb``, the ring judge that the guard-ring deck loads as well, so ``GR.closed``, ``GR.width`` and ``GR.pitch`` are judged by the same code in both decks and give the same findings on the same layout. Keep ``deck_common.rb`` and ``ring_judge.rb`` beside the deck when you copy it. Without either file KLayout stops with an error, and the driver exits 2.
+
+Rings
+~~~~~
+
+The deck adds the kit's antenna diodes to the devices that need a ring.
+
+==========  ======  ==============================================================================
+device      ring    drawn as
+==========  ======  ==============================================================================
+NMOS        ptap1   Activ without pSD, outside NWell, that holds a gate
+PMOS        ntap1   Activ with pSD, inside NWell, that holds a gate
+dantenna    ptap1   N+ Activ (Activ not under GatPoly, pSD or nSD.block 7/21) under Recog.diode
+                    (99/31), outside NWell
+dpantenna   ntap1   P+ Activ (Activ with pSD, not under GatPoly) under Recog.diode, inside NWell
+==========  ======  ==============================================================================
+
+``GR.closed`` is split by these four names, and a diode's ring is judged for width and pitch as any ring. Cells are judged as in the guard-ring deck, every cell below the top alone and each top cell flat.
+
+Antenna ratios
+~~~~~~~~~~~~~~
+
+The ratios are those of the kit's antenna deck. A gate is GatPoly over Activ, and the gate area of a net is the summed area of every gate on it. The deck joins the conductors to the gates one at a time, in the order Metal1, Via1, Metal2, Via2 and so on up to TopMetal2. At each step it divides the area of the conductor just added by the gate area of the net that the conductors up to that one form. A metal's cumulative ratio is the sum of these ratios from Metal1 up to that metal, and a via's cumulative ratio the sum from Via1 up to that via. A gate therefore carries its own Metal1 alone until Metal2 joins it to the other gates of its input. GatPoly over field (Ant.a) and Cont (Ant.c) are taken on the nets that poly, contacts and diffusion form before any metal joins.
+
+A net is protected when the diffusion that this deck counts on it adds up to more than Ant.g. The kit's deck counts every diffusion on the net.
+
+=====================================================  ===================================================
+diffusion on the net                                   counted
+=====================================================  ===================================================
+N+ outside NWell (dantenna, NMOS source and drain)     when it lies inside the hole of a closed ptap1 ring
+P+ inside NWell (dpantenna, PMOS source and drain)     when it lies inside the hole of a closed ntap1 ring
+N+ inside NWell and P+ outside NWell (well and         always, as in the kit's deck, because a tie needs no
+substrate ties)                                        ring
+=====================================================  ===================================================
+
+The limits are read at run time from the kit's rule file (``sg13g2_tech_default.json`` under ``$PDK_ROOT``) by the driver, which passes them to the deck. A missing rule file, or one without one of the values, stops the driver with exit code 2.
+
+=====  ==========  ==================================================================================
+rule   limit       a finding is
+=====  ==========  ==================================================================================
+Ant.a  ``Ant_a``   a net whose GatPoly over field is more than the limit times its gate area
+Ant.b  ``Ant_b``   an unprotected net whose cumulative metal ratio at a metal is at or above the limit
+Ant.c  ``Ant_c``   a net whose Cont area is more than the limit times its gate area
+Ant.d  ``Ant_d``   an unprotected net whose cumulative via ratio at a via is at or above the limit
+Ant.e  ``Ant_e``   a protected net whose cumulative metal ratio at a metal is at or above the limit
+Ant.f  ``Ant_f``   a protected net whose cumulative via ratio at a via is at or above the limit
+Ant.g  ``Ant_g``   a dantenna or dpantenna on the net of a gate, smaller than the limit
+Ant.h  none        N+ Activ under Recog.diode inside NWell, outside Recog.esd (99/30) and outside an
+                   isolation box, that is a dantenna in the wrong well
+Ant.i  none        P+ Activ under Recog.diode outside NWell and PWell.block (46/21), outside Recog.esd,
+                   that is a dpantenna in the wrong well
+=====  ==========  ==================================================================================
+
+Ant.a and Ant.c, as the kit's ``antenna_check``, flag a ratio only when it exceeds the limit by more than 1e-10, and the cumulative rules flag a ratio at the limit itself. A diode of exactly Ant.g is therefore neither counted nor flagged. A cumulative ratio never falls from one layer to the next, so a net past Ant.b at Metal3 is reported at Metal3 and at every metal above it, as the kit's deck reports it.
+
+Each finding of Ant.a to Ant.f is one net, rule and layer. Its marker is the gate of the net with the largest ratio, and its text names the net by its label, or by the place of that gate when the net has no label, with the number of gates, the layer, the ratio and the limit. The ratio is also stored as a number. The category ``Ant.b`` > ``Metal3`` is the kit's ``Ant.b_Metal3``. On a protected net the text also gives the area of counted diffusion::
+
+    Ant.e      Metal2           guard_ring_antenna_cases polygon (70.745,121.595;70.745,122.335;70.875,122.335;70.875,121.595)  net A with 2 gates: cumulative Metal1 to Metal2 is 20000.55 times the gate area, at or above Ant.e 20000.0 with 0.165 um2 of counted diode
+
+The ratios of each layer are taken on the top cell's hierarchy, as the kit's deck takes them. The whole nets, their labels and their counted diffusion are then taken flat, so that a net is one net however many cells it crosses. A layout with several top cells is judged flat throughout, because KLayout extracts nets from one hierarchy at a time.
+
+Running the deck
+~~~~~~~~~~~~~~~~
+
+The driver takes the same options, prints the same progress and gives the same exit codes as for the guard-ring deck::
+
+    python -m gatespacing.qa guard_ring_antenna build/gds/gr_inv_x1.gds build/gds/ls_bank8.gds
+
+The report databases are written to ``build/qa/guard_ring_antenna/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The summary line counts the cells, the diffusions that need a ring, the rings and the nets with a gate. ``--threads N`` shares the work among N KLayout runs. The first of them judges the antennas, and the others share the rings. You can call KLayout in batch by hand with the stated values and the kit's antenna values::
+
+    klayout -b -r rules/guard_ring_antenna.drc -rd input=GDS -rd report=LYRDB \
+        -rd ring_width=W -rd contact_pitch=P -rd contact_size=C \
+        -rd ant_a=A -rd ant_b=B -rd ant_c=C -rd ant_d=D -rd ant_e=E -rd ant_f=F -rd ant_g=G [-rd topcell=CELL]
+
+To compare with the kit's own antenna deck, run the kit's runner on the same layout. It needs one top cell, writes ``DIR/LAYOUT_TOP_antenna.lyrdb`` and exits 1 when it finds a violation::
+
+    python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=GDS --topcell=TOP \
+        --run_dir=DIR --antenna_only
+
+==========================================  ================================================  =============================
+layout                                      this deck                                         the kit's antenna deck
+==========================================  ================================================  =============================
+a diode with no closed ring of its type,    ``GR.closed`` on the diode, and the net judged    the net judged with the diode
+open or of the other kind                   without it (Ant.b and Ant.d)                      (Ant.e and Ant.f)
+an NMOS or PMOS without a closed ring       ``GR.closed``, and its drain not counted          nothing, its drain counted
+a ring narrower or sparser than stated      ``GR.width`` or ``GR.pitch``                      nothing
+==========================================  ================================================  =============================
+
+On every case without such a layout the two decks report the same rules on the same layers (see Cases below).
+
+What the deck does not check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell below the top is judged alone for its rings only, never for its antennas, because its nets are not whole there. Labels are read on the text purpose of Metal1 to Metal5, TopMetal1 and TopMetal2 only. Of the kit's rules, the deck applies Ant.a to Ant.i only.
+
+Cases
+~~~~~
+
+The deck's cases are Python definitions in ``tests/cases/guard_ring_antenna.py``. pytest writes them as cells of ``build/cases/guard_ring_antenna.gds``, each placed once under the one top cell ``guard_ring_antenna_cases``, and runs this deck and the kit's antenna deck on that file once each (``tests/test_guard_ring_antenna.py``). The cases are drawn from gr_inv_x1 as the generator draws it, with a Metal2 strap from input A to plates beside the slice. Each plate is sized from the kit's limits by a count of the nets by hand, which joins the drawn boxes without KLayout, so that the ratio lies one grid step past the limit or just under it. There are 44 cases, of which 17 are clean and 27 must be flagged with the rule and layer given.
+
+=====================  ==================================================================================
+family                 cases
+=====================  ==================================================================================
+metal                  a plate on each metal from Metal2 to TopMetal2, through a via column from the strap,
+                       just under and just past Ant.b, cumulative from Metal1
+via                    a via plate on each via from Via2 to TopVia2, on a plate of the metal under it, just
+                       under and just past Ant.d
+poly and contact       an NMOS of its own in a wide ptap1 ring, with a GatPoly plate just under and just past
+                       Ant.a, and with the fewest contacts past Ant.c and one contact fewer
+ringed diodes          a dantenna of 0.165 um2 (counted, so the net is held to Ant.e), 0.160 um2 (neither
+                       counted nor flagged) and 0.155 um2 (flagged by Ant.g) in a closed ptap1 ring, and a
+                       dpantenna of 0.165 and 0.155 um2 in a closed ntap1 ring, each on a net past Ant.b. A
+                       counted dantenna on a net just past Ant.e, and one with Via2 just past Ant.f
+uncounted diodes       a dantenna of 0.165 um2 with no ring, in a ptap1 ring cut across one side, and in a
+                       closed ntap1 ring, each on a net past Ant.b
+other diodes           a ringed dantenna on a net of its own beside a gate past Ant.b, an N+ diode in NWell
+                       (Ant.h) and a P+ diode outside NWell (Ant.i)
+shared net             the inputs of two slices on one Metal2 net, just under and just past Ant.b with the
+                       area of all four gates
+worst gate             the NMOS or the PMOS gate's own Metal1 pad grown, so that the worse gate of the net
+                       lies below or above the other
+inverter               gr_inv_x1 as drawn
+=====================  ==================================================================================
+
+The three uncounted diodes are the only cases on which the kit's deck differs. ``test_kit_deck_agrees`` holds them to the stated difference, in which this deck reports ``GR.closed`` on the diode and Ant.b on the net and the kit's deck reports nothing. On the other 41 cases the two report the same rules on the same layers. ``test_measured_ratios_match_the_hand_count`` compares the measured ratio of every case past a limit with the count by hand, and ``test_worst_gate_of_a_net_in_both_orders`` checks that the finding carries the larger ratio and marks its gate, whichever of the two gates it is. ``test_ring_rules_match_the_guard_ring_deck`` runs both decks on the guard-ring deck's cases, which must give the same findings. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring_antenna:CASE`` in ``signoff/pending``. None is listed at present.
+
+The library
+~~~~~~~~~~~
+
+The deck finds nothing on any cell that ``python -m gatespacing build`` draws, and neither does the kit's antenna deck. On an 8-core machine shared with other work, it took 6.0 s on the case file and 3.0 to 3.8 s on ls_bank8 with ``--threads 1``, most of it KLayout's start. On the array of 2,500 slices of gr_inv_x1 that ``make scale`` builds it took 22 s with ``--threads 1``, of which the rings took 14 s and the antennas 5 s, and 19 s with ``--threads 2``. The kit's antenna deck took 5.1 s on the case file and 4.2 s on ls_bank8.
 
 Large layouts
 -------------

@@ -243,12 +243,12 @@ After release 0.1.0, the plan for the second release (two corners at -40 C, the 
      - gr_antenna was to hold a P+ diode in VDD's NWell on its input. With A at 0.8 V from a powered core and VDD at 0 V, the kit's dpantenna conducts 23 nA at -40 C, 316 nA at 27 C and 1.2 uA at 125 C for each input.
      - medium
      - gr_antenna holds only an N+ diode (dantenna) in its own ptap1 ring.
-     - not built yet, ``scope:cell:gr_antenna``
+     - ``test_no_p_diode_and_no_nwell_over_the_diode`` and ``test_schematic_holds_one_dantenna_of_the_drawn_size`` in ``tests/test_antenna_cell.py``, and signoff ``lvs`` on gr_antenna (one dantenna, no dpantenna)
    * - 32
      - The variant deck used the kit's Ant.g only as a counting threshold, so it said nothing on a ringed 0.155 um2 diode where the kit's antenna deck reports Ant.g, nor on a diode of the wrong type for its well (Ant.h, Ant.i).
      - medium
      - The variant applies Ant.g, Ant.h and Ant.i as the kit does, and its cases add a ringed diode of exactly 0.160 um2.
-     - not built yet, ``scope:deck:guard_ring_antenna``
+     - the cases of ``tests/cases/guard_ring_antenna.py`` (diodes of 0.165, 0.160 and 0.155 um2, and one of each wrong type for its well), judged by ``test_case`` and held to the kit's antenna deck by ``test_kit_deck_agrees`` in ``tests/test_guard_ring_antenna.py``
    * - 33
      - Power-down was held to "no node driven past its supply", but the reservoir MR leaves n1 of ls_rsc_x1 0.58 V above VDD at tt 27 C after a 1 us ramp, so every shifter fails that criterion by design.
      - low
@@ -263,4 +263,4 @@ After release 0.1.0, the plan for the second release (two corners at -40 C, the 
      - OpenROAD's ``check_antennas`` and ``repair_antennas`` read the tech LEF's antenna rules, which differ from the kit's KLayout values, so the flow and the decks can disagree on a net.
      - low
      - The KLayout decks are the judge, and the block's report names any net on which the two disagree.
-     - not built yet, ``scope:block:antenna_diodes``
+     - ``make block`` (``doc/reports/block_antenna.txt``: OpenROAD, the variant and the kit's deck find nothing on the block and agree on every net), and ``test_disagreeing_nets_in_both_directions`` in ``tests/test_block.py``

@@ -28,6 +28,9 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 # Time before the input edge, so that the operating point stands alone in the waveform
 LEAD = 50e-12
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# Small-signal frequency and steps over the swing at which an input that drives no output is measured
+SIGNAL_HZ = 1e6
+SWING_STEPS = 12
 
 
 class CharacteriseError(Exception):
@@ -72,6 +75,21 @@ class CellView:
     @property
     def powered(self):
         return [port for port in self.supplies if not GROUND.fullmatch(port)]
+
+    @property
+    def idle_inputs(self):
+        """Inputs that drive no output, such as the diode's input of an antenna cell."""
+        return [pin for pin in self.inputs if not any(side_states(self, pin, output) for output in self.outputs)]
+
+    @property
+    def leaking(self):
+        """Ports whose power is the cell's leakage. With no output, the inputs feed the leakage too."""
+        return self.powered + ([] if self.outputs else list(self.inputs))
+
+    def port_volts(self, corner, port, levels):
+        if port in self.inputs:
+            return levels[port] * self.swing(corner, port)
+        return self.supply_volts(corner, port)
 
 
 # Corners and grid
@@ -207,11 +225,14 @@ def node(port):
 
 def header(corner, title):
     models = models_folder() / "models"
+    # The kit's diodes have typical, slow and fast sections only
+    diodes = f"dio_{corner.process}" if corner.process in ("ss", "ff") else "dio_tt"
     return "\n".join([
         f"* {title}",
         f".lib {models / 'cornerMOSlv.lib'} {MOS_SECTIONS[corner.process]}",
         f".lib {models / 'cornerRES.lib'} res_{corner.res}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".lib {models / 'cornerDIO.lib'} {diodes}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g} vddl={corner.vddl:g}",
     ]) + "\n"
@@ -334,6 +355,21 @@ def parallel_deck(view, corner, grid, netlist, slew):
 def parallel_probes(view):
     return " ".join([*(f"v({node(p)})" for p in view.inputs), *(f"v({node(p)})" for p in view.outputs),
                      *(f"i(v{node(p)})" for p in view.powered), *(f"i(v{node(p)})" for p in view.inputs)])
+
+
+def input_deck(view, corner, netlist, related):
+    """One deck of the small-signal capacitance of an input that drives no output, at even steps over its swing."""
+    swing = view.swing(corner, related)
+    source = f"v{node(related)}"
+    lines = [f"alter @{source}[acmag] = 1"]
+    for k in range(SWING_STEPS + 1):
+        volts = swing * k / SWING_STEPS
+        lines += [f"alter @{source}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]", f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
+                  f"let c{k} = -imag(i({source})) / (2 * pi * {SIGNAL_HZ:g})", f"print c{k}", "destroy all"]
+    deck = header(corner, f"{view.name} {related} capacitance at {corner.name}")
+    deck += "\n".join(circuit(view, corner, netlist, {p: 0 for p in view.inputs})
+                      + [f".option {OPTIONS}", ".control", "set num_threads=1", *lines, "quit", ".endc", ".end"]) + "\n"
+    return deck
 
 
 def bit_pairs(view):
@@ -545,6 +581,25 @@ def characterise_arc(view, corner, grid, netlist, related, output, folder):
     return result, seconds
 
 
+def characterise_input(view, corner, netlist, related, folder):
+    """The charge of an input that drives no output over its swing, as an arc without output or tables.
+
+    The charge is the small-signal capacitance integrated over the swing, the same on both edges. A transient
+    cannot give it: ngspice starts the breakdown current of the kit's dantenna card as a step at 3 n Vt of
+    reverse bias, its transit time turns that into a step in charge, and the transient stalls there.
+    """
+    seconds = run_deck(input_deck(view, corner, netlist, related), folder)
+    found = dict(re.findall(r"^c(\d+)\s*=\s*(\S+)\s*$", (Path(folder) / "run.log").read_text(errors="replace"), re.M))
+    try:
+        farads = np.array([float(found[str(k)]) for k in range(SWING_STEPS + 1)])
+    except (KeyError, ValueError):
+        raise CharacteriseError(f"the small-signal run in {folder} did not print a capacitance at every step") from None
+    if not np.isfinite(farads).all() or (farads <= 0).any():
+        raise CharacteriseError(f"the small-signal run in {folder} gave a capacitance that is no positive number")
+    charge = integral(np.linspace(0, view.swing(corner, related), SWING_STEPS + 1), farads)
+    return ArcResult(related, None, None, charge={True: charge, False: charge}), seconds
+
+
 def held_state(path):
     """The node voltages at the end of a hold, as .nodeset lines for an operating point."""
     try:
@@ -558,8 +613,8 @@ def held_state(path):
 
 
 def operating_point(view, corner, netlist, levels, nodeset, folder):
-    """Supply power and output levels at the DC operating point of one input state, started from nodeset."""
-    probes = [f"v({node(p)})" for p in view.outputs] + [f"i(v{node(p)})" for p in view.powered]
+    """Leakage currents and output levels at the DC operating point of one input state, started from nodeset."""
+    probes = [f"v({node(p)})" for p in view.outputs] + [f"i(v{node(p)})" for p in view.leaking]
     deck = header(corner, f"{view.name} operating point at {corner.name}")
     deck += "\n".join(circuit(view, corner, netlist, levels) + nodeset
                       + [f".option {OPTIONS}", ".control", "set num_threads=1", "op",
@@ -584,6 +639,8 @@ def characterise_leakage(view, corner, grid, netlist, folder):
     A bare operating point can land on a false state of a latch or keeper loop, and a hold alone leaves a
     floating stack node far from its DC level, so the hold's end state seeds the operating point.
     """
+    if not view.outputs:
+        return resting_leakage(view, corner, netlist, folder)
     deck, trials = leakage_deck(view, corner, grid, netlist)
     seconds = run_deck(deck, folder)
     powers = []
@@ -592,7 +649,7 @@ def characterise_leakage(view, corner, grid, netlist, folder):
         expected = [evaluate(view.functions[pin], levels) for pin in view.outputs]
         name = f"{view.name} at {corner.name} with {' '.join(f'{p}={v}' for p, v in levels.items()) or 'no input'}"
         check_levels(name, view.outputs, [data[1 + m][-1] for m in range(len(view.outputs))], expected, corner.vdd)
-        if not view.powered:
+        if not view.leaking:
             powers.append((levels, 0.0))
             continue
         values, more = operating_point(view, corner, netlist, levels, held_state(Path(folder) / f"s{k}.nodes"),
@@ -600,8 +657,23 @@ def characterise_leakage(view, corner, grid, netlist, folder):
         seconds += more
         check_levels(name + " at its operating point", view.outputs,
                      [values[f"v({node(p)})"] for p in view.outputs], expected, corner.vdd)
-        powers.append((levels, sum(view.supply_volts(corner, p) * -values[f"i(v{node(p)})"] for p in view.powered)))
+        powers.append((levels, leakage_power(view, corner, levels, values)))
     return powers, seconds
+
+
+def resting_leakage(view, corner, netlist, folder):
+    """Leakage of a cell with no output, which holds no state: the bare operating point of each input state."""
+    powers, seconds = [], 0.0
+    for k, state in enumerate(leakage_states(view)):
+        levels = dict(zip(view.inputs, state))
+        values, more = operating_point(view, corner, netlist, levels, [], Path(folder) / f"op{k}")
+        seconds += more
+        powers.append((levels, leakage_power(view, corner, levels, values)))
+    return powers, seconds
+
+
+def leakage_power(view, corner, levels, values):
+    return sum(view.port_volts(corner, p, levels) * -values[f"i(v{node(p)})"] for p in view.leaking)
 
 
 def check_levels(name, outputs, volts, expected, vdd):
@@ -836,6 +908,10 @@ def characterise(corner_names, cell_names, folder, lib_folder, jobs, limits_file
                     work.append((corner, view, f"{related} to {output}", base / f"{related}_{output}",
                                  lambda c=corner, v=view, n=netlist, r=related, o=output, f=base / f"{related}_{output}":
                                  characterise_arc(v, c, grid, n, r, o, f)))
+        for related in [] if view.parallel else view.idle_inputs:
+            work.append((corner, view, f"{related} capacitance", base / f"{related}_capacitance",
+                         lambda c=corner, v=view, n=netlist, r=related, f=base / f"{related}_capacitance":
+                         characterise_input(v, c, n, r, f)))
         work.append((corner, view, "leakage", base / "leakage",
                      lambda c=corner, v=view, n=netlist, f=base / "leakage": characterise_leakage(v, c, grid, n, f)))
 

@@ -69,7 +69,7 @@ def main(argv=None):
     try:
         sizes = read_sizes(arguments.sizes) if arguments.sizes else None
         build(arguments.cells or sorted(GENERATORS), Path(arguments.out), arguments.library, sizes)
-    except (KeyError, TemplateError, TechError, DrawError, RouteError) as error:
+    except (KeyError, ValueError, TemplateError, TechError, DrawError, RouteError) as error:
         message = error.args[0] if isinstance(error, KeyError) else str(error)
         print(f"build: error: {message}", file=sys.stderr)
         return 2

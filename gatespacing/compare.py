@@ -20,6 +20,11 @@ COUNTERPARTS = {
     "gr_nand2_x1": "sg13g2_nand2_1",
     "gr_nor2_x1": "sg13g2_nor2_1",
 }
+# Cells with an input and no output, compared by area, input capacitance and leakage
+DIODE_COUNTERPARTS = {
+    "gr_antenna": "sg13g2_antennanp",
+}
+DIODE_FIGURES = ("area_um2", "capacitance_ff", "leakage_nw")
 
 
 @dataclass(frozen=True)
@@ -149,6 +154,19 @@ def has_output(cell):
     return bool(pins(cell, "output"))
 
 
+def diode_figures(library, cell):
+    """Area in um2, the capacitance of the one input in fF and the leakage in nW of a cell with no output."""
+    inputs = pins(cell, "input")
+    if len(inputs) != 1:
+        raise LibertyError(f"{cell.where()}: {cell.label()} has {len(inputs)} inputs, not one")
+    units = liberty.library_units(library)
+    return {
+        "area_um2": Figure(cell.number("area")),
+        "capacitance_ff": Figure(inputs[0].number("capacitance") * units.capacitance * 1e15),
+        "leakage_nw": Figure(leakage(cell) * units.leakage_power * 1e9),
+    }
+
+
 def compare_corner(ours, kit, slew, load):
     """Rows of (our cell, kit cell, our figures, kit figures), our gr_ cells without a logic output, and our gr_
     cells that the table of counterparts does not name."""
@@ -157,6 +175,14 @@ def compare_corner(ours, kit, slew, load):
     unpaired = []
     for cell in ours.all("cell"):
         if not cell.name.startswith("gr_"):
+            continue
+        if cell.name in DIODE_COUNTERPARTS:
+            counterpart = kit.first("cell", DIODE_COUNTERPARTS[cell.name])
+            if counterpart is None:
+                raise CompareError(f"{kit.source} has no cell {DIODE_COUNTERPARTS[cell.name]}, the counterpart of "
+                                   f"{cell.name}")
+            print(f"compare: {cell.name} against {counterpart.name}", file=sys.stderr)
+            rows.append((cell.name, counterpart.name, diode_figures(ours, cell), diode_figures(kit, counterpart)))
             continue
         if not has_output(cell):
             wells.append(cell.name)
@@ -211,7 +237,7 @@ def block(corner, ours, kit, rows):
     # tabulate both sides and their ratio
     lines.append(f"{'cell':<14}{'kit cell':<18}{'figure':<12}{'ours':>12}{'kit':>12}{'ours/kit':>10}")
     for name, counterpart, mine, theirs in rows:
-        for figure in FIGURES:
+        for figure in mine:
             values = []
             for found in (mine[figure], theirs[figure]):
                 values.append(format_number(found.value) + ("*" if found.extrapolated else ""))
@@ -237,7 +263,8 @@ def report(blocks, slew, load, library_file, wells, unpaired, others):
         f"as [characterise] of {stated} states. The delay is the larger of cell_rise and cell_fall of the arc "
         "from the first input to the output, and the slew the larger of rise_transition and fall_transition. "
         "The energy is rise_power plus fall_power of that arc, and the leakage is cell_leakage_power, or the mean "
-        "of the leakage_power states where a cell states none. Area is in um2.",
+        "of the leakage_power states where a cell states none. Area is in um2. A cell with an input and no output, "
+        "the antenna diode, is compared by its area, its input's capacitance and its leakage.",
     ]
     # add one block per corner
     extrapolated = False

@@ -45,6 +45,21 @@ DECKS = {
         },
         shared=True,
     ),
+    "guard_ring_antenna": Deck(
+        ROOT / "rules" / "guard_ring_antenna.drc",
+        ("GR.closed", "GR.width", "GR.pitch", "Ant.a", "Ant.b", "Ant.c", "Ant.d", "Ant.e", "Ant.f", "Ant.g", "Ant.h",
+         "Ant.i"),
+        lambda template, rules: {
+            "ring_width": template.ring_width,
+            "contact_pitch": template.ring_contact_pitch,
+            "contact_size": rules.Cnt_a,
+            **{f"ant_{letter}": rules[f"Ant_{letter}"] for letter in "abcdefg"},
+        },
+        ("cells", "diffusions", "rings", "nets"),
+        "Judged {cells} cells, {diffusions} diffusions that need a ring, {rings} rings and {nets} nets with a gate.",
+        "",
+        shared=True,
+    ),
     "slice_qa": Deck(
         ROOT / "rules" / "slice_qa.drc",
         ("SQ.outline", "SQ.width", "SQ.height", "SQ.rail", "SQ.pin", "SQ.metal3", "SQ.nwell", "SQ.psd",
@@ -124,8 +139,8 @@ def _category_path(text):
         position += 1
 
 
-def parse_report(path, deck):
-    """Read a report database; every category, item and value must be understood."""
+def read_database(path):
+    """The root element of a report database, which must exist and parse."""
     path = Path(path)
     if not path.is_file():
         raise QaError(f"the deck wrote no report at {path}")
@@ -135,6 +150,13 @@ def parse_report(path, deck):
         raise QaError(f"{path} is not a report database: {error}") from error
     if root.tag != "report-database":
         raise QaError(f"{path} is not a report database: root element {root.tag}")
+    return root
+
+
+def parse_report(path, deck):
+    """Read a report database; every category, item and value must be understood."""
+    path = Path(path)
+    root = read_database(path)
 
     description = root.findtext("description") or ""
     match = re.search("judged " + ", ".join(rf"(\d+) {word}" for word in deck.judged), description)

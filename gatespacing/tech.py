@@ -31,6 +31,7 @@ LAYERS = {
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "Recog.diode": (99, 31),
     "prBoundary": (189, 4),
 }
 

@@ -17,7 +17,8 @@ NETLIST = ROOT / "block" / "shift_block.v"
 PHYSICAL = ["gr_tap", "gr_end", "gr_fill"]
 LIBERTY = ["gatespacing_typ_1p20V_27C.lib", "gatespacing_slow_1p08V_125C.lib", "gatespacing_slow_1p08V_m40C.lib",
            "gatespacing_fast_1p32V_m40C.lib"]
-LOGIC = ["ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "gr_inv_x1", "gr_inv_x4", "gr_buf_x2", "gr_nand2_x1", "gr_nor2_x1"]
+LOGIC = ["ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "gr_inv_x1", "gr_inv_x4", "gr_buf_x2", "gr_nand2_x1", "gr_nor2_x1",
+         "gr_antenna"]
 
 
 def run(argv, **options):
@@ -310,7 +311,7 @@ def block_nets():
     for bit in range(8):
         shifter = "ls_rsc_x1" if bit < 6 else "ls_rsc_x4" if bit == 6 else "ls_bm_x1"
         driver = drivers.get(bit, "gr_inv_x1")
-        nets[f"a[{bit}]"] = [f"*P a[{bit}] I", f"*I shift{bit}:A I *D {shifter}"]
+        nets[f"a[{bit}]"] = [f"*P a[{bit}] I", f"*I shift{bit}:A I *D {shifter}", f"*I antenna{bit}:A I *D gr_antenna"]
         first = "restore1" if bit == 1 else f"drive{bit}"
         nets[f"shifted[{bit}]"] = [f"*I shift{bit}:Y O *D {shifter}", f"*I {first}:A I *D gr_inv_x1" if bit == 1
                                    else f"*I {first}:A I *D {driver}"]
@@ -533,3 +534,79 @@ def test_timing_stops_on_a_garbled_spef(tmp_path):
     result = timing(tmp_path, spef(block_nets()).replace("*CONN", "*CONN (", 1))
     assert result.returncode != 0
     assert not (tmp_path / "block_timing.txt").exists()
+
+
+# Antenna judges of the block
+
+sys.path.insert(0, str(ROOT / "block"))
+import antenna  # noqa: E402
+
+CLEAN_NET = """Net: a[0]
+  Pin:   shift0/A (ls_rsc_x1)
+    Layer: Metal2
+      Cumulative area ratio:    0.01
+      Required ratio:  200.00 (Cumulative area)
+"""
+VIOLATED_NET = """Net: a[1]
+  Pin:   shift1/A (ls_rsc_x1)
+    Layer: Metal3
+      Cumulative area ratio:  250.00
+      Required ratio:  200.00 (Cumulative area) (VIOLATED)
+"""
+
+
+def antenna_files(tmp_path, report, count):
+    (tmp_path / "antenna.rpt").write_text(report)
+    (tmp_path / "flow.log").write_text(f"[INFO ANT-0002] Found {count} net violations.\n")
+    return tmp_path / "antenna.rpt", tmp_path / "flow.log"
+
+
+def test_openroad_report_names_the_violated_nets(tmp_path):
+    nets, violated = antenna.openroad_nets(*antenna_files(tmp_path, CLEAN_NET + "\n" + VIOLATED_NET, 1))
+    print(nets, violated)
+    assert nets == ["a[0]", "a[1]"] and violated == ["a[1]"]
+
+
+@pytest.mark.parametrize("report, count, message", [
+    (CLEAN_NET + VIOLATED_NET, 0, "marks 1 nets as violated, but check_antennas counted 0"),
+    (CLEAN_NET, 1, "marks 0 nets as violated, but check_antennas counted 1"),
+    ("      Required ratio:  200.00 (Cumulative area) (VIOLATED)\n", 1, "a violation outside any net"),
+], ids=["more", "fewer", "outside"])
+def test_openroad_report_that_does_not_add_up_fails(tmp_path, report, count, message):
+    with pytest.raises(antenna.AntennaError, match=re.escape(message)):
+        antenna.openroad_nets(*antenna_files(tmp_path, report, count))
+
+
+def test_openroad_report_without_its_summary_fails(tmp_path):
+    report, log = antenna_files(tmp_path, CLEAN_NET, 0)
+    log.write_text("flow: no antenna step\n")
+    with pytest.raises(antenna.AntennaError, match="no summary of check_antennas"):
+        antenna.openroad_nets(report, log)
+    with pytest.raises(antenna.AntennaError, match="no such file"):
+        antenna.openroad_nets(tmp_path / "absent.rpt", log)
+
+
+@pytest.mark.parametrize("openroad, variant, expected", [
+    (["a[1]", "a[2]"], ["a[2]", "a[3]"], (["a[1]"], ["a[3]"])),
+    (["a[2]", "a[3]"], ["a[1]", "a[2]"], (["a[3]"], ["a[1]"])),
+    (["a[1]"], ["a[1]"], ([], [])),
+], ids=["one_way", "other_way", "agree"])
+def test_disagreeing_nets_in_both_directions(openroad, variant, expected):
+    assert antenna.disagreements(openroad, variant) == expected
+
+
+@pytest.mark.parametrize("text, message", [(None, "wrote no report"), ("not a report", "is not a report database")],
+                         ids=["missing", "garbled"])
+def test_kit_antenna_report_that_cannot_be_read_fails(tmp_path, text, message):
+    path = tmp_path / "kit.lyrdb"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(antenna.AntennaError, match=message):
+        antenna.kit_findings(path)
+
+
+def test_kit_antenna_findings_are_counted_by_category(tmp_path):
+    path = tmp_path / "kit.lyrdb"
+    items = "".join(f"<item><category>'{name}'</category></item>" for name in ("Ant.b_Metal2", "Ant.b_Metal2", "Ant.g"))
+    path.write_text(f"<report-database><items>{items}</items></report-database>")
+    assert antenna.kit_findings(path) == {"Ant.b_Metal2": 2, "Ant.g": 1}

@@ -13,8 +13,8 @@ from gatespacing.template import ROOT
 from .conftest import edited
 
 VDD = 1.2
-CELLS = ("gr_inv_x1", "gr_inv_x4", "gr_buf_x2", "gr_nand2_x1", "gr_nor2_x1", "gr_tap", "gr_fill", "gr_end", "ls_rsc_x1",
-         "ls_rsc_x4", "ls_bm_x1", "ls_bank8")
+CELLS = ("gr_inv_x1", "gr_inv_x4", "gr_buf_x2", "gr_nand2_x1", "gr_nor2_x1", "gr_tap", "gr_fill", "gr_end", "gr_antenna",
+         "ls_rsc_x1", "ls_rsc_x4", "ls_bm_x1", "ls_bank8")
 # The Liberty files that make liberty has just built, which signoff's rebuilt check holds equal to the committed ones
 TYPICAL = ROOT / "build" / "lib" / "gatespacing_typ_1p20V_27C.lib"
 SLOW = ROOT / "build" / "lib" / "gatespacing_slow_1p08V_125C.lib"

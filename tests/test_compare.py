@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from gatespacing import compare, liberty
+from gatespacing.liberty import LibertyError
 
 from .conftest import ROOT
 
@@ -379,3 +380,22 @@ def test_run_as_a_module_without_the_kit(tmp_path):
     print(result.stderr)
     assert result.returncode == 2
     assert result.stderr.startswith("compare: PDK_ROOT is not set")
+
+
+def test_antenna_diode_against_the_kit_by_hand():
+    ours = compare.read_library(ROOT / "lib" / "gatespacing_typ_1p20V_27C.lib")
+    kit = compare.read_library(compare.kit_folder() / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    mine = compare.diode_figures(ours, ours.first("cell", "gr_antenna"))
+    theirs = compare.diode_figures(kit, kit.first("cell", "sg13g2_antennanp"))
+    print({k: v.value for k, v in mine.items()}, {k: v.value for k, v in theirs.items()})
+    # Both files state capacitance in pF, so 0.0010804 pF is 1.0804 fF, and the kit's 4.32 pW leakage is 0.00432 nW
+    assert theirs["capacitance_ff"].value == pytest.approx(1.0804)
+    assert theirs["leakage_nw"].value == pytest.approx(0.00432, rel=1e-3)
+    assert theirs["area_um2"].value == pytest.approx(5.4432)
+    assert mine["area_um2"].value == pytest.approx(1.44 * 7.56)
+
+
+def test_a_diode_cell_with_two_inputs_fails():
+    ours = compare.read_library(ROOT / "lib" / "gatespacing_typ_1p20V_27C.lib")
+    with pytest.raises(LibertyError, match="2 inputs, not one"):
+        compare.diode_figures(ours, ours.first("cell", "gr_nand2_x1"))

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..devices import DrawError
-from . import bank, bm, ends, gates, inverter, rsc, tap
+from . import antenna, bank, bm, ends, gates, inverter, rsc, tap
 
 
 def fixed(build, name):
@@ -19,6 +19,7 @@ GENERATORS = {
     "gr_tap": fixed(tap.build, "gr_tap"),
     "gr_fill": fixed(ends.fill, "gr_fill"),
     "gr_end": fixed(ends.end, "gr_end"),
+    "gr_antenna": fixed(antenna.build, "gr_antenna"),
     "gr_inv_x4": fixed(gates.build, "gr_inv_x4"),
     "gr_buf_x2": fixed(gates.build, "gr_buf_x2"),
     "gr_nand2_x1": fixed(gates.build, "gr_nand2_x1"),
@@ -46,6 +47,7 @@ LOGIC = {
     "gr_tap": Logic({}),
     "gr_fill": Logic({}),
     "gr_end": Logic({}),
+    "gr_antenna": Logic({}),
     "gr_inv_x4": Logic({"Y": "!A"}, drive=4),
     "gr_buf_x2": Logic({"Y": "A"}, drive=2),
     "gr_nand2_x1": Logic({"Y": "!(A & B)"}),

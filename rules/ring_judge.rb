@@ -1,0 +1,340 @@
+# Ring judge of the guard-ring decks
+
+# Shapes bucketed on a grid by their boxes, so that a query near a box visits only what lies near it
+class BoxGrid
+  def initialize(size)
+    @size = size
+    @cells = Hash.new { |hash, key| hash[key] = [] }
+    @entries = []
+  end
+
+  def add(box, value)
+    index = @entries.size
+    @entries << [box, value]
+    keys(box).each { |key| @cells[key] << index }
+  end
+
+  def near(box)
+    keys(box).flat_map { |key| @cells.fetch(key, []) }.uniq.sort.map { |index| @entries[index] }
+      .select { |found, _| found.touches?(box) }.map { |_, value| value }
+  end
+
+  private
+
+  def keys(box)
+    xs = (box.left / @size).floor..(box.right / @size).floor
+    ys = (box.bottom / @size).floor..(box.top / @size).floor
+    xs.flat_map { |x| ys.map { |y| [x, y] } }
+  end
+end
+
+# Judges the tap rings of one cell at a time for closure, width and contact pitch, and writes its findings
+# (GR.closed, GR.width, GR.pitch) to a DeckCommon::Report. A deck that loads this file gives each judge call the
+# tap of one kind, the devices that must sit in its rings and the contacts, all as RBA::Region.
+class RingJudge
+  attr_reader :counts, :visits
+
+  # reserved lists the shares that take no ring, so that a deck can give them other work
+  def initialize(database, ring_width_um, pitch_um, contact_um, dbu_um, parts, part, reserved = [])
+    @database = database
+    @open = (0...parts).reject { |share| reserved.include?(share) }
+    @ring_width_um = ring_width_um
+    @pitch_um = pitch_um
+    @dbu_um = dbu_um
+    @parts = parts
+    @part = part
+    @width = ring_width_um / dbu_um
+    @grow = (pitch_um - contact_um) / 2 / dbu_um
+    @grid_size = [4 * @width, 1000.0].max
+    @counts = { "cells" => 0, "diffusions" => 0, "rings" => 0 }
+    @visits = 0
+    @loads = Array.new(parts, 0)
+  end
+
+  def count_cell
+    @counts["cells"] += 1 if @part == 0
+  end
+
+  # Judge the rings of one tap kind in one cell. devices holds [name, region] pairs. Returns the holes of every
+  # ring of the kind, or nil when a cell judged alone has no tap of the kind.
+  def judge(cell, mode, tie, devices, tap, contacts)
+    # A cell alone with no tap of this kind leaves its devices to the cells above it
+    return nil if mode == :alone && tap.is_empty?
+    lead = take(1)
+    devices.each { |_, region| @counts["diffusions"] += region.count } if lead
+    all_devices = devices.size == 1 ? devices[0][1] : devices.map(&:last).reduce(:+)
+
+    # Tap as trapezoids on a grid, each with the number of its polygon when that polygon has holes. A polygon
+    # of a merged row holds thousands of holes, so every test below asks the grid rather than the polygon.
+    tap_grid = BoxGrid.new(@grid_size)
+    ringed = []
+    holes_of = []
+    mine = []
+    tap.each do |polygon|
+      number = nil
+      if polygon.holes > 0
+        number = ringed.size
+        ringed << polygon
+        holes_of << (0...polygon.holes).map { |i| RBA::Polygon.new(polygon.each_point_hole(i).to_a) }
+        mine << take(polygon.holes + 1)
+      end
+      polygon.decompose_trapezoids.each do |trapezoid|
+        @visits += 1
+        tap_grid.add(trapezoid.bbox, [RBA::Polygon.new(trapezoid), number])
+      end
+    end
+    local_tap = lambda { |box| RBA::Region.new(tap_grid.near(box).map(&:first)) & RBA::Region.new(box) }
+
+    # Contacts on the tap, each on the ringed polygons of this share that hold its centre
+    on_polygon = ringed.map { [] }
+    on_tap = (contacts & tap).each.map(&:bbox)
+    if @parts > 1
+      shared = RBA::Region.new
+      ringed.each_with_index { |polygon, number| shared.insert(polygon) if mine[number] }
+      boxes = RBA::Region.new
+      boxes.merged_semantics = false
+      on_tap.each { |box| boxes.insert(box) }
+      on_tap = boxes.interacting(shared).each.map(&:bbox)
+    end
+    on_tap.each do |box|
+      @visits += 1
+      point = box.center
+      numbers = tap_grid.near(RBA::Box.new(point, point)).select { |trapezoid, number| number && trapezoid.inside?(point) }
+      numbers.map(&:last).uniq.each { |number| on_polygon[number] << box if mine[number] }
+    end
+
+    # Holes of each ringed polygon of this share, and the contacts that each hole owns
+    rings = []
+    ringed.each_with_index do |polygon, number|
+      next unless mine[number]
+      holes = holes_of[number]
+      outlines = holes.map { |hole| segments_of(hole) }
+      own = holes.map { [] }
+      grid = hole_grid(holes)
+      on_polygon[number].each do |box|
+        nearest_holes(outlines, grid, box.center.x, box.center.y).each { |i| own[i] << box }
+      end
+      holes.each_with_index { |hole, i| rings << [hole, own[i]] }
+    end
+
+    # Closure: every device inside some hole
+    hole_region = RBA::Region.new
+    holes_of.flatten.each { |hole| hole_region.insert(hole) }
+    devices.each do |name, region|
+      (lead ? region.not_inside(hole_region) : RBA::Region.new).each do |device|
+        @database.item(cell, "GR.closed", name, device, "#{name} Activ is not inside a closed #{tie} ring")
+      end
+    end
+
+    # Holes that hold a whole device, found for every hole at once
+    numbered = RBA::Region.new
+    numbered.merged_semantics = false
+    rings.each_with_index { |(hole, _), i| numbered.insert(RBA::PolygonWithProperties.new(hole, { "hole" => i })) }
+    holding = numbered.and(all_devices.inside(numbered), RBA::PropertyConstraint::NoPropertyConstraint)
+    held = holding.each.map { |piece| piece.properties["hole"] }.uniq.sort
+    held.each { |i| judge_ring(cell, tie, *rings[i], local_tap) }
+    hole_region
+  end
+
+  private
+
+  # Work goes to the least loaded share, in the same order in every run, so that the shares split it exactly
+  def take(weight)
+    share = @open.min_by { |candidate| [@loads[candidate], candidate] }
+    @loads[share] += weight
+    share == @part
+  end
+
+  def um(value)
+    (value * @dbu_um).round(4)
+  end
+
+  def judge_ring(cell, tie, hole, own, local_tap)
+    width = @width
+    hole_only = RBA::Region.new(hole)
+    @counts["rings"] += 1
+    @visits += 1
+    edges = []
+    hole.each_edge { |edge| edges << [edge, outward(hole, edge)] }
+
+    # Width: the band of the stated width outside the hole must be tap
+    band = hole_only.sized(width.round) - hole_only
+    reach = band.bbox
+    own.each { |box| reach += box }
+    local = local_tap.call(reach)
+    gaps = band - local
+    # Each missing piece is reported once, on the side it covers most, or as a corner
+    zones = edges.map do |edge, (nx, ny)|
+      far1 = RBA::Point.new((edge.p1.x + nx * width).round, (edge.p1.y + ny * width).round)
+      far2 = RBA::Point.new((edge.p2.x + nx * width).round, (edge.p2.y + ny * width).round)
+      [edge, nx, ny, RBA::Region.new(RBA::Polygon.new([edge.p1, edge.p2, far2, far1]))]
+    end
+    gaps.each do |piece|
+      piece_region = RBA::Region.new(piece)
+      best = zones.map { |zone| [(piece_region & zone[3]).area, zone] }.select { |area, _| area > 0 }.max_by { |area, _| area }
+      if best.nil?
+        @database.item(cell, "GR.width", "#{tie} corner", piece,
+                       "#{tie} ring corner is not tap across the stated #{@ring_width_um} um")
+        next
+      end
+      edge, nx, ny, zone = best[1]
+      reached = Float::INFINITY
+      (piece_region & zone).each do |part|
+        part.each_point_hull do |point|
+          reached = [reached, (point.x - edge.p1.x) * nx + (point.y - edge.p1.y) * ny].min
+        end
+      end
+      reached = [reached, 0.0].max
+      @database.item(cell, "GR.width", "#{tie} #{side_name(nx, ny)}", piece,
+                     "#{tie} reaches #{um(reached)} um out from the hole here, stated #{@ring_width_um} um",
+                     um(reached))
+    end
+
+    # Pitch: contacts stretched to the band's centre line and grown along it must cover it
+    grow = @grow
+    centre_polygon = hole_only.sized((width / 2).round).each.first
+    centre_polygon.each_edge do |edge|
+      nx, ny = outward(centre_polygon, edge)
+      side = side_name(nx, ny)
+      if side == "diagonal"
+        @database.item(cell, "GR.pitch", "#{tie} diagonal", edge,
+                       "#{tie} ring side is not horizontal or vertical, so its contact pitch is not judged")
+        next
+      end
+      vertical = edge.dx == 0
+      line = vertical ? edge.p1.x : edge.p1.y
+      sign = vertical ? nx : ny
+      s0, s1 = vertical ? [edge.p1.y, edge.p2.y].minmax : [edge.p1.x, edge.p2.x].minmax
+      covered = []
+      own.each do |box|
+        u0, u1 = vertical ? [box.bottom, box.top] : [box.left, box.right]
+        next if u1 + grow <= s0 || u0 - grow >= s1
+        centre = vertical ? box.center.x : box.center.y
+        next if (centre - line) * sign + width / 2 < 0
+        c0, c1 = vertical ? [box.left, box.right] : [box.bottom, box.top]
+        low, high = [c0, line].min, [c1, line].max
+        stretch = vertical ? RBA::Box.new(low, u0, high, u1) : RBA::Box.new(u0, low, u1, high)
+        pieces = [[u0, u1]]
+        (RBA::Region.new(stretch) - local).each do |hole_in_tap|
+          gap = hole_in_tap.bbox
+          pieces = vertical ? subtract(pieces, gap.bottom, gap.top) : subtract(pieces, gap.left, gap.right)
+        end
+        pieces.each { |a, b| covered << [a - grow, b + grow] }
+      end
+      open = [[s0, s1]]
+      merge(covered).each { |a, b| open = subtract(open, a, b) }
+      open.each do |a, b|
+        piece = vertical ? RBA::Edge.new(line, a.floor, line, b.ceil) : RBA::Edge.new(a.floor, line, b.ceil, line)
+        length = b - a
+        if a <= s0 && b >= s1
+          text = "no contact reaches the centre line of this side"
+          measured = nil
+        elsif a <= s0 || b >= s1
+          measured = um(length + @pitch_um / @dbu_um / 2)
+          text = "nearest contact centre is #{measured} um from the ring corner, at most #{@pitch_um / 2} um"
+        else
+          measured = um(length + @pitch_um / @dbu_um)
+          text = "contacts are #{measured} um apart centre to centre, at most #{@pitch_um} um"
+        end
+        @database.item(cell, "GR.pitch", "#{tie} #{side}", piece, "#{tie} #{side}: #{text}", measured)
+      end
+    end
+  end
+
+  # Interval arithmetic along one side, in database units
+  def subtract(pieces, lo, hi)
+    pieces.flat_map do |a, b|
+      next [[a, b]] if hi <= a || lo >= b
+      [[a, lo], [hi, b]].select { |p, q| q > p }
+    end
+  end
+
+  def merge(intervals)
+    intervals.sort.each_with_object([]) do |(a, b), joined|
+      if !joined.empty? && a <= joined[-1][1]
+        joined[-1][1] = [joined[-1][1], b].max
+      else
+        joined << [a, b]
+      end
+    end
+  end
+
+  # Side names, from an edge's outward unit normal
+  def side_name(nx, ny)
+    return "diagonal" if nx.abs > 1e-9 && ny.abs > 1e-9
+    nx.abs > ny.abs ? (nx < 0 ? "left" : "right") : (ny > 0 ? "top" : "bottom")
+  end
+
+  def outward(polygon, edge)
+    length = Math.sqrt(edge.dx.to_f**2 + edge.dy.to_f**2)
+    nx, ny = -edge.dy / length, edge.dx / length
+    middle = RBA::Point.new(((edge.p1.x + edge.p2.x) / 2.0 + nx * 2).round,
+                            ((edge.p1.y + edge.p2.y) / 2.0 + ny * 2).round)
+    polygon.inside?(middle) ? [-nx, -ny] : [nx, ny]
+  end
+
+  # Distance from a point to an outline given as [x, y, dx, dy] segments
+  def outline_distance(segments, x, y)
+    best = Float::INFINITY
+    segments.each do |ax, ay, dx, dy|
+      share = ((x - ax) * dx + (y - ay) * dy) / (dx * dx + dy * dy)
+      share = 0.0 if share < 0.0
+      share = 1.0 if share > 1.0
+      distance = Math.hypot(ax + share * dx - x, ay + share * dy - y)
+      best = distance if distance < best
+    end
+    best
+  end
+
+  def segments_of(polygon)
+    found = []
+    polygon.each_edge { |edge| found << [edge.p1.x.to_f, edge.p1.y.to_f, edge.dx.to_f, edge.dy.to_f] }
+    found
+  end
+
+  # Holes bucketed on a grid, so that a contact is measured only against the holes near it
+  def hole_grid(holes)
+    grid = Hash.new { |hash, key| hash[key] = [] }
+    holes.each_with_index do |hole, i|
+      box = hole.bbox
+      ((box.left / @grid_size).floor..(box.right / @grid_size).floor).each do |gx|
+        ((box.bottom / @grid_size).floor..(box.top / @grid_size).floor).each { |gy| grid[[gx, gy]] << i }
+      end
+    end
+    cells = grid.keys
+    grid[:bounds] = [cells.map(&:first).min, cells.map(&:first).max, cells.map(&:last).min, cells.map(&:last).max]
+    grid
+  end
+
+  # Grid cells at one Chebyshev distance from a cell
+  def perimeter(gx, gy, ring)
+    return [[gx, gy]] if ring == 0
+    rows = (gx - ring..gx + ring).flat_map { |kx| [[kx, gy - ring], [kx, gy + ring]] }
+    rows + (gy - ring + 1..gy + ring - 1).flat_map { |ky| [[gx - ring, ky], [gx + ring, ky]] }
+  end
+
+  # Holes whose outline lies nearest a point; a contact midway between two holes belongs to both
+  def nearest_holes(outlines, grid, x, y)
+    distances = {}
+    if outlines.size <= 16
+      outlines.each_with_index { |outline, i| distances[i] = outline_distance(outline, x, y) }
+      best = distances.values.min
+    else
+      gx, gy = (x / @grid_size).floor, (y / @grid_size).floor
+      low_x, high_x, low_y, high_y = grid[:bounds]
+      extent = [gx - low_x, high_x - gx, gy - low_y, high_y - gy].max
+      best = Float::INFINITY
+      (0..extent).each do |ring|
+        perimeter(gx, gy, ring).each do |key|
+          grid.fetch(key, []).each do |i|
+            distances[i] ||= outline_distance(outlines[i], x, y)
+            best = distances[i] if distances[i] < best
+          end
+        end
+        # Every hole not seen yet lies at least this far away
+        break if ring * @grid_size > best + 1.0
+      end
+    end
+    distances.select { |_, d| d <= best + 1.0 }.keys
+  end
+end

@@ -17,7 +17,7 @@ make        # installs the Python packages and draws every cell into build/
 make test   # characterisation, pytest, the routed block, then signoff run, then prints signoff/pending
 ```
 
-`make` installs gdstk, numpy, networkx, klayout, matplotlib, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition, to measure drawn geometry in the tests, and matplotlib draws the Monte Carlo study's histograms.
+`make` installs gdstk, numpy, networkx, klayout, matplotlib, pytest and pytest-xdist with pip. Every package that the statement of work names is served. The klayout Python module is used in addition: the LEF writer traces each signal pin's net through the drawn layers with it to give the pin its antenna gate and diffusion areas, and the tests measure drawn geometry with it. matplotlib draws the Monte Carlo study's histograms.
 
 ## Using the generator
 
@@ -33,6 +33,7 @@ Each cell is written to build/gds/CELL.gds and build/lef/CELL.lef, with the site
 ```
 python -m gatespacing.qa guard_ring build/gds/gr_inv_x1.gds    # one line per finding, a count per rule
 python -m gatespacing.qa domain_spacing build/gds/ls_bm_x1.gds  # well supplies and gates, the same way
+python -m gatespacing.qa guard_ring_antenna build/gds/gr_antenna.gds  # rings, ringed diodes and the kit's antenna ratios
 make qa                                                       # every drawn cell, and the block for domain_spacing
 klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 ```
@@ -85,6 +86,7 @@ make montecarlo   # the shifters under mismatch and global variation, doc/montec
 | gr_tap | well and substrate ties | VDD VSS | 0.96 x 7.56 | 7.26 |
 | gr_fill | filler, ties along both rails | VDD VSS | 0.48 x 7.56 | 3.63 |
 | gr_end | row end, two empty closed rings | VDD VSS | 1.44 x 7.56 | 10.89 |
+| gr_antenna | antenna diode, N+ from A to VSS in its own ptap1 ring | A VDD VSS | 1.44 x 7.56 | 10.89 |
 | ls_rsc_x1 | Y = !A, A at VDDL | A Y VDD VSS | 16.32 x 7.56 | 123.38 |
 | ls_rsc_x4 | Y = !A, A at VDDL | A Y VDD VSS | 19.20 x 7.56 | 145.15 |
 | ls_bm_x1 | Y = !A, A at VDDL | A Y VDD VDDL VSS | 17.28 x 7.56 | 130.64 |
@@ -94,7 +96,7 @@ The areas are the figures `CELL.area_um2` of `make signoff` (build/signoff/gates
 
 ## Routed block
 
-shift_block is a placed and routed block that uses every row cell. A byte at VDDL passes through six ls_rsc_x1, one ls_rsc_x4 and one ls_bm_x1 and then through gr_inv_x1 to full-swing outputs. `make block` runs the project's OpenROAD flow (block/flow.tcl), streams the GDS with KLayout, runs the guard-ring deck on it and writes the worst setup path at each slow corner and the worst hold path at the fast corner to doc/reports/block_timing.txt. signoff's `routed` check judges the result with the kit's DRC and LVS. doc/block.rst describes the flow and its results.
+shift_block is a placed and routed block that uses every row cell. A byte at VDDL enters through a gr_antenna on each input, passes through six ls_rsc_x1, one ls_rsc_x4 and one ls_bm_x1 and then through gr_inv_x1 to full-swing outputs. `make block` runs the project's OpenROAD flow (block/flow.tcl) with its antenna check and repair, streams the GDS with KLayout, runs the guard-ring deck, the antenna-aware guard-ring deck and the kit's antenna deck on it (doc/reports/block_antenna.txt) and writes the worst setup path at each slow corner and the worst hold path at the fast corner to doc/reports/block_timing.txt. signoff's `routed` check judges the result with the kit's DRC and LVS. doc/block.rst describes the flow and its results.
 
 ```
 make block
@@ -111,7 +113,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make views` | copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and cells/ |
 | `make liberty` | characterises every drawn cell at the four corners and writes its Liberty and Verilog views |
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
-| `make qa` | runs the guard-ring, slice QA and domain and spacing decks on every drawn cell, and the domain deck on the routed block |
+| `make qa` | runs the guard-ring, antenna-aware guard-ring, slice QA and domain and spacing decks on every drawn cell, and the domain deck on the routed block |
 | `make qa-stdcell` | runs the guard-ring and domain decks on the kit's cells and copies their reports into doc/reports/ |
 | `make scale` | times every deck and the kit's DRC on arrays of up to 10,000 slices and copies the table into doc/reports/deck_scale.txt, a benchmark that is not part of `make test` |
 | `make pytest` | runs the unit tests |
