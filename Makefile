@@ -22,7 +22,7 @@ THREADS ?= $(shell echo $$(( $(NPROC) < 4 ? $(NPROC) : 4 )))
 export PDK := ihp-sg13g2
 
 .PHONY: all deps cells views extract liberty qa qa-stdcell scale bench corners kit-shifter study montecarlo compare-kit block \
-	test pytest signoff pending pictures clean
+	test pytest signoff pending pictures sequencing clean
 
 all: cells
 
@@ -117,6 +117,14 @@ montecarlo: build/.deps extract
 	$(PYTHON) -m gatespacing.montecarlo --folder build/montecarlo $(if $(SAMPLES),--samples $(SAMPLES)) \
 	    --report build/montecarlo/montecarlo.txt --images doc/images --derates block/derates.tcl
 	cp build/montecarlo/montecarlo.txt doc/reports/montecarlo.txt
+
+# Power sequencing of the shifters at the four corners on the extracted netlists, with its report, table and waveform
+# pictures, to commit. JOBS=3 runs fewer ngspice processes at a time.
+sequencing: build/.deps extract
+	$(PYTHON) -m gatespacing.sequencing --folder build/sequencing --jobs $(or $(JOBS),6) \
+	    --report build/sequencing/sequencing.txt --csv build/sequencing/sequencing.csv --images doc/images
+	cp build/sequencing/sequencing.txt doc/reports/sequencing.txt
+	cp build/sequencing/sequencing.csv doc/reports/sequencing.csv
 
 # Our gr_ cells against their counterparts in the kit's sg13g2_stdcell Liberty, copied into doc/reports/ to commit
 build/compare/kit_comparison.txt: build/.deps gatespacing/compare.py gatespacing/liberty.py rules/library.toml lib/*.lib

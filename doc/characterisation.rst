@@ -62,7 +62,7 @@ The characteriser reads every file it writes back and holds each cell's pins and
 Level shifters
 --------------
 
-ls_rsc_x1 and ls_rsc_x4 carry ``is_level_shifter : true`` and ``level_shifter_type : LH``. They have no VDDL port, so their pg_pins are VDD and VSS only. Their input A is marked ``level_shifter_data_pin`` with ``input_signal_level : VDDL``, which names the VDDL entry of the library's ``voltage_map``. ls_bm_x1 has a VDDL port, which is a pg_pin of its own (``primary_power``, with ``std_cell_main_rail`` on VDD), and its input A is related to VDDL. Its leakage and energy count the current of both supplies.
+ls_rsc_x1 and ls_rsc_x4 carry ``is_level_shifter : true`` and ``level_shifter_type : LH``. They have no VDDL port, so their pg_pins are VDD and VSS only. Their input A is marked ``level_shifter_data_pin`` with ``input_signal_level : VDDL``, which names the VDDL entry of the library's ``voltage_map``. ls_bm_x1 has a VDDL port, which is a pg_pin of its own (``primary_power``, with ``std_cell_main_rail`` on VDD), and its input A is related to VDDL. Its leakage and energy count the current of both supplies. The output Y of every shifter, and each bit of ls_bank8, states when it is undefined, so that a power-aware flow knows it: ``power_down_function : "!VDD + VSS"`` for the rsc cells and the bank, which have no VDDL port, and ``"!VDD + !VDDL + VSS"`` for ls_bm_x1, whose input inverter runs on VDDL.
 
 The bank
 --------

@@ -253,7 +253,7 @@ After release 0.1.0, the plan for the second release (two corners at -40 C, the 
      - Power-down was held to "no node driven past its supply", but the reservoir MR leaves n1 of ls_rsc_x1 0.58 V above VDD at tt 27 C after a 1 us ramp, so every shifter fails that criterion by design.
      - low
      - The power-down sequence bounds the current and charge that flow back into VDD and reports how long n1 stays above it.
-     - not built yet, ``scope:sequencing:shifters``
+     - ``make sequencing`` (``doc/reports/sequencing.txt``: at most 72 nA back into VDD against 1 uA) and ``test_committed_result_within_its_limit`` in ``tests/test_sequencing.py``
    * - 34
      - ``make montecarlo`` was costed at 90 CPU-minutes, but its runs take 6 to 24 CPU-seconds each, about 190 to 250 CPU-minutes in all.
      - low

@@ -471,3 +471,99 @@ ls_rsc_x1          19.68 x 8.16      160.59
 =================  ================  ===========
 
 The kit cell covers 59% of ls_rsc_x1's bounding box. It is drawn 20.04 um tall for the IO ring and does not fit the 7.56 um slice of the library's rows.
+
+Power sequencing
+----------------
+
+The shifters sit between a core domain that may be off and the 1.2 V domain, so they must behave while either supply comes up or goes down. rsc-ls has no VDDL, and while the core is off its input sits at 0 V or floats behind the core's unpowered driver. In ls_bm_x1 the input inverter runs on VDDL, so with VDDL off the latch is left to settle by itself. You run the shifters through five sequences with ``make sequencing``. The run is ``python -m gatespacing.sequencing``, which places the three extracted shifters side by side in a small deck for each sequence (``benches/sequence_*.sp``), each on its own VDD source and with the loads of the shifter bench. It runs every deck at the four corners of the specification, one ngspice run with one thread in its own folder under ``build/sequencing/``, six at a time. It writes ``doc/reports/sequencing.txt``, the table beside it in ``doc/reports/sequencing.csv``, and the pictures below, all taken at typ_1p20V_27C. A run that stops on an ngspice error or a failed convergence, or whose waveforms or figures are missing or garbled, stops the step with exit code 2. An output that never settles within its window is a result and is reported as "never".
+
+=====================  ==============================================================  ==========================================
+sequence               what the deck does                                              what is measured
+=====================  ==============================================================  ==========================================
+power_up               VDD ramps from 0 V in 1 us, VDDL of ls_bm_x1 is held at 0 V,    settling of Y at a rail after VDD reaches
+                       A is tied to VSS by 1 ohm                                       90%, peak and settled supply current
+power_up_floating      the same, with A tied to VSS by 1 Gohm and nothing else         the same, and where A and Y end
+vddl_ramp              after the power-up, VDDL and A ramp up together in 1 us, hold   when Y follows A and returns, and the
+                       for 1 us and ramp down in 1 us                                  peak supply current
+static                 VDD and VDDL on, A climbs from 0 V to VDDL in 50 mV steps and   static current at each level
+                       back, each level held for 1 us
+power_down             A rises to VDDL, and 0.4 us later VDD ramps down in 1 us        current back into VDD, its charge, and
+                                                                                       how long n1 stays above VDD
+=====================  ==============================================================  ==========================================
+
+For ls_bm_x1 VDDL is its own supply. For the rsc cells it is only the input's high level. A floating input is modelled as a 1 Gohm resistor to VSS, so that A moves only by the coupling of the cell's own extracted capacitance. The supply current is the current drawn from VDD, and for ls_bm_x1 from VDD and VDDL together. Y is at a rail within 10% of VDD of either rail. The static current of a level is the mean over the last quarter of its hold, and the larger of its two visits going up and coming down, so every level is reached by a real edge from a settled state rather than by a bare operating point. The report marks a level whose current still moved between the third and the last quarter of its hold. The power-down run lasts 200 us, and n1 counts as above VDD while it stands more than 10 mV above it.
+
+Each peak is compared with the switching peak of the same shifter at the same corner. That is the largest supply current in a run of the shifter bench's own cycle (``benches/sequence_switching.sp``). A starts high from its DC state, falls at 1 ns and then switches at 100 MHz with 100 ps edges for three cycles at the corner's VDDL, with the bench's loads and a time step of at most 5 ps.
+
+The decks integrate with Gear's method and a relative tolerance of 1e-4. At the default of 1e-3 the n2, n3 loop of the rsc cells stopped the run with a timestep too small where a slow input flips it (the VDDL ramp at slow 125 C and the static steps at fast -40 C).
+
+The limits are stated in the ``[sequencing]`` table of ``rules/library.toml`` with their reasons. ``settle_us`` bounds the later settling of the two power-ups, ``peak_over_switching`` the largest peak of any sequence over the switching peak, ``static_ua`` the largest static current at any input level, and ``back_ua`` the peak current back into VDD at power-down. ``tests/test_sequencing.py`` holds the committed table to them for every shifter and corner.
+
+Results
+~~~~~~~
+
+From ``make sequencing`` (``doc/reports/sequencing.txt``), on the extracted netlists. Each figure is the worst of the four corners, with the corner where it occurs.
+
+==========  ========================  ========================  ========================  =========================
+cell        latest settling after     largest peak over the     largest static current    peak current back into
+            VDD at 90% (us)           switching peak            (uA)                      VDD at power-down (nA)
+==========  ========================  ========================  ========================  =========================
+ls_rsc_x1   0.00007, slow 125 C       0.59, vddl_ramp,          19.0 at 0.50 V,           66.9, slow 125 C
+                                      fast -40 C                fast -40 C (missed)
+ls_rsc_x4   0.00006, slow 125 C       0.51, vddl_ramp,          19.2 at 0.50 V,           72.2, slow 125 C
+                                      fast -40 C                fast -40 C (missed)
+ls_bm_x1    5.10, slow -40 C          0.27, static,             6.79 at 0.45 V,           18.4, fast -40 C
+            (missed)                  fast -40 C                fast -40 C
+==========  ========================  ========================  ========================  =========================
+
+The largest peak of each sequence and the corner where it occurs are these, in uA. The switching peak of the bench is the last column.
+
+==========  ==================  ==================  ==================  ==================  ===================  ==================
+cell        power_up            power_up_floating   vddl_ramp           static              power_down           switching
+==========  ==================  ==================  ==================  ==================  ===================  ==================
+ls_rsc_x1   10.2, slow -40 C    23.6, fast -40 C    253, fast -40 C     253, fast -40 C     0.067, slow 125 C    430, fast -40 C
+ls_rsc_x4   34.2, slow -40 C    36.8, slow -40 C    704, fast -40 C     694, fast -40 C     0.072, slow 125 C    1385, fast -40 C
+ls_bm_x1    2.62, fast -40 C    1.69, typ 27 C      1.24, slow -40 C    94.9, fast -40 C    0.018, fast -40 C    351, fast -40 C
+==========  ==================  ==================  ==================  ==================  ===================  ==================
+
+Five results are over their limits, and the tests hold them as expected failures.
+
+==========  ================  ================  ==============================================
+cell        corner            limit             result
+==========  ================  ================  ==============================================
+ls_rsc_x1   typ_1p20V_27C     static_ua         13.97 uA at A = 0.50 V
+ls_rsc_x1   fast_1p32V_m40C   static_ua         19.01 uA at A = 0.50 V
+ls_rsc_x4   typ_1p20V_27C     static_ua         14.40 uA at A = 0.50 V
+ls_rsc_x4   fast_1p32V_m40C   static_ua         19.15 uA at A = 0.50 V
+ls_bm_x1    slow_1p08V_m40C   settle_us         Y settles at VSS 5.10 us after VDD reaches 90%
+==========  ================  ================  ==============================================
+
+.. figure:: images/seq_power_up.png
+
+   power_up at typ_1p20V_27C from ``make sequencing``. The rsc cells follow VDD up with Y high. ls_bm_x1 settles with Y low.
+
+The rsc cells come up with Y at VDD, the right value for a low input, and follow VDD within 0.1 ns of its 90% point at every corner. ls_bm_x1 comes up with Y at VSS at every corner, the value of a high input. With VDDL at 0 V both halves of its latch are pulled up, l through MP1 and r through MP5, and the output inverter is left with r about a threshold below VDD. At slow -40 C Y creeps down from 0.48 V and reaches 10% of VDD only 5.10 us after VDD reaches 90%, while the shifter draws about 1 uA. Its settled current at the end of the 11 us window is 101 nA there and 45 to 80 nA at the other corners, and still falling, against under 2 nA for the rsc cells.
+
+.. figure:: images/seq_power_up_floating.png
+
+   power_up_floating at typ_1p20V_27C. A floating input of each shifter is lifted by the cell's own coupling while VDD rises and then decays through its 1 Gohm.
+
+A floating input is lifted to 0.45 to 0.53 V in the rsc cells and 0.34 to 0.44 V in ls_bm_x1 by the end of the VDD ramp, and decays to 0.07 to 0.16 V by the end of the window. Every shifter still settles at the same rail as with A at 0 V, ls_bm_x1 at slow -40 C within 1.02 us. With A at its highest the rsc cells draw up to 25 uA, at fast -40 C. ls_rsc_x4 draws 37 uA at slow -40 C while VDD is still ramping, as it does with A at 0 V.
+
+.. figure:: images/seq_vddl_ramp.png
+
+   vddl_ramp at typ_1p20V_27C. VDDL and A ramp up and down together after VDD is up.
+
+As VDDL and A ramp up, the rsc cells follow A once it passes 0.47 to 0.60 V (the slowest, 0.83 us after the ramp starts, at slow -40 C) and return high once it falls below 0.31 to 0.40 V. ls_bm_x1 keeps the Y low that it settled to with VDDL off, which is right for the high input, but it never returns high as VDDL and A fall, because its input inverter loses its supply with them. Y of ls_bm_x1 is therefore undefined whenever VDDL is off. The largest peak, 0.59 times the switching peak of ls_rsc_x1 at fast -40 C, comes where the rsc cells switch on the slowly falling input.
+
+.. figure:: images/seq_static.png
+
+   Static current against the input level at typ_1p20V_27C, the larger of the two visits of each level.
+
+The static current of the rsc cells peaks just below their trip point, where MN1 pulls n2 down against MP1 and the keeper, and the charge on n1 is fed back through D0. It is 14.0 uA (ls_rsc_x1) and 14.4 uA (ls_rsc_x4) at 0.50 V at typ 27 C, and 19.0 and 19.2 uA at fast -40 C. Both are confirmed by operating points set to the same state in the tests. At the slow corners the largest level stays under 7.1 uA. ls_bm_x1 draws at most 6.8 uA, at 0.45 V at fast -40 C. At slow -40 C the shifters flip slowly next to a trip point, and a level there (0.30 V for the rsc cells, 0.30 and 0.45 V for ls_bm_x1) still moved in the second half of its 1 us hold. The report marks these levels, which carry less than 1 uA.
+
+.. figure:: images/seq_power_down.png
+
+   power_down at typ_1p20V_27C, the first 10 us of the window. n1 of the rsc cells is left above VDD, and the current back into VDD flows mostly during the ramp.
+
+At power-down the current back into VDD is at most 72 nA (ls_rsc_x4 at slow 125 C). It flows mostly during the ramp, and after VDD reaches 0 V it falls to a few nA within a microsecond. Over the 200 us window 48 to 73 fC flow back from the rsc cells and 14 to 18 fC from ls_bm_x1. n1 of the rsc cells stands up to 0.69 V above VDD at slow -40 C (0.40 V at slow 125 C). It stays above VDD for 9.3 us at slow 125 C and 170 us at typ 27 C, and at slow -40 C and fast -40 C it is still 0.56 and 0.46 V above VDD at the end of the window.

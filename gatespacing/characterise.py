@@ -827,12 +827,20 @@ def input_pin(view, corner, grid, arcs, pin):
     return lines
 
 
+def power_down(view):
+    """When a level shifter's output is undefined: with VDD off, and for a cell with a VDDL pin with VDDL off too."""
+    power, ground, low_rail = rails(view)
+    return " + ".join([f"!{power}"] + ([f"!{low_rail}"] if low_rail else []) + [ground])
+
+
 def output_pin(view, grid, arcs, pin, size):
     power, ground, _ = rails(view)
     loads = [load * view.drive for load in grid.loads]
     lines = [f"pin ({pin}) {{", "  direction : output;", f'  function : "{view.functions[pin]}";',
-             f"  related_power_pin : {power};", f"  related_ground_pin : {ground};",
-             f"  max_capacitance : {number(loads[-1] / 1e-12)};"]
+             f"  related_power_pin : {power};", f"  related_ground_pin : {ground};"]
+    if view.low_inputs:
+        lines.append(f'  power_down_function : "{power_down(view)}";')
+    lines.append(f"  max_capacitance : {number(loads[-1] / 1e-12)};")
     for arc in (arc for arc in arcs if arc.output == pin):
         lines += ["  timing () {", f'    related_pin : "{arc.related}";', f"    timing_sense : {arc.sense};",
                   "    timing_type : combinational;"]

@@ -274,6 +274,20 @@ def test_liberty_pins_equal_subckt_ports(path):
         assert faults == []
 
 
+@pytest.mark.parametrize("corner", ["typ_1p20V_27C", "slow_1p08V_125C", "slow_1p08V_m40C", "fast_1p32V_m40C"])
+def test_shifter_outputs_state_when_they_are_powered_down(corner):
+    library = liberty.read(ROOT / "build" / "lib" / f"gatespacing_{corner}.lib")
+    expected = {"ls_rsc_x1": "!VDD + VSS", "ls_rsc_x4": "!VDD + VSS", "ls_bm_x1": "!VDD + !VDDL + VSS"}
+    for name, function in expected.items():
+        found = library.cell(name).first("pin", "Y").get("power_down_function")
+        print(f"{corner} {name}: power_down_function {found}")
+        assert found == function
+    for bit in range(8):
+        pin = library.cell("ls_bank8").first("bus", "Y").first("pin", f"Y[{bit}]")
+        assert pin.get("power_down_function") == "!VDD + VSS"
+    assert library.cell("gr_inv_x1").first("pin", "Y").get("power_down_function") is None
+
+
 def test_cell_whose_pins_differ_fails(tmp_path):
     library = liberty.read(TYPICAL)
     faults = characterise.pin_faults(library.cell("ls_rsc_x1"), ["A", "Y", "VDD", "VDDL", "VSS"])

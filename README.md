@@ -72,6 +72,7 @@ make corners    # the bench at slow and fast -40 C, slow 150 C and the paper's c
 make study      # the sizing study, on schematics and on drawn and extracted variants (JOBS=3 for fewer runs at a time)
 make kit-shifter  # the kit's sg13g2_LevelUpInv at the same conditions, also part of make corners
 make montecarlo   # the shifters under mismatch and global variation, doc/montecarlo.rst
+make sequencing   # the shifters through power-up, power-down and input ramps at the four corners
 ```
 
 ## Cells
@@ -123,6 +124,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
 | `make montecarlo` | runs the Monte Carlo study of the shifters (about 100 CPU-minutes, `SAMPLES=N` for fewer), writes doc/reports/montecarlo.txt, the histograms in doc/images/ and the block's derates in block/derates.tcl |
+| `make sequencing` | runs the shifters through power-up, power-down, a VDDL ramp and static input levels at the four corners, writes doc/reports/sequencing.txt and .csv and the waveforms in doc/images/ |
 | `make kit-shifter` | runs the kit's sg13g2_LevelUpInv at the bench conditions and copies its table into doc/reports/ |
 | `make block` | places and routes shift_block, writes its GDS into build/block/ and its timing into doc/reports/ |
 | `make pictures` | renders doc/images/gr_inv_x1.png, ls_rsc_x1.png, ls_bm_x1.png and shift_block.png with KLayout in batch |
