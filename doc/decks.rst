@@ -520,10 +520,10 @@ Each run of the decks reports, in its summary, how many shapes its Ruby loops vi
 ==============  ============  ============  ============  ===============
 tool            625 slices    2,500         10,000        every row cell
 ==============  ============  ============  ============  ===============
-guard ring      5.0 s         9.8 s         27.7 s        14.6 s
-domain          4.7 s         6.8 s         15.4 s        11.1 s
-slice QA        3.1 s         3.4 s         2.4 s         2.9 s
-kit's DRC       37.5 s        73.2 s        258.4 s       118.5 s
+guard ring      4.7 s         8.6 s         24.9 s        13.8 s
+domain          2.7 s         4.6 s         13.9 s        11.1 s
+slice QA        2.8 s         3.0 s         3.4 s         3.5 s
+kit's DRC       32.9 s        70.6 s        241.5 s       127.3 s
 ==============  ============  ============  ============  ===============
 
-On the 10,000-slice array the guard-ring deck took 0.107 of the kit's DRC time, the domain and spacing deck 0.059 and the slice QA deck 0.009, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.71, 0.56 and 0.18 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. The guard-ring deck alone on the 10,000-slice array took 84.7 s with ``--threads 1`` (0.33 of the kit's DRC time of the same ``make scale`` run, over the target) and 57.9 s with ``--threads 2`` (0.22), measured once each with ``python -m gatespacing.qa guard_ring build/scale/gr_inv_10000.gds --threads N``, so a machine of two cores just meets the target. The peak memory of one KLayout run was at most 785 MB, the kit's DRC included.
+On the 10,000-slice array the guard-ring deck took 0.103 of the kit's DRC time, the domain and spacing deck 0.057 and the slice QA deck 0.014, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.72, 0.75 and 0.29 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. The guard-ring deck alone on the 10,000-slice array took 77.5 s with ``--threads 1`` (0.32 of the kit's DRC time of the same ``make scale`` run, over the target) and 62.0 s with ``--threads 2`` (0.26, also over it), measured once each with ``python -m gatespacing.qa guard_ring build/scale/gr_inv_10000.gds --threads N``, so a machine of two cores does not meet the target for that deck. The peak memory of one KLayout run was at most 794 MB, the kit's DRC included.
