@@ -11,6 +11,7 @@ from gatespacing import qa  # noqa: E402
 
 NET = re.compile(r"^Net: (\S+)\s*$")
 SUMMARY = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+LABELLED = re.compile(r"^net (?!of the gate at )(\S+) with ")
 ANTENNA_RULES = ("Ant.a", "Ant.b", "Ant.c", "Ant.d", "Ant.e", "Ant.f", "Ant.g", "Ant.h", "Ant.i")
 
 
@@ -43,11 +44,19 @@ def openroad_nets(report, log):
     return nets, sorted(violated)
 
 
+def net_name(text):
+    """The net that a finding's text names, as OpenROAD names it: "net a[0] with 2 gates: ..." gives a[0]. A net
+    without a label keeps the deck's description of its place, which no OpenROAD net matches."""
+    found = LABELLED.match(text)
+    if found:
+        return found.group(1)
+    return text.split(" with ")[0]
+
+
 def variant_findings(report):
     """The antenna findings of the variant deck, each with the net its text names, and its ring findings."""
     findings, _ = qa.parse_report(report, qa.find_deck("guard_ring_antenna"))
-    antenna = [(f.rule, f.text.split(" with ")[0] if " with " in f.text else f.text, f) for f in findings
-               if f.rule in ANTENNA_RULES]
+    antenna = [(f.rule, net_name(f.text), f) for f in findings if f.rule in ANTENNA_RULES]
     rings = [f for f in findings if f.rule not in ANTENNA_RULES]
     return antenna, rings
 

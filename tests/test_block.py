@@ -610,3 +610,14 @@ def test_kit_antenna_findings_are_counted_by_category(tmp_path):
     items = "".join(f"<item><category>'{name}'</category></item>" for name in ("Ant.b_Metal2", "Ant.b_Metal2", "Ant.g"))
     path.write_text(f"<report-database><items>{items}</items></report-database>")
     assert antenna.kit_findings(path) == {"Ant.b_Metal2": 2, "Ant.g": 1}
+
+
+@pytest.mark.parametrize("text, net", [
+    ("net a[0] with 2 gates: cumulative Metal1 to Metal3 is 250.0 times the gate area, at or above Ant.b 200.0", "a[0]"),
+    ("net of the gate at (1.2, 3.4) with 1 gate: Cont is 25.0 times the gate area, above Ant.c 20.0",
+     "net of the gate at (1.2, 3.4)"),
+], ids=["labelled", "unlabelled"])
+def test_variant_finding_names_the_net_as_openroad_does(text, net):
+    assert antenna.net_name(text) == net
+    # A net that both judges flag is no disagreement
+    assert antenna.disagreements(["a[0]"], [antenna.net_name(text)]) == (([], []) if net == "a[0]" else (["a[0]"], [net]))
