@@ -111,10 +111,13 @@ study: build/.deps
 	$(PYTHON) -m gatespacing.study --folder build/study --jobs $(or $(JOBS),$(NPROC))
 	cp build/study/shifter_study.txt doc/reports/shifter_study.txt
 
-# Monte Carlo study of the shifters on the extracted netlists, about 100 CPU-minutes: its report, histograms and the
-# block's derates, to commit. SAMPLES=N runs N samples in every set. Its second check runs signoff sim.
+# Monte Carlo study of the shifters on the extracted netlists, with its report, histograms and the block's derates
+# to commit. The last full make montecarlo took 97.5 CPU-minutes (doc/reports/montecarlo.txt). SAMPLES=N runs N
+# samples in every set, and JOBS=N runs N ngspice processes at a time, in the study and in the signoff sim of its
+# second check.
 montecarlo: build/.deps extract
 	$(PYTHON) -m gatespacing.montecarlo --folder build/montecarlo $(if $(SAMPLES),--samples $(SAMPLES)) \
+	    $(if $(JOBS),--jobs $(JOBS)) \
 	    --report build/montecarlo/montecarlo.txt --images doc/images --derates block/derates.tcl
 	cp build/montecarlo/montecarlo.txt doc/reports/montecarlo.txt
 

@@ -8,12 +8,13 @@ Running it
 
 ::
 
-    make montecarlo               # every set with its stated samples, about 100 CPU-minutes
+    make montecarlo               # every set with its stated samples
     make montecarlo SAMPLES=20    # every set with 20 samples
+    make montecarlo JOBS=3        # three ngspice runs at a time
 
-``make montecarlo`` extracts the drawn cells, runs ``python -m gatespacing.montecarlo`` and copies its report to ``doc/reports/montecarlo.txt``. It also writes the histograms into ``doc/images/`` and the block's derates into ``block/derates.tcl``. Commit all three. Each ngspice run uses one thread and has its own folder under ``build/montecarlo/SET/``, the runs of a set share a pool of one worker for each core, and the samples of a set are also written to ``build/montecarlo/SET.csv``. The study prints each run with its CPU time and the CPU time of the whole study at the end. The last full run took 14 minutes of wall time and 97.5 CPU-minutes on an 8-core machine.
+``make montecarlo`` extracts the drawn cells, runs ``python -m gatespacing.montecarlo`` and copies its report to ``doc/reports/montecarlo.txt``. It also writes the histograms into ``doc/images/`` and the block's derates into ``block/derates.tcl``. Commit all three. Each ngspice run uses one thread and has its own folder under ``build/montecarlo/SET/``, the runs of a set share a pool of one worker for each core (or JOBS workers), and the samples of a set are also written to ``build/montecarlo/SET.csv``. The study prints each run with its CPU time and the CPU time of all its own runs at the end. That figure leaves out the extraction and the signoff sim of the second check. The last full ``make montecarlo``, whose report is the committed ``doc/reports/montecarlo.txt``, took 97.5 CPU-minutes by that count. Its wall time was not recorded.
 
-Each set first runs its nominal point, with the corner's own models and no draw. A set in which no shifter switches at the nominal point stops there, with a message, and its samples are not run. The command exits 2 when a run fails (an ngspice error, a log without the bench's figures, or a shifter that switched but lacks one of its figures) and 1 when the second check below disagrees.
+Each set first runs its nominal point, with the corner's own models and no draw. A set in which no shifter switches at the nominal point stops there, with a message, and its samples are not run. The command exits 1 when the second check below disagrees. It exits 2 when a run fails (an ngspice error, a log without the bench's figures, or a shifter that switched but lacks one of its figures), when a setting in ``[montecarlo]`` is missing or garbled, and when the second check cannot be made (a failed signoff sim, a sample run without its log or its figure, or a spread whose mean or sigma is not above 0).
 
 Sets
 ----
@@ -55,7 +56,7 @@ ls_bm_x1    cold      1748             150.1            0.634, 0.0085    0 of 20
 ls_bm_x1    global    626.5            91.36            0.528, 0.025     0 of 100
 ==========  ========  ===============  ===============  ===============  ============
 
-No sample of the typical, cold or global set failed to switch, so each failure rate lies below 3/n, 0.03 for 100 samples and 0.015 for 200. The greatest cold delay of ls_bm_x1 was 2359 ps and that of ls_rsc_x1 1232 ps, against the cold rows' 4000 and 2000 ps. The global set spreads the delay about three times as widely as the mismatch alone, and the lowest input level four times, with ls_rsc_x1 switching only at 0.67 V in its worst sample.
+No sample of the typical, cold or global set failed to switch, so the one-sided 95% upper bound on each failure rate is 3/n, 0.03 for 100 samples and 0.015 for 200. The greatest cold delay of ls_bm_x1 was 2359 ps and that of ls_rsc_x1 1232 ps, against the cold rows' 4000 and 2000 ps. The global set spreads the delay about three times as widely as the mismatch alone, and the lowest input level four times, with ls_rsc_x1 switching only at 0.67 V in its worst sample.
 
 .. figure:: images/mc_cold_delay_ps.png
 
@@ -100,9 +101,13 @@ ls_bm_x1    1.1576           1.3027
 Second check
 ------------
 
-``make montecarlo`` compares the typical set with ``signoff sim signoff/gatespacing.toml shifter --samples 30 --corner typ_1p20V_27C`` on the same netlists. The mean of ls_rsc_x1's delay must lie within 5% of signoff's and its sigma within 40%, as stated in ``[montecarlo]``, which a factor of two or a swapped edge would break. The last run gave a mean of 399.3 against 398.9 ps (0.1%) and a sigma of 10.42 against 11.63 ps (10.4%), so the two agree. This check runs in ``make montecarlo`` only, not in CI, because the typical set alone takes 14.5 CPU-minutes. The global set is not compared with signoff, because its sigma is about three times the mismatch sigma.
+``make montecarlo`` compares the typical set with ``signoff sim signoff/gatespacing.toml shifter --samples 30 --corner typ_1p20V_27C`` on the same netlists. The sim is given ``--out build/montecarlo/signoff_sim``, which signoff empties first, and the study reads ls_rsc_x1's delay from the run log of each of its 30 samples in ``build/montecarlo/signoff_sim/spec/shifter/``. The mean of the typical set must lie within 5% of signoff's and its sigma within 40%, as stated in ``[montecarlo]``, which a factor of two or a swapped edge would break. This check runs in ``make montecarlo`` only, not in CI, because the typical set alone took 14.5 CPU-minutes in the last full ``make montecarlo`` (``doc/reports/montecarlo.txt``). The global set is not compared with signoff, because its sigma is about three times the mismatch sigma.
+
+The second check in the committed ``doc/reports/montecarlo.txt`` was not made against the sim that its run started. The study then read its samples from ``build/signoff/gatespacing/spec/shifter/``, the folder of an earlier ``signoff run``, while the sim writes its own under ``build/signoff/gatespacing.sim.shifter/`` unless given ``--out``. The report's signoff figures, a mean of 398.9 ps and a sigma of 11.63 ps, are therefore those of that ``signoff run``'s 30 mismatch samples at typ_1p20V_27C, and the report does not record which netlists that run used. Against them the typical set gave a mean of 399.3 ps (0.1%) and a sigma of 10.42 ps (10.4%). On a tree without an earlier ``signoff run`` that code found no sample runs there, so ``make montecarlo`` stopped with exit 2.
+
+The corrected check has been run once, in ``make montecarlo SAMPLES=8 JOBS=3`` on a build tree without ``build/signoff/``, and its report was not committed. Its own signoff sim gave 398.9 ps and 11.63 ps over the 30 samples, the same figures to the digits printed as in the committed report. The committed report was therefore not regenerated, and the full study was not run again. The eight samples of that run's typical set gave a mean of 401.9 ps (0.8%) and a sigma of 11.95 ps (2.8%), and the command exited 0.
 
 Tests
 -----
 
-``tests/test_montecarlo.py`` runs in CI. It holds the statistics to hand-computed samples, with the least and greatest in every order, the failure bound to 3/n and to a bound computed by hand with one failure, and the derate to a hand calculation. A sample that does not switch must count as a failure and not a zero, a sample whose ngspice log holds an error or lacks a figure must fail the study, and a set whose nominal point does not switch (stand-in shifters that never trip) must stop before its samples. It also recomputes ls_rsc_x1's cold derate from the committed report and compares it with ``block/derates.tcl``, and holds the second check's comparison to its limits just inside and just past each, and to a factor of two.
+``tests/test_montecarlo.py`` runs in CI. It holds the statistics to hand-computed samples of three unequal values in all six orders, the failure bound to 3/n and to a bound computed by hand with one failure, and the derate of one delay and the derates of the typical and cold sets, given in both orders, to hand calculations. A sample that does not switch must count as a failure and not a zero, a sample whose ngspice log holds an error or lacks a figure must fail the study, and a set whose nominal point does not switch (stand-in shifters that never trip) must stop before its samples. It holds the second check's comparison to its limits at and just past each, and to a factor of two. The second check must read the runs of its own sim in a tree that also holds those of an earlier ``signoff run``, and it must fail on a sample run without its log or its figure, on a count of runs one short or one over, on a spread with a sigma of 0 and on garbled settings, such as a paper product that is not a mean and a sigma above 0. The command's exit codes 0, 1 and 2 are held at the limits of the second check, with stand-ins for the runs and the sim. One test judges committed files and not a fresh run. It recomputes ls_rsc_x1's cold derate from the committed report and compares it with the committed ``block/derates.tcl``.

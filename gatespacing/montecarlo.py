@@ -80,7 +80,26 @@ def load(library_file=LIBRARY_FILE):
                 "paper_product_figure"):
         if key not in table:
             raise StudyError(f"{library_file}: [montecarlo] has no {key}")
+
+    # Refuse garbled settings before any run, not after the study's CPU-hours
+    if not isinstance(table["check_corner"], str) or not table["check_corner"]:
+        raise StudyError(f"{library_file}: [montecarlo] check_corner names no corner: {table['check_corner']!r}")
+    samples = table["check_samples"]
+    if not isinstance(samples, int) or isinstance(samples, bool) or samples < 2:
+        raise StudyError(f"{library_file}: [montecarlo] check_samples needs at least 2, not {samples!r}")
+    for key in ("check_mean_pct", "check_sigma_pct"):
+        if not positive_number(table[key]):
+            raise StudyError(f"{library_file}: [montecarlo] {key} must be a number above 0, not {table[key]!r}")
+    for key in ("paper_product_text", "paper_product_figure"):
+        value = table[key]
+        if not isinstance(value, list) or len(value) != 2 or not all(positive_number(v) for v in value):
+            raise StudyError(f"{library_file}: [montecarlo] {key} must be a mean and a sigma in J s, both above 0, "
+                             f"not {value!r}")
     return sets, table
+
+
+def positive_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
 def shifter_figures(figures, prefix, names):
@@ -334,9 +353,15 @@ def histograms(results, folder):
 SIM_SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-def signoff_spread(corner, samples, figure="rsc_delay_ps", folder=None):
-    """The spread of one figure over signoff sim's samples at a corner, from the run logs that it leaves."""
-    command = ["signoff", "sim", "signoff/gatespacing.toml", "shifter", "--samples", str(samples), "--corner", corner]
+def signoff_spread(corner, samples, figure="rsc_delay_ps", out=None, jobs=None):
+    """The spread of one figure over the samples of a signoff sim at a corner, from the run logs it leaves in out."""
+    out = Path(out or ROOT / "build" / "montecarlo" / "signoff_sim").resolve()
+
+    # Name the sim's own folder, because a signoff run leaves its samples of the same corner elsewhere
+    command = ["signoff", "sim", "signoff/gatespacing.toml", "shifter", "--samples", str(samples), "--corner", corner,
+               "--out", str(out)]
+    if jobs:
+        command += ["-j", str(jobs)]
     print(f"montecarlo: {' '.join(command)}", file=sys.stderr)
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -344,21 +369,36 @@ def signoff_spread(corner, samples, figure="rsc_delay_ps", folder=None):
         raise StudyError(f"cannot run signoff: {error}") from error
     if result.returncode != 0:
         raise StudyError(f"signoff sim exited with {result.returncode}: {(result.stderr or result.stdout)[-500:]}")
-    folder = Path(folder or ROOT / "build" / "signoff" / "gatespacing" / "spec" / "shifter")
+
+    # Read the figure from each sample run
+    folder = out / "spec" / "shifter"
     runs = sorted(p for p in folder.glob(f"{corner}_sample_*") if SIM_SAMPLE.search(p.name))
     if len(runs) != samples:
         raise StudyError(f"signoff sim left {len(runs)} sample runs of {corner} in {folder}, not {samples}")
     values = []
     for run in runs:
-        figures = bench.parse((run / "run.log").read_text(errors="replace"))
+        log = run / "run.log"
+        try:
+            figures = bench.parse(log.read_text(errors="replace"))
+        except OSError as error:
+            raise StudyError(f"cannot read {log}: {error.strerror}") from error
+        except bench.BenchError as error:
+            raise StudyError(f"{log}: {error}") from error
         if figure not in figures:
-            raise StudyError(f"{run / 'run.log'} has no {figure}")
+            raise StudyError(f"{log} has no {figure}")
         values.append(figures[figure])
+    print(f"montecarlo: read {figure} from {len(runs)} sample runs of {corner} in {folder}", file=sys.stderr)
     return summarise(values)
 
 
 def compare(ours, theirs, mean_pct, sigma_pct):
     """Hold the study's spread to signoff's: the mean within mean_pct and the sigma within sigma_pct."""
+    for source, spread in (("the typical set", ours), ("signoff sim", theirs)):
+        if spread is None:
+            raise StudyError(f"{source} gave no ls_rsc_x1 delay for the second check")
+        if not (spread.mean > 0 and spread.sigma > 0):
+            raise StudyError(f"{source} gave ls_rsc_x1 a delay mean of {spread.mean} ps and a sigma of "
+                             f"{spread.sigma} ps over {spread.count} samples, but the second check needs both above 0")
     mean_off = abs(ours.mean - theirs.mean) / theirs.mean * 100
     sigma_off = abs(ours.sigma - theirs.sigma) / theirs.sigma * 100
     passed = mean_off <= mean_pct and sigma_off <= sigma_pct
@@ -404,7 +444,8 @@ def main(argv=None):
         typical = next((r for r in results if r.study_set.name == "typical" and not r.stopped), None)
         if not arguments.no_check and typical is not None:
             ours = next(s for s in study_shifters(typical) if s.prefix == "rsc").spreads["delay_ps"]
-            theirs = signoff_spread(settings["check_corner"], settings["check_samples"])
+            theirs = signoff_spread(settings["check_corner"], settings["check_samples"],
+                                    out=Path(arguments.folder) / "signoff_sim", jobs=arguments.jobs)
             passed, check = compare(ours, theirs, settings["check_mean_pct"], settings["check_sigma_pct"])
             print(f"montecarlo: {check}", file=sys.stderr)
     except (StudyError, bench.BenchError) as error:

@@ -1,8 +1,10 @@
 """Monte Carlo study of the shifters"""
 
+import itertools
 import math
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -12,15 +14,17 @@ from gatespacing.montecarlo import StudyError, Summary
 from .cases.shifter_standins import Standin, netlist
 from .conftest import ROOT, edited
 
-PAPER = next(s for s in montecarlo.load()[0] if s.name == "paper")
+SETS = {s.name: s for s in montecarlo.load()[0]}
+PAPER = SETS["paper"]
 
 
 # Statistics
 
-@pytest.mark.parametrize("values", [[5.0, 1.0, 9.0], [9.0, 1.0, 5.0], [1.0, 9.0, 5.0]], ids=["middle", "high_first", "low_first"])
+@pytest.mark.parametrize("values", [list(order) for order in itertools.permutations([1.0, 5.0, 9.0])],
+                         ids=lambda values: "_".join(f"{v:g}" for v in values))
 def test_spread_by_hand(values):
     spread = montecarlo.summarise(values)
-    print(spread)
+    print(values, spread)
     # mean 5, deviations -4, 0 and 4, so sigma = sqrt(32 / 2) = 4
     assert (spread.count, spread.mean, spread.sigma, spread.least, spread.greatest) == (3, 5.0, 4.0, 1.0, 9.0)
 
@@ -150,6 +154,60 @@ def test_derate_refuses_missing_figures(nominal, spread):
         montecarlo.derate(nominal, spread)
 
 
+def run_figures(rsc, rsc4, bm):
+    """A run's figures in which the three shifters switch with the given delays."""
+    figures = {"rsc_n1_edge_v": 0.9}
+    for prefix, delay in zip(bench.PREFIXES, (rsc, rsc4, bm)):
+        figures.update({f"{prefix}_delay_ps": delay, f"{prefix}_vin_min_v": 0.53, f"{prefix}_energy_fj": 80.0,
+                        f"{prefix}_static_na": 2.0})
+    return figures
+
+
+def typical_result():
+    # Delays of rsc 400, 410 and 420 ps, rsc4 350, 360 and 370 ps, bm 570, 600 and 630 ps
+    samples = [run_figures(400.0, 350.0, 570.0), run_figures(410.0, 360.0, 600.0), run_figures(420.0, 370.0, 630.0)]
+    return montecarlo.SetResult(SETS["typical"], run_figures(400.0, 360.0, 600.0), samples)
+
+
+def cold_result():
+    # Delays of rsc 950, 1000 and 1050 ps, rsc4 1050, 1100 and 1150 ps, bm 1500, 1700 and 1900 ps
+    samples = [run_figures(950.0, 1050.0, 1500.0), run_figures(1000.0, 1100.0, 1700.0),
+               run_figures(1050.0, 1150.0, 1900.0)]
+    return montecarlo.SetResult(SETS["cold"], run_figures(1000.0, 1100.0, 2400.0), samples)
+
+
+# Mean plus three sigma over the nominal delay, figured by hand from the delays above
+BY_HAND = {
+    ("typ_1p20V_27C", "rsc"): (410 + 3 * 10) / 400,
+    ("typ_1p20V_27C", "rsc4"): (360 + 3 * 10) / 360,
+    ("typ_1p20V_27C", "bm"): (600 + 3 * 30) / 600,
+    ("slow_1p08V_m40C", "rsc"): (1000 + 3 * 50) / 1000,
+    ("slow_1p08V_m40C", "rsc4"): (1100 + 3 * 50) / 1100,
+    ("slow_1p08V_m40C", "bm"): 1.0,
+}
+
+
+@pytest.mark.parametrize("order", ["typical_first", "cold_first"])
+def test_derates_of_the_sets_by_hand(order):
+    results = [typical_result(), cold_result()]
+    if order == "cold_first":
+        results.reverse()
+    global_result = montecarlo.SetResult(SETS["global"], run_figures(400.0, 360.0, 600.0),
+                                         [run_figures(300.0, 300.0, 300.0), run_figures(900.0, 900.0, 900.0)])
+    stopped = montecarlo.SetResult(SETS["typical"], {"rsc_n1_edge_v": 0.9}, stopped="no shifter switches")
+    table = montecarlo.derates(results + [global_result, stopped])
+    for key, value in sorted(table.items()):
+        print(f"{key}: {value:.4f}, by hand {BY_HAND[key]:.4f}")
+    assert table == pytest.approx(BY_HAND)
+
+
+def test_derates_refuse_a_shifter_that_does_not_switch_at_the_nominal_point():
+    result = typical_result()
+    del result.nominal["bm_delay_ps"]
+    with pytest.raises(StudyError, match="bm does not switch at the nominal point of set typical"):
+        montecarlo.derates([result])
+
+
 def report_rows(text, set_name, cell):
     block = text.split(f"Set {set_name}:")[1].split("\n\n")[0]
     rows = {}
@@ -160,7 +218,7 @@ def report_rows(text, set_name, cell):
     return rows
 
 
-def test_committed_derate_recomputed_from_the_report():
+def test_committed_derate_recomputed_from_the_committed_report():
     text = (ROOT / "doc" / "reports" / "montecarlo.txt").read_text()
     delay = report_rows(text, "cold", "ls_rsc_x1")["delay_ps"]
     nominal, mean, sigma = delay[0], delay[1], delay[2]
@@ -185,18 +243,126 @@ def test_second_check_limits(mean, sigma, agrees):
     assert passed == agrees
 
 
-def test_second_check_fails_when_signoff_leaves_too_few_runs(monkeypatch, tmp_path):
-    monkeypatch.setattr(montecarlo.subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "", ""))
-    (tmp_path / "typ_1p20V_27C_sample_1").mkdir()
-    with pytest.raises(StudyError, match="left 1 sample runs"):
-        montecarlo.signoff_spread("typ_1p20V_27C", 2, folder=tmp_path)
+@pytest.mark.parametrize("ours, theirs, message", [
+    (Summary(100, 100.0, 10.0, 0.0, 0.0), Summary(30, 100.0, 0.0, 100.0, 100.0),
+     "signoff sim gave ls_rsc_x1 a delay mean of 100.0 ps and a sigma of 0.0 ps over 30 samples"),
+    (Summary(100, 100.0, 10.0, 0.0, 0.0), Summary(1, 100.0, math.nan, 100.0, 100.0), "signoff sim .* sigma of nan"),
+    (Summary(100, 100.0, 10.0, 0.0, 0.0), Summary(30, 0.0, 10.0, -10.0, 10.0), "signoff sim .* mean of 0.0 ps"),
+    (Summary(100, 100.0, 0.0, 100.0, 100.0), Summary(30, 100.0, 10.0, 80.0, 120.0), "the typical set .* sigma of 0.0"),
+    (None, Summary(30, 100.0, 10.0, 80.0, 120.0), "the typical set gave no ls_rsc_x1 delay"),
+    (Summary(100, 100.0, 10.0, 0.0, 0.0), None, "signoff sim gave no ls_rsc_x1 delay"),
+], ids=["their_sigma_zero", "their_sigma_nan", "their_mean_zero", "our_sigma_zero", "ours_missing", "theirs_missing"])
+def test_second_check_refuses_a_spread_it_cannot_compare(ours, theirs, message):
+    with pytest.raises(StudyError, match=message) as error:
+        montecarlo.compare(ours, theirs, 5, 40)
+    print(error.value)
+
+
+def test_second_check_compares_a_sigma_just_above_zero():
+    theirs = Summary(30, 100.0, 1e-9, 100.0, 100.0)
+    passed, text = montecarlo.compare(Summary(100, 100.0, 10.0, 0.0, 0.0), theirs, 5, 40)
+    print(text)
+    assert not passed
+
+
+def run_log(delay):
+    """A bench log as signoff sim leaves it, with ls_rsc_x1's delay unless it is None."""
+    return "rsc_n1_edge_v = 0.98\n" + (f"rsc_delay_ps = {delay}\n" if delay is not None else "")
+
+
+def plant_runs(folder, logs, corner="typ_1p20V_27C"):
+    """Sample run folders, with the given run.log text or none where it is None."""
+    for seed, log in enumerate(logs, 1):
+        run = Path(folder) / f"{corner}_sample_{seed}"
+        run.mkdir(parents=True)
+        if log is not None:
+            (run / "run.log").write_text(log)
+
+
+def fake_sim(monkeypatch, root, logs):
+    """Stand in for signoff sim, which leaves its runs under --out or, without it, under gatespacing.sim.shifter."""
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        out = Path(command[command.index("--out") + 1]) if "--out" in command else \
+            root / "build" / "signoff" / "gatespacing.sim.shifter"
+        plant_runs(out / "spec" / "shifter", logs)
+        return subprocess.CompletedProcess(command, 0, "", "")
+    monkeypatch.setattr(montecarlo, "ROOT", root)
+    monkeypatch.setattr(montecarlo.subprocess, "run", run)
+    return commands
+
+
+def test_second_check_reads_its_own_sim_and_not_an_earlier_signoff_run(monkeypatch, tmp_path):
+    plant_runs(tmp_path / "build" / "signoff" / "gatespacing" / "spec" / "shifter", [run_log(900.0), run_log(1000.0)])
+    commands = fake_sim(monkeypatch, tmp_path, [run_log(400.0), run_log(420.0)])
+    spread = montecarlo.signoff_spread("typ_1p20V_27C", 2)
+    print(commands[0], spread)
+    assert (spread.count, spread.mean) == (2, 410.0)
+
+
+def test_second_check_names_its_folder_and_cores_to_signoff(monkeypatch, tmp_path):
+    commands = fake_sim(monkeypatch, tmp_path, [run_log(400.0), run_log(420.0)])
+    montecarlo.signoff_spread("typ_1p20V_27C", 2, out=tmp_path / "sim", jobs=3)
+    print(commands[0])
+    assert commands[0][-4:] == ["--out", str(tmp_path / "sim"), "-j", "3"]
+
+
+@pytest.mark.parametrize("logs, message", [
+    ([run_log(400.0), None], r"cannot read .*typ_1p20V_27C_sample_2/run.log"),
+    ([run_log(None), run_log(400.0)], r"typ_1p20V_27C_sample_1/run.log has no rsc_delay_ps"),
+    ([run_log(400.0), ""], r"typ_1p20V_27C_sample_2/run.log: the log holds no figures"),
+], ids=["missing_log", "log_without_delay", "empty_log"])
+def test_second_check_fails_on_a_missing_or_garbled_log(monkeypatch, tmp_path, logs, message):
+    fake_sim(monkeypatch, tmp_path, logs)
+    with pytest.raises(StudyError, match=message) as error:
+        montecarlo.signoff_spread("typ_1p20V_27C", 2)
+    print(error.value)
+
+
+@pytest.mark.parametrize("runs, message", [(1, "left 1 sample runs"), (3, "left 3 sample runs")],
+                         ids=["one_short", "one_over"])
+def test_second_check_fails_when_signoff_leaves_another_count_of_runs(monkeypatch, tmp_path, runs, message):
+    fake_sim(monkeypatch, tmp_path, [run_log(400.0)] * runs)
+    with pytest.raises(StudyError, match=message) as error:
+        montecarlo.signoff_spread("typ_1p20V_27C", 2, out=tmp_path / "sim")
+    print(error.value)
 
 
 def test_second_check_fails_when_signoff_fails(monkeypatch, tmp_path):
     failed = subprocess.CompletedProcess([], 1, "", "signoff: no such bench")
     monkeypatch.setattr(montecarlo.subprocess, "run", lambda *a, **k: failed)
     with pytest.raises(StudyError, match="signoff sim exited with 1"):
-        montecarlo.signoff_spread("typ_1p20V_27C", 2, folder=tmp_path)
+        montecarlo.signoff_spread("typ_1p20V_27C", 2, out=tmp_path)
+
+
+# Exit codes of the command
+
+@pytest.mark.parametrize("theirs, code", [
+    (Summary(30, 410.0, 10.0, 390.0, 430.0), 0), (Summary(30, 391.0, 10.0, 370.0, 410.0), 0),
+    (Summary(30, 390.0, 10.0, 370.0, 410.0), 1), (Summary(30, 410.0, 20.0, 370.0, 450.0), 1),
+    (Summary(30, 410.0, 0.0, 410.0, 410.0), 2),
+], ids=["agrees", "mean_just_inside", "mean_just_past", "sigma_past", "their_sigma_zero"])
+def test_exit_code_of_the_second_check(monkeypatch, tmp_path, capsys, theirs, code):
+    monkeypatch.setattr(montecarlo.bench, "cell_netlists", lambda *a, **k: "")
+    monkeypatch.setattr(montecarlo, "run_set", lambda study_set, *a, **k: typical_result())
+    monkeypatch.setattr(montecarlo, "signoff_spread", lambda *a, **k: theirs)
+    found = montecarlo.main(["typical", "--folder", str(tmp_path), "--jobs", "1"])
+    error = capsys.readouterr().err
+    print(error)
+    assert found == code
+    if code == 2:
+        assert "montecarlo: error: signoff sim gave ls_rsc_x1 a delay mean of 410.0 ps and a sigma of 0.0 ps" in error
+
+
+def test_exit_code_of_a_failed_run(monkeypatch, tmp_path, capsys):
+    def run_set(study_set, *a, **k):
+        raise StudyError("set typical has failed runs, sample 2: ngspice exited with 1")
+    monkeypatch.setattr(montecarlo.bench, "cell_netlists", lambda *a, **k: "")
+    monkeypatch.setattr(montecarlo, "run_set", run_set)
+    assert montecarlo.main(["typical", "--folder", str(tmp_path), "--jobs", "1"]) == 2
+    assert "montecarlo: error: set typical has failed runs" in capsys.readouterr().err
 
 
 # Settings
@@ -206,10 +372,28 @@ def test_second_check_fails_when_signoff_fails(monkeypatch, tmp_path):
     (("samples = 500", "samples = 1"), "at least 2 samples"),
     (('condition = "paper_mc"', 'condition = "nocondition"'), "names no bench condition"),
     (("check_sigma_pct = 40\n", ""), "no check_sigma_pct"),
-], ids=["models", "samples", "condition", "check"])
+    (('check_corner = "typ_1p20V_27C"', 'check_corner = ""'), "check_corner names no corner"),
+    (("check_samples = 30", "check_samples = 1"), "check_samples needs at least 2, not 1"),
+    (("check_mean_pct = 5", "check_mean_pct = 0"), "check_mean_pct must be a number above 0, not 0"),
+    (("paper_product_text = [184.2e-24, 64.3e-24]", "paper_product_text = [184.2e-24]"),
+     r"paper_product_text must be a mean and a sigma in J s, both above 0, not \[1.842e-22\]"),
+    (("paper_product_text = [184.2e-24, 64.3e-24]", "paper_product_text = [184.2e-24, 64.3e-24, 1.0]"),
+     "paper_product_text must be a mean and a sigma"),
+    (("paper_product_text = [184.2e-24, 64.3e-24]", 'paper_product_text = "184.2e-24, 64.3e-24"'),
+     "paper_product_text must be a mean and a sigma"),
+    (("paper_product_text = [184.2e-24, 64.3e-24]", "paper_product_text = [184.2e-24, 0.0]"),
+     "paper_product_text must be a mean and a sigma"),
+    (("paper_product_figure = [174.56e-24, 1.64e-24]", "paper_product_figure = [-174.56e-24, 1.64e-24]"),
+     "paper_product_figure must be a mean and a sigma"),
+    (("paper_product_figure = [174.56e-24, 1.64e-24]", 'paper_product_figure = [174.56e-24, "1.64e-24"]'),
+     "paper_product_figure must be a mean and a sigma"),
+], ids=["models", "samples", "condition", "check", "check_corner", "check_samples", "check_mean_pct",
+        "paper_one_number", "paper_three_numbers", "paper_text", "paper_sigma_zero", "paper_figure_negative",
+        "paper_figure_text"])
 def test_bad_settings_are_refused(tmp_path, change, message):
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(StudyError, match=message) as error:
         montecarlo.load(edited(ROOT / "rules" / "library.toml", change, tmp_path))
+    print(error.value)
 
 
 def test_missing_settings_file_is_refused(tmp_path):

@@ -123,7 +123,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make extract` | writes build/extracted/CELL.spice for every drawn cell with `signoff extract` |
 | `make corners` | runs the shifter bench at the conditions of rules/library.toml, on the schematics and on the extracted netlists, and copies both tables into doc/reports/ |
 | `make study` | runs the sizing study of the rsc shifters and copies its table into doc/reports/ |
-| `make montecarlo` | runs the Monte Carlo study of the shifters (about 100 CPU-minutes, `SAMPLES=N` for fewer), writes doc/reports/montecarlo.txt, the histograms in doc/images/ and the block's derates in block/derates.tcl |
+| `make montecarlo` | runs the Monte Carlo study of the shifters (the last full `make montecarlo` took 97.5 CPU-minutes by doc/reports/montecarlo.txt, `SAMPLES=N` runs fewer samples and `JOBS=N` fewer ngspice runs at a time), writes doc/reports/montecarlo.txt, the histograms in doc/images/ and the block's derates in block/derates.tcl |
 | `make sequencing` | runs the shifters through power-up, power-down, a VDDL ramp and static input levels at the four corners, writes doc/reports/sequencing.txt and .csv and the waveforms in doc/images/ |
 | `make kit-shifter` | runs the kit's sg13g2_LevelUpInv at the bench conditions and copies its table into doc/reports/ |
 | `make block` | places and routes shift_block, writes its GDS into build/block/ and its timing into doc/reports/ |
