@@ -9,7 +9,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gatespacing import qa  # noqa: E402
 
-NET = re.compile(r"^Net: (\S+)\s*$")
+# Lines of check_antennas -verbose, from a net down to each ratio of a layer and the ratio it is held to
+LINES = {
+    "net": re.compile(r"Net: (\S+)"),
+    "pin": re.compile(r"  Pin: +\S+/\S+ \(\S+\)"),
+    "layer": re.compile(r"    Layer: \S+"),
+    "ratio": re.compile(r"      (?:Partial|Cumulative) area ratio: +(?:\d+\.\d+|inf)"),
+    "required ratio": re.compile(r"      Required ratio: +(?:\d+\.\d+|inf) "
+                                 r"\((?:Gate area|Side area|Cumulative area|Cumulative side area)\)( \(VIOLATED\))?"),
+}
+# The lines that each kind may follow, None being the start of the report, and the line due after each
+AFTER = {"net": {None, "net", "required ratio"}, "pin": {"net", "required ratio"}, "layer": {"pin", "required ratio"},
+         "ratio": {"layer", "required ratio"}, "required ratio": {"ratio"}}
+DUE = {"pin": "layer", "layer": "ratio", "ratio": "required ratio"}
 SUMMARY = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 LABELLED = re.compile(r"^net (?!of the gate at )(\S+) with ")
 ANTENNA_RULES = ("Ant.a", "Ant.b", "Ant.c", "Ant.d", "Ant.e", "Ant.f", "Ant.g", "Ant.h", "Ant.i")
@@ -20,27 +32,49 @@ class AntennaError(Exception):
 
 
 def openroad_nets(report, log):
-    """The nets of OpenROAD's check_antennas report, and those it marks as violated. The count must match the
-    summary that check_antennas printed in the flow's log."""
+    """The nets of OpenROAD's check_antennas report, and those it marks as violated. Every line must be understood,
+    and the count must match the last summary that check_antennas printed in the flow's log."""
     report, log = Path(report), Path(log)
     for path in (report, log):
         if not path.is_file():
             raise AntennaError(f"no such file: {path}")
-    counts = SUMMARY.findall(log.read_text(errors="replace"))
-    if not counts:
+    summaries = [line for line in log.read_text(errors="replace").splitlines() if "ANT-0002" in line]
+    if not summaries:
         raise AntennaError(f"{log} holds no summary of check_antennas")
-    nets, violated, current = [], set(), None
+    count = SUMMARY.search(summaries[-1])
+    if not count:
+        raise AntennaError(f"{log}: unparsed summary of check_antennas {summaries[-1].strip()!r}")
+
+    # Read each line in its place below a net. A net without a gate pin has no lines below it.
+    nets, violated, current, previous = [], set(), None, None
     for number, line in enumerate(report.read_text(errors="replace").splitlines(), 1):
-        found = NET.match(line)
-        if found:
+        line = line.rstrip()
+        if not line:
+            if previous in DUE:
+                raise AntennaError(f"{report} line {number}: a blank line where a {DUE[previous]} line is due")
+            continue
+        kind = next((name for name, pattern in LINES.items() if pattern.fullmatch(line)), None)
+        if kind is None:
+            raise AntennaError(f"{report} line {number}: unparsed line {line.strip()!r}")
+        found = LINES[kind].fullmatch(line)
+        flagged = kind == "required ratio" and found.group(1) is not None
+        if kind != "net" and current is None:
+            raise AntennaError(f"{report} line {number}: {'a violation' if flagged else 'a ' + kind} outside any net")
+        if previous not in AFTER[kind]:
+            raise AntennaError(f"{report} line {number}: a {kind} line cannot follow a {previous} line")
+        if kind == "net":
             current = found.group(1)
             nets.append(current)
-        elif "VIOLATED" in line:
-            if current is None:
-                raise AntennaError(f"{report} line {number}: a violation outside any net")
+        elif flagged:
             violated.add(current)
-    if len(violated) != int(counts[-1]):
-        raise AntennaError(f"{report} marks {len(violated)} nets as violated, but check_antennas counted {counts[-1]}")
+        previous = kind
+    if previous in DUE:
+        raise AntennaError(f"{report} ends early, after a {previous} line without its {DUE[previous]} line")
+    if not nets:
+        raise AntennaError(f"{report} lists no net")
+    if len(violated) != int(count.group(1)):
+        raise AntennaError(f"{report} marks {len(violated)} nets as violated, but check_antennas counted "
+                           f"{count.group(1)}")
     return nets, sorted(violated)
 
 

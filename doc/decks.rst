@@ -90,7 +90,7 @@ KLayout opens the marker browser (Tools > Marker Browser) with the report. You c
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deck does not check which net a ring is tied to, whether its contacts are covered by Metal1, or any of the kit's own rules. A side of a hole that is neither horizontal nor vertical is flagged under ``GR.pitch`` as not judged, never passed. Antenna effects are left to the next release.
+The deck does not check which net a ring is tied to, whether its contacts are covered by Metal1, or any of the kit's own rules. A side of a hole that is neither horizontal nor vertical is flagged under ``GR.pitch`` as not judged, never passed. Antenna ratios are not judged here. The antenna-aware guard-ring deck, ``rules/guard_ring_antenna.drc``, judges them together with the same ring rules (see `Antenna-aware guard-ring deck`_).
 
 Cases
 ~~~~~
@@ -428,7 +428,7 @@ Ant.a and Ant.c, as the kit's ``antenna_check``, flag a ratio only when it excee
 
 Each finding of Ant.a to Ant.f is one net, rule and layer. Its marker is the gate of the net with the largest ratio, and its text names the net by its label, or by the place of that gate when the net has no label, with the number of gates, the layer, the ratio and the limit. The ratio is also stored as a number. The category ``Ant.b`` > ``Metal3`` is the kit's ``Ant.b_Metal3``. On a protected net the text also gives the area of counted diffusion::
 
-    Ant.e      Metal2           guard_ring_antenna_cases polygon (70.745,121.595;70.745,122.335;70.875,122.335;70.875,121.595)  net A with 2 gates: cumulative Metal1 to Metal2 is 20000.55 times the gate area, at or above Ant.e 20000.0 with 0.165 um2 of counted diode
+    Ant.e      Metal2           guard_ring_antenna_cases polygon (290.345,121.225;290.345,121.965;290.475,121.965;290.475,121.225)  net A with 2 gates: cumulative Metal1 to Metal2 is 20000.55 times the gate area, at or above Ant.e 20000.0 with 0.165 um2 of counted diode
 
 The ratios of each layer are taken on the top cell's hierarchy, as the kit's deck takes them. The whole nets, their labels and their counted diffusion are then taken flat, so that a net is one net however many cells it crosses. A layout with several top cells is judged flat throughout, because KLayout extracts nets from one hierarchy at a time.
 
@@ -469,21 +469,24 @@ A cell below the top is judged alone for its rings only, never for its antennas,
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/guard_ring_antenna.py``. pytest writes them as cells of ``build/cases/guard_ring_antenna.gds``, each placed once under the one top cell ``guard_ring_antenna_cases``, and runs this deck and the kit's antenna deck on that file once each (``tests/test_guard_ring_antenna.py``). The cases are drawn from gr_inv_x1 as the generator draws it, with a Metal2 strap from input A to plates beside the slice. Each plate is sized from the kit's limits by a count of the nets by hand, which joins the drawn boxes without KLayout, so that the ratio lies one grid step past the limit or just under it. There are 44 cases, of which 17 are clean and 27 must be flagged with the rule and layer given.
+The deck's cases are Python definitions in ``tests/cases/guard_ring_antenna.py``. pytest writes them as cells of ``build/cases/guard_ring_antenna.gds``, each placed once under the one top cell ``guard_ring_antenna_cases``, and runs this deck and the kit's antenna deck on that file once each (``tests/test_guard_ring_antenna.py``). The cases are drawn from gr_inv_x1 as the generator draws it, with a Metal2 strap from input A to plates beside the slice. Each plate is sized from the kit's limits by a count of the nets by hand, which joins the drawn boxes without KLayout, so that the ratio lies one grid step past the limit or just under it. There are 50 cases, of which 21 are clean and 29 must be flagged with the rule and layer given.
 
 =====================  ==================================================================================
 family                 cases
 =====================  ==================================================================================
 metal                  a plate on each metal from Metal2 to TopMetal2, through a via column from the strap,
-                       just under and just past Ant.b, cumulative from Metal1
+                       just under and just past Ant.b, cumulative from Metal1. A Metal1 plate on the contact
+                       of an NMOS of its own, so that Metal1 alone lies just under and just past Ant.b
 via                    a via plate on each via from Via2 to TopVia2, on a plate of the metal under it, just
-                       under and just past Ant.d
+                       under and just past Ant.d. A Via1 plate on a Metal1 pad over the contact of an NMOS of
+                       its own, so that Via1 alone lies just under and just past Ant.d
 poly and contact       an NMOS of its own in a wide ptap1 ring, with a GatPoly plate just under and just past
                        Ant.a, and with the fewest contacts past Ant.c and one contact fewer
 ringed diodes          a dantenna of 0.165 um2 (counted, so the net is held to Ant.e), 0.160 um2 (neither
                        counted nor flagged) and 0.155 um2 (flagged by Ant.g) in a closed ptap1 ring, and a
                        dpantenna of 0.165 and 0.155 um2 in a closed ntap1 ring, each on a net past Ant.b. A
-                       counted dantenna on a net just past Ant.e, and one with Via2 just past Ant.f
+                       counted dantenna on a net just under and just past Ant.e, and one with Via2 just under
+                       and just past Ant.f
 uncounted diodes       a dantenna of 0.165 um2 with no ring, in a ptap1 ring cut across one side, and in a
                        closed ntap1 ring, each on a net past Ant.b
 other diodes           a ringed dantenna on a net of its own beside a gate past Ant.b, an N+ diode in NWell
@@ -495,12 +498,12 @@ worst gate             the NMOS or the PMOS gate's own Metal1 pad grown, so that
 inverter               gr_inv_x1 as drawn
 =====================  ==================================================================================
 
-The three uncounted diodes are the only cases on which the kit's deck differs. ``test_kit_deck_agrees`` holds them to the stated difference, in which this deck reports ``GR.closed`` on the diode and Ant.b on the net and the kit's deck reports nothing. On the other 41 cases the two report the same rules on the same layers. ``test_measured_ratios_match_the_hand_count`` compares the measured ratio of every case past a limit with the count by hand, and ``test_worst_gate_of_a_net_in_both_orders`` checks that the finding carries the larger ratio and marks its gate, whichever of the two gates it is. ``test_ring_rules_match_the_guard_ring_deck`` runs both decks on the guard-ring deck's cases, which must give the same findings. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring_antenna:CASE`` in ``signoff/pending``. None is listed at present.
+The three uncounted diodes are the only cases on which the kit's deck differs. ``test_kit_deck_agrees`` holds them to the stated difference, in which this deck reports ``GR.closed`` on the diode and Ant.b on the net and the kit's deck reports nothing. On the other 47 cases the two report the same rules on the same layers. ``test_measured_ratios_match_the_hand_count`` compares the measured ratio of every case past a limit with the count by hand, and ``test_worst_gate_of_a_net_in_both_orders`` checks that the finding carries the larger ratio and marks its gate, whichever of the two gates it is. ``test_ring_rules_match_the_guard_ring_deck`` runs both decks on the guard-ring deck's cases, which must give the same findings. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring_antenna:CASE`` in ``signoff/pending``. None is listed at present.
 
 The library
 ~~~~~~~~~~~
 
-The deck finds nothing on any cell that ``python -m gatespacing build`` draws, and neither does the kit's antenna deck. On an 8-core machine shared with other work, it took 6.0 s on the case file and 3.0 to 3.8 s on ls_bank8 with ``--threads 1``, most of it KLayout's start. On the array of 2,500 slices of gr_inv_x1 that ``make scale`` builds it took 22 s with ``--threads 1``, of which the rings took 14 s and the antennas 5 s, and 19 s with ``--threads 2``. The kit's antenna deck took 5.1 s on the case file and 4.2 s on ls_bank8.
+The deck finds nothing on any cell that ``python -m gatespacing build`` draws, and neither does the kit's antenna deck. The run times below come from one-off runs on an 8-core machine shared with other work, and their output was not committed. ``make scale`` does not run this deck, so ``doc/reports/deck_scale.txt`` holds none of them. The deck took 6.0 s on the case file, when it held 44 cases, and 3.0 to 3.8 s on ls_bank8 with ``--threads 1``, most of it KLayout's start. On the array of 2,500 slices of gr_inv_x1 that ``make scale`` builds, it took 22 s with ``--threads 1``, of which the rings took 14 s and the antennas 5 s, and 19 s with ``--threads 2``. The kit's antenna deck took 5.1 s on the same case file and 4.2 s on ls_bank8.
 
 Large layouts
 -------------
@@ -513,9 +516,9 @@ In the guard-ring deck, the taps of a row merge into a few polygons that hold th
 
 KLayout's own threads do not speed the guard-ring deck up, because its time is spent in Ruby loops over rings and contacts, one ring at a time. ``--threads N`` therefore starts N KLayout runs of the deck on the same layout. Each run builds the same tap, holes and contacts, takes the ringed polygons that a fixed, balanced split by hole count gives it, and judges only the rings in those. One run of each cell and kind, chosen by the same split, also judges the closure of every device. The driver then joins the N report databases into one, with the counts added up, and the findings are the same as those of one run. The bulk steps are repeated in every run, so the gain is less than N.
 
-Each run of the decks reports, in its summary, how many shapes its Ruby loops visited. ``tests/test_arrays.py`` holds that count to the growth of the layout on arrays of 144 and 625 slices of gr_inv_x1, and judges an array of 625 slices, with one slice carrying a planted fault for each rule of each deck, which must give exactly one finding of that rule in that slice.
+Each run of the decks reports, in its summary, how many shapes its Ruby loops visited. ``tests/test_arrays.py`` holds that count to the growth of the layout on arrays of 144 and 625 slices of gr_inv_x1 for the guard-ring, antenna-aware guard-ring and domain and spacing decks. It also judges an array of 625 slices with every deck, with one slice carrying a planted fault for each rule of the deck, which must give exactly one finding of that rule in that slice and none elsewhere. For the antenna-aware deck, a fault on Ant.b, Ant.d, Ant.e or Ant.f gives one finding on each layer from the plate's layer up, as a cumulative ratio does. A gate of its own (Ant.a and Ant.c), a diode (Ant.e, Ant.f and Ant.g) and a plate do not fit in a slice, so these faults draw them beside the first slice of an upright row, outside the array, and a finding there counts to that slice. The Ant.h and Ant.i faults put Recog.diode over a piece of a slice's own ntap1 or ptap1 ring.
 
-``make scale`` builds arrays of 625, 2,500 and 10,000 slices of gr_inv_x1 and one of every row cell (2,548 slices), in rows of both flips with every other slice mirrored, and runs each deck and the kit's DRC (``run_drc.py --no_density``) on each. It writes ``doc/reports/deck_scale.txt``. It is a benchmark and not a test, and it takes about ten minutes, most of them in the kit's DRC. On an 8-core machine it gave these wall times:
+``make scale`` builds arrays of 625, 2,500 and 10,000 slices of gr_inv_x1 and one of every row cell (2,548 slices), in rows of both flips with every other slice mirrored, and runs the guard-ring, domain and spacing and slice QA decks and the kit's DRC (``run_drc.py --no_density``) on each. It writes ``doc/reports/deck_scale.txt``. It is a benchmark and not a test. The runs in the committed report add up to about ten minutes, most of them in the kit's DRC. That report, made on an 8-core machine, gives these wall times:
 
 ==============  ============  ============  ============  ===============
 tool            625 slices    2,500         10,000        every row cell
@@ -526,4 +529,4 @@ slice QA        2.8 s         3.0 s         3.4 s         3.5 s
 kit's DRC       32.9 s        70.6 s        241.5 s       127.3 s
 ==============  ============  ============  ============  ===============
 
-On the 10,000-slice array the guard-ring deck took 0.103 of the kit's DRC time, the domain and spacing deck 0.057 and the slice QA deck 0.014, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.72, 0.75 and 0.29 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. The guard-ring deck alone on the 10,000-slice array took 77.5 s with ``--threads 1`` (0.32 of the kit's DRC time of the same ``make scale`` run, over the target) and 62.0 s with ``--threads 2`` (0.26, also over it), measured once each with ``python -m gatespacing.qa guard_ring build/scale/gr_inv_10000.gds --threads N``, so a machine of two cores does not meet the target for that deck. The peak memory of one KLayout run was at most 794 MB, the kit's DRC included.
+On the 10,000-slice array the guard-ring deck took 0.103 of the kit's DRC time, the domain and spacing deck 0.057 and the slice QA deck 0.014, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.72, 0.75 and 0.29 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. Two one-off runs, whose output was not committed, ran ``python -m gatespacing.qa guard_ring build/scale/gr_inv_10000.gds --threads N`` on the array of that ``make scale`` run. The guard-ring deck alone took 77.5 s with ``--threads 1`` and 62.0 s with ``--threads 2``, which are 0.32 and 0.26 of the kit's DRC time in the report and both over the target, so a machine of two cores does not meet the target for that deck. The peak memory of one KLayout run was at most 794 MB, the kit's DRC included.

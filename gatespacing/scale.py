@@ -141,11 +141,25 @@ def kit_drc_command(gds, top, folder):
 
 
 def kit_errors(folder):
-    """Count the markers in the kit's report databases of one run."""
-    reports = list(Path(folder).glob("*.lyrdb"))
+    """Count the markers in the kit's report databases of one run. Every database must parse and hold its list
+    of items, and every item its category."""
+    reports = sorted(Path(folder).glob("*.lyrdb"))
     if not reports:
         raise ScaleError(f"the kit's DRC wrote no report in {folder}")
-    return sum(report.read_text().count("<item>") for report in reports)
+    total = 0
+    for report in reports:
+        try:
+            root = qa.read_database(report)
+        except qa.QaError as error:
+            raise ScaleError(f"the kit's DRC: {error}") from error
+        items = root.find("items")
+        if items is None:
+            raise ScaleError(f"the kit's DRC: {report} has no list of items")
+        for number, item in enumerate(items, 1):
+            if item.tag != "item" or not (item.findtext("category") or "").strip():
+                raise ScaleError(f"the kit's DRC: {report} item {number} is not a marker with a category")
+        total += len(items)
+    return total
 
 
 @dataclass

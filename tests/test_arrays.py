@@ -12,7 +12,7 @@ from gatespacing.cells import GENERATORS
 from .cases import arrays
 from .cases.slice_qa import copy
 
-DECKS = ["guard_ring", "domain_spacing", "slice_qa"]
+DECKS = ["guard_ring", "guard_ring_antenna", "domain_spacing", "slice_qa"]
 
 
 def judge(deck, gds, report, threads=1):
@@ -49,14 +49,14 @@ def test_each_planted_fault_gives_one_finding_in_its_slice(context, deck, tmp_pa
 
     widths = {"gr_inv_x1": 2.40, "ls_bm_x1": 17.28}
     where = Counter((f.rule, arrays.slice_at(f, rows, widths, context.template.height)) for f in found)
-    expected = Counter({(fault.rule, (fault.row, fault.column)): 1 for fault in planted})
+    expected = Counter({(fault.rule, (fault.row, fault.column)): fault.count for fault in planted})
     for fault in planted:
         print(f"{fault.rule} at row {fault.row}, slice {fault.column} ({fault.about}): "
-              f"{where.get((fault.rule, (fault.row, fault.column)), 0)} findings")
+              f"{where.get((fault.rule, (fault.row, fault.column)), 0)} findings of {fault.count}")
     assert where == expected
 
 
-@pytest.mark.parametrize("deck", ["guard_ring", "domain_spacing"])
+@pytest.mark.parametrize("deck", ["guard_ring", "guard_ring_antenna", "domain_spacing"])
 def test_work_grows_no_faster_than_the_layout(context, deck, tmp_path):
     counted = {}
     for size in (144, 625):

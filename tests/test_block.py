@@ -541,6 +541,10 @@ def test_timing_stops_on_a_garbled_spef(tmp_path):
 sys.path.insert(0, str(ROOT / "block"))
 import antenna  # noqa: E402
 
+from gatespacing import qa  # noqa: E402
+
+from .conftest import report_database  # noqa: E402
+
 CLEAN_NET = """Net: a[0]
   Pin:   shift0/A (ls_rsc_x1)
     Layer: Metal2
@@ -621,3 +625,130 @@ def test_variant_finding_names_the_net_as_openroad_does(text, net):
     assert antenna.net_name(text) == net
     # A net that both judges flag is no disagreement
     assert antenna.disagreements(["a[0]"], [antenna.net_name(text)]) == (([], []) if net == "a[0]" else (["a[0]"], [net]))
+
+
+# check_antennas -verbose as OpenROAD writes it: a trailing space after each required ratio, a blank line after
+# each layer and pin, and a net without a gate pin on a line of its own
+VERBOSE_REPORT = (
+    "Net: a[0]\n"
+    "  Pin:   shift0/A (ls_rsc_x1)\n"
+    "    Layer: Metal2\n"
+    "      Partial area ratio:    0.01\n"
+    "      Required ratio:    0.00 (Gate area) \n"
+    "      Cumulative area ratio:    0.01\n"
+    "      Required ratio:  200.00 (Cumulative area) \n"
+    "      Partial area ratio:    1.36\n"
+    "      Required ratio:    0.00 (Side area) \n"
+    "      Cumulative area ratio:    1.36\n"
+    "      Required ratio:    0.00 (Cumulative side area) \n"
+    "\n"
+    "    Layer: Via2\n"
+    "      Partial area ratio:   25.09\n"
+    "      Required ratio:   20.00 (Gate area) (VIOLATED)\n"
+    "      Cumulative area ratio:   25.09\n"
+    "      Required ratio:    0.00 (Cumulative area) \n"
+    "\n"
+    "\n"
+    "Net: y[0]\n"
+    "Net: y[1]\n"
+)
+
+
+def test_openroad_verbose_report_is_read(tmp_path):
+    nets, violated = antenna.openroad_nets(*antenna_files(tmp_path, VERBOSE_REPORT, 1))
+    print(nets, violated)
+    assert nets == ["a[0]", "y[0]", "y[1]"] and violated == ["a[0]"]
+
+
+@pytest.mark.parametrize("report, message", [
+    ("check_antennas: nothing to report\n", "line 1: unparsed line 'check_antennas: nothing to report'"),
+    ("", "lists no net"),
+    (CLEAN_NET.replace("0.01", "n/a"), "line 4: unparsed line 'Cumulative area ratio:    n/a'"),
+    (CLEAN_NET.replace("(Cumulative area)", "(Cumulative area) (OK)"), "line 5: unparsed line"),
+    ("Net: a[0]\n    Layer: Metal2\n", "line 2: a layer line cannot follow a net line"),
+    ("\n".join(CLEAN_NET.splitlines()[:3]) + "\n", "ends early, after a layer line without its ratio line"),
+    ("\n".join(CLEAN_NET.splitlines()[:4]) + "\n\n", "line 5: a blank line where a required ratio line is due"),
+], ids=["garbled", "empty", "unparsed_ratio", "unparsed_verdict", "out_of_order", "truncated", "split"])
+def test_garbled_openroad_report_with_no_violation_fails(tmp_path, report, message):
+    with pytest.raises(antenna.AntennaError, match=re.escape(message)) as raised:
+        antenna.openroad_nets(*antenna_files(tmp_path, report, 0))
+    print(raised.value)
+
+
+@pytest.mark.parametrize("counts, error", [
+    ((1, 0), None),
+    ((0, 1), "marks 0 nets as violated, but check_antennas counted 1"),
+], ids=["last_clean", "last_violated"])
+def test_last_summary_of_check_antennas_is_read(tmp_path, counts, error):
+    # The flow's last summary is that of check_antennas after the detailed route
+    report, log = antenna_files(tmp_path, CLEAN_NET, 0)
+    log.write_text("".join(f"[INFO ANT-0002] Found {count} net violations.\n" for count in counts))
+    if error is None:
+        assert antenna.openroad_nets(report, log) == (["a[0]"], [])
+    else:
+        with pytest.raises(antenna.AntennaError, match=re.escape(error)):
+            antenna.openroad_nets(report, log)
+
+
+def test_garbled_last_summary_of_check_antennas_fails(tmp_path):
+    report, log = antenna_files(tmp_path, CLEAN_NET, 0)
+    log.write_text("[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0002] Found some net violations.\n")
+    with pytest.raises(antenna.AntennaError, match="unparsed summary of check_antennas"):
+        antenna.openroad_nets(report, log)
+
+
+ANTENNA_SUMMARY = "guard rings and antennas: judged 1 cells, 2 diffusions, 2 rings, 1 nets"
+ANT_B = ("Ant.b", "Metal2", ["polygon: (0,0;0,0.5;0.13,0.5;0.13,0)",
+                             "text: 'net a[1] with 2 gates: cumulative Metal1 to Metal2 is 250.0 times the gate area, "
+                             "at or above Ant.b 200.0 without a counted diode'", "float: 250.0"])
+RING = ("GR.closed", "dantenna", ["polygon: (0,0;0,0.5;0.3,0.5;0.3,0)", "text: 'dantenna not inside a closed ring'"])
+
+
+def block_reports(tmp_path, variant_items=(), kit_items=(), report=CLEAN_NET):
+    """The four inputs of block/antenna.py, each as the flow and the decks write them, with no OpenROAD violation."""
+    openroad, log = antenna_files(tmp_path, report, 0)
+    variant = tmp_path / "variant.lyrdb"
+    variant.write_text(report_database(list(variant_items), qa.DECKS["guard_ring_antenna"].rules, ANTENNA_SUMMARY))
+    kit = tmp_path / "kit.lyrdb"
+    items = "".join(f"<item><category>'{name}'</category></item>" for name in kit_items)
+    kit.write_text(f"<report-database><items>{items}</items></report-database>")
+    return ["--openroad", str(openroad), "--log", str(log), "--variant", str(variant), "--kit", str(kit),
+            "--out", str(tmp_path / "block_antenna.txt")]
+
+
+@pytest.mark.parametrize("variant_items, kit_items, code, listed", [
+    ((), (), 0, []),
+    ((ANT_B,), (), 1, ["  Ant.b Metal2: " + ANT_B[2][1][len("text: '"):-1],
+                       "  a[1]: flagged by the guard_ring_antenna deck only"]),
+    ((RING,), (), 1, ["  GR.closed dantenna: dantenna not inside a closed ring"]),
+    ((), ("Ant.b_Metal2",), 1, []),
+], ids=["clean", "variant_antenna", "variant_ring", "kit"])
+def test_block_antenna_exit_code_follows_the_findings(tmp_path, capsys, variant_items, kit_items, code, listed):
+    assert antenna.main(block_reports(tmp_path, variant_items, kit_items)) == code
+    printed = capsys.readouterr().out
+    text = (tmp_path / "block_antenna.txt").read_text()
+    print(text)
+    assert printed == text
+    assert [line for line in text.splitlines() if line.startswith("  ")] == listed
+    assert f"kit's antenna deck: {len(kit_items)} findings" in text
+
+
+def test_write_with_a_finding_is_not_clean(tmp_path):
+    finding = qa.Finding("Ant.b", "Metal2", "shift_block", "polygon (0,0;0,1;1,1;1,0)",
+                         "net a[1] with 2 gates: cumulative Metal1 to Metal2 is 250.0 times the gate area", 250.0)
+    path = tmp_path / "block_antenna.txt"
+    assert antenna.write(path, ["a[0]", "a[1]"], [], [], [], {}, "test") is True
+    assert antenna.write(path, ["a[0]", "a[1]"], [], [("Ant.b", "a[1]", finding)], [], {}, "test") is False
+    text = path.read_text()
+    print(text)
+    assert "guard_ring_antenna deck: 1 antenna findings, 0 ring findings" in text
+    assert "  a[1]: flagged by the guard_ring_antenna deck only" in text
+
+
+@pytest.mark.parametrize("report", ["check_antennas: nothing to report\n", ""], ids=["garbled", "empty"])
+def test_block_antenna_with_a_garbled_openroad_report_exits_2(tmp_path, capsys, report):
+    assert antenna.main(block_reports(tmp_path, report=report)) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error.startswith("antenna: error: ") and "antenna.rpt" in error
+    assert not (tmp_path / "block_antenna.txt").exists()

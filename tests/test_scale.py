@@ -1,7 +1,9 @@
 """Deck scale benchmark"""
 
 import subprocess
+from pathlib import Path
 
+import gdstk
 import pytest
 
 from gatespacing import scale
@@ -63,9 +65,12 @@ def test_a_run_without_its_time_line_fails(monkeypatch, tmp_path, output, messag
 def test_time_line_is_read(monkeypatch, tmp_path):
     finished = subprocess.CompletedProcess([], 0, "", "scale-time: 2.50 s, 1.25 s, 0.25 s, 2048 kB\n")
     monkeypatch.setattr(scale.subprocess, "run", lambda *args, **kwargs: finished)
+    # The wall time is taken around the run, 2.5 s apart here
+    clock = iter([100.0, 102.5])
+    monkeypatch.setattr(scale.time, "monotonic", lambda: next(clock))
     wall, cpu, memory = scale.timed(["true"], tmp_path / "log")
-    assert cpu == 1.5 and memory == 2.0
-    assert wall >= 0
+    print(f"wall {wall} s, CPU {cpu} s, memory {memory} MB")
+    assert (wall, cpu, memory) == (2.5, 1.5, 2.0)
 
 
 def test_a_failing_run_fails(tmp_path):
@@ -86,6 +91,75 @@ def test_an_array_size_that_is_not_a_square_fails():
 def test_the_kit_drc_without_reports_fails(tmp_path):
     with pytest.raises(scale.ScaleError, match="wrote no report"):
         scale.kit_errors(tmp_path)
+
+
+def kit_report(items):
+    """A report database as the kit's DRC writes it, with one marker in each category of items."""
+    markers = "".join(f"<item><tags/><category>'{name}'</category><cell>gr_inv_x1</cell><values/></item>"
+                      for name in items)
+    return (f"<?xml version='1.0' encoding='utf-8'?>\n<report-database><description>Main DRC Run Report at"
+            f"</description><top-cell>gr_inv_x1</top-cell><categories/><cells/><items>{markers}</items>"
+            f"</report-database>\n")
+
+
+def test_kit_markers_are_counted_over_every_report(tmp_path):
+    (tmp_path / "a_full.lyrdb").write_text(kit_report(["M1.b", "M1.b"]))
+    (tmp_path / "b_antenna.lyrdb").write_text(kit_report(["Ant.b_Metal2"]))
+    (tmp_path / "c_clean.lyrdb").write_text(kit_report([]))
+    found = scale.kit_errors(tmp_path)
+    print(f"kit markers: {found}")
+    assert found == 3
+
+
+@pytest.mark.parametrize("text, message", [
+    ("the kit's DRC stopped\n", "is not a report database"),
+    ("<?xml version='1.0'?>\n<report><items/></report>\n", "root element report"),
+    (kit_report([]).replace("<items></items>", ""), "has no list of items"),
+    (kit_report(["M1.b"]).replace("<category>'M1.b'</category>", ""), "item 1 is not a marker with a category"),
+    (kit_report(["M1.b"])[:-40], "is not a report database"),
+], ids=["garbled", "other_root", "no_items", "no_category", "cut_short"])
+def test_garbled_kit_report_fails(tmp_path, text, message):
+    (tmp_path / "clean_full.lyrdb").write_text(kit_report([]))
+    (tmp_path / "run_full.lyrdb").write_text(text)
+    with pytest.raises(scale.ScaleError, match=message) as raised:
+        scale.kit_errors(tmp_path)
+    print(raised.value)
+
+
+def test_garbled_kit_report_exits_2(monkeypatch, built, tmp_path, capsys):
+    # Each deck's run and report stand in as clean, and the kit's DRC writes a garbled report
+    def timed(command, log):
+        if str(scale.KIT_DRC) in command:
+            folder = Path(next(arg for arg in command if arg.startswith("--run_dir=")).split("=", 1)[1])
+            folder.mkdir(parents=True)
+            (folder / "gr_inv_4_gr_inv_4_full.lyrdb").write_text("the kit's DRC stopped\n")
+        return 1.0, 1.0, 100.0
+
+    monkeypatch.setattr(scale, "KIT_DRC", tmp_path / "run_drc.py")
+    (tmp_path / "run_drc.py").write_text("")
+    monkeypatch.setattr(scale, "timed", timed)
+    monkeypatch.setattr(scale.qa, "parse_report", lambda path, deck: ([], {}))
+    table = tmp_path / "out" / "deck_scale.txt"
+    code = scale.main(["--gds", str(built / "gds"), "--folder", str(tmp_path / "out"), "--sizes", "4", "--mixed", "0",
+                       "--table", str(table)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2
+    assert "scale: error: the kit's DRC: " in error and "is not a report database" in error
+    assert not table.exists()
+
+
+def test_slice_without_a_prboundary_fails(context):
+    from gatespacing.cells import GENERATORS
+
+    from .cases.slice_qa import copy
+
+    cell = copy(GENERATORS["gr_inv_x1"](context), "gr_inv_x1")
+    print(f"gr_inv_x1 is {scale.slice_width(cell)} um wide with its prBoundary")
+    bare = gdstk.Cell("no_outline")
+    bare.add(*[polygon.copy() for polygon in cell.polygons if (polygon.layer, polygon.datatype) != (189, 4)])
+    with pytest.raises(scale.ScaleError, match="no_outline has no prBoundary"):
+        scale.slice_width(bare)
 
 
 def test_missing_kit_runner_fails(monkeypatch, tmp_path):

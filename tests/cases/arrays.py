@@ -5,15 +5,20 @@ from dataclasses import dataclass
 
 import gdstk
 
-from gatespacing import scale
+from gatespacing import qa, scale
 from gatespacing.cells import GENERATORS
+from gatespacing.tech import load_rules
 from gatespacing.template import snap
 
+from . import guard_ring_antenna as antenna
 from .slice_qa import Edit, copy, move_pin, moved, resize_where, same
 
 STEP = 0.005
 SIDE = 25
 LABEL_LAYERS = {"Metal1": (8, 25)}
+# An antenna diode beside the first slice of a row, below the strap, and the right edge of a plate beyond it
+DIODE_AT = (-3.5, antenna.STRAP_Y - 1.0)
+DIODE_PLATE_RIGHT = -6.0
 
 
 @dataclass
@@ -28,6 +33,8 @@ class Fault:
     shift: float = 0.0
     # Labels added to the slice, as (layer, text, x, y)
     labels: tuple = ()
+    # Findings of the rule that the fault gives, one for each layer where a cumulative ratio is past its limit
+    count: int = 1
 
 
 def base_rows():
@@ -44,7 +51,7 @@ def faults(context):
     t = context.template
     inverter = GENERATORS["gr_inv_x1"](context)
     bm = GENERATORS["ls_bm_x1"](context)
-    found = {"guard_ring": [], "domain_spacing": [], "slice_qa": []}
+    found = {"guard_ring": [], "guard_ring_antenna": [], "domain_spacing": [], "slice_qa": []}
 
     # Guard rings: the ptap1 ring's top side faces the band, so no neighbour closes or widens it
     top_side = next(b for b in inverter.canvas.boxes["Activ"] if b[1] > 3.0 and b[3] <= t.ptap_top + 1e-6
@@ -62,6 +69,9 @@ def faults(context):
         Fault("GR.pitch", f"a contact of the ptap1 ring's top side {t.ring_contact_pitch + STEP} um from its neighbour",
               17, 20, Edit(lambda layer, b: moved(b, move) if layer == "Cont" and same(b, second) else b)),
     ]
+
+    # The antenna-aware deck judges the same rings, and the antennas of its own faults
+    found["guard_ring_antenna"] += found["guard_ring"] + antenna_faults(context, inverter)
 
     # Domains and gates, in the NMOS region of gr_inv_x1
     nmos = next(b for b in inverter.canvas.boxes["Activ"] if b[0] > 0.5 and b[3] < t.ptap_top)
@@ -126,6 +136,68 @@ def faults(context):
     return found
 
 
+def added(drawing, inverter):
+    """The boxes of an antenna case drawing that gr_inv_x1 as drawn does not hold, as an edit that adds them."""
+    drawn = {layer: {antenna.nanometres(box) for box in boxes} for layer, boxes in inverter.canvas.boxes.items()}
+    return Edit(added=[(layer, box) for layer, boxes in drawing.boxes.items() for box in boxes
+                       if antenna.nanometres(box) not in drawn.get(layer, set())])
+
+
+def antenna_faults(context, inverter):
+    """Antenna faults in slices of upright rows, spaced two rows apart. A fault that needs room for a plate, a
+    diode or a gate of its own draws it left of the first slice of its row, outside the array."""
+    t = context.template
+    stated = qa.DECKS["guard_ring_antenna"].variables(t, load_rules())
+    builder = antenna.Builder(context, stated)
+    metals = len(antenna.METALS) - 1
+    vias = len(antenna.VIAS) - 1
+
+    # A diode left of the slice, joined to the strap by Metal2 that reaches from right into a plate beyond it
+    def with_diode(size, right):
+        def build(drawing):
+            builder.slice(drawing)
+            antenna.diode_block(drawing, context, size, at=DIODE_AT)
+            drawing.rect("Metal2", right - 0.50, antenna.STRAP_Y - 0.10, antenna.JOIN, antenna.STRAP_Y + 0.10)
+        return build
+
+    def fault(rule, about, row, drawing, count=1):
+        return Fault(rule, about, row, 0, added(drawing, inverter), flat=False, count=count)
+
+    small = antenna.Drawing("gr_inv_x1__Ant_g")
+    with_diode("0p155", DIODE_AT[0])(small)
+
+    # Recog.diode over a piece of the ptap1 ring's top side and of the ntap1 ring's bottom side, beside the band
+    rings = [b for b in inverter.canvas.boxes["Activ"]
+             if b[2] - b[0] > 1.0 and t.ptap_top - 1.0 < b[1] < t.nwell_lower + 1.0]
+    ptap_side = next(b for b in rings if b[3] <= t.ptap_top + 1e-6)
+    ntap_side = next(b for b in rings if b[1] >= t.nwell_lower)
+    piece = lambda side: (0.80, side[1], 1.20, side[3])
+
+    return [
+        fault("Ant.a", "a gate of its own beside the row, its GatPoly over field just past Ant.a", 2,
+              antenna.poly_case(builder, "gr_inv_x1__Ant_a", True)),
+        fault("Ant.c", "a gate of its own beside the row, with the fewest contacts past Ant.c", 4,
+              antenna.contact_case(builder, "gr_inv_x1__Ant_c", True)),
+        fault("Ant.b", "a Metal2 plate on input A, the net just past Ant.b from Metal2 up", 6,
+              builder.fit("gr_inv_x1__Ant_b", builder.slice, "Metal2", "metal Metal2", stated["ant_b"], True, 6.0),
+              metals),
+        fault("Ant.d", "a Via2 plate on input A, the net just past Ant.d from Via2 up", 8,
+              builder.fit("gr_inv_x1__Ant_d", builder.slice, "Via2", "via Via2", stated["ant_d"], True, 2.0, "Metal2"),
+              vias),
+        fault("Ant.g", "a ringed dantenna of 0.155 um2 on input A", 10, small),
+        Fault("Ant.h", "Recog.diode over the ntap1 ring, an N+ diode inside NWell", 12, 6,
+              Edit(added=[("Recog.diode", piece(ntap_side))]), flat=False),
+        Fault("Ant.i", "Recog.diode over the ptap1 ring, a P+ diode outside NWell", 14, 8,
+              Edit(added=[("Recog.diode", piece(ptap_side))]), flat=False),
+        fault("Ant.f", "a ringed dantenna of 0.165 um2 and a Via2 plate on input A, just past Ant.f from Via2 up", 16,
+              builder.fit("gr_inv_x1__Ant_f", with_diode("0p165", DIODE_PLATE_RIGHT), "Via2", "via Via2",
+                          stated["ant_f"], True, 10.0, "Metal2", right=DIODE_PLATE_RIGHT), vias),
+        fault("Ant.e", "a ringed dantenna of 0.165 um2 and a Metal2 plate on input A, just past Ant.e from Metal2 up",
+              22, builder.fit("gr_inv_x1__Ant_e", with_diode("0p165", DIODE_PLATE_RIGHT), "Metal2", "metal Metal2",
+                              stated["ant_e"], True, 40.0, right=DIODE_PLATE_RIGHT), metals),
+    ]
+
+
 def draw(context, name, with_faults=()):
     """The base array as a top cell, with the given faults planted, and the slices it places."""
     t = context.template
@@ -165,7 +237,8 @@ NUMBER = re.compile(r"-?\d+(?:\.\d+)?")
 
 
 def slice_at(finding, rows, widths, height):
-    """The (row, column) of the slice that a finding lies in: its own cell, or where its shape's centre falls."""
+    """The (row, column) of the slice that a finding lies in: its own cell, or where its shape's centre falls. A
+    shape left of a row, where the antenna faults draw what does not fit in a slice, belongs to its first slice."""
     for r, row in enumerate(rows):
         for c, cell in enumerate(row):
             if finding.cell == cell and "__" in cell:
@@ -174,6 +247,8 @@ def slice_at(finding, rows, widths, height):
     xs, ys = values[0::2], values[1::2]
     x, y = (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
     r = int(y // height)
+    if x < 0:
+        return r, 0
     left = 0.0
     for c, cell in enumerate(rows[r]):
         if left <= x < left + widths[cell.split("__")[0]]:

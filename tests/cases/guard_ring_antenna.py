@@ -37,6 +37,14 @@ DIODE_Y = -2.3
 DIODE_SIZES = {"0p165": (0.30, 0.55), "0p160": (0.40, 0.40), "0p155": (0.31, 0.50)}
 # Width of the GatPoly plate on a gate of its own
 PROBE_PLATE = 4.0
+# The Metal1 plate on the contact of a gate of its own, which grows to the left inside the ring's hole, and the
+# Via1 plate that sits on a smaller Metal1 plate there
+FIRST_RIGHT = -4.30
+FIRST_BOTTOM = 1.00
+FIRST_HEIGHT = 4.40
+VIA1_PAD = (-6.60, 1.00, -4.30, 3.20)
+VIA1_BOTTOM = 2.00
+VIA1_HEIGHT = 0.90
 
 
 @dataclass
@@ -116,12 +124,13 @@ def plate(drawing, layer, width, height, right=PLATE_RIGHT):
     return drawing.rect(layer, right - width, STRAP_Y - height / 2, right, STRAP_Y + height / 2)
 
 
-def diode_block(drawing, context, size, kind="dantenna", ringed="closed", joined=True):
-    """An antenna diode below the slice on a Metal2 stub up to the strap. kind is dantenna (N+ outside NWell),
-    dpantenna (P+ inside NWell), n_in_nwell or p_outside_nwell; ringed is closed, open, none or ntap."""
+def diode_block(drawing, context, size, kind="dantenna", ringed="closed", joined=True, at=(DIODE_X, DIODE_Y)):
+    """An antenna diode below the slice, or at another place below the strap, on a Metal2 stub up to the strap's
+    height. kind is dantenna (N+ outside NWell), dpantenna (P+ inside NWell), n_in_nwell or p_outside_nwell;
+    ringed is closed, open, none or ntap."""
     rules, t = context.rules, context.template
     dx, dy = DIODE_SIZES[size]
-    x, y = DIODE_X, DIODE_Y
+    x, y = at
     drawing.rect("Activ", x - dx / 2, y - dy / 2, x + dx / 2, y + dy / 2)
     drawing.rect("Recog.diode", x - dx / 2 - 0.10, y - dy / 2 - 0.10, x + dx / 2 + 0.10, y + dy / 2 + 0.10)
     if kind in ("dpantenna", "p_outside_nwell"):
@@ -300,10 +309,12 @@ class Builder:
         place(drawing, self.inverter, **options)
         strap(drawing, self.pin, y=options.get("dy", 0.0) - STRAP_Y if options.get("flip") else STRAP_Y)
 
-    def fit(self, name, build, layer, key, limit, past, height, under=None):
-        """Draw a case whose plate on layer brings the worst gate's ratio key to at least the limit (past) or
-        just under it. build(drawing) draws all but the plate. A via plate sits on a plate of the metal under it."""
-        right = PLATE_RIGHT - 0.10 if under else PLATE_RIGHT
+    def fit(self, name, build, layer, key, limit, past, height, under=None, right=PLATE_RIGHT):
+        """Draw a case whose plate on layer, ending at right, brings the worst gate's ratio key to at least the
+        limit (past) or just under it. build(drawing) draws all but the plate. A via plate sits on a plate of the
+        metal under it."""
+        edge = right
+        right = right - 0.10 if under else right
         trial = Drawing(name)
         build(trial)
         nets = Nets(trial.boxes)
@@ -316,7 +327,7 @@ class Builder:
         drawing = Drawing(name)
         build(drawing)
         if under:
-            plate(drawing, under, width + 0.20, height + 0.20)
+            plate(drawing, under, width + 0.20, height + 0.20, edge)
         plate(drawing, layer, width, height, right)
         return drawing
 
@@ -362,6 +373,16 @@ def cases(context, stated):
                               f"cumulative via up to {via} just {tag(past)} Ant.d",
                               measured=(("Ant.d", via),) if past else ()))
 
+    # Metal1 alone and Via1 alone on a gate of its own, the first layer of each sum, just under and just past
+    for layer, rule, names in (("Metal1", "Ant.b", METALS), ("Via1", "Ant.d", VIAS)):
+        for past in (False, True):
+            family = "metal" if layer == "Metal1" else "via"
+            found.append(Case(f"{family}_{layer}_{tag(past)}",
+                              expect(*from_layer(names, rule, layer)) if past else expect(),
+                              lambda name, layer=layer, past=past: first_layer_case(builder, name, layer, past),
+                              f"{layer} alone on a gate of its own just {tag(past)} {rule}",
+                              measured=((rule, layer),) if past else ()))
+
     # GatPoly and Cont of a gate of its own, just under and just past Ant.a and Ant.c
     for past in (False, True):
         found.append(Case(f"poly_{tag(past)}", expect(("Ant.a", "GatPoly")) if past else expect(),
@@ -383,12 +404,15 @@ def cases(context, stated):
     found.append(Case("dpantenna_0p155", expect(*flagged_from(), ("Ant.g", "dpantenna")),
                       lambda name: diode_case(builder, name, "0p155", kind="dpantenna"),
                       "dpantenna of 0.155 um2 in a closed ntap1 ring, on a net past Ant.b"))
-    found.append(Case("diode_past_ant_e", expect(*flagged_from("Ant.e")),
-                      lambda name: diode_case(builder, name, "0p165", rule="ant_e"),
-                      "ringed dantenna of 0.165 um2, metal just past Ant.e", measured=(("Ant.e", "Metal2"),)))
-    found.append(Case("diode_past_ant_f", expect(*from_layer(VIAS, "Ant.f", "Via2")),
-                      lambda name: diode_via_case(builder, name),
-                      "ringed dantenna of 0.165 um2, Via2 just past Ant.f", measured=(("Ant.f", "Via2"),)))
+    for past in (False, True):
+        found.append(Case(f"diode_ant_e_{tag(past)}", expect(*flagged_from("Ant.e")) if past else expect(),
+                          lambda name, past=past: diode_case(builder, name, "0p165", rule="ant_e", past=past),
+                          f"ringed dantenna of 0.165 um2, metal just {tag(past)} Ant.e",
+                          measured=(("Ant.e", "Metal2"),) if past else ()))
+        found.append(Case(f"diode_ant_f_{tag(past)}", expect(*from_layer(VIAS, "Ant.f", "Via2")) if past else expect(),
+                          lambda name, past=past: diode_via_case(builder, name, past),
+                          f"ringed dantenna of 0.165 um2, Via2 just {tag(past)} Ant.f",
+                          measured=(("Ant.f", "Via2"),) if past else ()))
 
     # Diodes that this deck does not count and the kit's deck does
     for case_name, ringed, about in (("diode_unringed", "none", "dantenna without a ring"),
@@ -457,19 +481,52 @@ def contact_case(builder, name, past):
     return drawing
 
 
-def diode_case(builder, name, size, kind="dantenna", ringed="closed", joined=True, rule="ant_b"):
+def diode_case(builder, name, size, kind="dantenna", ringed="closed", joined=True, rule="ant_b", past=True):
     def build(drawing):
         builder.slice(drawing)
         diode_block(drawing, builder.context, size, kind, ringed, joined)
     limit = builder.stated[rule]
-    return builder.fit(name, build, "Metal2", "metal Metal2", limit, True, plate_height(limit))
+    return builder.fit(name, build, "Metal2", "metal Metal2", limit, past, plate_height(limit))
 
 
-def diode_via_case(builder, name):
+def diode_via_case(builder, name, past=True):
     def build(drawing):
         builder.slice(drawing)
         diode_block(drawing, builder.context, "0p165")
-    return builder.fit(name, build, "Via2", "via Via2", builder.stated["ant_f"], True, 10.0, "Metal2")
+    return builder.fit(name, build, "Via2", "via Via2", builder.stated["ant_f"], past, 10.0, "Metal2")
+
+
+def first_layer_case(builder, name, layer, past):
+    """A gate of its own with one contact on its GatPoly plate, and a Metal1 plate on the contact or a Via1 plate
+    on a Metal1 pad there, its width sized so that the first layer of the sum alone lies just past or just under
+    Ant.b or Ant.d."""
+    key, limit, height = ((f"metal {layer}", builder.stated["ant_b"], FIRST_HEIGHT) if layer == "Metal1"
+                          else (f"via {layer}", builder.stated["ant_d"], VIA1_HEIGHT))
+
+    def build(drawing):
+        gate = probe(drawing, builder.context, poly_height=0.6, contacts=1)
+        if layer == "Via1":
+            drawing.rect("Metal1", *VIA1_PAD)
+        return gate
+
+    trial = Drawing(name)
+    gate = build(trial)
+    ratios = Nets(trial.boxes).ratios(gate)
+    width = sized(ratios[key], height / ratios[f"gates {layer}"], limit, past)
+    drawing = Drawing(name)
+    build(drawing)
+    if layer == "Metal1":
+        box = drawing.rect("Metal1", FIRST_RIGHT - width, FIRST_BOTTOM, FIRST_RIGHT, FIRST_BOTTOM + FIRST_HEIGHT)
+    else:
+        right = VIA1_PAD[2] - 0.10
+        box = drawing.rect("Via1", right - width, VIA1_BOTTOM, right, VIA1_BOTTOM + VIA1_HEIGHT)
+        # Keep the via plate on its Metal1 pad, so that the pad alone joins it to the gate
+        if box[0] < VIA1_PAD[0] + 0.10:
+            raise ValueError(f"{name}: the Via1 plate of {width} um overhangs its Metal1 pad")
+    # Keep the plate clear of the ring's Metal1, which would join it to the ring instead
+    if box[0] < -7.50:
+        raise ValueError(f"{name}: the {layer} plate of {width} um reaches the ring")
+    return drawing
 
 
 def shared_case(builder, name, past):
