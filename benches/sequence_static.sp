@@ -3,7 +3,7 @@
 * A climbs from 0 V to VDDL and back in steps, each level held for hold and reached by an edge at
 * the end of the one before. The last level is VDDL itself. Near its trip point an rsc cell takes
 * some 150 ns to flip at slow -40 C, so the hold is long.
-.param hold=1u step_edge=10n step=50m tmax=2n
+.param hold=1u step_edge=10n step=10m tmax=2n
 .param levels={ceil(vddl/step - 1e-6)}
 .param top={(levels+1)*hold}
 .param stop={2*top}

@@ -503,7 +503,7 @@ The three uncounted diodes are the only cases on which the kit's deck differs. `
 The library
 ~~~~~~~~~~~
 
-The deck finds nothing on any cell that ``python -m gatespacing build`` draws, and neither does the kit's antenna deck. The run times below come from one-off runs on an 8-core machine shared with other work, and their output was not committed. ``make scale`` does not run this deck, so ``doc/reports/deck_scale.txt`` holds none of them. The deck took 6.0 s on the case file, when it held 44 cases, and 3.0 to 3.8 s on ls_bank8 with ``--threads 1``, most of it KLayout's start. On the array of 2,500 slices of gr_inv_x1 that ``make scale`` builds, it took 22 s with ``--threads 1``, of which the rings took 14 s and the antennas 5 s, and 19 s with ``--threads 2``. The kit's antenna deck took 5.1 s on the same case file and 4.2 s on ls_bank8.
+The deck finds nothing on any cell that ``python -m gatespacing build`` draws, and neither does the kit's antenna deck. ``make scale`` does not time this deck, so no committed report gives its run time.
 
 Large layouts
 -------------
@@ -529,4 +529,4 @@ slice QA        2.8 s         3.0 s         3.4 s         3.5 s
 kit's DRC       32.9 s        70.6 s        241.5 s       127.3 s
 ==============  ============  ============  ============  ===============
 
-On the 10,000-slice array the guard-ring deck took 0.103 of the kit's DRC time, the domain and spacing deck 0.057 and the slice QA deck 0.014, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.72, 0.75 and 0.29 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. Two one-off runs, whose output was not committed, ran ``python -m gatespacing.qa guard_ring build/scale/gr_inv_10000.gds --threads N`` on the array of that ``make scale`` run. The guard-ring deck alone took 77.5 s with ``--threads 1`` and 62.0 s with ``--threads 2``, which are 0.32 and 0.26 of the kit's DRC time in the report and both over the target, so a machine of two cores does not meet the target for that deck. The peak memory of one KLayout run was at most 794 MB, the kit's DRC included.
+On the 10,000-slice array the guard-ring deck took 0.103 of the kit's DRC time, the domain and spacing deck 0.057 and the slice QA deck 0.014, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.72, 0.75 and 0.29 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. The report's guard-ring figures are those of the default run, which shares the deck among as many KLayout runs as the machine has cores. Its time with fewer runs, as on a machine of two cores, is in no committed report. The peak memory of one KLayout run was at most 794 MB, the kit's DRC included.

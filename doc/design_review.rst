@@ -209,6 +209,11 @@ Found while building
      - MR is 1.44 um long, which sets its fingers exactly 0.48 um apart (4% less capacitance, 9 ps more cold delay), and the strip primitive now refuses gates of neighbouring segments closer than the stated spacing.
      - ``test_gates_across_a_shared_column_keep_the_spacing`` in ``tests/test_strip.py`` (1.44 um drawn, 1.445 um refused), and ``test_drawn_cell_passes`` in ``tests/test_domain_spacing.py`` on every drawn cell
 
+   * - 41
+     - The static sweep of ``make sequencing`` stepped A in 50 mV, but the peak static current of a shifter sits in the last 10 to 20 mV before its output flips, on the rising branch. A second simulation on the extracted netlists found 18.6 uA at 0.518 V for ls_rsc_x1 at typ_1p20V_27C in a 1 mV DC sweep, where the sweep reported 13.97 uA at 0.50 V, and three more cell-corner pairs over the limit.
+     - high
+     - The sweep steps A in 10 mV up from the state with A low and back down, finds each branch's flip, and then steps each branch again in 1 mV through the 30 mV before its flip, from its own DC state. The report gives each branch's peak, its level and both flips.
+     - ``test_fine_peak_of_the_rising_branch_against_a_dc_sweep`` (the fine steps against a 1 mV DC sweep of ls_rsc_x1 at typ_1p20V_27C) and the peak-finder tests in ``tests/test_sequencing.py``, and ``make sequencing`` (``doc/reports/sequencing.txt``)
 
 Review of the second release
 ----------------------------
@@ -250,17 +255,58 @@ After release 0.1.0, the plan for the second release (two corners at -40 C, the 
      - The variant applies Ant.g, Ant.h and Ant.i as the kit does, and its cases add a ringed diode of exactly 0.160 um2.
      - the cases of ``tests/cases/guard_ring_antenna.py`` (diodes of 0.165, 0.160 and 0.155 um2, and one of each wrong type for its well), judged by ``test_case`` and held to the kit's antenna deck by ``test_kit_deck_agrees`` in ``tests/test_guard_ring_antenna.py``
    * - 33
-     - Power-down was held to "no node driven past its supply", but the reservoir MR leaves n1 of ls_rsc_x1 0.58 V above VDD at tt 27 C after a 1 us ramp, so every shifter fails that criterion by design.
+     - Power-down was held to "no node driven past its supply", but the reservoir MR leaves n1 of ls_rsc_x1 0.58 V above VDD at tt 27 C after a 1 us ramp in the review's own run, so every shifter fails that criterion by design. ``make sequencing`` gives 0.603 V there (``doc/reports/sequencing.txt``, power_down).
      - low
      - The power-down sequence bounds the current and charge that flow back into VDD and reports how long n1 stays above it.
      - ``make sequencing`` (``doc/reports/sequencing.txt``: at most 72 nA back into VDD against 1 uA) and ``test_committed_result_within_its_limit`` in ``tests/test_sequencing.py``
    * - 34
      - ``make montecarlo`` was costed at 90 CPU-minutes, but its runs take 6 to 24 CPU-seconds each, about 190 to 250 CPU-minutes in all.
      - low
-     - The cost is stated as about 200 CPU-minutes, and ``SAMPLES=N`` runs fewer samples. The built study took 97.5 CPU-minutes, because a sample took 8 to 17 CPU-seconds here rather than 18 to 24.
+     - The cost was stated as about 200 CPU-minutes, and ``SAMPLES=N`` runs fewer samples. The last full run of ``make montecarlo`` took 97.5 CPU-minutes (``doc/reports/montecarlo.txt``), because a sample took 8 to 17 CPU-seconds there rather than 18 to 24.
      - ``make montecarlo``, which prints its CPU time (``doc/reports/montecarlo.txt``)
    * - 35
      - OpenROAD's ``check_antennas`` and ``repair_antennas`` read the tech LEF's antenna rules, which differ from the kit's KLayout values, so the flow and the decks can disagree on a net.
      - low
      - The KLayout decks are the judge, and the block's report names any net on which the two disagree.
      - ``make block`` (``doc/reports/block_antenna.txt``: OpenROAD, the variant and the kit's deck find nothing on the block and agree on every net), and ``test_disagreeing_nets_in_both_directions`` in ``tests/test_block.py``
+
+
+Review of the third release
+---------------------------
+
+After the second release landed, the plan for the third release (the static sweep, the decks on the kit's own layouts, the package split, the shifters through sequencing, gr_dfrbpq_x1 with the registered block, and ls_rsc_en_x1) was reviewed in the same way. The reviewer read how signoff compares rebuilt files and judges constraints, timed setup transients of the kit's sg13g2_dfrbpq_1 schematic, ran OpenROAD's clock-tree synthesis on eight kit flip-flops, read a Liberty of the enable shifter into OpenSTA and Yosys, and counted the shapes of the kit's SRAM macros with KLayout. The enable shifter was worked through by reading only. A row whose part is not built yet says so, and the build of that part names its test or run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 36
+     - The package split gave every report one header naming the command and the commit. signoff's ``rebuilt`` check compares ``doc/reports/kit_comparison.txt`` and the two stdcell reports word for word with their rebuilt copies, and a committed file cannot hold the hash of the commit that contains it, so ``rebuilt`` would fail on every landing.
+     - high
+     - The header names the command only, and the commit of a run goes to its log.
+     - not built yet: the package split
+   * - 37
+     - Every constraint of gr_dfrbpq_x1 was the least value with a CLK-to-Q delay at most 10% over its long-setup value. Removal has no CLK-to-Q delay, because a late release must leave Q at 0 through the clock edge, and the RESET_B pulse width has no clock edge, so two of the nine constraints had no definition, and a bisection on Q's final value could settle where Q glitches past half the swing and recovers.
+     - medium
+     - Where Q must stand still, the bisection runs on its peak glitch (at most 10% of the swing). The RESET_B pulse is measured from RESET_B to Q. A characteriser test holds a removal case.
+     - not built yet: gr_dfrbpq_x1
+   * - 38
+     - With 5 by 5 constraint tables the four corners need about 6,600 transients of about 1.2 CPU-seconds on the schematic, about 130 CPU-minutes, more than the whole CI budget, which would break the characterise stage's time-out.
+     - medium
+     - 3 by 3 constraint tables, each bisection started from its neighbour's result within 16 ps, and the stage's time-out and the CI budget set again from the measured stage.
+     - not built yet: gr_dfrbpq_x1
+   * - 39
+     - The clock tree was to be built with gr_buf_x2 and gr_inv_x4. TritonCTS characterises a listed inverter as a non-inverting buffer (CTS-0049 with sg13g2_inv_4), so an inverter placed as a wire buffer would invert the clock below it. The eight-sink test tree used only buffers, so no inverted clock was shown.
+     - low
+     - Only gr_buf_x2 goes into the buffer list, and ``block/timing.tcl`` checks that no inverter lies on a clock path.
+     - not built yet: the registered block
+   * - 40
+     - The decks on the kit's layouts were to keep their time per shape within 1.5 times from the smallest macro to the largest, without saying how shapes are counted. Flat shapes grow 45 times from the 64x64 macro to the 8192x32 one and the hierarchy's own shapes 1.18 times, so the target either cannot be met or cannot fail.
+     - low
+     - The ratio to the kit's DRC is the binding target on each layout, and the time per flat shape is reported beside it.
+     - not built yet: the decks on the kit's own layouts in ``make scale``

@@ -485,13 +485,16 @@ power_up               VDD ramps from 0 V in 1 us, VDDL of ls_bm_x1 is held at 0
 power_up_floating      the same, with A tied to VSS by 1 Gohm and nothing else         the same, and where A and Y end
 vddl_ramp              after the power-up, VDDL and A ramp up together in 1 us, hold   when Y follows A and returns, and the
                        for 1 us and ramp down in 1 us                                  peak supply current
-static                 VDD and VDDL on, A climbs from 0 V to VDDL in 50 mV steps and   static current at each level
-                       back, each level held for 1 us
+static                 VDD and VDDL on, A climbs from 0 V to VDDL in 10 mV steps and   static current at each level, and the
+                       back, each level held for 1 us. Each branch is then run again   peak and flip of each branch
+                       in 1 mV steps through the 30 mV before its flip
 power_down             A rises to VDDL, and 0.4 us later VDD ramps down in 1 us        current back into VDD, its charge, and
                                                                                        how long n1 stays above VDD
 =====================  ==============================================================  ==========================================
 
-For ls_bm_x1 VDDL is its own supply. For the rsc cells it is only the input's high level. A floating input is modelled as a 1 Gohm resistor to VSS, so that A moves only by the coupling of the cell's own extracted capacitance. The supply current is the current drawn from VDD, and for ls_bm_x1 from VDD and VDDL together. Y is at a rail within 10% of VDD of either rail. The static current of a level is the mean over the last quarter of its hold, and the larger of its two visits going up and coming down, so every level is reached by a real edge from a settled state rather than by a bare operating point. The report marks a level whose current still moved between the third and the last quarter of its hold. The power-down run lasts 200 us, and n1 counts as above VDD while it stands more than 10 mV above it.
+For ls_bm_x1 VDDL is its own supply. For the rsc cells it is only the input's high level. A floating input is modelled as a 1 Gohm resistor to VSS, so that A moves only by the coupling of the cell's own extracted capacitance. The supply current is the current drawn from VDD, and for ls_bm_x1 from VDD and VDDL together. Y is at a rail within 10% of VDD of either rail. The static current of a level is the mean over the last quarter of its hold, so every level is reached by a real edge from a settled state rather than by a bare operating point. The report marks a level whose current still moved between the third and the last quarter of its hold.
+
+The peak static current sits in the last few millivolts before the output flips, because the keeper or the latch holds the old state until the flip, and the current differs between the way up and the way down. The static sweep therefore judges two branches. The rising branch climbs from the DC state with A low to VDDL, and the falling branch comes back down from there. A branch flips at the first level after whose hold Y has left the rail that it started on. Each branch is then run again from its own DC state (``benches/sequence_static_fine.sp``), each shifter at its own levels, in 1 mV steps through the 30 mV before the flip that the 10 mV staircase found. The input ramps to the first of these levels at the rate of a 1 mV step's edge, because a fast edge over several hundred millivolts couples into n2 and flips a cold rsc cell early. Where the fine steps flip at their first level, or never flip where the staircase did, they are run again with the window moved by 30 mV, up to three runs, and a flip that they still do not hold is reported as undecided, which fails the limit. A branch's peak is the largest level of its staircase and its fine steps. The report also marks a peak at a level where Y ended the hold between the rails, on its way to the other state. The power-down run lasts 200 us, and n1 counts as above VDD while it stands more than 10 mV above it.
 
 Each peak is compared with the switching peak of the same shifter at the same corner. That is the largest supply current in a run of the shifter bench's own cycle (``benches/sequence_switching.sp``). A starts high from its DC state, falls at 1 ns and then switches at 100 MHz with 100 ps edges for three cycles at the corner's VDDL, with the bench's loads and a time step of at most 5 ps.
 
@@ -508,12 +511,12 @@ From ``make sequencing`` (``doc/reports/sequencing.txt``), on the extracted netl
 cell        latest settling after     largest peak over the     largest static current    peak current back into
             VDD at 90% (us)           switching peak            (uA)                      VDD at power-down (nA)
 ==========  ========================  ========================  ========================  =========================
-ls_rsc_x1   0.00007, slow 125 C       0.59, vddl_ramp,          19.0 at 0.50 V,           66.9, slow 125 C
+ls_rsc_x1   0.00007, slow 125 C       0.59, static,             34.1 at 0.536 V,          66.9, slow 125 C
                                       fast -40 C                fast -40 C (missed)
-ls_rsc_x4   0.00006, slow 125 C       0.51, vddl_ramp,          19.2 at 0.50 V,           72.2, slow 125 C
+ls_rsc_x4   0.00006, slow 125 C       0.51, vddl_ramp,          44.2 at 0.535 V,          72.2, slow 125 C
                                       fast -40 C                fast -40 C (missed)
-ls_bm_x1    5.10, slow -40 C          0.27, static,             6.79 at 0.45 V,           18.4, fast -40 C
-            (missed)                  fast -40 C                fast -40 C
+ls_bm_x1    5.10, slow -40 C          0.23, static,             13.5 at 0.447 V falling,  18.4, fast -40 C
+            (missed)                  fast -40 C                fast -40 C (missed)
 ==========  ========================  ========================  ========================  =========================
 
 The largest peak of each sequence and the corner where it occurs are these, in uA. The switching peak of the bench is the last column.
@@ -521,20 +524,25 @@ The largest peak of each sequence and the corner where it occurs are these, in u
 ==========  ==================  ==================  ==================  ==================  ===================  ==================
 cell        power_up            power_up_floating   vddl_ramp           static              power_down           switching
 ==========  ==================  ==================  ==================  ==================  ===================  ==================
-ls_rsc_x1   10.2, slow -40 C    23.6, fast -40 C    253, fast -40 C     253, fast -40 C     0.067, slow 125 C    430, fast -40 C
-ls_rsc_x4   34.2, slow -40 C    36.8, slow -40 C    704, fast -40 C     694, fast -40 C     0.072, slow 125 C    1385, fast -40 C
-ls_bm_x1    2.62, fast -40 C    1.69, typ 27 C      1.24, slow -40 C    94.9, fast -40 C    0.018, fast -40 C    351, fast -40 C
+ls_rsc_x1   10.2, slow -40 C    23.6, fast -40 C    253, fast -40 C     254, fast -40 C     0.067, slow 125 C    430, fast -40 C
+ls_rsc_x4   34.2, slow -40 C    36.8, slow -40 C    704, fast -40 C     701, fast -40 C     0.072, slow 125 C    1385, fast -40 C
+ls_bm_x1    2.62, fast -40 C    1.69, typ 27 C      1.24, slow -40 C    80.1, fast -40 C    0.018, fast -40 C    351, fast -40 C
 ==========  ==================  ==================  ==================  ==================  ===================  ==================
 
-Five results are over their limits, and the tests hold them as expected failures.
+Ten results are over their limits, and the tests hold them as expected failures.
 
 ==========  ================  ================  ==============================================
 cell        corner            limit             result
 ==========  ================  ================  ==============================================
-ls_rsc_x1   typ_1p20V_27C     static_ua         13.97 uA at A = 0.50 V
-ls_rsc_x1   fast_1p32V_m40C   static_ua         19.01 uA at A = 0.50 V
-ls_rsc_x4   typ_1p20V_27C     static_ua         14.40 uA at A = 0.50 V
-ls_rsc_x4   fast_1p32V_m40C   static_ua         19.15 uA at A = 0.50 V
+ls_rsc_x1   typ_1p20V_27C     static_ua         18.63 uA at A = 0.518 V, rising branch
+ls_rsc_x1   slow_1p08V_m40C   static_ua         11.70 uA at A = 0.597 V, rising branch
+ls_rsc_x1   fast_1p32V_m40C   static_ua         34.06 uA at A = 0.536 V, rising branch
+ls_rsc_x4   typ_1p20V_27C     static_ua         21.48 uA at A = 0.516 V, rising branch
+ls_rsc_x4   slow_1p08V_125C   static_ua         10.41 uA at A = 0.469 V, rising branch
+ls_rsc_x4   slow_1p08V_m40C   static_ua         11.75 uA at A = 0.596 V, rising branch
+ls_rsc_x4   fast_1p32V_m40C   static_ua         44.23 uA at A = 0.535 V, rising branch
+ls_bm_x1    typ_1p20V_27C     static_ua         10.19 uA at A = 0.418 V, rising branch
+ls_bm_x1    fast_1p32V_m40C   static_ua         13.54 uA at A = 0.447 V, falling branch
 ls_bm_x1    slow_1p08V_m40C   settle_us         Y settles at VSS 5.10 us after VDD reaches 90%
 ==========  ================  ================  ==============================================
 
@@ -558,9 +566,11 @@ As VDDL and A ramp up, the rsc cells follow A once it passes 0.47 to 0.60 V (the
 
 .. figure:: images/seq_static.png
 
-   Static current against the input level at typ_1p20V_27C, the larger of the two visits of each level.
+   Static current against the input level at typ_1p20V_27C. The circles are the 10 mV staircase, the larger of the two visits of each level, and the triangles the 1 mV steps of the rising and falling branches.
 
-The static current of the rsc cells peaks just below their trip point, where MN1 pulls n2 down against MP1 and the keeper, and the charge on n1 is fed back through D0. It is 14.0 uA (ls_rsc_x1) and 14.4 uA (ls_rsc_x4) at 0.50 V at typ 27 C, and 19.0 and 19.2 uA at fast -40 C. Both are confirmed by operating points set to the same state in the tests. At the slow corners the largest level stays under 7.1 uA. ls_bm_x1 draws at most 6.8 uA, at 0.45 V at fast -40 C. At slow -40 C the shifters flip slowly next to a trip point, and a level there (0.30 V for the rsc cells, 0.30 and 0.45 V for ls_bm_x1) still moved in the second half of its 1 us hold. The report marks these levels, which carry less than 1 uA.
+The static current of the rsc cells peaks on the rising branch just below their flip, where MN1 pulls n2 down against MP1 and the keeper. The peak is narrow. At typ 27 C ls_rsc_x1 draws 15.9 uA at 0.51 V on the staircase and 18.6 uA at 0.518 V, 1 mV before its flip, and the 50 mV sweep that came before this one reported 14.0 uA at 0.50 V. ls_rsc_x1 peaks at 34.1 uA and ls_rsc_x4 at 44.2 uA at fast -40 C. Both rsc cells are also over the limit at slow -40 C (11.7 uA at 0.597 and 0.596 V), and ls_rsc_x4 at slow 125 C (10.41 uA). Only ls_rsc_x1 at slow 125 C stays under it, at 9.20 uA. The falling branch of the rsc cells peaks at 0.47 to 19.1 uA, 0.13 to 0.30 V below the rising peak, because the n2, n3 loop holds the state with A high until A has fallen that far. ls_bm_x1 draws its peak from VDD, not from VDDL, by the latch just before it flips, 10.19 uA at 0.418 V at typ 27 C on the rising branch and 13.5 uA at 0.447 V at fast -40 C on the falling one.
+
+Two tests check these figures by a second method, both at typ_1p20V_27C only. ``test_static_currents_against_operating_points`` runs a 50 mV staircase and compares the largest level of ls_rsc_x1 and of ls_bm_x1 with an operating point set to the same state at the same level, within 10%. ``test_fine_peak_of_the_rising_branch_against_a_dc_sweep`` sweeps A of ls_rsc_x1 in 1 mV steps in a DC sweep that follows the branch of the state with A low, and holds the fine steps to its flip and its peak (18.62 uA at 0.518 V in both) within 5% and 2 mV. The other cells and corners are not checked by a second method. At slow -40 C the shifters flip slowly near their trip points, and some levels there still moved in the second half of their 1 us hold. The report marks these levels and counts them for each shifter and corner. The peaks of ls_bm_x1 at both slow corners are marked, 7.16 uA at slow 125 C with Y between the rails at the end of its hold and 0.948 uA at slow -40 C, still moving as well, and both lie under the limit.
 
 .. figure:: images/seq_power_down.png
 

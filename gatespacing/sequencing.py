@@ -9,6 +9,7 @@ import re
 import sys
 import textwrap
 from dataclasses import dataclass, field, replace
+from functools import partial
 from pathlib import Path
 
 from . import bench
@@ -30,6 +31,13 @@ LEVEL_TOLERANCE = 0.5e-3
 LEVEL_SHORTEST = 20e-9
 # n1 counts as above VDD beyond this margin, well clear of the solver's noise
 ABOVE_MARGIN = 0.01
+# Static sweep: a staircase of coarse steps up and down, then fine steps through the span before each flip
+COARSE_STEP = 10e-3
+FINE_STEP = 1e-3
+FINE_SPAN = 30e-3
+FINE_PASSES = 3
+FINE_EDGE = 10e-9
+BRANCHES = ("rising", "falling")
 PICTURE_CORNER = "typ_1p20V_27C"
 CONVERGENCE = re.compile(r"Timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 LIMIT_KEYS = ("settle_us", "peak_over_switching", "static_ua", "back_ua")
@@ -56,12 +64,21 @@ SEQUENCES = (
     Sequence("vddl_ramp", BENCHES / "sequence_vddl.sp",
              "VDD on, then VDDL and A ramp up in 1 us, hold for 1 us and ramp down in 1 us"),
     Sequence("static", BENCHES / "sequence_static.sp",
-             "VDD and VDDL on, A held at levels from 0 to VDDL in 50 mV steps, up and back down"),
+             "VDD and VDDL on, A held at levels from 0 to VDDL in 10 mV steps, up and back down",
+             {"step": COARSE_STEP}),
     Sequence("power_down", BENCHES / "sequence_power_down.sp",
              "VDD ramps down in 1 us, 0.4 us after A rises to VDDL"),
 )
 SWITCHING = Sequence("switching", BENCHES / "sequence_switching.sp",
                      "three cycles of the shifter bench's input at the corner's VDDL")
+FINE = {
+    "rising": Sequence("static_rising", BENCHES / "sequence_static_fine.sp",
+                       "VDD and VDDL on, A from its DC state at 0 V to each shifter's own levels in 1 mV steps up "
+                       "through the 30 mV before the rising flip"),
+    "falling": Sequence("static_falling", BENCHES / "sequence_static_fine.sp",
+                        "VDD and VDDL on, A from its DC state at VDDL to each shifter's own levels in 1 mV steps down "
+                        "through the 30 mV before the falling flip"),
+}
 PEAK_SEQUENCES = tuple(s.name for s in SEQUENCES)
 SETTLE_SEQUENCES = ("power_up", "power_up_floating")
 
@@ -254,37 +271,69 @@ def positive_integral(times, values, start, end):
 
 
 def plateaus(times, values, tolerance=LEVEL_TOLERANCE, shortest=LEVEL_SHORTEST):
-    """Stretches over which the values hold one level within tolerance for at least shortest: (start, end, level)."""
+    """Stretches over which the values hold one level within tolerance for at least shortest: (start, end, level),
+    where the level is the value halfway through the stretch, clear of the edges at either end."""
     found = []
     begin = 0
     for index in range(1, len(times) + 1):
         if index == len(times) or abs(values[index] - values[begin]) > tolerance:
-            if times[index - 1] - times[begin] >= shortest:
-                found.append((times[begin], times[index - 1], values[begin]))
+            start, end = times[begin], times[index - 1]
+            if end - start >= shortest:
+                found.append((start, end, interpolate(times, values, (start + end) / 2)))
             begin = index
     return found
 
 
 @dataclass(frozen=True)
-class Level:
+class Visit:
+    """One stretch of the input at a level: the current over the last quarter of the hold, whether it had settled,
+    and the output at the end of the hold."""
+    level: float
     current: float
     settled: bool
+    output: float = None
+
+    @property
+    def key(self):
+        return round(self.level * 1000)
 
 
-def level_currents(times, levels, currents):
-    """Static current at each input level: the mean over the last quarter of each stretch at that level, the larger
-    of its visits. A visit is settled when the mean over its third quarter is within 10% or 10 nA of it. Keys are
-    the levels in mV."""
-    found = {}
+def settled(last, third):
+    """A current has settled when the third quarter of its hold is within 10% or 10 nA of the last."""
+    return abs(last - third) <= max(0.1 * abs(last), 10e-9)
+
+
+def visits(times, levels, currents, outputs=None):
+    """Every stretch of the input at one level, in the order of the run."""
+    found = []
     for start, end, level in plateaus(times, levels):
         quarter = (end - start) / 4
         last = mean(times, currents, end - quarter, end)
         third = mean(times, currents, end - 2 * quarter, end - quarter)
-        visit = Level(last, abs(last - third) <= max(0.1 * abs(last), 10e-9))
-        key = round(level * 1000)
-        if key not in found or visit.current > found[key].current:
-            found[key] = visit
+        output = None if outputs is None else interpolate(times, outputs, end)
+        found.append(Visit(level, last, settled(last, third), output))
     return found
+
+
+def level_currents(times, levels, currents):
+    """Static current at each input level, the larger of its visits. Keys are the levels in mV."""
+    found = {}
+    for visit in visits(times, levels, currents):
+        if visit.key not in found or visit.current > found[visit.key].current:
+            found[visit.key] = visit
+    return found
+
+
+def flip(branch, band):
+    """The first visit whose output has left band by the end of its hold, or None."""
+    return next((visit for visit in branch if not band[0] <= visit.output <= band[1]), None)
+
+
+def branch_peak(branch):
+    """The visit with the largest current, the first of equal ones."""
+    if not branch:
+        raise SequencingError("a branch of the static sweep holds no level")
+    return max(branch, key=lambda visit: visit.current)
 
 
 def above(times, first, second, margin, start):
@@ -356,19 +405,107 @@ def vddl_ramp_figures(trace, vdd, prefix):
     return figures
 
 
+def branch_figures(name, branch, vdd, rising):
+    """Peak and flip of one branch of the static sweep, which starts with Y high on the rising branch and low on the
+    falling one. The flip is None when the output never leaves that rail. The peak is marked as leaving when its
+    output ends between the rails."""
+    low, high = rails(vdd)
+    top = branch_peak(branch)
+    flipped = flip(branch, high if rising else low)
+    between = not any(band[0] <= top.output <= band[1] for band in (low, high))
+    return {f"{name}_peak_ua": top.current * 1e6, f"{name}_peak_v": top.level,
+            f"{name}_peak_settled": float(top.settled), f"{name}_peak_leaving": float(between),
+            f"{name}_flip_v": None if flipped is None else flipped.level}
+
+
 def static_figures(trace, vdd, prefix):
+    """The 10 mV staircase up from the DC state with A low and back down: the current at each level, and each
+    branch's peak and flip. The top level ends the rising branch."""
+    found = visits(trace.time, trace.a, trace.supply, trace.y)
     levels = level_currents(trace.time, trace.a, trace.supply)
     if len(levels) < 3 or min(levels) != 0 or abs(max(levels) - round(max(trace.a) * 1000)) > 1:
         raise SequencingError(f"the input of {prefix} holds no staircase from 0 V to its top")
+    top = next(index for index, visit in enumerate(found) if visit.key == max(levels))
+    rising, falling = found[:top + 1], found[top + 1:]
+    if not falling:
+        raise SequencingError(f"the input of {prefix} never comes back down from its top")
     level = max(levels, key=lambda key: (levels[key].current, -key))
     peak_value, peak_time = peak(trace.time, trace.supply, trace.time[0], trace.time[-1])
     figures = {"static_ua": levels[level].current * 1e6, "static_level_v": level / 1000,
                "unsettled_levels": float(sum(not visit.settled for visit in levels.values())),
                "peak_ua": peak_value * 1e6, "peak_at_us": peak_time * 1e6}
+    figures.update(branch_figures("rising", rising, vdd, True))
+    figures.update(branch_figures("falling", falling, vdd, False))
     for key, visit in sorted(levels.items()):
         figures[f"level_{key}mv_ua"] = visit.current * 1e6
         if not visit.settled:
             figures[f"level_{key}mv_unsettled"] = 1.0
+    return figures
+
+
+def fine_figures(trace, vdd, prefix, branch):
+    """The 1 mV steps of one branch: its peak and flip, its first and last level, and its unsettled levels."""
+    found = visits(trace.time, trace.a, trace.supply, trace.y)
+    if len(found) < 3:
+        raise SequencingError(f"the input of {prefix} holds no fine staircase on the {branch} branch")
+    peak_value, peak_time = peak(trace.time, trace.supply, trace.time[0], trace.time[-1])
+    figures = branch_figures(branch, found, vdd, branch == "rising")
+    figures.update({f"{branch}_first_v": found[0].level, f"{branch}_last_v": found[-1].level,
+                    f"{branch}_unsettled_levels": float(sum(not visit.settled for visit in found)),
+                    "peak_ua": peak_value * 1e6, "peak_at_us": peak_time * 1e6})
+    return figures
+
+
+def fine_first_levels(static, vddl):
+    """First level of each branch's fine steps: FINE_SPAN before the branch's flip in the staircase, or before
+    the end of the branch where it never flips."""
+    rising = static["rising_flip_v"]
+    falling = static["falling_flip_v"]
+    rising_end = vddl if rising is None else rising
+    falling_end = 0.0 if falling is None else falling
+    return {"rising": round(max(0.0, rising_end - FINE_SPAN), 3), "falling": round(min(vddl, falling_end + FINE_SPAN), 3)}
+
+
+def fine_steps():
+    return round(FINE_SPAN / FINE_STEP) + 1
+
+
+def fine_params(branch, firsts, vddl):
+    """Deck parameters of one fine run: each shifter's first level, and the lead time of the longest ramp to one
+    from the DC level at the rate of a fine step's edge (1 mV in 10 ns)."""
+    start = 0.0 if branch == "rising" else vddl
+    longest = max(abs(firsts[prefix] - start) for prefix in bench.PREFIXES)
+    params = {"dir": 1 if branch == "rising" else -1, "fine": FINE_STEP, "count": fine_steps(),
+              "lead": math.ceil(round(longest / FINE_STEP * FINE_EDGE * 1e9, 6)) * 1e-9}
+    params.update({f"first_{prefix}": firsts[prefix] for prefix in bench.PREFIXES})
+    return params
+
+
+def static_peaks(static, fine):
+    """The static figures of a shifter, with the fine steps of each branch folded into its peak. A branch whose fine
+    steps flip at their first level, or hold no flip where the staircase found one, leaves the peak undecided."""
+    figures = dict(static)
+    for branch in BRANCHES:
+        steps = fine[branch]
+        figures[f"{branch}_staircase_flip_v"] = static[f"{branch}_flip_v"]
+        figures[f"{branch}_first_v"] = steps[f"{branch}_first_v"]
+        figures[f"{branch}_last_v"] = steps[f"{branch}_last_v"]
+        figures[f"{branch}_unsettled_levels"] = steps[f"{branch}_unsettled_levels"]
+        if steps[f"{branch}_peak_ua"] > static[f"{branch}_peak_ua"]:
+            for name in ("peak_ua", "peak_v", "peak_settled", "peak_leaving"):
+                figures[f"{branch}_{name}"] = steps[f"{branch}_{name}"]
+        if steps[f"{branch}_flip_v"] is not None:
+            figures[f"{branch}_flip_v"] = steps[f"{branch}_flip_v"]
+        fine_flip = steps[f"{branch}_flip_v"]
+        at_once = fine_flip is not None and round(fine_flip * 1000) == round(steps[f"{branch}_first_v"] * 1000)
+        found = not at_once and (static[f"{branch}_flip_v"] is None or fine_flip is not None)
+        figures[f"{branch}_decided"] = float(found)
+        figures[f"{branch}_pass"] = steps.get(f"{branch}_pass", 1.0)
+        figures["peak_ua"] = max(figures["peak_ua"], steps["peak_ua"])
+    chosen = "falling" if figures["falling_peak_ua"] > figures["rising_peak_ua"] else "rising"
+    figures.update(static_ua=figures[f"{chosen}_peak_ua"], static_level_v=figures[f"{chosen}_peak_v"],
+                   static_settled=figures[f"{chosen}_peak_settled"], static_leaving=figures[f"{chosen}_peak_leaving"],
+                   static_decided=float(all(figures[f"{branch}_decided"] for branch in BRANCHES)))
     return figures
 
 
@@ -402,7 +539,9 @@ def switching_figures(trace, vdd, prefix):
 
 
 MEASURES = {"power_up": power_up_figures, "power_up_floating": power_up_figures, "vddl_ramp": vddl_ramp_figures,
-            "static": static_figures, "power_down": power_down_figures, "switching": switching_figures}
+            "static": static_figures, "power_down": power_down_figures, "switching": switching_figures,
+            "static_rising": partial(fine_figures, branch="rising"),
+            "static_falling": partial(fine_figures, branch="falling")}
 
 
 # Runs
@@ -446,27 +585,102 @@ class Results:
     failed: list = field(default_factory=list)
 
 
-def run_all(chosen, cells_text, folder, jobs):
-    """Every sequence and the switching run at every chosen corner, on a pool of workers."""
-    runs = [(condition, sequence) for condition in chosen for sequence in SEQUENCES + (SWITCHING,)]
+def next_window(figures, branch, first, vddl):
+    """Where a shifter's fine steps go next: None once they hold the flip past their first level, or the first level
+    one span earlier in the branch where the flip came at once, or one span later where it never came. None too
+    where the window cannot move further inside 0 to VDDL."""
+    sign = 1 if branch == "rising" else -1
+    flipped = figures[f"{branch}_flip_v"]
+    if flipped is not None and round(flipped * 1000) != round(first * 1000):
+        return None
+    moved = first + (-sign if flipped is not None else sign) * FINE_SPAN
+    lowest, highest = (0.0, vddl - FINE_SPAN) if branch == "rising" else (FINE_SPAN, vddl)
+    moved = round(min(max(moved, lowest), highest), 3)
+    return None if moved == round(first, 3) else moved
 
+
+def run_pool(runs, cells_text, folder, jobs, results):
+    """Runs of (condition, sequence, folder name) on a pool: their figures by corner and sequence name."""
     def one(run):
-        condition, sequence = run
-        figures, cpu = run_sequence(sequence, condition, cells_text, Path(folder) / condition.name / sequence.name)
-        print(f"sequencing: {condition.name} {sequence.name} done, {cpu:.1f} s CPU", file=sys.stderr)
+        condition, sequence, name = run
+        figures, cpu = run_sequence(sequence, condition, cells_text, Path(folder) / condition.name / name)
+        print(f"sequencing: {condition.name} {name} done, {cpu:.1f} s CPU", file=sys.stderr)
         return figures, cpu
 
-    results = Results(conditions={c.name: c for c in chosen})
-    print(f"sequencing: {len(runs)} runs on the extracted netlists, {jobs} at a time", file=sys.stderr)
-    for (condition, sequence), outcome in zip(runs, bench.on_pool(one, runs, jobs, (bench.BenchError, SequencingError))):
+    found = {}
+    for (condition, sequence, name), outcome in zip(runs, bench.on_pool(one, runs, jobs,
+                                                                          (bench.BenchError, SequencingError))):
         if isinstance(outcome, Exception):
-            print(f"sequencing: {condition.name} {sequence.name} failed: {outcome}", file=sys.stderr)
-            results.failed.append(f"{condition.name} {sequence.name}: {outcome}")
+            print(f"sequencing: {condition.name} {name} failed: {outcome}", file=sys.stderr)
+            results.failed.append(f"{condition.name} {name}: {outcome}")
             continue
         figures, cpu = outcome
         results.cpu_seconds += cpu
+        found[(condition.name, sequence.name)] = figures
+    return found
+
+
+def run_fine(results, cells_text, folder, jobs):
+    """The fine steps of both branches at every corner whose staircase ran, each shifter from its own first level.
+    A shifter whose steps do not hold its flip past their first level is run again with its window moved, up to
+    FINE_PASSES runs in all."""
+    windows = {}
+    for name, condition in results.conditions.items():
+        if all((name, "static", prefix) in results.figures for prefix in bench.PREFIXES):
+            for prefix in bench.PREFIXES:
+                first = fine_first_levels(results.figures[(name, "static", prefix)], condition.vddl)
+                for branch in BRANCHES:
+                    windows[(name, branch, prefix)] = first[branch]
+    kept = {}
+    for number in range(1, FINE_PASSES + 1):
+        open_pairs = sorted({(name, branch) for (name, branch, prefix) in windows
+                             if (name, branch, prefix) not in kept})
+        if not open_pairs:
+            break
+        runs = []
+        for name, branch in open_pairs:
+            params = fine_params(branch, {prefix: windows[(name, branch, prefix)] for prefix in bench.PREFIXES},
+                                 results.conditions[name].vddl)
+            folder_name = FINE[branch].name + ("" if number == 1 else f"_{number}")
+            runs.append((results.conditions[name], replace(FINE[branch], params=params), folder_name))
+        print(f"sequencing: pass {number} of fine steps, {len(runs)} runs", file=sys.stderr)
+        found = run_pool(runs, cells_text, folder, jobs, results)
+        for (name, branch, prefix), first in list(windows.items()):
+            figures = found.get((name, FINE[branch].name), {}).get(prefix)
+            if (name, branch, prefix) in kept or figures is None:
+                continue
+            figures[f"{branch}_pass"] = float(number)
+            moved = next_window(figures, branch, first, results.conditions[name].vddl)
+            if moved is None or number == FINE_PASSES:
+                kept[(name, branch, prefix)] = figures
+            else:
+                print(f"sequencing: {name} {CELLS[prefix]} {branch} steps from {first:.3f} V hold no flip past their "
+                      f"first level, again from {moved:.3f} V", file=sys.stderr)
+                windows[(name, branch, prefix)] = moved
+    for (name, branch, prefix), figures in kept.items():
+        results.figures[(name, FINE[branch].name, prefix)] = figures
+
+
+def run_all(chosen, cells_text, folder, jobs):
+    """Every sequence and the switching run at every chosen corner on a pool of workers, then the fine steps of the
+    static sweep, which start from the flips that its staircase found."""
+    runs = [(condition, sequence, sequence.name) for condition in chosen for sequence in SEQUENCES + (SWITCHING,)]
+    # Start the long staircases first, so that the pool does not end on them
+    runs.sort(key=lambda run: run[1].name != "static")
+    results = Results(conditions={c.name: c for c in chosen})
+    print(f"sequencing: {len(runs)} runs on the extracted netlists, {jobs} at a time", file=sys.stderr)
+    for (name, sequence), figures in run_pool(runs, cells_text, folder, jobs, results).items():
         for prefix, values in figures.items():
-            results.figures[(condition.name, sequence.name, prefix)] = values
+            results.figures[(name, sequence, prefix)] = values
+
+    run_fine(results, cells_text, folder, jobs)
+    for name in results.conditions:
+        for prefix in bench.PREFIXES:
+            keys = [(name, FINE[branch].name, prefix) for branch in BRANCHES]
+            if (name, "static", prefix) in results.figures and all(key in results.figures for key in keys):
+                results.figures[(name, "static", prefix)] = static_peaks(
+                    results.figures[(name, "static", prefix)],
+                    {branch: results.figures[key] for branch, key in zip(BRANCHES, keys)})
     return results
 
 
@@ -480,42 +694,53 @@ class Verdict:
     value: float
     bound: float
     where: str
+    decided: bool = True
 
     @property
     def passed(self):
-        return self.value is not None and self.value <= self.bound
+        return self.decided and self.value is not None and self.value <= self.bound
 
     def text(self):
         shown = "never" if self.value is None else f"{self.value:.4g}"
-        return f"{self.limit:<19} {self.cell:<10} {self.corner:<16} {shown:>10} {self.bound:>8g}  " \
-               f"{'met' if self.passed else 'MISSED'} ({self.where})"
+        verdict = "met" if self.passed else "MISSED" if self.decided else "UNDECIDED"
+        return f"{self.limit:<19} {self.cell:<10} {self.corner:<16} {shown:>10} {self.bound:>8g}  {verdict} ({self.where})"
 
 
 def verdicts(figures, limits, corner_names):
     """One verdict for each limit, shifter and corner: the later power-up settling, the largest peak over the
-    switching peak, the largest static current and the largest current back into VDD."""
+    switching peak, the largest static current of either branch and the largest current back into VDD."""
     found = []
     for prefix in bench.PREFIXES:
         for corner in corner_names:
-            def get(sequence):
+            def get(sequence, name):
                 key = (corner, sequence, prefix)
                 if key not in figures:
                     raise SequencingError(f"no figures of {CELLS[prefix]} in {sequence} at {corner}")
-                return figures[key]
+                if name not in figures[key]:
+                    raise SequencingError(f"no figure {name} of {CELLS[prefix]} in {sequence} at {corner}")
+                return figures[key][name]
 
-            settle = worst((get(s)["settle_us"], s) for s in SETTLE_SEQUENCES)
-            switching = get("switching")["peak_ua"]
-            if switching <= 0:
+            settle = worst((get(s, "settle_us"), s) for s in SETTLE_SEQUENCES)
+            switching = get("switching", "peak_ua")
+            if switching is None or switching <= 0:
                 raise SequencingError(f"{CELLS[prefix]} has no switching peak at {corner}")
-            ratio = worst((get(s)["peak_ua"] / switching, s) for s in PEAK_SEQUENCES)
-            static = get("static")
+            ratio = worst((get(s, "peak_ua") / switching, s) for s in PEAK_SEQUENCES)
+            branch = "falling" if get("static", "falling_peak_ua") > get("static", "rising_peak_ua") else "rising"
+            decided = bool(get("static", "static_decided"))
+            where = f"{branch} branch at {get('static', 'static_level_v'):.3f} V"
+            if not get("static", "static_settled"):
+                where += ", not settled"
+            if get("static", "static_leaving"):
+                where += ", Y between the rails"
+            if not decided:
+                where += ", a branch's fine steps hold no flip"
             found += [
                 Verdict("settle_us", CELLS[prefix], corner, settle[0], limits["settle_us"], settle[1]),
                 Verdict("peak_over_switching", CELLS[prefix], corner, ratio[0], limits["peak_over_switching"],
                         f"{ratio[1]}, switching peak {switching:.4g} uA"),
-                Verdict("static_ua", CELLS[prefix], corner, static["static_ua"], limits["static_ua"],
-                        f"at {static['static_level_v']:.2f} V"),
-                Verdict("back_ua", CELLS[prefix], corner, get("power_down")["back_na"] / 1000, limits["back_ua"],
+                Verdict("static_ua", CELLS[prefix], corner, get("static", "static_ua"), limits["static_ua"], where,
+                        decided),
+                Verdict("back_ua", CELLS[prefix], corner, get("power_down", "back_na") / 1000, limits["back_ua"],
                         "power_down"),
             ]
     return found
@@ -523,8 +748,12 @@ def verdicts(figures, limits, corner_names):
 
 # Report, table and pictures
 
+CSV_TITLE = "# Generated by python -m gatespacing.sequencing (make sequencing); rerun it rather than editing."
+
+
 def write_csv(figures, path):
     with open(path, "w", newline="") as handle:
+        handle.write(CSV_TITLE + "\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "sequence", "cell", "figure", "value"])
         for (corner, sequence, prefix), values in figures.items():
@@ -538,12 +767,15 @@ def read_csv(path):
     figures = {}
     try:
         with open(path, newline="") as handle:
+            title = handle.readline().rstrip("\n")
             rows = list(csv.reader(handle))
     except OSError as error:
         raise SequencingError(f"cannot read {path}: {error}") from error
+    if title != CSV_TITLE:
+        raise SequencingError(f"{path} does not start with the title line of the sequencing table")
     if not rows or rows[0] != ["corner", "sequence", "cell", "figure", "value"]:
         raise SequencingError(f"{path} does not start with the header of the sequencing table")
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in enumerate(rows[1:], 3):
         if len(row) != 5 or row[2] not in prefixes:
             raise SequencingError(f"{path} line {number} is garbled")
         corner, sequence, cell, name, text = row
@@ -567,6 +799,18 @@ def level_text(figures, level):
     value = figures.get(f"level_{level}mv_ua")
     mark = "*" if figures.get(f"level_{level}mv_unsettled") else ""
     return shown(value, never="-") + mark
+
+
+def peak_text(figures, branch):
+    marks = ("" if figures[f"{branch}_peak_settled"] else "*") + ("+" if figures[f"{branch}_peak_leaving"] else "")
+    return shown(figures[f"{branch}_peak_ua"]) + marks
+
+
+def flip_text(figures, branch):
+    value = figures[f"{branch}_flip_v"]
+    if value is None:
+        return "none"
+    return f"{value:.3f}" + ("" if figures[f"{branch}_decided"] else " (undecided)")
 
 
 def rail(value, vdd):
@@ -637,18 +881,32 @@ def write_report(results, limits, command):
 
     lines += [""] + paragraph(
         f"static: {about['static']}. Each level is held for 1 us after a 10 ns edge, and its current is the mean "
-        "over the last quarter of the hold, the larger of its visits going up and coming down.")
+        "over the last quarter of the hold. The rising branch runs up from the DC state with A low and ends at the "
+        "top level, and the falling branch runs back down from there. A branch flips at the first level after whose "
+        "hold Y has left the rail that it started on. Each branch is then run again from its own DC state, each "
+        "shifter at its own levels, in 1 mV steps through the 30 mV before the flip (before the end of the branch "
+        "where it never flips), and a branch's peak is the larger of both runs. Its flip is the 1 mV level where "
+        "the fine steps found one. Fine steps that flip at their first level, or never where the staircase flipped, "
+        f"are run again with their window moved by 30 mV, up to {FINE_PASSES} runs, and a flip that they still do "
+        "not hold is marked undecided, which fails the limit. A star marks a peak whose current still moved by more than 10% and 10 nA between "
+        "the third and the last quarter of its hold, and a plus a peak at a level where Y ended the hold between the "
+        "rails, on its way to the other state. The unsettled levels are counted over the staircase and both fine "
+        "runs.")
     rows = []
     for p, c in keys:
         f = figures[(c, "static", p)]
-        rows.append([CELLS[p], c, shown(f["static_ua"]), shown(f["static_level_v"]), f"{f['unsettled_levels']:.0f}",
-                     shown(f["peak_ua"]),
-                     shown(f["peak_ua"] / switching[(p, c)])])
-    lines += table(["cell", "corner", "largest static", "at A (V)", "unsettled levels", "peak", "peak/switching"],
-                   rows)
+        branch = "falling" if f["falling_peak_ua"] > f["rising_peak_ua"] else "rising"
+        unsettled = f["unsettled_levels"] + f["rising_unsettled_levels"] + f["falling_unsettled_levels"]
+        row = [CELLS[p], c, peak_text(f, branch), branch]
+        for side in BRANCHES:
+            row += [peak_text(f, side), f"{f[f'{side}_peak_v']:.3f}", flip_text(f, side)]
+        rows.append(row + [f"{unsettled:.0f}", shown(f["peak_ua"]), shown(f["peak_ua"] / switching[(p, c)])])
+    lines += table(["cell", "corner", "largest static", "branch", "rising peak", "at A (V)", "flips at (V)",
+                    "falling peak", "at A (V)", "flips at (V)", "unsettled levels", "peak", "peak/switching"], rows)
     lines += [""] + paragraph(
-        "Static current (uA) at each level of A (V). A star marks a level whose current still moved by more than 10% "
-        "and 10 nA between the third and the last quarter of its hold.")
+        "Static current (uA) at each level of A (V) in the 10 mV staircase, the larger of its two visits. A star "
+        "marks a level whose current still moved by more than 10% and 10 nA between the third and the last quarter "
+        "of its hold.")
     for c in names:
         levels = sorted({int(n[6:-5]) for p in bench.PREFIXES for n in figures[(c, "static", p)]
                          if n.startswith("level_") and n.endswith("mv_ua")})
@@ -683,7 +941,7 @@ def write_report(results, limits, command):
     return "\n".join(lines) + "\n"
 
 
-def pictures(folder, corner, out):
+def pictures(folder, corner, out, figures):
     """One picture for each sequence at a corner, with the three shifters in it."""
     import matplotlib
     matplotlib.use("Agg")
@@ -701,8 +959,16 @@ def pictures(folder, corner, out):
                 axes.semilogy([k / 1000 for k in keys], [max(levels[k].current * 1e6, 1e-6) for k in keys], marker="o",
                               markersize=3, color=colours[prefix], label=CELLS[prefix],
                               linestyle="--" if prefix == "rsc4" else "-")
+                for branch, marker in zip(BRANCHES, ("^", "v")):
+                    number = int(figures[(corner, "static", prefix)][f"{branch}_pass"])
+                    name = FINE[branch].name + ("" if number == 1 else f"_{number}")
+                    steps = traces(read_waves(Path(folder) / corner / name / "waves.txt"))[prefix]
+                    points = visits(steps.time, steps.a, steps.supply)
+                    axes.semilogy([v.level for v in points], [max(v.current * 1e6, 1e-6) for v in points],
+                                  marker=marker, markersize=2, linestyle="none", color=colours[prefix])
             axes.set_xlabel("A (V)")
             axes.set_ylabel("static current (uA)")
+            axes.set_title("circles: 10 mV staircase; triangles: 1 mV steps up and down", fontsize=7)
             axes.legend(fontsize=7)
         else:
             figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.0, 4.4), dpi=90, sharex=True)
@@ -783,7 +1049,7 @@ def main(argv=None):
         write_csv(results.figures, arguments.csv)
     if arguments.images and PICTURE_CORNER in results.conditions:
         Path(arguments.images).mkdir(parents=True, exist_ok=True)
-        for path in pictures(arguments.folder, PICTURE_CORNER, arguments.images):
+        for path in pictures(arguments.folder, PICTURE_CORNER, arguments.images, results.figures):
             print(f"sequencing: wrote {path}", file=sys.stderr)
     misses = [v for v in verdicts(results.figures, limits, list(results.conditions)) if not v.passed]
     print(f"sequencing: {results.cpu_seconds:.0f} s of ngspice CPU, {len(misses)} results over their limits",
