@@ -255,7 +255,7 @@ island              ls_bm_x1 as drawn, with its island at the stated bottom and 
 Domain and spacing deck
 -----------------------
 
-``rules/domain_spacing.lvs`` is written in KLayout's LVS language, so that it knows nets. It traces each NWell to the labels that its net reaches and checks the spacing between NWells of different supplies, and it checks the gate regions (GatPoly over Activ) of each cell for their spacing, their direction and their shape. The stated values are ``domain_nwell_spacing`` and ``gate_spacing`` of ``[limits]``.
+``rules/domain_spacing.lvs`` is written in KLayout's LVS language, so that it knows nets. It traces each NWell to the labels that its net reaches and checks the spacing between NWells of different supplies, and it checks the gate regions (GatPoly over Activ) of each cell for their spacing, their direction and their shape. The stated values are ``domain_nwell_spacing`` and ``gate_spacing`` of ``[limits]`` and the list of supply labels in ``[supplies]``.
 
 A well's net is traced through these layers, each connected to the next.
 
@@ -271,18 +271,35 @@ labels             text on the text purpose of Metal1 to Metal5 (8/25, 10/25, 30
                    50/25, 67/25)
 =================  ==================================================================
 
-A supply is named by its label, not by its net. Two wells whose nets reach the same label are one supply, whether they are joined in the layout or not, because two rows of ls_bm_x1 mirrored across VSS hold two VDDL islands that are joined only by the block's power grid, if at all. A well that is joined to its label only through Metal4 and Metal5 is traced there.
+A supply is named by its label, not by its net. Two wells whose nets reach labels of the same supply are one supply, whether they are joined in the layout or not, because two rows of ls_bm_x1 mirrored across VSS hold two VDDL islands that are joined only by the block's power grid, if at all. A well that is joined to its label only through Metal4 and Metal5 is traced there.
+
+Only a label listed in ``[supplies]`` of ``rules/library.toml`` names a supply. Each supply is listed with every label that names it, and the list holds the specification's own supplies (VDD, VDDL and VSS) and the names that the kit's IO library and SRAM macros give their supplies:
+
+==========  ==============================  ==================================================================
+supply      labels                          why
+==========  ==============================  ==================================================================
+VDD         ``VDD``, ``VDD!``, ``vdd``      the kit's memories add ``!`` to a global supply, and its IO cells
+                                            name their supplies in lower case
+VDDL        ``VDDL``                        the second supply of the level shifters
+VSS         ``VSS``, ``VSS!``, ``vss``      as for VDD
+IOVDD       ``iovdd``                       the IO library's pad supply
+IOVSS       ``iovss``                       the IO library's pad ground
+VDDARRAY    ``VDDARRAY``, ``VDDARRAY!``     the memory array supply, a pin of its own in the pin table of the
+                                            kit's SRAM datasheets
+==========  ==============================  ==================================================================
+
+Any other label names a terminal or a signal. The kit's DCPDiode labels its terminal ``cathode`` on the Metal1 of its NWell, and each IO pad that places it labels the same net ``iovdd``, so that well is on IOVDD. A well whose net reaches no listed label is reported as having no label, whatever other labels it reaches. The texts on one net are names of one supply, so a net labelled ``VDD`` and ``VDD!`` is on VDD. A net whose labels name two supplies, such as ``VDD!`` and ``VDDL``, is reported under ``DS.well_supply``. To judge a layout whose supplies carry other names, add them to ``[supplies]``. A label listed under two supplies, an empty list or a label that holds a blank, comma, semicolon or ``=`` stops the driver with exit code 2.
 
 ==================  ==================================================================================
 rule                a finding is
 ==================  ==================================================================================
 DS.well_space       two NWells on different supplies closer than the stated well spacing. It is
                     reported as ``x``, ``y`` or ``corner``, with the distance
-DS.well_supply      an NWell whose net reaches no label (``no label``) or labels of more than one
-                    supply (``several labels``, such as a VDD well that abuts a VDDL well). The
+DS.well_supply      an NWell whose net reaches no supply label (``no label``) or labels of more than
+                    one supply (``several labels``, such as a VDD well that abuts a VDDL well). The
                     spacing of such a well is not judged
-DS.gate_space       two gate regions closer than the stated gate spacing, reported as ``x``, ``y`` or
-                    ``corner``, with the distance
+DS.gate_space       two gate regions closer than the stated gate spacing in any direction, reported as
+                    ``x``, ``y`` or ``corner``, with the distance
 DS.gate_direction   a gate region that runs in the less common direction of its cell (``horizontal``
                     or ``vertical``), with the number of such gates. On a tie, every gate region of
                     the cell is reported
@@ -292,10 +309,19 @@ DS.gate_shape       a gate region that is not a rectangle, such as GatPoly bent 
 
 Distances are Euclidean, and two shapes at exactly the stated value pass. A gate's direction is that of the edges it shares with its source and drain, so a gate region whose GatPoly bends only outside Activ is a legal rectangle. A gate region that is not a rectangle has no direction and is reported under ``DS.gate_shape`` alone.
 
+Gate spacing
+~~~~~~~~~~~~
+
+The stated gate spacing holds in every direction, between gates side by side and between gates in line on one poly finger alike. The Architecture (Guard rings and spacing) states it as at least 0.48 um between any two gate regions, and the Statement of work (use case 2) asks for gate-to-gate spacing in wide-spaced cells. Neither names a direction, and a library designer reads "any two gate regions" as every pair, in line as well as side by side. The deck therefore measures the Euclidean distance between every two gate regions of a cell. Two gate regions 0.44 um apart end to end, on one finger that crosses two Activ stripes, are reported under ``DS.gate_space`` as ``y``, and two gates 0.44 um apart side by side as ``x``. The kit's clamp sg13g2_Clamp_N43N43D4R draws such fingers, and its gates in line are reported. The library's own cells keep the stated spacing in every direction.
+
 Hierarchy
 ~~~~~~~~~
 
-Cells are judged as in the guard-ring deck: every cell below the top alone, with its own subtree, and then each top cell flat. A cell below the top that carries no label at all leaves its wells to the cells above it, because its supplies are named there. Its gates are judged all the same. Note that a finding inside a slice is reported in the slice's own cell and again in each top cell that places it.
+Cells are judged as in the guard-ring deck: every cell below the top alone, with its own subtree, and then each top cell flat. The cells are taken from the bottom up, so that every cell is judged before the cells that place it.
+
+A cell below the top leaves a well whose net reaches no supply label in the cell to the cells above it, because its supply is named or tied where the cell is placed. This holds for every well of a cell that carries no supply label at all, for a well that no ntap1 of the cell ties (the bitcells of the kit's SRAM are tied by the tap cells of their parent), and for a well tied to a terminal (the kit's RC clamp labels its well's net ``supply``, which each pad that places it labels with the pad's own supply, ``vdd`` or ``iovdd``). Such a well is judged at the lowest level whose labels name its supply. A top cell judges every well, so a well that no level names is reported there, once. The cell's gates are judged all the same.
+
+Each finding of ``DS.well_space``, ``DS.well_supply``, ``DS.gate_space`` and ``DS.gate_shape`` is reported once, in the lowest cell where it appears. A cell above it reports only what its own context adds, such as a spacing between the shapes of two placed cells or between a placed cell's shape and one of its own. A finding of a parent is left out when a cell placed in it found the same rule, kind and text, on the same marker moved to its placement. A well that merges with a neighbour's well, or whose net reaches another label in the parent, has another marker or text and is reported there as well.
 
 Running the deck
 ~~~~~~~~~~~~~~~~
@@ -315,7 +341,9 @@ On ls_rsc_x1 as drawn by ``python -m gatespacing build ls_rsc_x1``, this prints 
 A spacing is marked by the two edges that are too close, and its distance is also stored as a number. The report databases are written to ``build/qa/domain_spacing/LAYOUT.lyrdb`` and open in KLayout's marker browser as described above. KLayout is called in batch as follows::
 
     klayout -b -r rules/domain_spacing.lvs -rd input=GDS -rd report=LYRDB \
-        -rd well_spacing=S -rd gate_spacing=G [-rd topcell=CELL]
+        -rd well_spacing=S -rd gate_spacing=G -rd supplies=LIST [-rd topcell=CELL]
+
+``LIST`` gives each supply with its labels, the supplies joined by semicolons, as ``VDD=VDD,VDD!,vdd;VDDL=VDDL``. A missing or garbled list stops the deck.
 
 ``make qa`` runs the deck on every drawn cell and on the routed block, ``build/block/shift_block.gds``. Run ``make block`` first, because without the block's GDS the driver stops with exit code 2. One KLayout run judges each layout. ``time python -m gatespacing.qa domain_spacing ...`` gave 3.3 s on gr_inv_x1, 4.7 s on shift_block and 37 s for all nine layouts of ``make qa`` on an 8-core machine, most of it KLayout's start.
 
@@ -327,12 +355,12 @@ The deck finds nothing in the library. The island of ls_bm_x1 lies below the low
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Labels on pin purposes, on NWell text or on TopMetal1 and TopMetal2 are not read, and a well tied only above Metal5 is flagged as having no label. A supply is trusted to be what its label says. The gate rules do not tell NMOS from PMOS or a capacitor from a transistor, and a gate region at 45 degrees is flagged under ``DS.gate_shape``.
+Labels on pin purposes, on NWell text or on TopMetal1 and TopMetal2 are not read, and a well tied only above Metal5 is flagged as having no label. A supply is trusted to be what its label says, and a supply whose label is not listed in ``[supplies]`` is not seen. The gate rules do not tell NMOS from PMOS or a capacitor from a transistor, and a gate region at 45 degrees is flagged under ``DS.gate_shape``.
 
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/domain_spacing.py``. pytest writes them all as top cells of ``build/cases/domain_spacing.gds`` and runs the deck on that file once (``tests/test_domain_spacing.py``). There are 35 cases, of which 14 are legal and 21 must be flagged with the rule and detail given.
+The deck's cases are Python definitions in ``tests/cases/domain_spacing.py``. pytest writes them all as top cells of ``build/cases/domain_spacing.gds`` and runs the deck on that file once (``tests/test_domain_spacing.py``). There are 49 cases, of which 19 are legal and 30 must be flagged with the rule and detail given.
 
 =========================  ==============================================================================
 family                     cases
@@ -350,8 +378,21 @@ traced supplies            ``islands_joined_metal45``, two VDDL islands 0.62 um 
 labels                     a slice's unlabelled well labelled by its parent, at the stated spacing and 5 nm
                            closer, a well with no label, a well with no ntap1, and a VDD and a VDDL well
                            that abut
+terminal labels            a well labelled ``cathode`` in its own cell and ``iovdd`` by its parent (legal),
+                           a well labelled ``cathode`` alone, a well labelled ``cathode`` and ``iovdd`` 5 nm
+                           closer than the stated spacing to a ``vdd`` well, and a cell that labels a VSS
+                           rail and its well's net ``supply``, which its parent labels ``VDD`` (legal)
+names of one supply        one tie with the texts ``VDD`` and ``VDD!`` (legal) and with ``VDD!`` and
+                           ``VDDL``, a ``VDD!`` well 1.0 um from a ``VDD`` well (legal) and 5 nm closer than
+                           the stated spacing to a ``VDDL`` well
+tied by the parent         a cell whose NWell has no ntap1 and which labels a VSS rail of its own, placed
+                           beside a tap cell whose NWell abuts it (legal) and placed alone
+repeated findings          a cell with two gates 5 nm too close placed twice, 0.45 um between the two
+                           placements' gates, and a cell with a VDD and a VDDL well 5 nm too close in x
+                           below a VDDL well of its parent 5 nm too close in y
 gate spacing               gate regions at the stated spacing and 5 nm closer, in a strip of vertical
-                           gates and in a strip of horizontal gates
+                           gates and in a strip of horizontal gates, two gate regions in line on one poly
+                           finger 0.44 um apart end to end, and two side by side 0.44 um apart
 gate direction and shape   one horizontal gate among three vertical, one vertical among three horizontal,
                            two of each, a gate bent over Activ, a gate over a step in the Activ edge, and
                            GatPoly bent outside Activ (legal)
@@ -359,7 +400,7 @@ one rule alone             wells of two supplies 5 nm too close beside legal gat
                            close in wells at the stated spacing, each of which must flag that rule alone
 =========================  ==============================================================================
 
-The measured distances of ``well_x_past_vdd_first``, ``well_y_past_vddl_first``, ``gates_vertical_past`` and ``bm_island_moved_past`` are compared with the drawn ones. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:domain_spacing:CASE`` in ``signoff/pending``. None is listed at present.
+The measured distances of ``well_x_past_vdd_first``, ``well_y_past_vddl_first``, ``gates_vertical_past``, ``gates_in_line_finger``, ``gates_side_by_side`` and ``bm_island_moved_past`` are compared with the drawn ones. ``test_each_finding_is_reported_once_at_its_lowest_level`` holds the repeated findings, the cell placed alone and the lone ``cathode`` well to the cells that report them: the cell's own finding in the cell, what the placements add in the parent, and an untied or unlabelled well in the top cell only. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:domain_spacing:CASE`` in ``signoff/pending``. None is listed at present.
 
 The kit's cells
 ~~~~~~~~~~~~~~~

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .tech import TechError, load_rules
-from .template import ROOT, TemplateError, load
+from .template import LIBRARY_FILE, ROOT, TemplateError, load
 
 
 class QaError(Exception):
@@ -32,6 +33,8 @@ class Deck:
     table_target: str = " (make qa-stdcell)"
     # Whether the deck can share its work among several runs at once (-rd parts, -rd part)
     shared: bool = False
+    # Further -rd variables read from the template file's own tables, given its path
+    listed: object = None
 
 
 DECKS = {
@@ -102,8 +105,48 @@ DECKS = {
         },
         ("cells", "wells", "gates"),
         "Judged {cells} cells, {wells} NWells and {gates} gate regions.",
+        listed=lambda library: {"supplies": supply_text(library)},
     ),
 }
+
+# Characters that would split the -rd value of the supply list, or a label at a blank
+LABEL = re.compile(r"[^\s,;=]+")
+
+
+def supply_labels(library=None):
+    """The [supplies] table of the template file: each supply with the labels that name it."""
+    path = Path(library) if library else LIBRARY_FILE
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise QaError(f"cannot read {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise QaError(f"{path} is not valid TOML: {error}") from error
+    if "supplies" not in table:
+        raise QaError(f"{path} has no [supplies]")
+    supplies = table["supplies"]
+    if not isinstance(supplies, dict) or not supplies:
+        raise QaError(f"{path}: [supplies] is empty")
+
+    owner = {}
+    for supply, labels in sorted(supplies.items()):
+        if not LABEL.fullmatch(supply):
+            raise QaError(f"{path}: [supplies] {supply!r} is not a supply name")
+        if not isinstance(labels, list) or not labels or not all(isinstance(label, str) for label in labels):
+            raise QaError(f"{path}: [supplies] {supply} is not a list of labels: {labels!r}")
+        for label in labels:
+            if not LABEL.fullmatch(label):
+                raise QaError(f"{path}: [supplies] label {label!r} of {supply} holds a blank, comma, semicolon or =")
+            if label in owner and owner[label] != supply:
+                raise QaError(f"{path}: [supplies] {label} names both {owner[label]} and {supply}")
+            owner[label] = supply
+    return {supply: tuple(labels) for supply, labels in supplies.items()}
+
+
+def supply_text(library=None):
+    """The supply list as one -rd value: SUPPLY=LABEL,LABEL;SUPPLY=LABEL."""
+    return ";".join(f"{supply}={','.join(labels)}" for supply, labels in supply_labels(library).items())
+
 
 VALUE = re.compile(r"(polygon|edge-pair|edge|box|text|float): (.*)", re.S)
 
@@ -224,6 +267,8 @@ def command(name, gds, report, cell=None, library=None, share=(0, 1)):
         values = deck.variables(load(library), load_rules())
     except (TemplateError, TechError) as error:
         raise QaError(str(error)) from error
+    if deck.listed:
+        values.update(deck.listed(library))
 
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)

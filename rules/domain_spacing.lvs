@@ -4,10 +4,28 @@ verbose(false)
 load(File.join(File.dirname(File.expand_path(__FILE__)), "deck_common.rb"))
 
 # Stated values from the driver
-DeckCommon.require_values("domain_spacing.lvs", ["well_spacing", "gate_spacing"])
+DeckCommon.require_values("domain_spacing.lvs", ["well_spacing", "gate_spacing", "supplies"])
 number = lambda { |name, text| DeckCommon.positive("domain_spacing.lvs", name, text) }
 well_spacing_um = number.call("well_spacing", $well_spacing)
 gate_spacing_um = number.call("gate_spacing", $gate_spacing)
+
+# Supply named by each label, from the stated list SUPPLY=LABEL,LABEL;SUPPLY=LABEL
+supply_of = {}
+listed_supplies = []
+$supplies.to_s.strip.split(";", -1).each do |entry|
+  found = entry.match(/\A([^\s,;=]+)=([^\s,;=]+(?:,[^\s,;=]+)*)\z/)
+  found || raise("domain_spacing.lvs: -rd supplies=#{$supplies} is not a list of SUPPLY=LABEL,LABEL joined by ;")
+  supply = found[1]
+  listed_supplies.include?(supply) && raise("domain_spacing.lvs: -rd supplies=#{$supplies} is not a list: #{supply} twice")
+  listed_supplies << supply
+  found[2].split(",").each do |label|
+    if supply_of.key?(label) && supply_of[label] != supply
+      raise("domain_spacing.lvs: -rd supplies=#{$supplies} is not a list: #{label} names both " \
+            "#{supply_of[label]} and #{supply}")
+    end
+    supply_of[label] = supply
+  end
+end
 
 # Read the layout
 layout, tops = DeckCommon.read_layout("domain_spacing.lvs")
@@ -16,11 +34,13 @@ flat
 dbu_um = layout.dbu
 um = lambda { |value| (value * dbu_um).round(4) }
 
-# Cells below the tops are judged alone, with their own subtree, before each top is judged flat
-below = []
+# Cells below the tops are judged alone, with their own subtree, before each top is judged flat, and each cell
+# before the cells that place it
+called = {}
 tops.each do |top|
-  top.called_cells.each { |index| below << index unless below.include?(index) }
+  top.called_cells.each { |index| called[index] = true }
 end
+below = layout.each_cell_bottom_up.select { |index| called[index] }
 judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
 
 # Report database with the rule categories, each split by direction, supply or kind
@@ -63,10 +83,45 @@ counts = { "cells" => 0, "wells" => 0, "gates" => 0 }
 visits = 0
 metal_layers = [[8, 19], [10, 29], [30, 49], [50, 66], [67, nil]]
 
+# Findings of each judged cell in its own coordinates, which the cells that place it leave out when they repeat one
+found_in = {}
+points_of = lambda do |shape|
+  if shape.is_a?(RBA::EdgePair)
+    [shape.first, shape.second].map { |edge| [[edge.p1.x, edge.p1.y], [edge.p2.x, edge.p2.y]].sort }.sort
+  else
+    contours = [shape.each_point_hull.map { |point| [point.x, point.y] }.sort]
+    contours + (0...shape.holes).map { |hole| shape.each_point_hole(hole).map { |point| [point.x, point.y] }.sort }.sort
+  end
+end
+repeated_in = lambda do |parent|
+  keys = {}
+  parent.each_inst do |instance|
+    found = found_in[instance.cell_index]
+    next if found.nil? || found.empty?
+    instance.cell_inst.each_cplx_trans do |trans|
+      found.each do |rule, name, shape, text|
+        visits += 1
+        keys[[rule, name, text, points_of.call(shape.transformed(trans))]] = true
+      end
+    end
+  end
+  keys
+end
+
 judged.each do |judged_cell, mode|
   counts["cells"] += 1
   cell(judged_cell.name)
   clear_connections
+
+  # Report a finding unless a cell placed here found it already, in the same place
+  own = found_in[judged_cell.cell_index] = []
+  repeated = nil
+  report = lambda do |rule, name, shape, text, measured = nil|
+    own << [rule, name, shape, text]
+    repeated ||= repeated_in.call(judged_cell)
+    next if repeated[[rule, name, text, points_of.call(shape)]]
+    database.item(judged_cell, rule, name, shape, text, measured)
+  end
 
   activ = input(1, 0)
   gatpoly = input(5, 0)
@@ -92,11 +147,10 @@ judged.each do |judged_cell, mode|
     below_layer = via
   end
 
-  # Name each well's supply by the labels its net reaches
-  # A cell alone that carries no label leaves its wells to the cells above it, where its supplies are named
+  # Name each well's supply by the supply labels its net reaches, skipping a cell alone that carries none
   netlist_data = l2n_data
   nets = []
-  unlabelled_cell = mode == :alone && texts.all? { |text| text.data.is_empty? }
+  unlabelled_cell = mode == :alone && texts.none? { |text| text.data.each.any? { |label| supply_of[label.string] } }
   netlist_data.netlist.each_circuit do |circuit|
     next if unlabelled_cell
     circuit.each_net do |net|
@@ -112,23 +166,31 @@ judged.each do |judged_cell, mode|
       nets << [shapes.merged, names.uniq.sort]
     end
   end
-  counts["wells"] += nets.sum { |shapes, _| shapes.count }
 
+  # Take the labels of one net as names of one supply, and any other label as no supply
+  # A cell alone leaves a well whose net reaches no supply label to the cells above it, because a well that the
+  # cell does not tie, or ties to a terminal, is tied and named where the cell is placed
   labelled = {}
   nets.each do |shapes, names|
-    if names.empty?
+    named = names.select { |name| supply_of[name] }
+    supplies = named.map { |name| supply_of[name] }.uniq.sort
+    next if supplies.empty? && mode == :alone
+    counts["wells"] += shapes.count
+    if supplies.empty?
+      others = names.empty? ? "" : ", only #{names.join(', ')}"
       shapes.each do |polygon|
-        database.item(judged_cell, "DS.well_supply", "no label", polygon,
-                         "NWell reaches no supply label on Metal1 to Metal5")
+        report.call("DS.well_supply", "no label", polygon,
+                    "NWell reaches no supply label on Metal1 to Metal5#{others}")
       end
-    elsif names.size > 1
+    elsif supplies.size > 1
       shapes.each do |polygon|
-        database.item(judged_cell, "DS.well_supply", "several labels", polygon,
-                         "NWell reaches the labels #{names.join(', ')}, so its supply is not one", names.size)
+        report.call("DS.well_supply", "several labels", polygon,
+                    "NWell reaches the labels #{named.join(', ')} of the supplies #{supplies.join(', ')}, " \
+                    "so its supply is not one", supplies.size)
       end
     else
-      labelled[names.first] ||= RBA::Region.new
-      labelled[names.first] += shapes
+      labelled[supplies.first] ||= RBA::Region.new
+      labelled[supplies.first] += shapes
     end
   end
 
@@ -140,9 +202,8 @@ judged.each do |judged_cell, mode|
       pairs = labelled[first].separation_check(labelled[second], spacing, false, RBA::Metrics::Euclidian)
       pairs.each do |pair|
         measured = apart.call(pair)
-        database.item(judged_cell, "DS.well_space", facing.call(pair), pair,
-                         "NWells on #{first} and #{second} are #{measured} um apart, stated #{well_spacing_um} um",
-                         measured)
+        report.call("DS.well_space", facing.call(pair), pair,
+                    "NWells on #{first} and #{second} are #{measured} um apart, stated #{well_spacing_um} um", measured)
       end
     end
   end
@@ -155,16 +216,15 @@ judged.each do |judged_cell, mode|
   gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
     measured = apart.call(pair)
     visits += 1
-    database.item(judged_cell, "DS.gate_space", facing.call(pair), pair,
-                     "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
+    report.call("DS.gate_space", facing.call(pair), pair,
+                "gate regions are #{measured} um apart, stated #{gate_spacing_um} um", measured)
   end
 
   # Gate shapes
   gate.non_rectangles.each do |polygon|
     corners = polygon.num_points
     visits += 1
-    database.item(judged_cell, "DS.gate_shape", "not a rectangle", polygon,
-                     "gate region has #{corners} corners, not 4", corners)
+    report.call("DS.gate_shape", "not a rectangle", polygon, "gate region has #{corners} corners, not 4", corners)
   end
 
   # Channel direction of each rectangle, from the diffusion that shares its sides: a strip one unit wide beside a

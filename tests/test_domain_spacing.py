@@ -51,7 +51,11 @@ def test_every_case_is_judged(findings):
     assert len(names) == len(CASES)
     # Every case is a top cell, and each slice below a case is judged alone as well
     slices = {"bm_rows_mirrored__row", "bm_island_moved_legal__row", "bm_island_moved_past__row",
-              "well_labelled_by_parent__well", "well_labelled_by_parent_past__well"}
+              "well_labelled_by_parent__well", "well_labelled_by_parent_past__well",
+              "terminal_label_in_child__diode", "terminal_label_only__diode", "terminal_net_named_by_parent__clamp",
+              "well_tied_by_parent__cell",
+              "well_tied_by_parent__tap", "well_untied_in_parent__cell", "repeated_gates__strip",
+              "repeated_wells__pair"}
     assert judged["cells"] == len(names) + len(slices)
     strays = sorted({f.cell for f in found} - names - slices)
     assert strays == []
@@ -80,7 +84,9 @@ def test_measured_distances_match_the_drawing(findings):
     gate = round(STATED["gate_spacing"] - domain_cases.STEP, 3)
     for name, detail, drawn in (("well_x_past_vdd_first", "x", well),
                                 ("well_y_past_vddl_first", "y", well),
-                                ("gates_vertical_past", "x", gate)):
+                                ("gates_vertical_past", "x", gate),
+                                ("gates_in_line_finger", "y", 0.44),
+                                ("gates_side_by_side", "x", 0.44)):
         [finding] = of_case(findings, name)
         print(f"{name}: drawn {drawn} um apart in {detail}, measured {finding.measured} in {finding.detail}")
         assert finding.detail == detail
@@ -91,6 +97,23 @@ def test_measured_distances_match_the_drawing(findings):
     measured = {(f.detail, f.measured) for f in of_case(findings, "bm_island_moved_past")}
     print(f"bm_island_moved_past: drawn {corner} um corner to corner, measured {measured}")
     assert measured == {("corner", corner)}
+
+
+@pytest.mark.xdist_group("domain_spacing_cases")
+@pytest.mark.parametrize("name, where", [
+    # The cell's own pair once, in the cell, and the pair between its two placements in the parent
+    ("repeated_gates", [("repeated_gates__strip", "DS.gate_space", "x", 0.475),
+                        ("repeated_gates", "DS.gate_space", "x", 0.45)]),
+    ("repeated_wells", [("repeated_wells__pair", "DS.well_space", "x", 2.995),
+                        ("repeated_wells", "DS.well_space", "y", 2.995)]),
+    # No level ties the well, so the top reports it, and the cell that draws it does not
+    ("well_untied_in_parent", [("well_untied_in_parent", "DS.well_supply", "no label", None)]),
+    ("terminal_label_only", [("terminal_label_only", "DS.well_supply", "no label", None)]),
+])
+def test_each_finding_is_reported_once_at_its_lowest_level(findings, name, where):
+    found = sorted(((f.cell, f.rule, f.detail, f.measured) for f in of_case(findings, name)), key=str)
+    print(f"{name}: found {found}, expected {where}")
+    assert found == sorted(where, key=str)
 
 
 @pytest.mark.xdist_group("domain_spacing_cases")
@@ -136,6 +159,53 @@ def test_garbled_layout_exits_2(tmp_path, capsys):
 
 def test_deck_refuses_a_missing_stated_value(tmp_path):
     deck_refuses(DECK.script, {"well_spacing": 3.0}, tmp_path, "no -rd gate_spacing")
+    deck_refuses(DECK.script, {"well_spacing": 3.0, "gate_spacing": 0.48}, tmp_path, "no -rd supplies")
+
+
+@pytest.mark.parametrize("supplies", ["VDD", "VDD=", "=VDD", "VDD=VDD,,VDD!", "VDD=VDD;VDDL=VDD", "VDD=VDD;VDD=VDD!"])
+def test_deck_refuses_a_garbled_supply_list(tmp_path, supplies):
+    deck_refuses(DECK.script, {"well_spacing": 3.0, "gate_spacing": 0.48, "supplies": supplies}, tmp_path,
+                 f"-rd supplies={supplies} is not")
+
+
+def test_supply_list_holds_the_specification_supplies():
+    listed = qa.supply_labels()
+    print(f"stated supplies: {listed}")
+    for supply in ("VDD", "VDDL", "VSS", load().island_supply):
+        assert supply in listed[supply]
+    # One supply under several names, and terminal names under none
+    assert {"VDD", "VDD!"} <= set(listed["VDD"])
+    assert not any("cathode" in labels for labels in listed.values())
+
+
+SUPPLIES = "[supplies]\nVDD = [\"VDD\", \"VDD!\"]\nVDDL = [\"VDDL\"]\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    ((SUPPLIES, ""), "has no [supplies]"),
+    ((SUPPLIES, "[supplies]\n"), "[supplies] is empty"),
+    ((SUPPLIES, SUPPLIES + "VSS = []\n"), "[supplies] VSS is not a list of labels"),
+    ((SUPPLIES, SUPPLIES + "VSS = \"VSS\"\n"), "[supplies] VSS is not a list of labels"),
+    ((SUPPLIES, SUPPLIES + "VSS = [\"VSS\", 3]\n"), "[supplies] VSS is not a list of labels"),
+    ((SUPPLIES, SUPPLIES + "VSS = [\"VSS,GND\"]\n"), "label 'VSS,GND' of VSS"),
+    ((SUPPLIES, SUPPLIES + "VSS = [\"V SS\"]\n"), "label 'V SS' of VSS"),
+    ((SUPPLIES, SUPPLIES + "VSS = [\"VSS\", \"VDD!\"]\n"), "VDD! names both VDD and VSS"),
+    ((SUPPLIES, SUPPLIES + "VSS = [\"VSS\", \"VDD!\"]\n".replace("VSS =", "AVSS =")),
+     "VDD! names both AVSS and VDD"),
+])
+def test_driver_refuses_a_garbled_supply_list(tmp_path, capsys, change, message):
+    library = tmp_path / "library.toml"
+    text = (ROOT / "rules" / "library.toml").read_text()
+    start = text.index("[supplies]")
+    end = text.index("\n[", start + 1)
+    library.write_text(text[:start] + SUPPLIES + text[end + 1:])
+    library.write_text(library.read_text().replace(*change))
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"stand-in; the deck is not run")
+    assert qa.main(["domain_spacing", str(gds), "--reports", str(tmp_path), "--library", str(library)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
 
 
 # Reports as the deck writes them, for the driver alone

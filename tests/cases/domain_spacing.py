@@ -157,6 +157,93 @@ def mixed_directions(vertical, horizontal):
     return draw
 
 
+def placed(canvas, library, suffix, draw, *offsets):
+    """A cell of the case, drawn by draw and placed at each offset."""
+    part = Canvas(f"{canvas.cell.name}__{suffix}")
+    drawn = draw(part)
+    library.add(part.cell)
+    for x, y in offsets or [(0, 0)]:
+        canvas.cell.add(gdstk.Reference(part.cell, (x, y)))
+    return drawn
+
+
+def named_well(names, gap=None, other=None):
+    """A well whose one Metal1 tie carries every one of names, and a second well gap um to its right."""
+    def draw(canvas, *_):
+        x, y = well(canvas, (0, 0, WELL, WELL), names[0])
+        for name in names[1:]:
+            canvas.label("Metal1", name, x, y)
+        if other:
+            offset = snap(WELL + gap)
+            well(canvas, (offset, 0, offset + WELL, WELL), other)
+    return draw
+
+
+def terminal_in_child(parent_label):
+    """A diode's well labelled only by its terminal name in its own cell, and by a supply in the parent, if any."""
+    def draw(canvas, stated, library, context):
+        x, y = placed(canvas, library, "diode", lambda part: well(part, (0, 0, WELL, WELL), "cathode"))
+        if parent_label:
+            canvas.label("Metal1", parent_label, x, y)
+    return draw
+
+
+def clamp_in_pad(canvas, stated, library, context):
+    """A clamp whose well is tied to its terminal "supply" and which labels a VSS rail of its own, placed in a pad
+    that names the terminal's net VDD."""
+    def clamp(part):
+        spot = well(part, (0, 0, WELL, WELL), "supply")
+        part.rect("Metal1", 0, -0.60, WELL, -0.20)
+        part.label("Metal1", "VSS", 1.0, -0.40)
+        return spot
+    x, y = placed(canvas, library, "clamp", clamp)
+    canvas.label("Metal1", "VDD", x, y)
+
+
+def untied_cell(part):
+    """An NWell with no ntap1, in a cell that labels a VSS rail of its own."""
+    part.rect("NWell", 0, 0, WELL, WELL)
+    part.rect("Metal1", 0, -0.30, WELL, 0.30)
+    part.label("Metal1", "VSS", 1.0, 0.0)
+
+
+def tied_by_parent(tap):
+    """The untied cell placed in a parent, with or without a tap cell whose NWell abuts its own."""
+    def draw(canvas, stated, library, context):
+        placed(canvas, library, "cell", untied_cell)
+        if tap:
+            placed(canvas, library, "tap", lambda part: well(part, (WELL, 0, WELL + 1.20, WELL), "VDD"))
+    return draw
+
+
+def repeated_gates(gap, between):
+    """Two gates gap um apart in a cell placed twice, so that its two placements' facing gates are between um apart
+    over one shared Activ."""
+    def draw(canvas, stated, library, context):
+        pitch = snap(2 * LENGTH + gap + between)
+        placed(canvas, library, "strip", lambda part: gates(part, 0, 0, [gap]), (0, 0), (pitch, 0))
+    return draw
+
+
+def repeated_wells(gap):
+    """A VDD and a VDDL well gap um apart in x in a cell, and a VDDL well of the parent gap um above the VDD well."""
+    def draw(canvas, stated, library, context):
+        placed(canvas, library, "pair", well_pair("x", gap, "VDD", "VDDL"))
+        above = snap(WELL + gap)
+        well(canvas, (0, above, WELL, above + WELL), "VDDL")
+    return draw
+
+
+def gates_in_line(gap):
+    """One GatPoly finger across two Activ stripes, so that its two gate regions lie gap um apart end to end."""
+    def draw(canvas, *_):
+        upper = snap(WIDTH + gap)
+        canvas.rect("Activ", 0, 0, 2 * SOURCE + LENGTH, WIDTH)
+        canvas.rect("Activ", 0, upper, 2 * SOURCE + LENGTH, upper + WIDTH)
+        canvas.rect("GatPoly", SOURCE, -ENDCAP, SOURCE + LENGTH, upper + WIDTH + ENDCAP)
+    return draw
+
+
 def bent_gate(canvas, *_):
     canvas.rect("Activ", 0, 0, 2.0, 2.0)
     canvas.rect("GatPoly", 0.60, -ENDCAP, 0.60 + LENGTH, 1.20 + LENGTH)
@@ -240,6 +327,41 @@ def cases(stated):
                       lambda canvas, *_: well(canvas, (0, 0, WELL, WELL), tie=False),
                       about="a well with no ntap1"))
 
+    # Labels that name no supply, and several names of one supply
+    found.append(Case("terminal_label_in_child", expect(), terminal_in_child("iovdd"),
+                      about="a well labelled cathode in its own cell and iovdd by its parent, on one net"))
+    found.append(Case("terminal_label_only", expect(("DS.well_supply", "no label")), terminal_in_child(None),
+                      about="a well labelled cathode in its own cell, and by no supply above it"))
+    found.append(Case("terminal_label_beside_other_supply", expect(("DS.well_space", "x")),
+                      named_well(["cathode", "iovdd"], past, "vdd"),
+                      about=f"a well labelled cathode and iovdd, {past} um from a well labelled vdd"))
+    found.append(Case("terminal_net_named_by_parent", expect(), clamp_in_pad,
+                      about="a cell that labels a VSS rail and ties its well to a net labelled supply, which its "
+                            "parent labels VDD"))
+    found.append(Case("two_names_one_net", expect(), named_well(["VDD", "VDD!"]),
+                      about="a well whose tie carries the texts VDD and VDD!"))
+    found.append(Case("two_names_two_supplies", expect(("DS.well_supply", "several labels")),
+                      named_well(["VDD!", "VDDL"]), about="a well whose tie carries the texts VDD! and VDDL"))
+    found.append(Case("names_of_one_supply_close", expect(), named_well(["VDD!"], 1.0, "VDD"),
+                      about="a well labelled VDD! 1.0 um from a well labelled VDD"))
+    found.append(Case("names_of_two_supplies_past", expect(("DS.well_space", "x")), named_well(["VDD!"], past, "VDDL"),
+                      about=f"a well labelled VDD! {past} um from a well labelled VDDL"))
+
+    # Wells tied only by the parent
+    found.append(Case("well_tied_by_parent", expect(), tied_by_parent(tap=True),
+                      about="a cell's untied NWell, with a VSS label of its own, tied by the parent's tap cell"))
+    found.append(Case("well_untied_in_parent", expect(("DS.well_supply", "no label")), tied_by_parent(tap=False),
+                      about="the same cell placed with no tap cell, so that no level ties its NWell"))
+
+    # Findings of a cell below the top, and what its placements add
+    found.append(Case("repeated_gates", expect(("DS.gate_space", "x")), repeated_gates(snap(gate_gap - STEP), 0.45),
+                      about=f"a cell with two gates {snap(gate_gap - STEP)} um apart, placed twice with 0.45 um "
+                            "between the placements' gates"))
+    found.append(Case("repeated_wells", expect(("DS.well_space", "x"), ("DS.well_space", "y")),
+                      repeated_wells(past),
+                      about=f"a cell with a VDD and a VDDL well {past} um apart in x, and a VDDL well of the parent "
+                            f"{past} um above the VDD well"))
+
     # Gate regions at the stated spacing and one grid step closer, in strips of each direction
     for turned, name, axis in ((False, "vertical", "x"), (True, "horizontal", "y")):
         for legal in (True, False):
@@ -247,6 +369,12 @@ def cases(stated):
             found.append(Case(f"gates_{name}_{'legal' if legal else 'past'}",
                               expect() if legal else expect(("DS.gate_space", axis)),
                               gate_strip(gap, turned), about=f"{name} gates {gap} um apart"))
+
+    # Gates in line on one poly finger are held to the gate spacing as gates side by side are
+    found.append(Case("gates_in_line_finger", expect(("DS.gate_space", "y")), gates_in_line(0.44),
+                      about="one GatPoly finger across two Activ stripes, its gate regions 0.44 um apart end to end"))
+    found.append(Case("gates_side_by_side", expect(("DS.gate_space", "x")), gate_strip(0.44, False),
+                      about="two gates side by side 0.44 um apart"))
 
     # Directions and shapes
     found.append(Case("direction_one_horizontal", expect(("DS.gate_direction", "horizontal")),
