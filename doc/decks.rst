@@ -126,7 +126,7 @@ The kit's cells
 Slice QA deck
 -------------
 
-``rules/slice_qa.drc`` checks that every slice keeps the template of ``doc/template.rst`` and that every array of slices places them on the site grid. Any cell that carries its own prBoundary (189/4) is a slice. It is judged alone, with its own subtree, in its own coordinates, so a slice judges the same wherever it is placed. Any cell that places slices is judged as an array, through every level of hierarchy down to the slices. A flattened block such as ls_bank8 is one slice with one outline and is judged as one.
+``rules/slice_qa.drc`` checks that every slice keeps the template of ``doc/template.rst`` and that every array of slices places them on the site grid. A slice is a cell whose own prBoundary (189/4) is the site height, or at most ``[slices] height_steps`` height steps taller or shorter. With the stated one step, that is 6.72 to 8.40 um, so a slice drawn one step too tall or too short is still judged and reported under ``SQ.height``. Where a prBoundary is drawn in several pieces, each piece must have a slice's height, so a cell into which slices were drawn flat is one slice. A slice is judged alone, with its own subtree, in its own coordinates, so it judges the same wherever it is placed. Any cell that places slices is judged as an array, through every level of hierarchy down to the slices. A flattened block such as ls_bank8 is one slice with one outline and is judged as one.
 
 ==============  ===================================================================================
 rule            a finding is
@@ -185,6 +185,17 @@ slice end      the slice's right edge lies at least ``slice_end`` after the isla
 
 Nothing else may break the band. A gap in a slice without an island is reported under ``SQ.nwell`` as ``gap``. The island's spacing to the band of another slice is left to the domain and spacing deck.
 
+Cells that are not slices
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell with a prBoundary of any other height, such as a block 60 um tall, one of the kit's IO cells (180 um) or a memory macro, is not held to the template, and the deck gives no finding in it. The deck lists it instead, once, in the report's description, with the height that kept it out::
+
+    sg13g2_Corner: not judged as a slice, because its prBoundary is 180 um tall and a slice's is 6.72 to 8.4 um
+
+The driver prints these lines ahead of the findings, whether or not ``--quiet`` is given, and ``--table`` adds them at the end of the table. A run that lists a cell exits 1, as for a finding, so that a library cell drawn at the wrong height cannot pass ``make qa``. Use ``--report-only`` on a layout that holds other cells by design. Such a cell is still judged as an array where it places slices, so the placements of its slices are checked, and the slices themselves are judged as usual. A cell without a prBoundary is neither judged nor listed, unless it places slices.
+
+On the kit's IO library, ``python -m gatespacing.qa slice_qa $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds --report-only`` lists each of its 22 cells with a prBoundary, all 180 um tall, and gives no finding. On ``RM_IHPSG13_1P_64x64_c2_bm_bist.gds`` it lists the three cells with a prBoundary (4.2, 42 and 64.36 um tall) and gives no finding.
+
 Running the deck
 ~~~~~~~~~~~~~~~~
 
@@ -193,7 +204,7 @@ The driver takes the same options and gives the same exit codes as for the guard
     python -m gatespacing.qa slice_qa build/gds/ls_bm_x1.gds build/gds/ls_bank8.gds
     python -m gatespacing.qa slice_qa build/cases/slice_qa.gds --cell row_middle_off_pitch
 
-A layout in which no cell has a prBoundary cannot be judged, and the driver exits 2. ``make qa`` runs the deck on every drawn cell and on ls_bank8, and the library must give no finding. The report databases are written to ``build/qa/slice_qa/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The driver calls KLayout as ``klayout -b -r rules/slice_qa.drc -rd input=GDS -rd report=LYRDB [-rd topcell=CELL]`` with one ``-rd`` variable for each stated value:
+A layout in which no cell has a prBoundary cannot be judged, and the driver exits 2. The summary in the report's description counts the cells judged, the slices, the placements and the other cells with a prBoundary. ``make qa`` runs the deck on every drawn cell and on ls_bank8, and the library must give no finding. The report databases are written to ``build/qa/slice_qa/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The driver calls KLayout as ``klayout -b -r rules/slice_qa.drc -rd input=GDS -rd report=LYRDB [-rd topcell=CELL]`` with one ``-rd`` variable for each stated value:
 
 =================================================  ==============================================
 variables                                          from
@@ -210,21 +221,24 @@ variables                                          from
 ``island_ring``, ``island_implant``,
 ``island_band_end``, ``island_ptap_end``,
 ``island_ptap_start``, ``island_slice_end``
+``slice_heights``                                  ``[site] height`` less and plus ``[slices]
+                                                   height_steps`` times ``height_step``, as
+                                                   ``low,high``
 =================================================  ==============================================
 
-A missing value, or one that is not a number or a box, stops the deck, and the driver exits 2.
+A missing value, or one that is not a number, a box or a pair of positive heights from low to high, stops the deck, and the driver exits 2. The driver also stops with exit code 2 when ``[slices] height_steps`` is missing, is not a whole number of at least 0, or reaches below zero height.
 
 The deck took 3.7 s wall on ls_bank8 (``python -m gatespacing.qa slice_qa build/gds/ls_bank8.gds``), 4.1 s on the whole case file and 34 s on the eight drawn cells, one KLayout run each. Almost all of it is KLayout's start-up, which a script that only prints a line takes as well (3 to 5 s).
 
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The routed block shift_block is not judged by this deck. Its top cell holds OpenROAD's own routing, Metal3 included, which is no slice and keeps no slice template, so ``make block`` runs only the guard-ring deck on it. The deck does not judge shapes that an array cell draws itself, the places of the rings (the guard-ring deck judges their width and contacts), which net a rail or track carries beyond its label, or whether slices in a row abut.
+Neither ``make block`` nor ``make qa`` runs this deck on the routed block shift_block, whose top cell holds OpenROAD's own routing, Metal3 included, and keeps no slice template. Its prBoundary is the die, 41.16 um tall, so a run by hand (``python -m gatespacing.qa slice_qa build/block/shift_block.gds --report-only``) lists the top as not a slice and judges the 12 slice cells and their 75 placements, with no finding. The deck does not judge shapes that an array cell draws itself, the places of the rings (the guard-ring deck judges their width and contacts), which net a rail or track carries beyond its label, or whether slices in a row abut.
 
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/slice_qa.py``. Each takes a cell from the generator and changes one thing. pytest writes them all as top cells of ``build/cases/slice_qa.gds`` and runs the deck on that file once (``tests/test_slice_qa.py``). There are 33 cases, of which 5 are legal and 28 must be flagged with the rules and kinds given. Three more layouts, a missing one, a garbled one and gr_inv_x1 without its prBoundary, must exit 2.
+The deck's cases are Python definitions in ``tests/cases/slice_qa.py``. Each takes a cell from the generator and changes one thing. pytest writes them all as top cells of ``build/cases/slice_qa.gds`` and runs the deck on that file once (``tests/test_slice_qa.py``). There are 39 cases, of which 8 give no finding and 31 must be flagged with the rules and kinds given. Four of them must also be listed as not slices, and no other cell may be. Three more layouts, a missing one, a garbled one and gr_inv_x1 without its prBoundary, must exit 2.
 
 ==================  ======================================================================
 family              cases
@@ -246,9 +260,14 @@ island              ls_bm_x1 as drawn, with its island at the stated bottom and 
                     island 5 nm lower, 5 nm higher, and both at once by 5 and 10 nm in
                     either order; the band ending 5 nm before and 5 nm after its stated
                     end; the ptap1 ring before the island ending 5 nm early
+slices              the prBoundary of gr_inv_x1 one height step taller and one shorter
+                    (``SQ.height``), and 5 nm beyond each (listed, no finding); a block with
+                    a prBoundary 60 um tall over a row of slices, with an unlabelled Metal2
+                    pin off its track and a pSD box of its own (listed, no finding), and
+                    the same with the row's gr_tap 5 nm off the pitch (listed, ``SQ.place``)
 ==================  ======================================================================
 
-``test_measured_offsets_match_the_drawing`` compares the measured offsets of the moved slice, both moved pins, the moved band edge and both band ends with the drawn 5 nm. ``test_nearest_and_worst_offsets_in_both_orders`` checks that the deck reports the nearest stated pSD edge whichever side it lies on, and the larger of two unequal steps of the island, whichever edge carries it. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:slice_qa:CASE`` in ``signoff/pending``. None is listed at present.
+``test_not_a_slice_names_its_height`` checks the height that each listed case gives, and ``test_block_is_judged_as_an_array`` judges the 60 um block alone, which must place three slices and give only its ``SQ.place`` finding. The driver's reading of ``[slices]``, the ``slice_heights`` that it passes, the deck's refusal of a missing or garbled one, and the exit code and table of a run that lists a cell are tested in ``tests/test_slice_qa.py`` as well. ``test_measured_offsets_match_the_drawing`` compares the measured offsets of the moved slice, both moved pins, the moved band edge and both band ends with the drawn 5 nm. ``test_nearest_and_worst_offsets_in_both_orders`` checks that the deck reports the nearest stated pSD edge whichever side it lies on, and the larger of two unequal steps of the island, whichever edge carries it. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:slice_qa:CASE`` in ``signoff/pending``. None is listed at present.
 
 ``tests/test_generator.py`` runs the deck on every cell that the generator builds, and each must give no finding.
 
@@ -283,9 +302,9 @@ DS.well_supply      an NWell whose net reaches no label (``no label``) or labels
                     spacing of such a well is not judged
 DS.gate_space       two gate regions closer than the stated gate spacing, reported as ``x``, ``y`` or
                     ``corner``, with the distance
-DS.gate_direction   a gate region that runs in the less common direction of its cell (``horizontal``
+DS.gate_direction   a gate region that runs in the less common direction of its slice (``horizontal``
                     or ``vertical``), with the number of such gates. On a tie, every gate region of
-                    the cell is reported
+                    the slice is reported
 DS.gate_shape       a gate region that is not a rectangle, such as GatPoly bent over Activ or a gate
                     over a step in the Activ edge, with its number of corners
 ==================  ==================================================================================
@@ -295,7 +314,9 @@ Distances are Euclidean, and two shapes at exactly the stated value pass. A gate
 Hierarchy
 ~~~~~~~~~
 
-Cells are judged as in the guard-ring deck: every cell below the top alone, with its own subtree, and then each top cell flat. A cell below the top that carries no label at all leaves its wells to the cells above it, because its supplies are named there. Its gates are judged all the same. Note that a finding inside a slice is reported in the slice's own cell and again in each top cell that places it.
+Cells are judged as in the guard-ring deck: every cell below the top alone, with its own subtree, and then each top cell flat. A cell below the top that carries no label at all leaves its wells to the cells above it, because its supplies are named there. Its gates are judged all the same.
+
+One direction of the gates is a rule of the slice template, so ``DS.gate_direction`` is judged only in slices, as the slice QA deck finds them from ``[slices]`` (see Slice QA deck above), and in a top cell with no prBoundary anywhere in it, such as a layout of bare devices, which has no outline to tell its slices apart. A block that places slices or other cells with a prBoundary, or that has a prBoundary of another height, is not judged for direction. Its own gates belong to other templates, as in a memory whose top draws its periphery beside the bitcell array, and the slices it places are each judged alone. Spacing and shape are judged in every cell as before. The report's summary gives the number of cells in which direction was judged. Note that a finding inside a slice is reported in the slice's own cell and again in each top cell that places it.
 
 Running the deck
 ~~~~~~~~~~~~~~~~
@@ -359,12 +380,29 @@ one rule alone             wells of two supplies 5 nm too close beside legal gat
                            close in wells at the stated spacing, each of which must flag that rule alone
 =========================  ==============================================================================
 
+The gate direction cases of slices and blocks are in ``tests/cases/domain_spacing_direction.py``, which pytest writes as top cells of ``build/cases/domain_spacing_direction.gds`` and judges with one more run. There are 7 cases, of which 4 are legal and 3 must be flagged.
+
+======================================  ==================================================================
+case                                    drawn as, and the verdict
+======================================  ==================================================================
+``direction_block_of_slices``           a block without a prBoundary that places a slice of two vertical
+                                        gates and draws three horizontal gates of its own (legal)
+``direction_block_of_slices_turned``    the same with one horizontal gate among three vertical ones in the
+                                        slice and five of its own (the slice's horizontal gate flagged)
+``direction_outlined_block_of_slices``  the first block under a prBoundary 60 um tall (legal)
+``direction_outlined_block``            one horizontal gate among three vertical ones under a prBoundary
+                                        60 um tall (legal)
+``direction_slices_drawn_flat``         the same under two slice outlines drawn into one cell (flagged)
+``direction_slice_step_taller``         the same under a prBoundary of 8.40 um (flagged)
+``direction_slice_past_step_taller``    the same under a prBoundary of 8.405 um (legal)
+======================================  ==================================================================
+
 The measured distances of ``well_x_past_vdd_first``, ``well_y_past_vddl_first``, ``gates_vertical_past`` and ``bm_island_moved_past`` are compared with the drawn ones. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:domain_spacing:CASE`` in ``signoff/pending``. None is listed at present.
 
 The kit's cells
 ~~~~~~~~~~~~~~~
 
-``make qa-stdcell`` also runs this deck on the kit's ``sg13g2_stdcell.gds`` and writes ``doc/reports/stdcell_domain_spacing.txt``, which signoff's ``rebuilt`` check compares with the one that ``make test`` rebuilds. Each of the 84 NWells in the 84 cells reaches one label, so no well is flagged. Its gates stand closer than the stated gate spacing, and 728 pairs in 76 cells are reported under ``DS.gate_space``, all across x. No gate runs across its cell's others or is bent. These findings are reported, not required to be zero.
+``make qa-stdcell`` also runs this deck on the kit's ``sg13g2_stdcell.gds`` and writes ``doc/reports/stdcell_domain_spacing.txt``, which signoff's ``rebuilt`` check compares with the one that ``make test`` rebuilds. Each of the 84 NWells in the 84 cells reaches one label, so no well is flagged. Its gates stand closer than the stated gate spacing, and 728 pairs in 76 cells are reported under ``DS.gate_space``, all across x. The cells are 3.78 um tall and so are not slices, and the direction of their gates is not judged. No gate is bent. These findings are reported, not required to be zero.
 
 Antenna-aware guard-ring deck
 -----------------------------

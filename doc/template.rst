@@ -26,7 +26,7 @@ signal pins          Metal2, ``[pins] width`` wide and at least ``min_length`` l
 gates                GatPoly vertical, straight rectangles over Activ
 ===================  =========================================================================
 
-If a slice does not route, the height may grow only in steps of ``[site] height_step`` (two Metal1 tracks). VDDL then stays on a Metal3 track in both flips. A height of one Metal1 track more would put VDDL half a track off, or off its track in a flipped row, and the template loader refuses it.
+If a slice does not route, the height may grow only in steps of ``[site] height_step`` (two Metal1 tracks). VDDL then stays on a Metal3 track in both flips. A height of one Metal1 track more would put VDDL half a track off, or off its track in a flipped row, and the template loader refuses it. The decks take a cell as a slice when its prBoundary lies within ``[slices] height_steps`` of these steps of the height, so a slice drawn one step taller or shorter is still judged, and reported under ``SQ.height`` (see QA decks, Slice QA deck).
 
 Rings, wells and implants
 -------------------------

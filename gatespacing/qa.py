@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -13,11 +14,31 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .tech import TechError, load_rules
-from .template import ROOT, TemplateError, load
+from .template import LIBRARY_FILE, ROOT, TemplateError, load, snap
 
 
 class QaError(Exception):
     pass
+
+
+def slice_heights(template, library=None):
+    """Least and greatest prBoundary height of a slice, as LOW,HIGH: [slices] height_steps of the height step
+    on either side of the site height."""
+    path = Path(library) if library else LIBRARY_FILE
+    try:
+        steps = tomllib.loads(path.read_text())["slices"]["height_steps"]
+    except OSError as error:
+        raise QaError(f"cannot read {path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise QaError(f"{path} is not valid TOML: {error}") from error
+    except (KeyError, TypeError):
+        raise QaError(f"{path}: [slices] has no height_steps") from None
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 0:
+        raise QaError(f"{path}: [slices] height_steps is not a whole number of steps: {steps!r}")
+    low, high = snap(template.height - steps * template.height_step), snap(template.height + steps * template.height_step)
+    if low <= 0:
+        raise QaError(f"{path}: [slices] height_steps reaches below zero height: {steps}")
+    return f"{low:g},{high:g}"
 
 
 @dataclass(frozen=True)
@@ -88,6 +109,7 @@ DECKS = {
             "island_ptap_end": template.island_ptap_end,
             "island_ptap_start": template.island_ptap_start,
             "island_slice_end": template.island_slice_end,
+            "slice_heights": slice_heights(template),
         },
         ("cells", "slices", "placements"),
         "Judged {cells} cells, {slices} slices and {placements} placements of slices.",
@@ -99,6 +121,7 @@ DECKS = {
         lambda template, rules: {
             "well_spacing": template.domain_nwell_spacing,
             "gate_spacing": template.gate_spacing,
+            "slice_heights": slice_heights(template),
         },
         ("cells", "wells", "gates"),
         "Judged {cells} cells, {wells} NWells and {gates} gate regions.",
@@ -202,6 +225,11 @@ def parse_report(path, deck):
     return findings, summary
 
 
+def notes_of(path):
+    """Lines of a report's description after its summary: the cells that the deck read and did not judge, and why."""
+    return (read_database(path).findtext("description") or "").splitlines()[1:]
+
+
 def find_deck(name):
     if name not in DECKS:
         raise QaError(f"unknown deck {name}; known: {', '.join(sorted(DECKS))}")
@@ -221,9 +249,12 @@ def command(name, gds, report, cell=None, library=None, share=(0, 1)):
     if not deck.script.is_file():
         raise QaError(f"the deck {deck.script} is missing")
     try:
-        values = deck.variables(load(library), load_rules())
+        template = load(library)
+        values = deck.variables(template, load_rules())
     except (TemplateError, TechError) as error:
         raise QaError(str(error)) from error
+    if "slice_heights" in values:
+        values["slice_heights"] = slice_heights(template, library)
 
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -321,8 +352,8 @@ def count(findings, deck):
     return {rule: counted.get(rule, 0) for rule in deck.rules}
 
 
-def write_table(path, name, findings, summary, title):
-    """Write a short report of findings per rule and per cell, with totals."""
+def write_table(path, name, findings, summary, title, notes=()):
+    """Write a short report of findings per rule and per cell, with totals, and the cells not judged."""
     deck = DECKS[name]
     by_cell = {}
     for finding in findings:
@@ -345,6 +376,8 @@ def write_table(path, name, findings, summary, title):
     lines.append(f"{len(by_cell)} of {summary['cells']} cells have findings. By rule and kind:")
     for (rule, detail), number in sorted(details.items()):
         lines.append(f"  {rule} {detail}: {number}")
+    if notes:
+        lines += ["", f"{len(notes)} cells were not judged:"] + [f"  {note}" for note in notes]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -365,6 +398,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     findings = []
+    notes = []
     summary = Counter()
     try:
         deck = find_deck(arguments.deck)
@@ -376,18 +410,21 @@ def main(argv=None):
                   f"{len(found)} findings; report {report}", file=sys.stderr)
             findings += found
             summary.update(judged)
+            notes += notes_of(report)
     except QaError as error:
         print(f"qa: error: {error}", file=sys.stderr)
         return 2
 
+    for note in notes:
+        print(note)
     for finding in [] if arguments.quiet else findings:
         print(finding.line())
     for rule, number in count(findings, deck).items():
         print(f"{rule}: {number}")
     if arguments.table:
-        write_table(arguments.table, arguments.deck, findings, summary, arguments.title)
+        write_table(arguments.table, arguments.deck, findings, summary, arguments.title, notes)
         print(f"qa: wrote {arguments.table}", file=sys.stderr)
-    if findings and not arguments.report_only:
+    if (findings or notes) and not arguments.report_only:
         return 1
     return 0
 

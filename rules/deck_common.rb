@@ -41,6 +41,31 @@ module DeckCommon
     [layout, tops]
   end
 
+  # Least and greatest height of a slice's prBoundary in um, from -rd slice_heights=LOW,HIGH
+  def self.slice_heights(deck)
+    text = $slice_heights.to_s.strip
+    text.empty? && raise("#{deck}: no -rd slice_heights")
+    parts = text.split(",", -1)
+    parts.size == 2 || raise("#{deck}: -rd slice_heights=#{text} is not two heights LOW,HIGH")
+    low, high = parts.map { |part| positive(deck, "slice_heights", part.strip) }
+    low <= high || raise("#{deck}: -rd slice_heights=#{text} has LOW above HIGH")
+    [low, high]
+  end
+
+  # Heights of the merged pieces of a cell's own prBoundary (189/4), in database units
+  def self.outline_heights(layout, cell)
+    boundary = layout.find_layer(189, 4)
+    return [] if boundary.nil?
+    RBA::Region.new(cell.shapes(boundary)).merged.each.map { |polygon| polygon.bbox.height }
+  end
+
+  # A slice is a cell with its own prBoundary, every piece of which has a slice's height (in database units), so
+  # that slices drawn flat into a cell make it one as well
+  def self.slice?(layout, cell, heights)
+    found = outline_heights(layout, cell)
+    !found.empty? && found.all? { |height| height >= heights[0] && height <= heights[1] }
+  end
+
   # A report database with one category for each rule, split into subcategories by kind of finding, and a cell
   # for each cell with a finding, placed in its parents
   class Report

@@ -8,6 +8,7 @@ DeckCommon.require_values("domain_spacing.lvs", ["well_spacing", "gate_spacing"]
 number = lambda { |name, text| DeckCommon.positive("domain_spacing.lvs", name, text) }
 well_spacing_um = number.call("well_spacing", $well_spacing)
 gate_spacing_um = number.call("gate_spacing", $gate_spacing)
+slice_heights = DeckCommon.slice_heights("domain_spacing.lvs")
 
 # Read the layout
 layout, tops = DeckCommon.read_layout("domain_spacing.lvs")
@@ -22,6 +23,16 @@ tops.each do |top|
   top.called_cells.each { |index| below << index unless below.include?(index) }
 end
 judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
+
+# Gate direction is judged in slices, and in a top cell with no prBoundary anywhere, which has no outline to
+# tell its slices apart. A block that places slices or other outlined cells leaves its gates to them.
+heights = slice_heights.map { |value| (value / dbu_um).round }
+outlined = lambda { |cell| !DeckCommon.outline_heights(layout, cell).empty? }
+direction_judged = lambda do |cell, mode|
+  DeckCommon.slice?(layout, cell, heights) ||
+    (mode == :flat && !outlined.call(cell) && cell.called_cells.none? { |index| outlined.call(layout.cell(index)) })
+end
+directions = 0
 
 # Report database with the rule categories, each split by direction, supply or kind
 database = DeckCommon::Report.new("domain_spacing", "domain_spacing.lvs", layout, tops.first, {
@@ -180,7 +191,9 @@ judged.each do |judged_cell, mode|
   horizontal = across_y.not_in(across_x)
 
   # Gates in the less common direction, all of them on a tie
-  if !vertical.is_empty? && !horizontal.is_empty?
+  directed = direction_judged.call(judged_cell, mode)
+  directions += 1 if directed
+  if directed && !vertical.is_empty? && !horizontal.is_empty?
     [[vertical, "vertical", horizontal, "horizontal"], [horizontal, "horizontal", vertical, "vertical"]].each do |few, name, many, other|
       next if few.count > many.count
       few.each do |polygon|
@@ -193,4 +206,4 @@ judged.each do |judged_cell, mode|
 end
 
 database.save("domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates; " \
-              "visited #{visits} shapes one by one", $report)
+              "gate direction judged in #{directions} cells; visited #{visits} shapes one by one", $report)

@@ -26,6 +26,7 @@ stated["pin_offset"] = number.call("pin_offset", $pin_offset)
 %w[island_band_end island_ptap_end].each { |name| stated[name] = number.call(name, eval("$#{name}")) }
 %w[island_well island_ring island_implant].each { |name| stated[name] = box_of.call(name) }
 supply = $island_supply.to_s.strip
+slice_heights = DeckCommon.slice_heights("slice_qa.drc")
 
 # Read the layout
 layout, tops = DeckCommon.read_layout("slice_qa.drc")
@@ -46,17 +47,27 @@ layers = {
   "NWell" => layer.call(31, 0)
 }
 
-# Slices are the cells that carry their own prBoundary
+# Slices are the cells whose own prBoundary has a slice's height, and every other outline is noted once
 cells = []
 tops.each do |top|
   cells << top.cell_index unless cells.include?(top.cell_index)
   top.called_cells.each { |index| cells << index unless cells.include?(index) }
 end
-slice = lambda { |index| !layout.cell(index).shapes(boundary_layer).is_empty? }
+heights = slice_heights.map { |value| dbu.call(value) }
+outlined = lambda { |index| !layout.cell(index).shapes(boundary_layer).is_empty? }
+slice = lambda { |index| DeckCommon.slice?(layout, layout.cell(index), heights) }
 slices = cells.select { |index| slice.call(index) }
 tops.each do |top|
-  next if slice.call(top.cell_index) || top.called_cells.any? { |index| slice.call(index) }
+  next if outlined.call(top.cell_index) || top.called_cells.any? { |index| outlined.call(index) }
   raise "slice_qa.drc: #{top.name} in #{$input} holds no slice, because no cell of it has a prBoundary (189/4)"
+end
+others = cells.select { |index| outlined.call(index) && !slice.call(index) }.sort_by { |index| layout.cell(index).name }
+tall = lambda { |value| format("%g", um.call(value)) }
+notes = others.map do |index|
+  cell = layout.cell(index)
+  drawn = DeckCommon.outline_heights(layout, cell).reject { |value| value.between?(*heights) }.uniq.sort
+  "#{cell.name}: not judged as a slice, because its prBoundary is #{drawn.map(&tall).join(' and ')} um tall " \
+    "and a slice's is #{tall.call(heights[0])} to #{tall.call(heights[1])} um"
 end
 
 # Report database, one category for each rule and one subcategory for each kind of finding
@@ -383,4 +394,6 @@ cells.each do |index|
   end
 end
 
-database.save("slice QA: judged #{counts['cells']} cells, #{counts['slices']} slices, #{counts['placements']} placements", $report)
+summary = "slice QA: judged #{counts['cells']} cells, #{counts['slices']} slices, #{counts['placements']} placements; " \
+          "#{notes.size} other cells with a prBoundary"
+database.save(([summary] + notes).join("\n"), $report)

@@ -10,6 +10,7 @@ from gatespacing.tech import load_rules
 from gatespacing.template import load
 
 from .cases import domain_spacing as domain_cases
+from .cases import domain_spacing_direction as direction_cases
 from . import conftest
 from .conftest import ROOT, deck_refuses, judge_case, report_database
 
@@ -17,6 +18,8 @@ DECK = qa.DECKS["domain_spacing"]
 STATED = DECK.variables(load(), load_rules())
 CASES = domain_cases.cases(STATED)
 GDS = ROOT / "build" / "cases" / "domain_spacing.gds"
+DIRECTION_CASES = direction_cases.cases(load())
+DIRECTION_GDS = ROOT / "build" / "cases" / "domain_spacing_direction.gds"
 # Cases that the deck gets wrong, each with its row in signoff/pending
 MISSES = {}
 # Drawn cells that the deck flags, each with its row in signoff/pending
@@ -61,6 +64,31 @@ def test_every_case_is_judged(findings):
 @pytest.mark.parametrize("case", [marked(case) for case in CASES])
 def test_case(findings, case):
     judge_case(findings[0], case)
+
+
+@pytest.fixture(scope="module")
+def direction_findings(tmp_path_factory):
+    direction_cases.write(DIRECTION_GDS, load())
+    report = tmp_path_factory.mktemp("domain_direction") / "cases.lyrdb"
+    found, judged = qa.run("domain_spacing", DIRECTION_GDS, report)
+    directions = qa.read_database(report).findtext("description")
+    print(f"domain_spacing direction cases: judged {judged}, {len(found)} findings; {directions}")
+    return found
+
+
+@pytest.mark.xdist_group("domain_direction_cases")
+@pytest.mark.parametrize("case", [marked(case) for case in DIRECTION_CASES])
+def test_direction_case(direction_findings, case):
+    judge_case(direction_findings, case)
+
+
+@pytest.mark.xdist_group("domain_direction_cases")
+def test_direction_cases_are_all_judged(direction_findings):
+    names = {case.name for case in DIRECTION_CASES}
+    strays = sorted({f.cell for f in direction_findings if f.cell.split("__")[0] not in names})
+    print(f"{len(names)} direction cases, findings outside them: {strays}")
+    assert len(names) == len(DIRECTION_CASES)
+    assert strays == []
 
 
 @pytest.mark.xdist_group("domain_spacing_cases")

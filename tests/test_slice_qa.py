@@ -11,7 +11,7 @@ from gatespacing.tech import load_rules
 from gatespacing.template import load
 
 from .cases import slice_qa as slice_cases
-from .conftest import ROOT, judge_case, of_case
+from .conftest import ROOT, deck_refuses, edited, judge_case, of_case, report_database
 
 CONTEXT = Context(load(), load_rules())
 CASES = slice_cases.cases(CONTEXT)
@@ -22,12 +22,18 @@ pytestmark = pytest.mark.xdist_group("slice_qa_cases")
 
 
 @pytest.fixture(scope="module")
-def findings(tmp_path_factory):
+def judged_cases(tmp_path_factory):
     gds = slice_cases.write(CASES_GDS, CONTEXT)
     report = tmp_path_factory.mktemp("slice_qa") / "cases.lyrdb"
     found, judged = qa.run("slice_qa", gds, report)
-    print(f"slice_qa cases: judged {judged}, {len(found)} findings")
-    return found
+    notes = qa.notes_of(report)
+    print(f"slice_qa cases: judged {judged}, {len(found)} findings, {len(notes)} cells not judged")
+    return found, notes
+
+
+@pytest.fixture(scope="module")
+def findings(judged_cases):
+    return judged_cases[0]
 
 
 def test_every_case_is_judged(findings):
@@ -41,6 +47,41 @@ def test_every_case_is_judged(findings):
 @pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
 def test_case(findings, case):
     judge_case(findings, case)
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
+def test_cell_is_listed_as_not_a_slice(judged_cases, case):
+    listed = [note for note in judged_cases[1] if note.split(":")[0] == case.name]
+    print(f"{case.name} ({case.about}): listed as not a slice {listed}, expected {case.not_slice}")
+    assert len(listed) == (1 if case.not_slice else 0)
+
+
+def test_cells_not_judged_are_all_cases(judged_cases):
+    names = {case.name for case in CASES if case.not_slice}
+    listed = [note.split(":")[0] for note in judged_cases[1]]
+    print(f"listed as not slices: {listed}")
+    assert sorted(listed) == sorted(names)
+
+
+def test_not_a_slice_names_its_height(judged_cases):
+    step, height = CONTEXT.template.height_step, CONTEXT.template.height
+    bounds = f"{height - step:g} to {height + step:g} um"
+    for name, drawn in (("slice_past_step_taller", height + step + slice_cases.STEP),
+                        ("slice_past_step_shorter", height - step - slice_cases.STEP),
+                        ("block_60um_tall", slice_cases.BLOCK_HEIGHT)):
+        [note] = [note for note in judged_cases[1] if note.split(":")[0] == name]
+        print(f"{name}: drawn {drawn:g} um tall, listed as {note!r}")
+        assert f"prBoundary is {drawn:g} um tall" in note
+        assert bounds in note
+
+
+def test_block_is_judged_as_an_array(findings, tmp_path):
+    found, judged = qa.run("slice_qa", CASES_GDS, tmp_path / "block.lyrdb", cell="block_60um_tall_off_pitch")
+    notes = qa.notes_of(tmp_path / "block.lyrdb")
+    print(f"block_60um_tall_off_pitch alone: judged {judged}, findings {[f.line() for f in found]}, notes {notes}")
+    assert judged == {"cells": 3, "slices": 2, "placements": 3}
+    assert [(f.rule, f.detail, f.cell) for f in found] == [("SQ.place", "pitch", "block_60um_tall_off_pitch")]
+    assert len(notes) == 1
 
 
 def test_measured_offsets_match_the_drawing(findings):
@@ -122,3 +163,108 @@ def test_nearest_and_worst_offsets_in_both_orders(findings):
     [end] = [f for f in of_case(findings, "island_ptap_end_moved") if f.rule == "SQ.island"]
     print(f"island_ptap_end_moved: ptap1 ring end measured {end.measured} um from its place, drawn {-step}")
     assert end.measured == -step
+
+
+# Which cells are slices, as rules/library.toml states it
+LIBRARY = ROOT / "rules" / "library.toml"
+STEPS_LINE = "height_steps = 1"
+
+
+@pytest.mark.parametrize("line, expected", [
+    ("height_steps = 0", "7.56,7.56"),
+    ("height_steps = 1", "6.72,8.4"),
+    ("height_steps = 8", "0.84,14.28"),
+], ids=["none", "one", "eight"])
+def test_slice_heights_follow_the_stated_steps(tmp_path, line, expected):
+    library = edited(LIBRARY, (STEPS_LINE, line), tmp_path)
+    heights = qa.slice_heights(load(library), library)
+    print(f"{line}: slices from {heights} um")
+    assert heights == expected
+
+
+@pytest.mark.parametrize("change, message", [
+    (("height_steps = 1", "height_steps = 9"), "reaches below zero height"),
+    (("height_steps = 1", "height_steps = -1"), "is not a whole number of steps"),
+    (("height_steps = 1", "height_steps = 1.5"), "is not a whole number of steps"),
+    (("height_steps = 1", "height_steps = true"), "is not a whole number of steps"),
+    (("height_steps = 1", 'height_steps = "one"'), "is not a whole number of steps"),
+    (("height_steps = 1", "steps = 1"), "[slices] has no height_steps"),
+    (("[slices]", "[slice]"), "[slices] has no height_steps"),
+    (("height_steps = 1", "height_steps = "), "is not valid TOML"),
+], ids=["past_zero", "negative", "fraction", "boolean", "text", "no_key", "no_table", "garbled"])
+def test_bad_slice_heights_stop_the_driver(tmp_path, change, message):
+    library = edited(LIBRARY, change, tmp_path)
+    with pytest.raises(qa.QaError) as error:
+        qa.slice_heights(load(), library)
+    print(error.value)
+    assert message in str(error.value)
+
+
+def test_missing_library_stops_the_driver(tmp_path):
+    with pytest.raises(qa.QaError, match="cannot read"):
+        qa.slice_heights(load(), tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("deck", ["slice_qa", "domain_spacing"])
+def test_driver_passes_the_heights_of_its_library(tmp_path, deck):
+    library = edited(LIBRARY, (STEPS_LINE, "height_steps = 0"), tmp_path)
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"stand-in; the deck is not run")
+    stated = [arg for arg in qa.command(deck, gds, tmp_path / "r.lyrdb") if arg.startswith("slice_heights=")]
+    given = [arg for arg in qa.command(deck, gds, tmp_path / "r.lyrdb", library=library)
+             if arg.startswith("slice_heights=")]
+    print(f"{deck}: {stated} from rules/library.toml, {given} from the copy")
+    assert (stated, given) == (["slice_heights=6.72,8.4"], ["slice_heights=7.56,7.56"])
+
+
+@pytest.mark.parametrize("deck", ["slice_qa", "domain_spacing"])
+@pytest.mark.parametrize("value, message", [
+    (None, "no -rd slice_heights"),
+    ("7.56", "is not two heights"),
+    ("6.72,8.4,9", "is not two heights"),
+    ("6.72,", "is not a number"),
+    ("low,8.4", "is not a number"),
+    ("0,8.4", "is not positive"),
+    ("8.4,6.72", "has LOW above HIGH"),
+], ids=["missing", "one", "three", "empty", "garbled", "zero", "falling"])
+def test_deck_refuses_missing_or_garbled_slice_heights(tmp_path, deck, value, message):
+    values = qa.DECKS[deck].variables(load(), load_rules())
+    if value is None:
+        del values["slice_heights"]
+    else:
+        values["slice_heights"] = value
+    deck_refuses(qa.DECKS[deck].script, values, tmp_path, message)
+
+
+# Cells that are not slices, as the driver lists them
+NOT_A_SLICE = "block: not judged as a slice, because its prBoundary is 60 um tall and a slice's is 6.72 to 8.4 um"
+NOTED_SUMMARY = f"slice QA: judged 1 cells, 0 slices, 0 placements; 1 other cells with a prBoundary\n{NOT_A_SLICE}"
+
+
+def test_cell_not_judged_fails_the_run(findings, tmp_path, capsys):
+    assert qa.main(["slice_qa", str(CASES_GDS), "--cell", "block_60um_tall", "--reports", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert any(line.startswith("block_60um_tall: not judged as a slice") for line in captured.out.splitlines())
+    assert "SQ.pin: 0" in captured.out.splitlines() and "SQ.psd: 0" in captured.out.splitlines()
+
+
+def test_cell_not_judged_is_listed_in_the_table(fake_deck, tmp_path, capsys):
+    gds = fake_deck(report_database([], qa.DECKS["slice_qa"].rules, NOTED_SUMMARY))
+    table = tmp_path / "table.txt"
+    assert qa.main(["slice_qa", str(gds), "--reports", str(tmp_path / "reports"), "--report-only", "--quiet",
+                    "--table", str(table)]) == 0
+    captured = capsys.readouterr()
+    text = table.read_text()
+    print(captured.out, text)
+    assert NOT_A_SLICE in captured.out.splitlines()
+    assert text.splitlines()[-2:] == ["1 cells were not judged:", f"  {NOT_A_SLICE}"]
+
+
+def test_report_without_notes_lists_nothing(fake_deck, tmp_path, capsys):
+    gds = fake_deck(report_database([], qa.DECKS["slice_qa"].rules, "slice QA: judged 1 cells, 1 slices, 0 placements"))
+    table = tmp_path / "table.txt"
+    assert qa.main(["slice_qa", str(gds), "--reports", str(tmp_path / "reports"), "--table", str(table)]) == 0
+    text = table.read_text()
+    print(text)
+    assert "not judged" not in text

@@ -11,6 +11,7 @@ from gatespacing.devices import Canvas
 from gatespacing.template import snap
 
 STEP = 0.005
+BLOCK_HEIGHT = 60.0
 
 
 @dataclass
@@ -18,11 +19,14 @@ class Case:
     name: str
     expected: frozenset
     # A single slice is the generator's cell with its edit. An array is rows of (cells, flip, x, y) and
-    # optionally a shift in x by position in the row.
+    # optionally a shift in x by position in the row, with shapes of (layer, box) drawn in the array's own cell.
     cell: str | None = None
     edit: object = None
     rows: list = field(default_factory=list)
     about: str = ""
+    drawn: list = field(default_factory=list)
+    # Whether the deck must list the case's own cell as not judged as a slice
+    not_slice: bool = False
 
 
 def expect(*pairs):
@@ -91,6 +95,10 @@ def resize_where(match, change, layers):
             return change(box)
         return box
     return boxes
+
+
+def drawn_width(context, name):
+    return GENERATORS[name](context).width
 
 
 def cases(context):
@@ -162,6 +170,25 @@ def cases(context):
     found.append(Case("slice_taller", expect(("SQ.height", "prBoundary")), "gr_inv_x1",
                       Edit(resize_where(lambda *_: True, lambda b: (b[0], b[1], b[2], b[3] + STEP), ("prBoundary",))),
                       about=f"prBoundary {STEP} um taller"))
+    # Outline heights one height step from the stated one are slices of the wrong height, and 5 nm more are no slice
+    step = t.height_step
+    for tag, change, flagged in (("slice_step_taller", step, True), ("slice_past_step_taller", snap(step + STEP), False),
+                                 ("slice_step_shorter", -step, True), ("slice_past_step_shorter", -snap(step + STEP), False)):
+        found.append(Case(tag, expect(("SQ.height", "prBoundary")) if flagged else expect(), "gr_inv_x1",
+                          Edit(resize_where(lambda *_: True, lambda b, d=change: (b[0], b[1], b[2], snap(b[3] + d)),
+                                            ("prBoundary",))),
+                          about=f"prBoundary {snap(t.height + change)} um tall", not_slice=not flagged))
+
+    # A block 60 um tall that places a row of slices and draws its own pin and pSD is an array, not a slice
+    row_width = snap(sum(drawn_width(context, name) for name in row))
+    block = [("prBoundary", (0.0, 0.0, row_width, BLOCK_HEIGHT)), ("Metal2", (0.50, 20.0, 0.70, 21.0)),
+             ("Metal2.pin", (0.50, 20.0, 0.70, 21.0)), ("pSD", (1.00, 30.0, 3.00, 32.0))]
+    found.append(Case("block_60um_tall", expect(), rows=[(row, "R0", 0.0, 0.0)], drawn=block, not_slice=True,
+                      about=f"a {BLOCK_HEIGHT:g} um tall prBoundary over a row of slices, with an unlabelled pin off its "
+                            f"track and a pSD box of its own"))
+    found.append(Case("block_60um_tall_off_pitch", expect(("SQ.place", "pitch")), rows=[(row, "R0", 0.0, 0.0, {1: STEP})],
+                      drawn=block, not_slice=True, about=f"the same block with the row's gr_tap {STEP} um off the pitch"))
+
     found.append(Case("slice_off_origin",
                       expect(("SQ.outline", "origin"), ("SQ.rail", "VSS length"), ("SQ.rail", "VDD length"),
                              ("SQ.nwell", "overhang left"), ("SQ.nwell", "overhang right"), ("SQ.pin", "track")),
@@ -260,7 +287,10 @@ def write(path, context):
             source = drawn.setdefault(case.cell, GENERATORS[case.cell](context))
             library.add(copy(source, case.name, case.edit))
             continue
-        top = gdstk.Cell(case.name)
+        canvas = Canvas(case.name)
+        for layer, box in case.drawn:
+            canvas.rect(layer, *box)
+        top = canvas.cell
         parts = {}
         for number, entry in enumerate(case.rows):
             names, flip, x, y = entry[:4]
