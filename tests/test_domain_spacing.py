@@ -187,13 +187,14 @@ def test_garbled_layout_exits_2(tmp_path, capsys):
 
 def test_deck_refuses_a_missing_stated_value(tmp_path):
     deck_refuses(DECK.script, {"well_spacing": 3.0}, tmp_path, "no -rd gate_spacing")
-    deck_refuses(DECK.script, {"well_spacing": 3.0, "gate_spacing": 0.48}, tmp_path, "no -rd supplies")
+    deck_refuses(DECK.script, {"well_spacing": 3.0, "gate_spacing": 0.48, "slice_heights": "6.72,8.4"}, tmp_path,
+                 "no -rd supplies")
 
 
 @pytest.mark.parametrize("supplies", ["VDD", "VDD=", "=VDD", "VDD=VDD,,VDD!", "VDD=VDD;VDDL=VDD", "VDD=VDD;VDD=VDD!"])
 def test_deck_refuses_a_garbled_supply_list(tmp_path, supplies):
-    deck_refuses(DECK.script, {"well_spacing": 3.0, "gate_spacing": 0.48, "supplies": supplies}, tmp_path,
-                 f"-rd supplies={supplies} is not")
+    deck_refuses(DECK.script, {"well_spacing": 3.0, "gate_spacing": 0.48, "slice_heights": "6.72,8.4",
+                               "supplies": supplies}, tmp_path, f"-rd supplies={supplies} is not")
 
 
 def test_supply_list_holds_the_specification_supplies():

@@ -229,6 +229,8 @@ def test_driver_passes_the_heights_of_its_library(tmp_path, deck):
 ], ids=["missing", "one", "three", "empty", "garbled", "zero", "falling"])
 def test_deck_refuses_missing_or_garbled_slice_heights(tmp_path, deck, value, message):
     values = qa.DECKS[deck].variables(load(), load_rules())
+    if qa.DECKS[deck].listed:
+        values.update(qa.DECKS[deck].listed(None))
     if value is None:
         del values["slice_heights"]
     else:
