@@ -12,6 +12,9 @@ CORNERS := typ_1p20V_27C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C
 TYPICAL_LIB := build/lib/gatespacing_typ_1p20V_27C.lib
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+KIT_IO := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds
+KIT_SRAM := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram/gds/RM_IHPSG13_1P_64x64_c2_bm_bist.gds
+BASE ?= 6ad6ade
 BLOCK := build/block
 BLOCK_TAP := gr_tap
 BLOCK_END := gr_end
@@ -67,6 +70,19 @@ build/qa/stdcell_domain_spacing.txt: build/.deps rules/domain_spacing.lvs rules/
 qa-stdcell: build/qa/stdcell_guard_ring.txt build/qa/stdcell_domain_spacing.txt
 	cp build/qa/stdcell_guard_ring.txt doc/reports/stdcell_guard_ring.txt
 	cp build/qa/stdcell_domain_spacing.txt doc/reports/stdcell_domain_spacing.txt
+
+# Findings by rule of every deck on the kit's IO library and 64x64 SRAM, with the decks at BASE and with those of the
+# working tree, copied into doc/reports/ to commit. It runs four decks at a time (JOBS=N for N), and the report gives
+# the time of each run.
+.PHONY: qa-kit
+qa-kit: build/.deps
+	rm -rf build/qa-kit/base build/qa-kit/base.tar
+	mkdir -p build/qa-kit/base
+	git archive -o build/qa-kit/base.tar $(BASE) rules gatespacing
+	tar -xf build/qa-kit/base.tar -C build/qa-kit/base
+	$(PYTHON) -m gatespacing.kitqa $(KIT_IO) $(KIT_SRAM) --base build/qa-kit/base --base-name $(BASE) \
+	    --folder build/qa-kit --jobs $(or $(JOBS),4) --report build/qa-kit/kit_qa.txt
+	cp build/qa-kit/kit_qa.txt doc/reports/kit_qa.txt
 
 # Decks and the kit's DRC on arrays of up to 10,000 slices, a benchmark and not a test; copied into doc/reports/ to
 # commit. It takes about half an hour and wants the machine to itself.

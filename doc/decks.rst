@@ -530,3 +530,14 @@ kit's DRC       32.9 s        70.6 s        241.5 s       127.3 s
 ==============  ============  ============  ============  ===============
 
 On the 10,000-slice array the guard-ring deck took 0.103 of the kit's DRC time, the domain and spacing deck 0.057 and the slice QA deck 0.014, against a target of at most 0.25. From 2,500 to 10,000 slices the time per slice of each deck fell (0.72, 0.75 and 0.29 times), against a target of at most 1.5 times growth, because KLayout's start of about 3 s weighs less on a larger array. Both targets are met. The report's guard-ring figures are those of the default run, which shares the deck among as many KLayout runs as the machine has cores. Its time with fewer runs, as on a machine of two cores, is in no committed report. The peak memory of one KLayout run was at most 794 MB, the kit's DRC included.
+
+The kit's IO library and SRAM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make qa-kit`` runs all four decks on the kit's ``sg13g2_io.gds`` and ``RM_IHPSG13_1P_64x64_c2_bm_bist.gds``, read in place under ``$PDK_ROOT``, and writes ``doc/reports/kit_qa.txt``. Each deck is run twice on each layout, once as it stands in your working tree (after) and once as it stood at a base revision (before). The target extracts ``rules/`` and ``gatespacing/`` of that revision with ``git archive`` into ``build/qa-kit/base/`` and runs the driver from there. ``BASE`` names the revision and defaults to ``6ad6ade``, the decks before the repairs of the IO cells and memories. To compare with another revision, for example::
+
+    make qa-kit BASE=HEAD~1
+
+The report gives the findings of each layout and deck by rule, before and after, with their difference. A rule that only one side knows is shown as 0 on the other. These findings are reported, not required to be zero. The report also gives the wall time of each run. Four runs go at a time, each with one thread, and ``JOBS=N`` runs N at a time.
+
+If a run exits with an error, writes no report database, writes one that cannot be read or takes more than an hour, the target stops with exit code 2 and writes no report. The report databases and the output of each run are kept in ``build/qa-kit/before/`` and ``build/qa-kit/after/``, so you can open a finding in KLayout's marker browser as described for each deck.

@@ -116,6 +116,7 @@ signoff/gatespacing.toml configures `signoff run` for the library. It includes s
 | `make compare-kit` | compares the gr_ cells with their counterparts in the kit's sg13g2_stdcell Liberty |
 | `make qa` | runs the guard-ring, antenna-aware guard-ring, slice QA and domain and spacing decks on every drawn cell, and the domain deck on the routed block |
 | `make qa-stdcell` | runs the guard-ring and domain decks on the kit's cells and copies their reports into doc/reports/ |
+| `make qa-kit` | runs every deck on the kit's IO library and 64x64 SRAM, with the decks of a base revision (`BASE`) and with those of the working tree, and copies the counts by rule into doc/reports/kit_qa.txt |
 | `make scale` | times every deck and the kit's DRC on arrays of up to 10,000 slices and copies the table into doc/reports/deck_scale.txt, a benchmark that is not part of `make test` |
 | `make pytest` | runs the unit tests |
 | `make signoff` | runs `signoff run signoff/gatespacing.toml` |
