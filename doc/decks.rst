@@ -37,12 +37,14 @@ GR.pitch   a piece of the band's centre line that no ring contact covers. It is 
 
 Width and pitch are measured from the hole, never from the ring's own centre line. For the pitch, each contact of the ring is stretched across its side to the band's centre line, clipped where the tap ends, and grown along the side by half the stated pitch less half a contact (``Cnt_a`` from the kit's rule file). Two contacts at exactly the stated pitch therefore leave no gap, and 5 nm more leaves a gap of 5 nm. A corner of the centre line is covered when the nearest contact on each of its two sides lies within half the stated pitch of it. A ring wider than the stated width, with its contacts on its own centre line, is judged the same way.
 
-Where two rings share one wall, each contact belongs to the hole whose outline lies nearest to it, and a contact midway between two holes belongs to both. Two slices that abut therefore form one wall of twice the ring width, and each side of that wall is judged with its own row of contacts.
+Where two rings share one wall, each contact belongs to the hole whose outline lies nearest to it, and a contact midway between two holes belongs to both. A contact also belongs to every other hole whose band of the stated width holds its centre, on the band's outer edge too. A wall of the stated width between two holes is therefore judged with the same row of contacts from both sides, and so is the contact in the corner where that wall meets an outer wall, even when one hole's edge is set back by a few nanometres (as in the kit's sg13g2_IOPadVdd). Two slices that abut form one wall of twice the ring width, and each side of that wall is judged with its own row of contacts.
 
 Hierarchy
 ~~~~~~~~~
 
-Every cell below the top is first judged alone, with its own subtree and without its neighbours. Each top cell is then judged flat. Judging each slice alone is what catches a side thinned below the stated width next to a legal neighbour, because the merged wall is wide enough, and a side left out next to a neighbour whose wall closes the ring. Note that such a finding is reported in the slice's own cell, and the top cell stays clean.
+Every cell below the top is first judged alone, with its own subtree and without its neighbours, from the bottom of the hierarchy up. Each top cell is then judged flat. Judging each slice alone is what catches a side thinned below the stated width next to a legal neighbour, because the merged wall is wide enough, and a side left out next to a neighbour whose wall closes the ring. Note that such a finding is reported in the slice's own cell, and the top cell stays clean.
+
+Each finding is reported once, in the lowest cell that gives it. A cell above reports only what the cells placed in it have not reported already. A finding is left out when its marker is wholly covered by markers of the same rule and the same device or tap kind in the placed cells, moved, turned or mirrored as they are placed. What the context adds is still reported, such as a ring that a neighbour's shape opens, or a ring that a neighbour closes and that then falls short of the stated width or pitch. A cell placed many times, such as a bit cell in an array, therefore reports its findings in its own cell only. A placement that scales its cell, or turns it by other than a right angle, is not compared, so the cell above reports its findings again.
 
 A cell that has no tap of a kind at all, such as a bare device cell whose ring is drawn by its parent, leaves its diffusions of that kind to the cells above it. A cell that has some tap of the kind but no closed ring is flagged. A layout that has been flattened cannot be judged slice by slice, so a thinned side next to a legal neighbour passes there.
 
@@ -95,7 +97,7 @@ The deck does not check which net a ring is tied to, whether its contacts are co
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/guard_ring.py``. pytest writes them all as top cells of ``build/cases/guard_ring.gds`` and runs the deck on that file once (``tests/test_guard_ring.py``). There are 75 cases, of which 31 are legal and 44 must be flagged with the rule and side given. Each family below is drawn for ptap1 and for ntap1.
+The deck's cases are Python definitions in ``tests/cases/guard_ring.py``. pytest writes them all as top cells of ``build/cases/guard_ring.gds`` and runs the deck on that file once (``tests/test_guard_ring.py``). There are 98 cases, of which 41 are legal and 57 must be flagged with the rule and side given. Each family below is drawn for ptap1 and for ntap1, except the abutted pairs.
 
 ======================  =========================================================================
 family                  cases
@@ -110,9 +112,25 @@ wide ring               0.60 um wide, contacts on its own centre line at the sta
 shared wall             two rings drawn in one cell with one wall, legal, and with one ring's row
                         in that wall at 0.60 um
 nested                  a legal ring inside a legal ring
+two holes               two holes in one tap with one wall of the stated width between them and
+                        contacts 0.34 um apart, one in each corner: the holes' edges aligned,
+                        the upper hole's left edge 10 nm and right edge 5 nm inward, the same
+                        without the contact in the left corner between the holes, the lower
+                        hole's edges inward instead, and 18 holes in one column, every second one
+                        inward. A wall of 1.5 times the stated width with
+                        one row of contacts on the lower hole's centre line, which lies on the
+                        edge of the upper hole's band, and a wall 5 nm wider
+placed cells            a cell with a cut ring placed twice, a cell with a thin left side and
+                        sparse top contacts placed upright, turned by 90 and 180 degrees and
+                        mirrored, a cell with a cut ring placed twice in a row cell that the
+                        top places twice, once mirrored, and a cell with a thin left side that
+                        a neighbour's shape narrows further over 0.50 um of its length
 abutted pairs           two slices side by side: legal, a side thinned to 0.20 um, and a side
-                        left out (these once for each tap)
+                        left out (these once for each tap), and a legal slice whose ptap1 ring
+                        the neighbour's NWell crosses
 ======================  =========================================================================
+
+``test_findings_sit_at_the_lowest_level`` holds the placed cells and the crossed pair to the number of findings in each cell. A placed cell must report its findings once, in its own cell, and the cells above it none. The crossed ring must be reported in the top cell only, and the narrowed side once in its cell and once more in the top cell, whose marker adds the narrowed piece. ``test_threads_give_the_same_findings`` runs the deck on the cases as three runs at once, which must give the same findings as one run.
 
 A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring:CASE`` in ``signoff/pending``. None is listed at present.
 
@@ -388,7 +406,7 @@ dantenna    ptap1   N+ Activ (Activ not under GatPoly, pSD or nSD.block 7/21) un
 dpantenna   ntap1   P+ Activ (Activ with pSD, not under GatPoly) under Recog.diode, inside NWell
 ==========  ======  ==============================================================================
 
-``GR.closed`` is split by these four names, and a diode's ring is judged for width and pitch as any ring. Cells are judged as in the guard-ring deck, every cell below the top alone and each top cell flat.
+``GR.closed`` is split by these four names, and a diode's ring is judged for width and pitch as any ring. Cells are judged as in the guard-ring deck, every cell below the top alone and each top cell flat, and each ring finding is reported once, in the lowest cell that gives it.
 
 Antenna ratios
 ~~~~~~~~~~~~~~
@@ -498,7 +516,7 @@ worst gate             the NMOS or the PMOS gate's own Metal1 pad grown, so that
 inverter               gr_inv_x1 as drawn
 =====================  ==================================================================================
 
-The three uncounted diodes are the only cases on which the kit's deck differs. ``test_kit_deck_agrees`` holds them to the stated difference, in which this deck reports ``GR.closed`` on the diode and Ant.b on the net and the kit's deck reports nothing. On the other 47 cases the two report the same rules on the same layers. ``test_measured_ratios_match_the_hand_count`` compares the measured ratio of every case past a limit with the count by hand, and ``test_worst_gate_of_a_net_in_both_orders`` checks that the finding carries the larger ratio and marks its gate, whichever of the two gates it is. ``test_ring_rules_match_the_guard_ring_deck`` runs both decks on the guard-ring deck's cases, which must give the same findings. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring_antenna:CASE`` in ``signoff/pending``. None is listed at present.
+The three uncounted diodes are the only cases on which the kit's deck differs. ``test_kit_deck_agrees`` holds them to the stated difference, in which this deck reports ``GR.closed`` on the diode and Ant.b on the net and the kit's deck reports nothing. On the other 47 cases the two report the same rules on the same layers. ``test_measured_ratios_match_the_hand_count`` compares the measured ratio of every case past a limit with the count by hand, and ``test_worst_gate_of_a_net_in_both_orders`` checks that the finding carries the larger ratio and marks its gate, whichever of the two gates it is. ``test_ring_rules_match_the_guard_ring_deck`` runs both decks on the guard-ring deck's cases, which must give the same findings, in the same cells. ``test_ring_findings_sit_in_their_case_cells`` checks that the ring findings of each case are reported in the case's own cell and never again in the top cell that places it. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring_antenna:CASE`` in ``signoff/pending``. None is listed at present.
 
 The library
 ~~~~~~~~~~~
@@ -514,7 +532,7 @@ In the domain and spacing deck, a gate's direction is found for every gate at on
 
 In the guard-ring deck, the taps of a row merge into a few polygons that hold thousands of holes, and a test of one contact or one ring against such a polygon costs as much as the whole row. The deck therefore cuts every tap polygon into trapezoids and files them on a grid of about 1.4 um, so that the contacts of a polygon, the tap near a ring and the tap under a stretched contact are found by looking up their grid squares. The holes that hold a whole device are found for every hole at once.
 
-KLayout's own threads do not speed the guard-ring deck up, because its time is spent in Ruby loops over rings and contacts, one ring at a time. ``--threads N`` therefore starts N KLayout runs of the deck on the same layout. Each run builds the same tap, holes and contacts, takes the ringed polygons that a fixed, balanced split by hole count gives it, and judges only the rings in those. One run of each cell and kind, chosen by the same split, also judges the closure of every device. The driver then joins the N report databases into one, with the counts added up, and the findings are the same as those of one run. The bulk steps are repeated in every run, so the gain is less than N.
+KLayout's own threads do not speed the guard-ring deck up, because its time is spent in Ruby loops over rings and contacts, one ring at a time. ``--threads N`` therefore starts N KLayout runs of the deck on the same layout. Each run builds the same tap, holes and contacts and takes the ringed polygons that a fixed, balanced split by hole count gives it. In a top cell it judges only the rings in those. A cell below the top is judged whole by every run, because the cells above it are compared with all that it finds, and each run reports only its own share of it. One run of each cell and kind, chosen by the same split, also reports the closure of every device. The driver then joins the N report databases into one, with the counts added up, and the findings are the same as those of one run. The bulk steps and the cells below the top are repeated in every run, so the gain is less than N, and there is none on a layout whose work lies below its top cell.
 
 Each run of the decks reports, in its summary, how many shapes its Ruby loops visited. ``tests/test_arrays.py`` holds that count to the growth of the layout on arrays of 144 and 625 slices of gr_inv_x1 for the guard-ring, antenna-aware guard-ring and domain and spacing decks. It also judges an array of 625 slices with every deck, with one slice carrying a planted fault for each rule of the deck, which must give exactly one finding of that rule in that slice and none elsewhere. For the antenna-aware deck, a fault on Ant.b, Ant.d, Ant.e or Ant.f gives one finding on each layer from the plate's layer up, as a cumulative ratio does. A gate of its own (Ant.a and Ant.c), a diode (Ant.e, Ant.f and Ant.g) and a plate do not fit in a slice, so these faults draw them beside the first slice of an upright row, outside the array, and a finding there counts to that slice. The Ant.h and Ant.i faults put Recog.diode over a piece of a slice's own ntap1 or ptap1 ring.
 

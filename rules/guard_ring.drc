@@ -27,11 +27,12 @@ layout, tops = DeckCommon.read_layout("guard_ring.drc")
 source(layout, tops.first.name)
 dbu_um = layout.dbu
 
-# Cells below the tops are judged alone, with their own subtree, before each top is judged flat
+# Cells below the tops are judged alone, with their own subtree, from the bottom up, before each top is judged
+# flat. A finding is reported in the lowest cell that gives it, and a cell above reports only what it adds.
+called = {}
+tops.each { |top| top.called_cells.each { |index| called[index] = true } }
 below = []
-tops.each do |top|
-  top.called_cells.each { |index| below << index unless below.include?(index) }
-end
+layout.each_cell_bottom_up { |index| below << index if called[index] }
 judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
 
 # Report database with the rule categories, each split by device or ring side

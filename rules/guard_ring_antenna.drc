@@ -33,11 +33,12 @@ source(layout, tops.first.name)
 dbu_um = layout.dbu
 um = lambda { |value| (value * dbu_um).round(4) }
 
-# Cells below the tops are judged alone, with their own subtree, before each top is judged flat
+# Cells below the tops are judged alone, with their own subtree, from the bottom up, before each top is judged
+# flat. A finding is reported in the lowest cell that gives it, and a cell above reports only what it adds.
+called = {}
+tops.each { |top| top.called_cells.each { |index| called[index] = true } }
 below = []
-tops.each do |top|
-  top.called_cells.each { |index| below << index unless below.include?(index) }
-end
+layout.each_cell_bottom_up { |index| below << index if called[index] }
 judged = below.map { |index| [layout.cell(index), :alone] } + tops.map { |top| [top, :flat] }
 
 # Conductors in the order in which the kit's deck joins them to a gate's net, and their label layers

@@ -38,6 +38,8 @@ class RingJudge
   def initialize(database, ring_width_um, pitch_um, contact_um, dbu_um, parts, part, reserved = [])
     @database = database
     @open = (0...parts).reject { |share| reserved.include?(share) }
+    @judging = @open.include?(part)
+    @found = {}
     @ring_width_um = ring_width_um
     @pitch_um = pitch_um
     @dbu_um = dbu_um
@@ -56,12 +58,17 @@ class RingJudge
   end
 
   # Judge the rings of one tap kind in one cell. devices holds [name, region] pairs. Returns the holes of every
-  # ring of the kind, or nil when a cell judged alone has no tap of the kind.
+  # ring of the kind, or nil when a cell judged alone has no tap of the kind. Cells must come bottom up, so that
+  # a finding that a cell placed here has already reported is not reported again.
   def judge(cell, mode, tie, devices, tap, contacts)
     # A cell alone with no tap of this kind leaves its devices to the cells above it
     return nil if mode == :alone && tap.is_empty?
     lead = take(1)
     devices.each { |_, region| @counts["diffusions"] += region.count } if lead
+    # Every run that judges rings judges the whole of a cell below the top, because its parents need all that it
+    # finds, and reports only its own share
+    whole = mode == :alone && @judging
+    findings = []
     all_devices = devices.size == 1 ? devices[0][1] : devices.map(&:last).reduce(:+)
 
     # Tap as trapezoids on a grid, each with the number of its polygon when that polygon has holes. A polygon
@@ -70,13 +77,16 @@ class RingJudge
     ringed = []
     holes_of = []
     mine = []
+    judged = []
     tap.each do |polygon|
       number = nil
       if polygon.holes > 0
         number = ringed.size
         ringed << polygon
         holes_of << (0...polygon.holes).map { |i| RBA::Polygon.new(polygon.each_point_hole(i).to_a) }
-        mine << take(polygon.holes + 1)
+        share = take(polygon.holes + 1)
+        mine << share
+        judged << (share || whole)
       end
       polygon.decompose_trapezoids.each do |trapezoid|
         @visits += 1
@@ -85,12 +95,12 @@ class RingJudge
     end
     local_tap = lambda { |box| RBA::Region.new(tap_grid.near(box).map(&:first)) & RBA::Region.new(box) }
 
-    # Contacts on the tap, each on the ringed polygons of this share that hold its centre
+    # Contacts on the tap, each on the ringed polygons judged here that hold its centre
     on_polygon = ringed.map { [] }
     on_tap = (contacts & tap).each.map(&:bbox)
     if @parts > 1
       shared = RBA::Region.new
-      ringed.each_with_index { |polygon, number| shared.insert(polygon) if mine[number] }
+      ringed.each_with_index { |polygon, number| shared.insert(polygon) if judged[number] }
       boxes = RBA::Region.new
       boxes.merged_semantics = false
       on_tap.each { |box| boxes.insert(box) }
@@ -100,29 +110,30 @@ class RingJudge
       @visits += 1
       point = box.center
       numbers = tap_grid.near(RBA::Box.new(point, point)).select { |trapezoid, number| number && trapezoid.inside?(point) }
-      numbers.map(&:last).uniq.each { |number| on_polygon[number] << box if mine[number] }
+      numbers.map(&:last).uniq.each { |number| on_polygon[number] << box if judged[number] }
     end
 
-    # Holes of each ringed polygon of this share, and the contacts that each hole owns
+    # Holes of each ringed polygon judged here, and the contacts that each hole owns
     rings = []
     ringed.each_with_index do |polygon, number|
-      next unless mine[number]
+      next unless judged[number]
       holes = holes_of[number]
       outlines = holes.map { |hole| segments_of(hole) }
+      bands = []
       own = holes.map { [] }
       grid = hole_grid(holes)
       on_polygon[number].each do |box|
-        nearest_holes(outlines, grid, box.center.x, box.center.y).each { |i| own[i] << box }
+        owners(holes, outlines, bands, grid, box.center).each { |i| own[i] << box }
       end
-      holes.each_with_index { |hole, i| rings << [hole, own[i]] }
+      holes.each_with_index { |hole, i| rings << [hole, own[i], mine[number]] }
     end
 
     # Closure: every device inside some hole
     hole_region = RBA::Region.new
     holes_of.flatten.each { |hole| hole_region.insert(hole) }
     devices.each do |name, region|
-      (lead ? region.not_inside(hole_region) : RBA::Region.new).each do |device|
-        @database.item(cell, "GR.closed", name, device, "#{name} Activ is not inside a closed #{tie} ring")
+      (lead || whole ? region.not_inside(hole_region) : RBA::Region.new).each do |device|
+        findings << ["GR.closed", name, name, device, "#{name} Activ is not inside a closed #{tie} ring", nil, lead]
       end
     end
 
@@ -132,7 +143,20 @@ class RingJudge
     rings.each_with_index { |(hole, _), i| numbered.insert(RBA::PolygonWithProperties.new(hole, { "hole" => i })) }
     holding = numbered.and(all_devices.inside(numbered), RBA::PropertyConstraint::NoPropertyConstraint)
     held = holding.each.map { |piece| piece.properties["hole"] }.uniq.sort
-    held.each { |i| judge_ring(cell, tie, *rings[i], local_tap) }
+    held.each do |i|
+      hole, own, reported = rings[i]
+      @counts["rings"] += 1 if reported
+      judge_ring(tie, hole, own, local_tap).each { |finding| findings << finding + [reported] }
+    end
+
+    # Report what the cells placed here have not reported already, and keep all that this cell finds for its
+    # parents
+    below = placed_findings(cell, tie)
+    findings.each do |rule, name, group, shape, text, measured, reported|
+      next if !reported || covered?(below[[rule, group]], shape)
+      @database.item(cell, rule, name, shape, text, measured)
+    end
+    @found[[cell.cell_index, tie]] = findings.map { |rule, _, group, shape| [rule, group, marker(shape)] } if whole
     hole_region
   end
 
@@ -149,10 +173,11 @@ class RingJudge
     (value * @dbu_um).round(4)
   end
 
-  def judge_ring(cell, tie, hole, own, local_tap)
+  # Width and pitch findings of one ring, as [rule, subcategory, tie, shape, text, measured]
+  def judge_ring(tie, hole, own, local_tap)
     width = @width
     hole_only = RBA::Region.new(hole)
-    @counts["rings"] += 1
+    findings = []
     @visits += 1
     edges = []
     hole.each_edge { |edge| edges << [edge, outward(hole, edge)] }
@@ -173,8 +198,8 @@ class RingJudge
       piece_region = RBA::Region.new(piece)
       best = zones.map { |zone| [(piece_region & zone[3]).area, zone] }.select { |area, _| area > 0 }.max_by { |area, _| area }
       if best.nil?
-        @database.item(cell, "GR.width", "#{tie} corner", piece,
-                       "#{tie} ring corner is not tap across the stated #{@ring_width_um} um")
+        findings << ["GR.width", "#{tie} corner", tie, piece,
+                     "#{tie} ring corner is not tap across the stated #{@ring_width_um} um", nil]
         next
       end
       edge, nx, ny, zone = best[1]
@@ -185,9 +210,8 @@ class RingJudge
         end
       end
       reached = [reached, 0.0].max
-      @database.item(cell, "GR.width", "#{tie} #{side_name(nx, ny)}", piece,
-                     "#{tie} reaches #{um(reached)} um out from the hole here, stated #{@ring_width_um} um",
-                     um(reached))
+      findings << ["GR.width", "#{tie} #{side_name(nx, ny)}", tie, piece,
+                   "#{tie} reaches #{um(reached)} um out from the hole here, stated #{@ring_width_um} um", um(reached)]
     end
 
     # Pitch: contacts stretched to the band's centre line and grown along it must cover it
@@ -197,8 +221,8 @@ class RingJudge
       nx, ny = outward(centre_polygon, edge)
       side = side_name(nx, ny)
       if side == "diagonal"
-        @database.item(cell, "GR.pitch", "#{tie} diagonal", edge,
-                       "#{tie} ring side is not horizontal or vertical, so its contact pitch is not judged")
+        findings << ["GR.pitch", "#{tie} diagonal", tie, edge,
+                     "#{tie} ring side is not horizontal or vertical, so its contact pitch is not judged", nil]
         next
       end
       vertical = edge.dx == 0
@@ -236,9 +260,44 @@ class RingJudge
           measured = um(length + @pitch_um / @dbu_um)
           text = "contacts are #{measured} um apart centre to centre, at most #{@pitch_um} um"
         end
-        @database.item(cell, "GR.pitch", "#{tie} #{side}", piece, "#{tie} #{side}: #{text}", measured)
+        findings << ["GR.pitch", "#{tie} #{side}", tie, piece, "#{tie} #{side}: #{text}", measured]
       end
     end
+    findings
+  end
+
+  # Markers of the findings of the cells placed in a cell, in its coordinates, by rule and device or tie
+  def placed_findings(cell, tie)
+    grids = {}
+    cell.each_inst do |instance|
+      found = @found[[instance.cell_index, tie]]
+      next if found.nil? || found.empty?
+      instance.cell_inst.each_cplx_trans do |complex|
+        # A placement that scales, or turns by other than a right angle, leaves its markers off the grid, so what
+        # it holds is reported again here
+        next if complex.is_mag? || !complex.is_ortho?
+        trans = complex.s_trans
+        found.each do |rule, group, shape|
+          @visits += 1
+          moved = shape.transformed(trans)
+          (grids[[rule, group]] ||= BoxGrid.new(@grid_size)).add(moved.bbox, moved)
+        end
+      end
+    end
+    grids
+  end
+
+  # Whether the markers of the cells placed here cover a finding's marker wholly
+  def covered?(grid, shape)
+    return false if grid.nil?
+    own = marker(shape)
+    near = grid.near(own.bbox)
+    !near.empty? && (RBA::Region.new(own) - RBA::Region.new(near)).is_empty?
+  end
+
+  # A finding's marker as a polygon: a piece of a centre line becomes a box one database unit around it
+  def marker(shape)
+    shape.is_a?(RBA::Edge) ? RBA::Polygon.new(shape.bbox.enlarged(1, 1)) : RBA::Polygon.new(shape)
   end
 
   # Interval arithmetic along one side, in database units
@@ -311,6 +370,28 @@ class RingJudge
     return [[gx, gy]] if ring == 0
     rows = (gx - ring..gx + ring).flat_map { |kx| [[kx, gy - ring], [kx, gy + ring]] }
     rows + (gy - ring + 1..gy + ring - 1).flat_map { |ky| [[gx - ring, ky], [gx + ring, ky]] }
+  end
+
+  # Holes that own a contact: those whose outline lies nearest its centre, where a contact midway between two
+  # holes belongs to both, and every hole whose band of the stated width holds the centre. A contact in the corner
+  # between two holes that share a wall lies in both bands, though a few nanometres nearer to one of them.
+  def owners(holes, outlines, bands, grid, point)
+    found = nearest_holes(outlines, grid, point.x, point.y)
+    reach = RBA::Box.new(point, point).enlarged(@width.round, @width.round)
+    near = holes.size <= 16 ? (0...holes.size).to_a : grid_holes(grid, reach)
+    near.each do |i|
+      next if found.include?(i) || !holes[i].bbox.enlarged(@width.round, @width.round).contains?(point)
+      bands[i] ||= holes[i].sized(@width.round)
+      found << i if bands[i].inside?(point)
+    end
+    found
+  end
+
+  # Holes filed in the grid squares that a box touches
+  def grid_holes(grid, box)
+    xs = (box.left / @grid_size).floor..(box.right / @grid_size).floor
+    ys = (box.bottom / @grid_size).floor..(box.top / @grid_size).floor
+    xs.flat_map { |x| ys.flat_map { |y| grid.fetch([x, y], []) } }.uniq
   end
 
   # Holes whose outline lies nearest a point; a contact midway between two holes belongs to both

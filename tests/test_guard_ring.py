@@ -1,5 +1,7 @@
 """Guard-ring deck on its cases"""
 
+from collections import Counter
+
 import pytest
 
 from gatespacing import qa
@@ -28,13 +30,31 @@ def findings(tmp_path_factory):
 def test_every_case_is_judged(findings):
     names = {case.name for case in CASES}
     assert len(names) == len(CASES)
-    strays = sorted({f.cell for f in findings} - names - {n + suffix for n in names for suffix in ("__left", "__right")})
+    strays = sorted({f.cell for f in findings} - names - {c.name + suffix for c in CASES for suffix in c.suffixes()})
     assert strays == []
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case.name for case in CASES])
 def test_case(findings, case):
     judge_case(findings, case)
+
+
+@pytest.mark.parametrize("case", [case for case in CASES if case.where is not None],
+                         ids=[case.name for case in CASES if case.where is not None])
+def test_findings_sit_at_the_lowest_level(findings, case):
+    cells = [case.name] + [case.name + suffix for suffix in sorted(case.suffixes())]
+    for cell in cells:
+        counted = Counter((f.rule, f.detail) for f in findings if f.cell == cell)
+        expected = Counter(case.where.get(cell[len(case.name) + 2:] if cell != case.name else "", {}))
+        print(f"{cell}: expected {sorted(expected.items())}, found {sorted(counted.items())}")
+        assert counted == expected
+
+
+def test_threads_give_the_same_findings(findings, tmp_path):
+    gds = ROOT / "build" / "cases" / "guard_ring.gds"
+    found, judged = qa.run("guard_ring", gds, tmp_path / "shared.lyrdb", threads=3)
+    print(f"three runs: judged {judged}, {len(found)} findings against {len(findings)}")
+    assert sorted(f.line() for f in found) == sorted(f.line() for f in findings)
 
 
 def test_pair_findings_sit_in_the_faulty_slice(findings):

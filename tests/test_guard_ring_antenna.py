@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -138,6 +139,18 @@ def test_kit_deck_agrees(findings, kit_findings, case):
     assert not case.kit_misses or any(rule == "GR.closed" for rule, _ in case.kit_misses)
     assert misses <= ours
     assert kit == ours - misses
+
+
+def test_ring_findings_sit_in_their_case_cells(findings):
+    # Each case is a cell placed once in the top, which must not report the case's ring findings again
+    seen = 0
+    for name, found in sorted(findings.items(), key=lambda item: str(item[0])):
+        rings = Counter((f.cell, f.rule, f.detail) for f in found if f.rule.startswith("GR."))
+        if rings:
+            print(f"{name}: {sorted(rings.items())}")
+        assert {cell for cell, _, _ in rings} <= {name}
+        seen += sum(rings.values())
+    assert seen > 0
 
 
 def hand_ratio(case, rule, layer):

@@ -20,6 +20,10 @@ HOLE = 1.64
 SINGLE_HOLE = (1.0, 1.0, 1.0 + HOLE, 1.0 + HOLE)
 # Contact pitch of the sides that a case leaves alone
 EASY_PITCH = 0.40
+# Contact pitch of the two holes in one tap, and the inward shifts of the upper hole's left and right edges as in
+# sg13g2_IOPadVdd
+STACK_PITCH = 0.34
+INSET = (0.01, 0.005)
 
 
 @dataclass
@@ -46,6 +50,27 @@ class Case:
     # Pairs: the two slices side by side, each a cell of its own
     slices: list = field(default_factory=list)
     about: str = ""
+    # Cells of their own below the case, bottom first, and where the case places them
+    parts: list = field(default_factory=list)
+    places: list = field(default_factory=list)
+    # Findings by cell, with the case's own cell as "", where a case holds them to their level
+    where: dict | None = None
+    # Anything else drawn in the case's own cell, as draw(canvas, stated)
+    draw: object = None
+
+    def suffixes(self):
+        """The names that the case's cells below it add to its own."""
+        return {"__left", "__right"} if self.slices else {f"__{part.suffix}" for part in self.parts}
+
+
+@dataclass
+class Part:
+    """A cell below a case, drawn by draw(canvas, stated), placing other parts as (suffix, x, y, rotation,
+    mirrored) with the rotation in degrees."""
+
+    suffix: str
+    draw: object = None
+    places: list = field(default_factory=list)
 
 
 def positions(start, end, pitch, exact):
@@ -132,8 +157,80 @@ def draw_ring(canvas, spec, stated):
         canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
 
 
+def draw_stack(canvas, kind, stated, inset=(0.0, 0.0), dropped=(), lower=False, wall=None, count=2):
+    """Holes in one tap polygon, one above the other, with a wall between each two of them, of the ring width
+    unless wall is given. The left and right edges of every second hole from the bottom move inward by inset, or
+    those of the others when lower. Contacts run at STACK_PITCH from every corner of the outer walls' centre lines
+    and of the rows, one on each corner, less those at the centres named in dropped. The row in a wall lies on the
+    centre line of the hole below it."""
+    width = stated["ring_width"]
+    wall = width if wall is None else wall
+    x0, y0 = SINGLE_HOLE[:2]
+    x1 = x0 + HOLE
+    edges = (snap(x0 + inset[0]), snap(x1 - inset[1]))
+    holes = []
+    for index in range(count):
+        bottom = snap(y0 + index * (HOLE + wall))
+        left, right = edges if index % 2 == (0 if lower else 1) else (x0, x1)
+        holes.append((left, bottom, right, snap(bottom + HOLE)))
+    for hole in holes:
+        draw_ring(canvas, Ring(kind, hole, present=False), stated)
+
+    # Tap: the outer frame, the walls and the strips that the inset leaves beside the moved holes
+    top = holes[-1][3]
+    outer = (x0 - width, y0 - width, x1 + width, top + width)
+    boxes = [(outer[0], outer[1], x0, outer[3]), (x1, outer[1], outer[2], outer[3]), (x0, outer[1], x1, y0),
+             (x0, top, x1, outer[3])]
+    boxes += [(x0, below[3], x1, above[1]) for below, above in zip(holes, holes[1:])]
+    for hole in holes:
+        if hole[0] > x0:
+            boxes.append((x0, hole[1], hole[0], hole[3]))
+        if hole[2] < x1:
+            boxes.append((hole[2], hole[1], x1, hole[3]))
+    for box in boxes:
+        canvas.rect("Activ", *box)
+        if kind == "ptap":
+            canvas.rect("pSD", box[0] - 0.05, box[1] - 0.05, box[2] + 0.05, box[3] + 0.05)
+
+    # Contacts on the outer walls' centre lines and on the rows, the corners between the holes included
+    columns = (snap(x0 - width / 2), snap(x1 + width / 2))
+    rows = [snap(y0 - width / 2)] + [snap(hole[3] + width / 2) for hole in holes]
+    centres = set()
+    for x in columns:
+        for low, high in zip(rows, rows[1:]):
+            centres.update((x, y) for y in positions(low, high, STACK_PITCH, True))
+    for y in rows:
+        centres.update((x, y) for x in positions(columns[0], columns[1], STACK_PITCH, True))
+    contact = stated["contact_size"]
+    for x, y in sorted(centres - set(dropped)):
+        canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2)
+
+
+def stack_corner(stated):
+    """The centre of the left contact between the two holes of draw_stack."""
+    return snap(SINGLE_HOLE[0] - stated["ring_width"] / 2), snap(SINGLE_HOLE[1] + HOLE + stated["ring_width"] / 2)
+
+
 def expect(*pairs):
     return frozenset(pairs)
+
+
+def ring_cell(ring):
+    return lambda canvas, stated: draw_ring(canvas, ring, stated)
+
+
+def narrowing(kind):
+    """A shape in a neighbour's cell that takes 0.05 um off the outer edge of the left side of a SINGLE_HOLE ring
+    whose left side is one grid step thin, over 0.50 um of its length: NWell from ptap1, pSD from ntap1."""
+    def draw(canvas, stated):
+        edge = snap(SINGLE_HOLE[0] - stated["ring_width"] + STEP)
+        canvas.rect("NWell" if kind == "ptap" else "pSD", edge - 0.50, 1.50, edge + 0.05, 2.00)
+    return draw
+
+
+def opening_well(canvas, stated):
+    """An NWell in the neighbour's cell that reaches across the ptap1 ring's right side of the slice to its left."""
+    canvas.rect("NWell", -0.50, 0.80, 0.50, 1.50)
 
 
 def cases(stated):
@@ -204,6 +301,65 @@ def cases(stated):
         found.append(Case(f"{kind}_nested_legal", expect(), [Ring(kind, outer), Ring(kind, inner)],
                           about="a legal ring inside a legal ring"))
 
+        # Two holes in one tap sharing a wall, with a contact in the corner between them on each side
+        found.append(Case(f"{kind}_stack_aligned", expect(),
+                          draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated),
+                          about=f"two holes with one {width} um wall, edges aligned, contacts {STACK_PITCH} um "
+                                "apart"))
+        found.append(Case(f"{kind}_stack_inset", expect(),
+                          draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated, INSET),
+                          about=f"the upper hole's left edge {INSET[0]} um and right edge {INSET[1]} um inward"))
+        found.append(Case(f"{kind}_stack_inset_no_corner",
+                          expect(*[("GR.pitch", f"{tie} {side}") for side in ("left", "top", "bottom")]),
+                          draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated, INSET,
+                                                                            [stack_corner(stated)]),
+                          about="the upper hole inset, and no contact in the left corner between the holes"))
+        found.append(Case(f"{kind}_stack_inset_lower", expect(),
+                          draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated, INSET, lower=True),
+                          about=f"the lower hole's left edge {INSET[0]} um and right edge {INSET[1]} um inward"))
+        # More holes than the ring judge measures one by one, so that it looks them up on its grid
+        found.append(Case(f"{kind}_stack_many_inset", expect(),
+                          draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated, INSET, count=18),
+                          about="18 holes in one tap, every second one's edges inward as in the upper hole"))
+        # A wall wider than the ring, with one row of contacts on the lower hole's centre line: the row lies on
+        # the edge of the upper hole's band, or one grid step beyond it
+        for tag, wall in (("edge", snap(1.5 * width)), ("past", snap(1.5 * width + STEP))):
+            found.append(Case(f"{kind}_stack_band_{tag}",
+                              expect() if tag == "edge" else expect(("GR.pitch", f"{tie} bottom")),
+                              draw=lambda canvas, stated, kind=kind, wall=wall:
+                                  draw_stack(canvas, kind, stated, wall=wall),
+                              about=f"a wall of {wall} um, its one row of contacts {snap(wall - width / 2)} um "
+                                    "from the upper hole"))
+
+        # One cell placed twice or more: its findings stay in it, and the top adds none
+        twice = Part("cell", ring_cell(Ring(kind, SINGLE_HOLE, cut="top")))
+        found.append(Case(f"{kind}_unringed_twice", expect(("GR.closed", device)), parts=[twice],
+                          places=[("cell", 0.0, 0.0, 0, False), ("cell", 4.0, 0.0, 0, False)],
+                          where={"cell": {("GR.closed", device): 1}},
+                          about="a cell whose ring is cut across its top side, placed twice"))
+        narrow = Part("cell", ring_cell(Ring(kind, SINGLE_HOLE, widths={"left": snap(width - STEP)},
+                                             pitches={"top": snap(pitch + STEP)}, exact={"top"})))
+        found.append(Case(f"{kind}_turned", expect(("GR.width", f"{tie} left"), ("GR.pitch", f"{tie} top")),
+                          parts=[narrow],
+                          places=[("cell", 0.0, 0.0, 0, False), ("cell", 8.0, 0.0, 90, False),
+                                  ("cell", 16.0, 4.0, 180, False), ("cell", 24.0, 4.0, 0, True)],
+                          where={"cell": {("GR.width", f"{tie} left"): 1, ("GR.pitch", f"{tie} top"): 3}},
+                          about="a cell with a thin left side and sparse top contacts, placed upright, turned by "
+                                "90 and 180 degrees and mirrored"))
+        thin = Part("cell", ring_cell(Ring(kind, SINGLE_HOLE, widths={"left": snap(width - STEP)})))
+        found.append(Case(f"{kind}_narrowed", expect(("GR.width", f"{tie} left")),
+                          parts=[thin, Part("neighbour", narrowing(kind))],
+                          places=[("cell", 0.0, 0.0, 0, False), ("neighbour", 0.0, 0.0, 0, False)],
+                          where={"cell": {("GR.width", f"{tie} left"): 1}, "": {("GR.width", f"{tie} left"): 1}},
+                          about="a cell with a thin left side, which a neighbour's shape narrows further over part "
+                                "of its length"))
+        leaf = Part("leaf", ring_cell(Ring(kind, SINGLE_HOLE, cut="top")))
+        row = Part("row", places=[("leaf", 0.0, 0.0, 0, False), ("leaf", 4.0, 0.0, 0, False)])
+        found.append(Case(f"{kind}_three_levels", expect(("GR.closed", device)), parts=[leaf, row],
+                          places=[("row", 0.0, 0.0, 0, False), ("row", 0.0, 8.0, 0, True)],
+                          where={"leaf": {("GR.closed", device): 1}},
+                          about="a cell with a cut ring, twice in a row cell that the top places twice"))
+
     # Abutted pairs of slices with both rings, the left slice's ring beside the shared edge altered
     found.append(Case("pair_legal", expect(), slices=[{}, {}], about="two legal slices side by side"))
     for kind in ("ptap", "ntap"):
@@ -214,6 +370,14 @@ def cases(stated):
         found.append(Case(f"pair_missing_{kind}", expect(("GR.closed", device)),
                           slices=[{kind: {"missing": "right"}}, {}],
                           about=f"left slice's {tie} right side left out, beside a legal neighbour"))
+
+    # A legal slice whose ptap1 ring a neighbour's NWell cuts across, so that only the top sees it open
+    found.append(Case("pair_opened", expect(("GR.closed", "NMOS")),
+                      parts=[Part("left", lambda canvas, stated: draw_slice(canvas, {}, stated)),
+                             Part("right", opening_well)],
+                      places=[("left", 0.0, 0.0, 0, False), ("right", SLICE, 0.0, 0, False)],
+                      where={"": {("GR.closed", "NMOS"): 1}},
+                      about="a legal slice beside a cell whose NWell crosses the slice's ptap1 ring"))
     return found
 
 
@@ -230,6 +394,11 @@ def draw_slice(canvas, changes, stated):
         draw_ring(canvas, Ring(kind, hole, widths=widths, missing=change.get("missing")), stated)
 
 
+def place(cell, parts, places):
+    for suffix, x, y, rotation, mirrored in places:
+        cell.add(gdstk.Reference(parts[suffix], (x, y), rotation=math.radians(rotation), x_reflection=mirrored))
+
+
 def write(path, stated):
     """Write every case as a top cell of one GDS; a pair's slices are cells of their own below it."""
     library = gdstk.Library("guard_ring_cases", unit=1e-6, precision=1e-9)
@@ -237,6 +406,17 @@ def write(path, stated):
         top = Canvas(case.name)
         for ring in case.rings:
             draw_ring(top, ring, stated)
+        if case.draw:
+            case.draw(top, stated)
+        parts = {}
+        for part in case.parts:
+            canvas = Canvas(f"{case.name}__{part.suffix}")
+            if part.draw:
+                part.draw(canvas, stated)
+            place(canvas.cell, parts, part.places)
+            parts[part.suffix] = canvas.cell
+            library.add(canvas.cell)
+        place(top.cell, parts, case.places)
         for index, changes in enumerate(case.slices):
             part = Canvas(f"{case.name}__{'left' if index == 0 else 'right'}")
             draw_slice(part, changes, stated)
