@@ -103,17 +103,19 @@ module DeckCommon
       @categories["#{rule}/#{name}"] ||= @rdb.create_category(@categories[rule], name)
     end
 
+    # Create the parents' entries first, because KLayout reads a reference only to a cell written before it
     def rdb_cell(cell)
       @cells[cell.cell_index] ||= begin
-        entry = @rdb.create_cell(cell.name)
+        references = []
         seen = []
         cell.each_parent_inst do |parent|
           index = parent.parent_cell_index
           next if seen.include?(index)
           seen << index
-          reference = RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell(@layout.cell(index)).rdb_id)
-          entry.add_reference(reference)
+          references << RBA::RdbReference.new(parent.child_inst.dcplx_trans, rdb_cell(@layout.cell(index)).rdb_id)
         end
+        entry = @rdb.create_cell(cell.name)
+        references.each { |reference| entry.add_reference(reference) }
         entry
       end
     end

@@ -252,3 +252,31 @@ def test_a_deck_that_cannot_split_runs_once(monkeypatch, tmp_path):
 def test_deck_refuses_a_bad_share(tmp_path, share, message):
     values = qa.DECKS["guard_ring"].variables(qa.load(), qa.load_rules())
     deck_refuses(qa.DECKS["guard_ring"].script, {**values, **share}, tmp_path, message)
+
+
+@pytest.mark.parametrize("threads", [1, 2])
+def test_report_with_findings_below_the_top_loads_in_klayout(tmp_path, threads):
+    # An NMOS beside a strip of ptap1 but in no ring, in a cell placed twice, so that the finding sits in the cell
+    import gdstk
+    from klayout import rdb
+
+    library = gdstk.Library()
+    device = library.new_cell("device")
+    device.add(gdstk.rectangle((0, 0), (1.0, 0.5), layer=1), gdstk.rectangle((0.4, -0.2), (0.53, 0.7), layer=5),
+               gdstk.rectangle((0, -1.5), (1.0, -1.14), layer=1), gdstk.rectangle((-0.1, -1.6), (1.1, -1.04), layer=14))
+    row = library.new_cell("row")
+    row.add(gdstk.Reference(device, (0, 0)), gdstk.Reference(device, (5, 0)))
+    top = library.new_cell("top")
+    top.add(gdstk.Reference(row, (0, 0)), gdstk.Reference(row, (0, 10), rotation=3.141592653589793))
+    gds = tmp_path / "nested.gds"
+    library.write_gds(str(gds))
+
+    report = tmp_path / "nested.lyrdb"
+    findings, _ = qa.run("guard_ring", gds, report, threads=threads)
+    print([f"{f.cell} {f.rule}" for f in findings])
+    assert {f.cell for f in findings} == {"device"}
+    database = rdb.ReportDatabase("")
+    database.load(str(report))
+    names = sorted(cell.name() for cell in database.each_cell())
+    print(names)
+    assert names == ["device", "row", "top"] and database.num_items() == len(findings)
