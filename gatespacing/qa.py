@@ -21,16 +21,23 @@ class QaError(Exception):
     pass
 
 
-def slice_heights(template, library=None):
-    """Least and greatest prBoundary height of a slice, as LOW,HIGH: [slices] height_steps of the height step
-    on either side of the site height."""
+def read_library(library=None):
+    """The template file's path and its tables."""
     path = Path(library) if library else LIBRARY_FILE
     try:
-        steps = tomllib.loads(path.read_text())["slices"]["height_steps"]
+        return path, tomllib.loads(path.read_text())
     except OSError as error:
         raise QaError(f"cannot read {path}: {error.strerror}") from error
     except tomllib.TOMLDecodeError as error:
         raise QaError(f"{path} is not valid TOML: {error}") from error
+
+
+def slice_heights(template, library=None):
+    """Least and greatest prBoundary height of a slice, as LOW,HIGH: [slices] height_steps of the height step
+    on either side of the site height."""
+    path, table = read_library(library)
+    try:
+        steps = table["slices"]["height_steps"]
     except (KeyError, TypeError):
         raise QaError(f"{path}: [slices] has no height_steps") from None
     if isinstance(steps, bool) or not isinstance(steps, int) or steps < 0:
@@ -137,13 +144,7 @@ LABEL = re.compile(r"[^\s,;=]+")
 
 def supply_labels(library=None):
     """The [supplies] table of the template file: each supply with the labels that name it."""
-    path = Path(library) if library else LIBRARY_FILE
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise QaError(f"cannot read {path}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise QaError(f"{path} is not valid TOML: {error}") from error
+    path, table = read_library(library)
     if "supplies" not in table:
         raise QaError(f"{path} has no [supplies]")
     supplies = table["supplies"]
