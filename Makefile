@@ -84,11 +84,13 @@ qa-kit: build/.deps
 	    --folder build/qa-kit --jobs $(or $(JOBS),4) --report build/qa-kit/kit_qa.txt
 	cp build/qa-kit/kit_qa.txt doc/reports/kit_qa.txt
 
-# Decks and the kit's DRC on arrays of up to 10,000 slices, a benchmark and not a test; copied into doc/reports/ to
-# commit. It takes about half an hour and wants the machine to itself.
+# Decks and the kit's DRC on arrays of up to 10,000 slices and on the kit's IO library and two SRAM macros, read in
+# place under $PDK_ROOT, a benchmark and not a test; copied into doc/reports/ to commit. It takes about an hour and
+# wants the machine to itself. Exit 1 means that a run timed out, failed or could not read its layout, which the
+# report states, so the report is copied and make still fails.
 scale: cells
-	$(PYTHON) -m gatespacing.scale --folder build/scale --table build/scale/deck_scale.txt
-	cp build/scale/deck_scale.txt doc/reports/deck_scale.txt
+	status=0; $(PYTHON) -m gatespacing.scale --folder build/scale --table build/scale/deck_scale.txt || status=$$?; \
+	if [ $$status -le 1 ]; then cp build/scale/deck_scale.txt doc/reports/deck_scale.txt; fi; exit $$status
 
 # Shifter bench on the schematics at both corners of the specification, and at -40 C for its cold rows
 bench:

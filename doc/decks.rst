@@ -615,7 +615,16 @@ KLayout's own threads do not speed the guard-ring deck up, because its time is s
 
 Each run of the decks reports, in its summary, how many shapes its Ruby loops visited. ``tests/test_arrays.py`` holds that count to the growth of the layout on arrays of 144 and 625 slices of gr_inv_x1 for the guard-ring, antenna-aware guard-ring and domain and spacing decks. It also judges an array of 625 slices with every deck, with one slice carrying a planted fault for each rule of the deck, which must give exactly one finding of that rule in that slice and none elsewhere. For the antenna-aware deck, a fault on Ant.b, Ant.d, Ant.e or Ant.f gives one finding on each layer from the plate's layer up, as a cumulative ratio does. A gate of its own (Ant.a and Ant.c), a diode (Ant.e, Ant.f and Ant.g) and a plate do not fit in a slice, so these faults draw them beside the first slice of an upright row, outside the array, and a finding there counts to that slice. The Ant.h and Ant.i faults put Recog.diode over a piece of a slice's own ntap1 or ptap1 ring.
 
-``make scale`` builds arrays of 625, 2,500 and 10,000 slices of gr_inv_x1 and one of every row cell (2,548 slices), in rows of both flips with every other slice mirrored, and runs the guard-ring, domain and spacing and slice QA decks and the kit's DRC (``run_drc.py --no_density``) on each. It writes ``doc/reports/deck_scale.txt``. It is a benchmark and not a test. The runs in the committed report add up to about ten minutes, most of them in the kit's DRC. That report, made on an 8-core machine, gives these wall times:
+``make scale`` builds arrays of 625, 2,500 and 10,000 slices of gr_inv_x1 and one of every row cell (2,548 slices), in rows of both flips with every other slice mirrored, and runs the guard-ring, domain and spacing and slice QA decks and the kit's DRC (``run_drc.py --no_density``) on each. It then runs all four decks and the kit's DRC on the kit's ``sg13g2_io.gds``, ``RM_IHPSG13_1P_64x64_c2_bm_bist.gds`` and ``RM_IHPSG13_1P_1024x32_c2_bm_bist.gds``, which are read in place under ``$PDK_ROOT`` and never copied. Each deck runs as the driver runs it without ``--threads``, and the kit's DRC runs in one process. The kit's DRC exits with code 1 when it finds violations, and such a run counts as finished. The target writes ``doc/reports/deck_scale.txt``. It is a benchmark and not a test.
+
+For each kit layout the report gives its flat shapes, counted with the klayout module on every layer and for every placement of each cell. For each deck and the kit's DRC it gives the wall time, CPU time, peak memory, time per flat shape, the deck's time over the kit's DRC time and the findings by rule. Each deck is judged against at most 0.25 of the kit's DRC time on each layout. A run is stopped after 1,800 s (``--timeout``). A run that is stopped, fails or cannot read its layout is shown as such in place of its figures, never as a time or as zero findings. A stopped run counts as a missed target when 1,800 s is already at least 0.25 of the kit's DRC time, and otherwise it is not judged. The report is still written and copied in these cases, and ``make scale`` exits with code 1.
+
+You can run a part of the benchmark on its own, for example the slice QA deck and the kit's DRC on the 64x64 SRAM::
+
+    python3 -m gatespacing.scale --sizes "" --mixed 0 --decks slice_qa --table build/scale/part.txt \
+        --layouts $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/gds/RM_IHPSG13_1P_64x64_c2_bm_bist.gds
+
+The committed report was made before the kit's layouts were added, so it holds the arrays only. Its runs add up to about ten minutes, most of them in the kit's DRC. That report, made on an 8-core machine, gives these wall times:
 
 ==============  ============  ============  ============  ===============
 tool            625 slices    2,500         10,000        every row cell
