@@ -49,14 +49,22 @@ layers = {
 
 # Slices are the cells whose own prBoundary has a slice's height, and every other outline is noted once
 cells = []
+listed = {}
 tops.each do |top|
-  cells << top.cell_index unless cells.include?(top.cell_index)
-  top.called_cells.each { |index| cells << index unless cells.include?(index) }
+  ([top.cell_index] + top.called_cells).each do |index|
+    next if listed[index]
+    listed[index] = true
+    cells << index
+  end
 end
 heights = slice_heights.map { |value| dbu.call(value) }
 outlined = lambda { |index| !layout.cell(index).shapes(boundary_layer).is_empty? }
-slice = lambda { |index| DeckCommon.slice?(layout, layout.cell(index), heights) }
+slice_of = {}
+slice = lambda do |index|
+  slice_of.fetch(index) { slice_of[index] = DeckCommon.slice?(layout, layout.cell(index), heights) }
+end
 slices = cells.select { |index| slice.call(index) }
+is_slice = slices.to_h { |index| [index, true] }
 tops.each do |top|
   next if outlined.call(top.cell_index) || top.called_cells.any? { |index| outlined.call(index) }
   raise "slice_qa.drc: #{top.name} in #{$input} holds no slice, because no cell of it has a prBoundary (189/4)"
@@ -100,6 +108,36 @@ labels_of = lambda do |cell, name|
   found
 end
 
+# Look up items by their boxes in square bins, so that a search visits only the items near what it looks for.
+# Every item that a search visits is counted, and the count per finding must stay flat however many findings
+# the cell gives.
+searched = 0
+bin = s["height"]
+bins_of = lambda do |box|
+  box.left.div(bin).upto(box.right.div(bin)).flat_map do |column|
+    box.bottom.div(bin).upto(box.top.div(bin)).map { |row| [column, row] }
+  end
+end
+index_of = lambda do |boxes|
+  found = Hash.new { |hash, key| hash[key] = [] }
+  boxes.each_with_index { |box, order| bins_of.call(box).each { |key| found[key] << order } }
+  found
+end
+near = lambda do |index, box|
+  orders = bins_of.call(box).flat_map { |key| index.fetch(key, []) }.uniq.sort
+  searched += orders.size
+  orders
+end
+
+# Labels of a text layer with a lookup by box
+label_index = lambda do |found|
+  [found, index_of.call(found.map { |_, point| RBA::Box.new(point, point) })]
+end
+labels_in = lambda do |labels, polygon|
+  found, index = labels
+  near.call(index, polygon.bbox).map { |order| found[order] }.select { |_, point| polygon.inside?(point) }
+end
+
 # Distance from a value to the nearest point of a grid, signed
 grid_offset = lambda do |value, pitch, offset = 0|
   steps = ((value - offset).to_f / pitch).round
@@ -138,10 +176,10 @@ slices.each do |index|
   # Rails: the Metal1 pins that carry the supply's label, judged against the stated height
   metal1 = region_of.call(cell, "Metal1")
   rail_pins = region_of.call(cell, "Metal1.pin")
-  rail_labels = labels_of.call(cell, "Metal1.text")
+  rail_labels = label_index.call(labels_of.call(cell, "Metal1.text"))
   [["VSS", 0], ["VDD", s["height"]]].each do |net, centre|
     rails = rail_pins.each.select do |pin|
-      rail_labels.any? { |text, point| text == net && pin.inside?(point) }
+      labels_in.call(rail_labels, pin).any? { |text, _| text == net }
     end
     if rails.empty?
       database.item(cell, "SQ.rail", "#{net} missing", RBA::Edge.new(left, centre, right, centre),
@@ -176,10 +214,10 @@ slices.each do |index|
   end
 
   # Signal pins on Metal2 tracks, labelled, of the stated width and length
-  pin_labels = labels_of.call(cell, "Metal2.text")
+  pin_labels = label_index.call(labels_of.call(cell, "Metal2.text"))
   region_of.call(cell, "Metal2.pin").each do |pin|
     pin_box = pin.bbox
-    named = pin_labels.select { |_, point| pin.inside?(point) }.map(&:first).uniq
+    named = labels_in.call(pin_labels, pin).map(&:first).uniq
     name = named.empty? ? "unlabelled pin" : "pin #{named.join('/')}"
     if named.empty?
       database.item(cell, "SQ.pin", "label", pin, "Metal2 pin without a label on Metal2 text (10/25)")
@@ -228,7 +266,8 @@ slices.each do |index|
   nwell = region_of.call(cell, "NWell")
   activ = region_of.call(cell, "Activ")
   psd = region_of.call(cell, "pSD")
-  islands = nwell.each.select { |polygon| polygon.bbox.top <= s["nwell_lower"] }
+  wells = nwell.each.to_a
+  islands = wells.select { |polygon| polygon.bbox.top <= s["nwell_lower"] }
   band_right = right + s["nwell_overhang"]
   unless islands.empty?
     island = islands.min_by { |polygon| polygon.bbox.left }
@@ -293,7 +332,7 @@ slices.each do |index|
   # NWell band, with the island slices' band ending before the island
   band = RBA::Box.new(left - s["nwell_overhang"], s["nwell_lower"], band_right, s["height"] + s["nwell_overhang"])
   drawn_band = RBA::Region.new
-  nwell.each { |polygon| drawn_band.insert(polygon) unless islands.include?(polygon) }
+  wells.each { |polygon| drawn_band.insert(polygon) unless polygon.bbox.top <= s["nwell_lower"] }
   expected = RBA::Region.new(band)
   (drawn_band ^ expected).merged.each do |piece|
     b = piece.bbox
@@ -328,16 +367,46 @@ slices.each do |index|
   (activ - psd).each { |polygon| ntap.insert(polygon) if polygon.holes > 0 }
   row = RBA::Box.new(left - s["psd_enclosure"], -s["psd_enclosure"], right + s["psd_enclosure"], s["ptap_top"] + s["psd_enclosure"])
   legal = ptap.sized(s["psd_enclosure"]).edges + ntap.sized(s["psd_inset"]).edges + RBA::Region.new(row).edges
-  (psd.edges - legal).merged.each do |edge|
+
+  # Sort the legal edges of each direction by their place across it, in bins along it
+  placed = lambda do |edge|
     horizontal = edge.dy == 0
     at = horizontal ? edge.p1.y : edge.p1.x
-    nearest = legal.each.select { |other| (other.dy == 0) == horizontal }.map do |other|
-      other_at = horizontal ? other.p1.y : other.p1.x
-      lo, hi = horizontal ? [other.p1.x, other.p2.x].minmax : [other.p1.y, other.p2.y].minmax
-      e_lo, e_hi = horizontal ? [edge.p1.x, edge.p2.x].minmax : [edge.p1.y, edge.p2.y].minmax
-      next nil if hi < e_lo || lo > e_hi
-      at - other_at
-    end.compact.min_by(&:abs)
+    lo, hi = horizontal ? [edge.p1.x, edge.p2.x].minmax : [edge.p1.y, edge.p2.y].minmax
+    [horizontal, at, lo, hi]
+  end
+  lines = { true => Hash.new { |hash, key| hash[key] = [] }, false => Hash.new { |hash, key| hash[key] = [] } }
+  legal.each.with_index do |other, order|
+    horizontal, at, lo, hi = placed.call(other)
+    lo.div(bin).upto(hi.div(bin)) { |key| lines[horizontal][key] << [at, order, lo, hi] }
+  end
+  lines.each_value { |along| along.each_value(&:sort!) }
+
+  # Walk out from a bad edge's place in each bin it spans, up to the nearest legal edge that runs beside it.
+  # Of equal distances the first legal edge is kept, as in the order of the legal edges.
+  nearest_legal = lambda do |horizontal, at, e_lo, e_hi|
+    best = nil
+    e_lo.div(bin).upto(e_hi.div(bin)) do |key|
+      along = lines[horizontal].fetch(key, nil)
+      next if along.nil?
+      start = along.bsearch_index { |entry| entry[0] >= at } || along.size
+      [start.upto(along.size - 1), (start - 1).downto(0)].each do |walk|
+        walk.each do |position|
+          other_at, order, lo, hi = along[position]
+          distance = (at - other_at).abs
+          break if best && distance > best[0]
+          searched += 1
+          next if hi < e_lo || lo > e_hi
+          best = [distance, order, at - other_at] if best.nil? || ([distance, order] <=> best[0, 2]) < 0
+        end
+      end
+    end
+    best && best[2]
+  end
+
+  (psd.edges - legal).merged.each do |edge|
+    horizontal, at, e_lo, e_hi = placed.call(edge)
+    nearest = nearest_legal.call(horizontal, at, e_lo, e_hi)
     text = "pSD edge at #{horizontal ? 'y' : 'x'} = #{um.call(at)} um"
     if nearest == 0
       text += " runs on #{um.call(edge.length)} um past the ring or row it follows"
@@ -351,11 +420,23 @@ slices.each do |index|
   end
 end
 
-# Placements of slices in every cell that holds them, with the transformation into that cell
+# Placements of slices in every cell that holds them, with the transformation into that cell. A subtree
+# without a slice is not entered, because a memory's bitcell arrays would be walked once for each cell above them.
+holds_slice = {}
+walked = 0
+layout.each_cell_bottom_up do |index|
+  cell = layout.cell(index)
+  holds_slice[index] = false
+  cell.each_child_cell do |child|
+    holds_slice[index] = true if slice.call(child) || holds_slice[child]
+  end
+end
 placements = lambda do |cell, trans, found|
   cell.each_inst do |inst|
     child = inst.cell
+    next unless slice.call(child.cell_index) || holds_slice[child.cell_index]
     inst.cell_inst.each_cplx_trans do |step|
+      walked += 1
       total = trans * step
       if slice.call(child.cell_index)
         found << [child, total]
@@ -369,9 +450,10 @@ end
 outlines = {}
 cells.each do |index|
   cell = layout.cell(index)
+  next unless holds_slice[index]
   found = placements.call(cell, RBA::ICplxTrans.new, [])
   next if found.empty?
-  counts["cells"] += 1 unless slices.include?(index)
+  counts["cells"] += 1 unless is_slice[index]
   found.each do |child, trans|
     counts["placements"] += 1
     outlines[child.cell_index] ||= RBA::Region.new(child.shapes(boundary_layer)).bbox
@@ -395,5 +477,5 @@ cells.each do |index|
 end
 
 summary = "slice QA: judged #{counts['cells']} cells, #{counts['slices']} slices, #{counts['placements']} placements; " \
-          "#{notes.size} other cells with a prBoundary"
+          "#{notes.size} other cells with a prBoundary; searched #{searched} labels and pSD edges; walked #{walked} placements"
 database.save(([summary] + notes).join("\n"), $report)

@@ -1,6 +1,8 @@
 """Slice QA deck on its cases"""
 
 import datetime
+import re
+from collections import Counter
 
 import gdstk
 import pytest
@@ -270,3 +272,72 @@ def test_report_without_notes_lists_nothing(fake_deck, tmp_path, capsys):
     text = table.read_text()
     print(text)
     assert "not judged" not in text
+
+
+# Cost of a finding, by the labels and pSD edges that the deck searched, and the placements it walked
+WORK = re.compile(r"; searched (\d+) labels and pSD edges; walked (\d+) placements$")
+
+
+def work_of(report):
+    description = qa.read_database(report).findtext("description") or ""
+    found = WORK.search(description.splitlines()[0] if description else "")
+    if found is None:
+        raise qa.QaError(f"{report}: no count of labels and pSD edges searched in {description!r}")
+    return int(found.group(1)), int(found.group(2))
+
+
+@pytest.mark.parametrize("edit", sorted(slice_cases.ROW_EDITS))
+def test_search_per_finding_does_not_grow(tmp_path, edit):
+    rule, detail, _ = slice_cases.ROW_EDITS[edit]
+    per_finding = {}
+    for count in (1000, 10000):
+        gds = slice_cases.flat_row(tmp_path / f"{edit}_row_{count}.gds", CONTEXT, count, edit)
+        report = tmp_path / f"{edit}_row_{count}.lyrdb"
+        found, judged = qa.run("slice_qa", gds, report)
+        searched, _ = work_of(report)
+        gds.unlink()
+        kinds = Counter((f.rule, f.detail) for f in found)
+        per_finding[count] = searched / len(found)
+        print(f"{edit} row of {count} slices drawn flat: judged {judged}, findings {dict(kinds)}, "
+              f"searched {searched}, {per_finding[count]:.2f} per finding")
+        assert kinds == {(rule, detail): count}
+
+    # Allow 1 % for the partly filled bins at the two ends of the row, because a search that grows with the
+    # findings written would search ten times as much for each of 10,000 findings as for each of 1,000
+    print(f"{edit}: {per_finding[10000] / per_finding[1000]:.4f} times the search per finding at 10,000 findings")
+    assert per_finding[10000] <= 1.01 * per_finding[1000]
+
+
+def test_cells_without_slices_are_not_walked(tmp_path):
+    library = gdstk.Library("walk", unit=1e-6, precision=1e-9)
+    drawn = slice_cases.GENERATORS["gr_inv_x1"](CONTEXT)
+    inverter = slice_cases.copy(drawn, "gr_inv_x1")
+    plain = gdstk.Cell("plain")
+    plain.add(gdstk.rectangle((0, 0), (0.5, 0.5), layer=8))
+    block = gdstk.Cell("block")
+    block.add(gdstk.Reference(plain, (0, 20), columns=100, rows=100, spacing=(1.0, 1.0)))
+    block.add(gdstk.Reference(inverter, (0, 0)))
+    for cell in (inverter, plain, block):
+        library.add(cell)
+    gds = tmp_path / "walk.gds"
+    library.write_gds(gds, timestamp=datetime.datetime(1970, 1, 1))
+    report = tmp_path / "walk.lyrdb"
+    found, judged = qa.run("slice_qa", gds, report)
+    searched, walked = work_of(report)
+    print(f"gr_inv_x1 beside 10,000 placements of a cell without a slice: judged {judged}, {len(found)} findings, "
+          f"searched {searched}, walked {walked} placements")
+    assert (judged["placements"], walked, len(found)) == (1, 1, 0)
+
+
+@pytest.mark.parametrize("description", [
+    "slice QA: judged 1 cells, 1 slices, 0 placements; 0 other cells with a prBoundary",
+    "slice QA: judged 1 cells, 1 slices, 0 placements; 0 other cells with a prBoundary; searched 4 labels and pSD edges",
+    "slice QA: judged 1 cells, 1 slices, 0 placements; 0 other cells with a prBoundary; searched many labels and pSD "
+    "edges; walked 0 placements",
+    "",
+], ids=["missing", "no_walk", "garbled", "empty"])
+def test_report_without_a_work_count_fails(tmp_path, description):
+    report = tmp_path / "report.lyrdb"
+    report.write_text(report_database([], qa.DECKS["slice_qa"].rules, description))
+    with pytest.raises(qa.QaError, match="no count of labels and pSD edges searched"):
+        work_of(report)

@@ -310,3 +310,28 @@ def write(path, context):
     library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
     return path
 
+
+
+
+# Edits that give one finding in each gr_inv_x1 of a flat row: pin A off its track, or the PMOS region's pSD raised
+ROW_EDITS = {
+    "pin": ("SQ.pin", "track", lambda drawn: move_pin(drawn, "Metal2", "A", dx=STEP)),
+    "psd": ("SQ.psd", "horizontal", lambda drawn: Edit(resize_where(
+        lambda _, b: same(b, max(drawn.canvas.boxes["pSD"], key=lambda box: box[1])),
+        lambda b: (b[0], b[1] + STEP, b[2], b[3]), ("pSD",)))),
+}
+
+
+def flat_row(path, context, count, edit="pin"):
+    """Write one slice drawn flat from count copies of gr_inv_x1 abutted in a row, each with the same edit, so
+    that the deck gives count findings of one rule in one cell."""
+    source = GENERATORS["gr_inv_x1"](context)
+    copied = copy(source, f"{edit}_row_copy", ROW_EDITS[edit][2](source))
+    row = gdstk.Cell(f"{edit}_row_{count}")
+    row.add(gdstk.Reference(copied, (0.0, 0.0), columns=count, rows=1, spacing=(source.width, 0.0)))
+    row.flatten()
+    library = gdstk.Library("slice_qa_rows", unit=1e-6, precision=1e-9)
+    library.add(row)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
+    return path
