@@ -222,7 +222,7 @@ The driver takes the same options and gives the same exit codes as for the guard
     python -m gatespacing.qa slice_qa build/gds/ls_bm_x1.gds build/gds/ls_bank8.gds
     python -m gatespacing.qa slice_qa build/cases/slice_qa.gds --cell row_middle_off_pitch
 
-A layout in which no cell has a prBoundary cannot be judged, and the driver exits 2. The summary in the report's description counts the cells judged, the slices, the placements and the other cells with a prBoundary. ``make qa`` runs the deck on every drawn cell and on ls_bank8, and the library must give no finding. The report databases are written to ``build/qa/slice_qa/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The driver calls KLayout as ``klayout -b -r rules/slice_qa.drc -rd input=GDS -rd report=LYRDB [-rd topcell=CELL]`` with one ``-rd`` variable for each stated value:
+A layout in which no cell has a prBoundary cannot be judged, and the driver exits 2. The summary in the report's description counts the cells judged, the slices, the placements and the other cells with a prBoundary, and the work that grows with the layout: the labels and legal pSD edges searched and the placements walked. ``make qa`` runs the deck on every drawn cell and on ls_bank8, and the library must give no finding. The report databases are written to ``build/qa/slice_qa/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The driver calls KLayout as ``klayout -b -r rules/slice_qa.drc -rd input=GDS -rd report=LYRDB [-rd topcell=CELL]`` with one ``-rd`` variable for each stated value:
 
 =================================================  ==============================================
 variables                                          from
@@ -247,6 +247,27 @@ variables                                          from
 A missing value, or one that is not a number, a box or a pair of positive heights from low to high, stops the deck, and the driver exits 2. The driver also stops with exit code 2 when ``[slices] height_steps`` is missing, is not a whole number of at least 0, or reaches below zero height.
 
 The deck took 3.7 s wall on ls_bank8 (``python -m gatespacing.qa slice_qa build/gds/ls_bank8.gds``), 4.1 s on the whole case file and 34 s on the eight drawn cells, one KLayout run each. Almost all of it is KLayout's start-up, which a script that only prints a line takes as well (3 to 5 s).
+
+Cost on large layouts
+~~~~~~~~~~~~~~~~~~~~~
+
+The deck looks up the labels inside a pin and the legal pSD edge nearest to a stray one in square bins one site height wide, so each lookup searches only the labels and edges near it. Before, each pin searched every label of its slice and each stray pSD edge every legal edge, so a slice drawn flat from many slices took a time that grew with the square of its findings. The arrays walk only the subtrees that hold a slice, so a memory's bitcell arrays are not expanded once for each cell above them.
+
+The following wall times are from one KLayout run of each deck, before and after, with the command line that the driver builds, on the shared 8-core machine while other runs were going. A row is gr_inv_x1 drawn flat N times, each with pin A 5 nm off its track or its PMOS pSD raised 5 nm (``flat_row`` in the slice QA cases). The search count is the one the summary prints, divided by the findings.
+
+============================================  =========  ===========  ==============================
+layout                                        before     after        searched per finding, after
+============================================  =========  ===========  ==============================
+row of 1,000, pin off track                   6.5 s      3.5 s        18.84
+row of 10,000, pin off track                  503 s      14.1 s       18.86
+row of 1,000, pSD raised                      61 s       4.5 s        27.29
+row of 10,000, pSD raised                     not run    13.6 s       27.30
+RM_IHPSG13_1P_64x64_c2_bm_bist.gds            10.4 s     4.6 s        no finding
+RM_IHPSG13_1P_1024x32_c2_bm_bist.gds          39.1 s     4.3 s        no finding
+sg13g2_io.gds                                 5.2 s      4.9 s        no finding
+============================================  =========  ===========  ==============================
+
+With the searches of the earlier deck counted the same way, a pin searched 405 labels at 100 findings and 4,005 at 1,000, and a stray pSD edge 1,217 legal edges at 100 and 12,017 at 1,000. ``tests/test_slice_qa.py`` runs rows of 1,000 and 10,000 of each kind, and the search per finding at 10,000 may exceed that at 1,000 by at most 1 %, which the partly filled bins at the ends of a row take. It also places gr_inv_x1 beside a 100 by 100 array of a cell without a slice, of which the deck must walk only the one placement of the slice.
 
 What the deck does not check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -385,6 +406,8 @@ A spacing is marked by the two edges that are too close, and its distance is als
 ``LIST`` gives each supply with its labels, the supplies joined by semicolons, as ``VDD=VDD,VDD!,vdd;VDDL=VDDL``. A missing or garbled list stops the deck.
 
 ``make qa`` runs the deck on every drawn cell and on the routed block, ``build/block/shift_block.gds``. Run ``make block`` first, because without the block's GDS the driver stops with exit code 2. One KLayout run judges each layout. ``time python -m gatespacing.qa domain_spacing ...`` gave 3.3 s on gr_inv_x1, 4.7 s on shift_block and 37 s for all nine layouts of ``make qa`` on an 8-core machine, most of it KLayout's start.
+
+On a memory most of the time goes into tracing nets and checking gate spacing, both flat, first in each cell alone and then in the top. A cell below the top that carries no supply label is not traced, because it leaves every well to the cells above it, and the channel direction is worked out only in a cell where it is judged. The summary gives the number of cells whose nets were traced. On ``RM_IHPSG13_1P_1024x32_c2_bm_bist.gds`` these two changes cut one run of the deck, with the driver's command line on the shared 8-core machine while other runs were going, from 305 s to 226 s wall, with the same 513 findings. The nets of 22 of its 141 cells are traced. Of the 214 s that a run with a timer at each step measured, tracing the nets took 112 s (81 s of it in the top), the gate spacing 60 s and building the layers for tracing 27 s. The time stays above the quarter of the kit's DRC time (602 s, so 150 s) that the memories are to meet.
 
 The library
 ~~~~~~~~~~~

@@ -53,6 +53,7 @@ direction_judged = lambda do |cell, mode|
     (mode == :flat && !outlined.call(cell) && cell.called_cells.none? { |index| outlined.call(layout.cell(index)) })
 end
 directions = 0
+extracted = 0
 
 # Report database with the rule categories, each split by direction, supply or kind
 database = DeckCommon::Report.new("domain_spacing", "domain_spacing.lvs", layout, tops.first, {
@@ -139,31 +140,32 @@ judged.each do |judged_cell, mode|
   cont = input(6, 0)
   psd = input(14, 0)
   nwell = input(31, 0)
-  ntap = (activ & nwell) - psd
+  texts = metal_layers.map { |metal_number, _| labels(metal_number, 25) }
 
-  # Connect each NWell through its ntap1, contacts, metals and vias to the labels
-  connect(nwell, ntap)
-  connect(ntap, cont)
-  below_layer = cont
-  texts = []
-  metal_layers.each do |metal_number, via_number|
-    metal = input(metal_number, 0)
-    text = labels(metal_number, 25)
-    connect(below_layer, metal)
-    connect(metal, text)
-    texts << text
-    break if via_number.nil?
-    via = input(via_number, 0)
-    connect(metal, via)
-    below_layer = via
+  # Connect each NWell through its ntap1, contacts, metals and vias to the labels. A cell alone that carries no
+  # supply label is not extracted, because it names no supply and its wells are left to the cells above it.
+  unlabelled_cell = mode == :alone && texts.none? { |text| text.data.each.any? { |label| supply_of[label.string] } }
+  unless unlabelled_cell
+    ntap = (activ & nwell) - psd
+    connect(nwell, ntap)
+    connect(ntap, cont)
+    below_layer = cont
+    metal_layers.zip(texts).each do |(metal_number, via_number), text|
+      metal = input(metal_number, 0)
+      connect(below_layer, metal)
+      connect(metal, text)
+      break if via_number.nil?
+      via = input(via_number, 0)
+      connect(metal, via)
+      below_layer = via
+    end
   end
 
-  # Name each well's supply by the supply labels its net reaches, skipping a cell alone that carries none
-  netlist_data = l2n_data
+  # Name each well's supply by the supply labels its net reaches
   nets = []
-  unlabelled_cell = mode == :alone && texts.none? { |text| text.data.each.any? { |label| supply_of[label.string] } }
-  netlist_data.netlist.each_circuit do |circuit|
-    next if unlabelled_cell
+  netlist_data = unlabelled_cell ? nil : l2n_data
+  extracted += 1 unless unlabelled_cell
+  (unlabelled_cell ? [] : netlist_data.netlist.each_circuit.to_a).each do |circuit|
     circuit.each_net do |net|
       visits += 1
       shapes = netlist_data.shapes_of_net(net, nwell.data, true)
@@ -222,7 +224,6 @@ judged.each do |judged_cell, mode|
   # Gate regions
   gate = (gatpoly & activ).data.merged
   counts["gates"] += gate.count
-  diffusion = (activ - gatpoly).data
   gate_spacing = (gate_spacing_um / dbu_um).round
   gate.isolated_check(gate_spacing, false, RBA::Metrics::Euclidian).each do |pair|
     measured = apart.call(pair)
@@ -240,6 +241,10 @@ judged.each do |judged_cell, mode|
 
   # Channel direction of each rectangle, from the diffusion that shares its sides: a strip one unit wide beside a
   # side, where it lies on diffusion, is grown back into the gate, which it then overlaps
+  directed = direction_judged.call(judged_cell, mode)
+  directions += 1 if directed
+  next unless directed
+  diffusion = (activ - gatpoly).data
   rectangles = gate.rectangles
   beside = lambda do |dx, dy|
     strips = rectangles.sized(dx, dy, 2) & diffusion
@@ -251,9 +256,7 @@ judged.each do |judged_cell, mode|
   horizontal = across_y.not_in(across_x)
 
   # Gates in the less common direction, all of them on a tie
-  directed = direction_judged.call(judged_cell, mode)
-  directions += 1 if directed
-  if directed && !vertical.is_empty? && !horizontal.is_empty?
+  if !vertical.is_empty? && !horizontal.is_empty?
     [[vertical, "vertical", horizontal, "horizontal"], [horizontal, "horizontal", vertical, "vertical"]].each do |few, name, many, other|
       next if few.count > many.count
       few.each do |polygon|
@@ -266,4 +269,5 @@ judged.each do |judged_cell, mode|
 end
 
 database.save("domain and spacing: judged #{counts['cells']} cells, #{counts['wells']} wells, #{counts['gates']} gates; " \
-              "gate direction judged in #{directions} cells; visited #{visits} shapes one by one", $report)
+              "gate direction judged in #{directions} cells; visited #{visits} shapes one by one; " \
+              "extracted the nets of #{extracted} cells", $report)

@@ -1,7 +1,9 @@
 """Domain and spacing deck on its cases"""
 
 import math
+import re
 
+import gdstk
 import pytest
 
 from gatespacing import qa
@@ -286,3 +288,64 @@ def test_table_holds_the_counts(fake_deck, tmp_path):
     assert "Judged 1 cells, 2 NWells and 3 gate regions." in text
     [total] = [line.split() for line in text.splitlines() if line.startswith("total")]
     assert total == ["total", "1", "0", "2", "0", "0"]
+
+
+# Cells whose nets the deck extracts
+EXTRACTED = re.compile(r"; extracted the nets of (\d+) cells$")
+
+
+def extracted_of(report):
+    description = (qa.read_database(report).findtext("description") or "").splitlines()
+    found = EXTRACTED.search(description[0] if description else "")
+    if found is None:
+        raise qa.QaError(f"{report}: no count of cells extracted in {description!r}")
+    return int(found.group(1))
+
+
+def tied_well(name, label):
+    """A cell with an NWell tied through ntap1 and a contact to Metal1, with an optional label on it."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.rectangle((0, 0), (4, 4), layer=31))
+    cell.add(gdstk.rectangle((1, 1), (2, 2), layer=1))
+    cell.add(gdstk.rectangle((1.4, 1.4), (1.6, 1.6), layer=6))
+    cell.add(gdstk.rectangle((1, 1), (2, 2), layer=8))
+    if label:
+        cell.add(gdstk.Label(label, (1.5, 1.5), layer=8, texttype=25))
+    return cell
+
+
+@pytest.mark.parametrize("labels, extracted", [
+    ((None, None), 1),
+    (("VDD", None), 2),
+    ((None, "VDDL"), 2),
+    (("VDD", "VDDL"), 3),
+    (("other", None), 1),
+], ids=["none", "first", "second", "both", "not_a_supply"])
+def test_only_cells_with_a_supply_label_are_extracted_alone(tmp_path, labels, extracted):
+    library = gdstk.Library("extract", unit=1e-6, precision=1e-9)
+    children = [tied_well(f"well_{number}", label) for number, label in enumerate(labels)]
+    top = gdstk.Cell("top")
+    top.add(*(gdstk.Reference(child, (20.0 * number, 0)) for number, child in enumerate(children)))
+    top.add(gdstk.rectangle((0, 10), (1, 11), layer=8))
+    for cell in children + [top]:
+        library.add(cell)
+    gds = tmp_path / "extract.gds"
+    library.write_gds(gds)
+    report = tmp_path / "extract.lyrdb"
+    found, judged = qa.run("domain_spacing", gds, report)
+    count = extracted_of(report)
+    print(f"labels {labels}: judged {judged}, {[f.line() for f in found]}, extracted the nets of {count} cells")
+    assert judged["cells"] == 3
+    assert count == extracted
+
+
+@pytest.mark.parametrize("summary", [
+    SUMMARY,
+    SUMMARY + "; extracted the nets of some cells",
+    "",
+], ids=["missing", "garbled", "empty"])
+def test_report_without_an_extraction_count_fails(tmp_path, summary):
+    report = tmp_path / "report.lyrdb"
+    report.write_text(report_text([], summary=summary))
+    with pytest.raises(qa.QaError, match="no count of cells extracted"):
+        extracted_of(report)
