@@ -311,8 +311,6 @@ def write(path, context):
     return path
 
 
-
-
 # Edits that give one finding in each gr_inv_x1 of a flat row: pin A off its track, or the PMOS region's pSD raised
 ROW_EDITS = {
     "pin": ("SQ.pin", "track", lambda drawn: move_pin(drawn, "Metal2", "A", dx=STEP)),
