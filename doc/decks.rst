@@ -264,6 +264,7 @@ row of 1,000, pSD raised                      61 s       4.5 s        27.29
 row of 10,000, pSD raised                     not run    13.6 s       27.30
 RM_IHPSG13_1P_64x64_c2_bm_bist.gds            10.4 s     4.6 s        no finding
 RM_IHPSG13_1P_1024x32_c2_bm_bist.gds          39.1 s     4.3 s        no finding
+RM_IHPSG13_1P_8192x32_c4.gds                  199 s      4.0 s        no finding
 sg13g2_io.gds                                 5.2 s      4.9 s        no finding
 ============================================  =========  ===========  ==============================
 
