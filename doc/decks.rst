@@ -69,11 +69,11 @@ exit code   meaning
 0           no finding (or ``--report-only``)
 1           at least one finding
 2           the deck could not run or its report could not be read: no klayout, a missing or
-            garbled layout, an unknown cell, a missing report, summary or category, or a value
-            that cannot be parsed
+            garbled layout, an unknown cell, a missing report, summary or category, a value
+            that cannot be parsed, or runs that would need more memory than is available
 ==========  ===================================================================================
 
-``--quiet`` prints the counts without the lines, and ``--table FILE`` also writes a table of findings per cell, as ``make qa-stdcell`` does. ``--threads N`` shares the deck's work among N KLayout runs at once (see `Large layouts`_), and defaults to every core. The report databases are written to ``build/qa/guard_ring/LAYOUT.lyrdb``. ``make qa`` runs the deck on every drawn cell, and the library must give no finding.
+``--quiet`` prints the counts without the lines, and ``--table FILE`` also writes a table of findings per cell, as ``make qa-stdcell`` does. ``--threads N`` shares the deck's work among N KLayout runs at once. Without it the driver chooses the number of runs from the cores, the rings of the layout and the available memory (see `Large layouts`_). The report databases are written to ``build/qa/guard_ring/LAYOUT.lyrdb``. ``make qa`` runs the deck on every drawn cell, and the library must give no finding.
 
 The driver calls KLayout in batch as follows, and you can do the same by hand with the values of ``[limits]`` and the kit's contact size::
 
@@ -536,7 +536,7 @@ The driver takes the same options, prints the same progress and gives the same e
 
     python -m gatespacing.qa guard_ring_antenna build/gds/gr_inv_x1.gds build/gds/ls_bank8.gds
 
-The report databases are written to ``build/qa/guard_ring_antenna/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The summary line counts the cells, the diffusions that need a ring, the rings and the nets with a gate. ``--threads N`` shares the work among N KLayout runs. The first of them judges the antennas, and the others share the rings. You can call KLayout in batch by hand with the stated values and the kit's antenna values::
+The report databases are written to ``build/qa/guard_ring_antenna/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The summary line counts the cells, the diffusions that need a ring, the rings and the nets with a gate. ``--threads N`` shares the work among N KLayout runs. The first of them judges the antennas, and the others share the rings, so the driver's own choice (see `Large layouts`_) gives this deck one run more than the guard-ring deck when the layout holds a ring. You can call KLayout in batch by hand with the stated values and the kit's antenna values::
 
     klayout -b -r rules/guard_ring_antenna.drc -rd input=GDS -rd report=LYRDB \
         -rd ring_width=W -rd contact_pitch=P -rd contact_size=C \
@@ -612,6 +612,23 @@ In the domain and spacing deck, a gate's direction is found for every gate at on
 In the guard-ring deck, the taps of a row merge into a few polygons that hold thousands of holes, and a test of one contact or one ring against such a polygon costs as much as the whole row. The deck therefore cuts every tap polygon into trapezoids and files them on a grid of about 1.4 um, so that the contacts of a polygon, the tap near a ring and the tap under a stretched contact are found by looking up their grid squares. The holes that hold a whole device are found for every hole at once.
 
 KLayout's own threads do not speed the guard-ring deck up, because its time is spent in Ruby loops over rings and contacts, one ring at a time. ``--threads N`` therefore starts N KLayout runs of the deck on the same layout. Each run builds the same tap, holes and contacts and takes the ringed polygons that a fixed, balanced split by hole count gives it. In a top cell it judges only the rings in those. A cell below the top is judged whole by every run, because the cells above it are compared with all that it finds, and each run reports only its own share of it. One run of each cell and kind, chosen by the same split, also reports the closure of every device. The driver then joins the N report databases into one, with the counts added up, and the findings are the same as those of one run. The bulk steps and the cells below the top are repeated in every run, so the gain is less than N, and there is none on a layout whose work lies below its top cell.
+
+The driver chooses the number of runs before it starts any. It reads the layout with the klayout Python module, forms the ptap1 and ntap1 taps of every top cell in KLayout's deep mode and counts the tap polygons with holes, which are what the runs share. It also counts the flat shapes on Activ, GatPoly, Cont, pSD and NWell from the placements of each cell. This survey took 0.9 s on ``sg13g2_io.gds``, 0.3 s on the 64x64 SRAM and 0.6 s on the 8192x32 macro, where one run of the deck took 320 s, 25 s and 906 s. Without ``--threads``, the driver starts one run for each core, but no more runs than the layout has ringed tap polygons and no more than fit in the memory that ``/proc/meminfo`` gives as ``MemAvailable``. A layout without a ring, such as the kit's SRAM macros, gets one run, because further runs would only repeat the bulk steps. ``--threads N`` starts N runs, or one for each ringed polygon when there are fewer. When the chosen or requested runs would need more memory than is available, even if that is one run, the driver stops with exit code 2 before any run starts and gives the estimate. The antenna-aware deck gets one run more when the layout holds a ring, for the antennas.
+
+The memory of one run is estimated as 376 MiB, plus 263 bytes for each flat shape on the deck's layers, plus 6 bytes for each byte of the layout file, which KLayout reads whole with all its layers. The factors come from the peak resident memory of KLayout runs of the guard-ring deck as the driver calls them, measured with ``/usr/bin/time -v`` on an 8-core machine shared with other work, which also gave the wall times below. Each run was alone (``--threads 1``) except the IO library's shares (``--threads 2``), whose figure is the larger of the two runs:
+
+================================  ============  ===========  ===========  ===========  ========
+layout                            flat shapes   file         peak         estimate     run time
+================================  ============  ===========  ===========  ===========  ========
+gr_inv_x1                         80            7.9 kB       375.2 MiB    376.1 MiB    3.1 s
+RM_IHPSG13_1P_64x64_c2_bm_bist    302,680       495 kB       451.1 MiB    454.8 MiB    25 s
+RM_IHPSG13_1P_1024x32_c2_bm_bist  1,683,105     512 kB       781.4 MiB    801.1 MiB    158 s
+sg13g2_io                         1,231,212     71.4 MB      875.1 MiB    1,093 MiB    320 s
+sg13g2_io, two shares             1,231,212     71.4 MB      1,048 MiB    1,093 MiB    251 s
+RM_IHPSG13_1P_8192x32_c4          12,855,732    596 kB       3,259 MiB    3,604 MiB    906 s
+================================  ============  ===========  ===========  ===========  ========
+
+KLayout with the deck loaded takes 375 MiB on gr_inv_x1. Above that, the two smaller SRAMs need 263 and 253 bytes for each flat shape, and the rest of the IO library's larger peak is 5.3 bytes for each byte of its file. On the IO library, a run that judged a share of the rings needed more memory than the run that judged them all, so the factor is taken from the shares. Each factor is rounded up, so the estimate lies above every peak in the table. The 8192x32 macro was measured after the factors were set and was not used for them, and its estimate lies 10.6 % above its peak. Eight runs, the former default on an 8-core machine, would need about 25 GiB on this macro, more than the machine's 23.5 GiB. The driver now starts one run there, because the macro holds no ring. The antenna-aware deck's estimate counts its own layers, the metal stack and the diode and well marks among them, at the same rates, which were not measured on that deck.
 
 Each run of the decks reports, in its summary, how many shapes its Ruby loops visited. ``tests/test_arrays.py`` holds that count to the growth of the layout on arrays of 144 and 625 slices of gr_inv_x1 for the guard-ring, antenna-aware guard-ring and domain and spacing decks. It also judges an array of 625 slices with every deck, with one slice carrying a planted fault for each rule of the deck, which must give exactly one finding of that rule in that slice and none elsewhere. For the antenna-aware deck, a fault on Ant.b, Ant.d, Ant.e or Ant.f gives one finding on each layer from the plate's layer up, as a cumulative ratio does. A gate of its own (Ant.a and Ant.c), a diode (Ant.e, Ant.f and Ant.g) and a plate do not fit in a slice, so these faults draw them beside the first slice of an upright row, outside the array, and a finding there counts to that slice. The Ant.h and Ant.i faults put Recog.diode over a piece of a slice's own ntap1 or ptap1 ring.
 

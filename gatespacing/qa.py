@@ -49,6 +49,36 @@ def slice_heights(template, library=None):
 
 
 @dataclass(frozen=True)
+class Footprint:
+    """Memory of one KLayout run of a deck, in bytes: KLayout with the deck loaded (base), a share for each flat
+    shape on the layers that the deck reads (per_shape) and one for each byte of the layout file, which KLayout
+    holds whole with every layer (per_byte)."""
+    layers: tuple
+    base: int
+    per_shape: int
+    per_byte: int
+
+    def estimate(self, survey):
+        return self.base + self.per_shape * survey.shapes + self.per_byte * survey.size
+
+
+# Activ, GatPoly, Cont, pSD and NWell, the layers that the guard-ring deck reads flat
+RING_LAYERS = ((1, 0), (5, 0), (6, 0), (14, 0), (31, 0))
+
+# Peak resident memory of one run by /usr/bin/time -v: 375.2 MiB on gr_inv_x1, 451.1 MiB on the 64x64 SRAM (302,680
+# flat shapes), 781.4 MiB on the 1024x32 SRAM (1,683,105) and 1,047.6 MiB on sg13g2_io.gds (1,231,212 shapes in a
+# file of 71.4 MB) as one of two runs, 875.1 MiB alone. The SRAMs give 263 and 253 bytes a shape above gr_inv_x1,
+# and the rest of the IO library's peak is 5.3 bytes a byte of its file. Each factor is rounded up, so that the
+# estimate lies above every peak.
+RING_FOOTPRINT = Footprint(RING_LAYERS, 376 << 20, 263, 6)
+
+# The antenna-aware deck also reads the diode and well marks and the metal stack. Its estimate counts those layers
+# at the rate measured on the guard-ring deck.
+ANTENNA_LAYERS = RING_LAYERS + ((7, 21), (32, 0), (46, 21), (99, 30), (99, 31), (8, 0), (19, 0), (10, 0), (29, 0),
+                                (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0), (133, 0), (134, 0))
+
+
+@dataclass(frozen=True)
 class Deck:
     script: Path
     rules: tuple
@@ -62,6 +92,9 @@ class Deck:
     shared: bool = False
     # Further -rd variables read from the template file's own tables, given its path
     listed: object = None
+    # Shares of a split run that take no ring, and the memory of one run (see Footprint)
+    reserved: int = 0
+    footprint: object = None
 
 
 DECKS = {
@@ -74,6 +107,7 @@ DECKS = {
             "contact_size": rules.Cnt_a,
         },
         shared=True,
+        footprint=RING_FOOTPRINT,
     ),
     "guard_ring_antenna": Deck(
         ROOT / "rules" / "guard_ring_antenna.drc",
@@ -89,6 +123,8 @@ DECKS = {
         "Judged {cells} cells, {diffusions} diffusions that need a ring, {rings} rings and {nets} nets with a gate.",
         "",
         shared=True,
+        reserved=1,
+        footprint=Footprint(ANTENNA_LAYERS, RING_FOOTPRINT.base, RING_FOOTPRINT.per_shape, RING_FOOTPRINT.per_byte),
     ),
     "slice_qa": Deck(
         ROOT / "rules" / "slice_qa.drc",
@@ -314,13 +350,119 @@ def command(name, gds, report, cell=None, library=None, share=(0, 1)):
     return line
 
 
-def parts_for(deck, threads):
-    """How many runs share a deck's work: one unless the deck can split it."""
-    if threads is None:
-        return 1
-    if isinstance(threads, bool) or not isinstance(threads, int) or threads < 1:
+MEMINFO = Path("/proc/meminfo")
+
+
+def available_memory(path=None):
+    """MemAvailable of /proc/meminfo in bytes."""
+    path = Path(path) if path else MEMINFO
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise QaError(f"cannot read {path}: {error.strerror}") from error
+    found = re.search(r"^MemAvailable:[ \t]*(\d+) kB$", text, re.M)
+    if not found:
+        raise QaError(f"{path} gives no MemAvailable in kB")
+    return int(found.group(1)) * 1024
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+@dataclass(frozen=True)
+class Survey:
+    shapes: int
+    rings: int
+    size: int = 0
+
+
+def survey(gds, cell, layers):
+    """Flat shapes on the given layers and tap polygons with holes (ptap1 and ntap1 rings) under each top cell, or
+    under cell, as the guard-ring deck forms them. The taps are formed in KLayout's deep mode, which keeps the
+    hierarchy, so that this takes about a second where the deck spends minutes."""
+    import klayout.db as db
+
+    wanted = sorted(set(layers) | {(1, 0), (14, 0), (31, 0)})
+    options = db.LoadLayoutOptions()
+    mapping = db.LayerMap()
+    for index, (number, datatype) in enumerate(wanted):
+        mapping.map(db.LayerInfo(number, datatype), index)
+    options.layer_map = mapping
+    options.create_other_layers = False
+    layout = db.Layout()
+    try:
+        layout.read(str(gds), options)
+    except RuntimeError as error:
+        raise QaError(f"the deck failed on {gds} before its runs, because KLayout cannot read it: "
+                      f"{str(error).splitlines()[0]}") from None
+    index_of = {(info.layer, info.datatype): index for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+    if cell:
+        if not layout.has_cell(cell):
+            raise QaError(f"{gds} has no cell {cell}")
+        tops = [layout.cell(cell)]
+    else:
+        tops = layout.top_cells()
+    if not tops:
+        raise QaError(f"{gds} has no cells")
+
+    # Count the placements of each cell, top down
+    shapes = 0
+    for top in tops:
+        placed = {top.cell_index(): 1}
+        for index in layout.each_cell_top_down():
+            times = placed.get(index, 0)
+            if times:
+                for instance in layout.cell(index).each_inst():
+                    child = instance.cell_index
+                    placed[child] = placed.get(child, 0) + times * instance.cell_inst.size()
+        for index, times in placed.items():
+            shapes += times * sum(layout.cell(index).shapes(index_of[key]).size() for key in layers if key in index_of)
+
+    # Place the tops side by side, apart, in one cell, so that one deep pass forms the taps of them all
+    every = layout.create_cell("gatespacing_survey")
+    left = 0
+    for top in tops:
+        box = top.bbox()
+        if not box.empty():
+            every.insert(db.CellInstArray(top.cell_index(), db.Trans(left - box.left, 0)))
+            left += box.width() + 1000
+
+    # Form both taps and count their polygons with holes
+    store = db.DeepShapeStore()
+    region = lambda key: db.Region(every.begin_shapes_rec(index_of[key]), store) if key in index_of else db.Region()
+    activ, psd, nwell = region((1, 0)), region((14, 0)), region((31, 0))
+    rings = sum(tap.with_holes(1, None, False).count() for tap in ((activ & psd) - nwell, (activ & nwell) - psd))
+    return Survey(shapes, rings, Path(gds).stat().st_size)
+
+
+def gigabytes(number):
+    return f"{number / (1 << 30):.1f} GB"
+
+
+def plan_runs(deck, gds, cell=None, threads=None):
+    """Runs that share a deck's work, and the survey behind the choice. threads None chooses: as many runs as
+    cores, no more than the layout has rings (plus the shares that take none) and no more than fit in the
+    available memory. An explicit threads is lowered to the rings only, and refused when it does not fit."""
+    if threads is not None and (isinstance(threads, bool) or not isinstance(threads, int) or threads < 1):
         raise QaError(f"threads must be a whole number of at least 1, not {threads!r}")
-    return threads if deck.shared else 1
+    if not deck.shared:
+        return 1, None
+
+    found = survey(gds, cell, deck.footprint.layers)
+    useful = found.rings + deck.reserved if found.rings else 1
+    per_run = deck.footprint.estimate(found)
+    available = available_memory()
+    if threads is None:
+        runs = min(cores(), useful, available // per_run)
+    else:
+        runs = min(threads, useful)
+    if runs < 1 or runs * per_run > available:
+        runs = max(runs, 1)
+        raise QaError(f"{runs} run{'s' if runs > 1 else ''} of {deck.script.name} on {gds} would need about "
+                      f"{gigabytes(runs * per_run)} ({gigabytes(per_run)} each for {found.shapes} flat shapes), "
+                      f"and the machine has {gigabytes(available)} available")
+    return runs, found
 
 
 def _execute(line, gds):
@@ -370,14 +512,19 @@ def merge_reports(paths, target, deck):
     ElementTree.ElementTree(base).write(target, encoding="utf-8", xml_declaration=True)
 
 
-def run(name, gds, report, cell=None, library=None, threads=None):
+def run(name, gds, report, cell=None, library=None, threads=1):
     """Run one deck on one layout and return its findings and what it judged. A deck that can split its work
-    runs as threads processes at once, and their reports are joined."""
+    runs as several processes at once (see plan_runs; threads None chooses how many), and their reports are
+    joined."""
     deck = find_deck(name)
-    parts = parts_for(deck, threads)
     report = Path(report)
+    line = command(name, gds, report, cell, library)
+    parts, found = plan_runs(deck, gds, cell, threads)
+    if found:
+        print(f"qa: {parts} run{'s' if parts > 1 else ''} of {name}: {found.rings} rings, {found.shapes} flat shapes, "
+              f"about {gigabytes(deck.footprint.estimate(found))} a run", file=sys.stderr)
     if parts == 1:
-        _execute(command(name, gds, report, cell, library), gds)
+        _execute(line, gds)
         return parse_report(report, deck)
 
     shares = [report.with_name(f"{report.stem}.part{part}{report.suffix}") for part in range(parts)]
@@ -438,8 +585,9 @@ def main(argv=None):
     parser.add_argument("--title", default="", help="first line of the table")
     parser.add_argument("--report-only", action="store_true", help="exit 0 on findings; errors still exit 2")
     parser.add_argument("--quiet", action="store_true", help="print the counts but not each finding")
-    parser.add_argument("--threads", type=int, default=os.cpu_count() or 1,
-                        help="runs that share the work of a deck that can split it (default: every core)")
+    parser.add_argument("--threads", type=int,
+                        help="runs that share the work of a deck that can split it (default: one for each core, "
+                             "no more than the layout has rings and no more than fit in the available memory)")
     arguments = parser.parse_args(argv)
 
     findings = []

@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +11,19 @@ from gatespacing import qa
 from .conftest import deck_refuses, report_database
 
 RULES = qa.DECKS["guard_ring"].rules
+
+
+@pytest.fixture(autouse=True)
+def stand_in_survey(monkeypatch):
+    """The stand-in layouts of the fake decks cannot be read, so give them eight rings and a thousand shapes. Real
+    layouts are surveyed as usual."""
+    real = qa.survey
+
+    def survey(gds, cell, layers):
+        if Path(gds).read_bytes().startswith(b"stand-in"):
+            return qa.Survey(1000, 8)
+        return real(gds, cell, layers)
+    monkeypatch.setattr(qa, "survey", survey)
 
 
 def report_text(items, categories=RULES, summary="guard rings: judged 1 cells, 2 diffusions, 2 rings"):
@@ -99,6 +113,7 @@ def test_garbled_layout_exits_2(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "the deck failed" in error
+    assert "KLayout cannot read it" in error
 
 
 @pytest.mark.parametrize("values, message", [
@@ -280,3 +295,199 @@ def test_report_with_findings_below_the_top_loads_in_klayout(tmp_path, threads):
     names = sorted(cell.name() for cell in database.each_cell())
     print(names)
     assert names == ["device", "row", "top"] and database.num_items() == len(findings)
+
+
+def ringed_layout(path, rings):
+    """A top cell that places a cell with one NMOS in a closed ptap1 ring rings times, and a bare NMOS with a ptap1
+    strip beside it in no ring."""
+    import gdstk
+
+    library = gdstk.Library()
+    ringed = gdstk.Cell("ringed")
+    ringed.add(gdstk.rectangle((1.0, 1.0), (2.0, 1.5), layer=1), gdstk.rectangle((1.4, 0.8), (1.53, 1.7), layer=5))
+    for corners in (((0, 0), (3.0, 0.36)), ((0, 2.14), (3.0, 2.5)), ((0, 0), (0.36, 2.5)), ((2.64, 0), (3.0, 2.5))):
+        ringed.add(gdstk.rectangle(*corners, layer=1))
+    ringed.add(gdstk.rectangle((-0.1, -0.1), (0.46, 2.6), layer=14), gdstk.rectangle((2.54, -0.1), (3.1, 2.6), layer=14),
+               gdstk.rectangle((-0.1, -0.1), (3.1, 0.46), layer=14), gdstk.rectangle((-0.1, 2.04), (3.1, 2.6), layer=14))
+    bare = library.new_cell("bare")
+    bare.add(gdstk.rectangle((0, 0), (1.0, 0.5), layer=1), gdstk.rectangle((0.4, -0.2), (0.53, 0.7), layer=5),
+             gdstk.rectangle((0, -1.5), (1.0, -1.14), layer=1), gdstk.rectangle((-0.1, -1.6), (1.1, -1.04), layer=14))
+    top = library.new_cell("top")
+    top.add(gdstk.Reference(bare, (0, -5)))
+    if rings:
+        library.add(ringed)
+        top.add(gdstk.Reference(ringed, (0, 0), columns=rings, rows=1, spacing=(5, 0)))
+    library.write_gds(str(path))
+    return path
+
+
+# Shapes on the deck's layers: 10 in the ringed cell and 4 in the bare one
+RINGED_SHAPES, BARE_SHAPES = 10, 4
+
+
+@pytest.mark.parametrize("rings", [0, 1, 3])
+def test_survey_counts_rings_and_flat_shapes(tmp_path, rings):
+    found = qa.survey(ringed_layout(tmp_path / "ringed.gds", rings), None, qa.RING_LAYERS)
+    print(found)
+    assert found == qa.Survey(BARE_SHAPES + rings * RINGED_SHAPES, rings, (tmp_path / "ringed.gds").stat().st_size)
+
+
+def test_survey_of_one_cell(tmp_path):
+    gds = ringed_layout(tmp_path / "ringed.gds", 2)
+    assert qa.survey(gds, "bare", qa.RING_LAYERS) == qa.Survey(BARE_SHAPES, 0, gds.stat().st_size)
+    with pytest.raises(qa.QaError, match="has no cell nocell"):
+        qa.survey(gds, "nocell", qa.RING_LAYERS)
+
+
+def meminfo(monkeypatch, tmp_path, text):
+    path = tmp_path / "meminfo"
+    path.write_text(text)
+    monkeypatch.setattr(qa, "MEMINFO", path)
+
+
+def available(kilobytes):
+    return f"MemTotal:       24682300 kB\nMemFree:        20000000 kB\nMemAvailable:   {kilobytes} kB\nBuffers: 4248 kB\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("", "gives no MemAvailable"),
+    ("MemTotal: 24682300 kB\nMemFree: 20000000 kB\n", "gives no MemAvailable"),
+    ("MemAvailable: lots kB\n", "gives no MemAvailable"),
+    ("MemAvailable: 24240964 MB\n", "gives no MemAvailable"),
+], ids=["missing", "empty", "absent", "garbled", "unit"])
+def test_a_missing_or_garbled_meminfo_fails(monkeypatch, tmp_path, capsys, text, message):
+    if text is None:
+        monkeypatch.setattr(qa, "MEMINFO", tmp_path / "absent")
+    else:
+        meminfo(monkeypatch, tmp_path, text)
+    with pytest.raises(qa.QaError, match=message):
+        qa.available_memory()
+    runs = counted_runs(monkeypatch)
+    assert main(ringed_layout(tmp_path / "ringed.gds", 2), tmp_path) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error and runs == []
+
+
+def test_meminfo_is_read_in_bytes(monkeypatch, tmp_path):
+    meminfo(monkeypatch, tmp_path, available(24240964))
+    assert qa.available_memory() == 24240964 * 1024
+
+
+def counted_runs(monkeypatch):
+    """Replace the KLayout runs with ones that write an empty report of their share, and list them."""
+    runs = []
+
+    def run(command, **_):
+        runs.append(command)
+        report = next(arg.split("=", 1)[1] for arg in command if arg.startswith("report="))
+        with open(report, "w") as handle:
+            handle.write(report_text([], summary=SHARE_SUMMARY.format(1, 0, 0, 10)))
+        return subprocess.CompletedProcess(command, 0, "", "")
+    monkeypatch.setattr(qa.subprocess, "run", run)
+    return runs
+
+
+def runs_of(monkeypatch, tmp_path, gds, *options):
+    """Exit code and number of runs of the guard-ring deck with the given options and no --threads 1."""
+    runs = counted_runs(monkeypatch)
+    code = qa.main(["guard_ring", str(gds), "--reports", str(tmp_path / "reports"), *options])
+    return code, len(runs)
+
+
+def test_a_layout_without_rings_gets_one_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(qa, "cores", lambda: 8)
+    assert runs_of(monkeypatch, tmp_path, ringed_layout(tmp_path / "bare.gds", 0)) == (0, 1)
+    assert "qa: 1 run of guard_ring: 0 rings" in capsys.readouterr().err
+    assert runs_of(monkeypatch, tmp_path, ringed_layout(tmp_path / "bare.gds", 0), "--threads", "4") == (0, 1)
+    assert runs_of(monkeypatch, tmp_path, ringed_layout(tmp_path / "ringed.gds", 3)) == (0, 3)
+
+
+def test_the_antenna_deck_adds_its_own_run(monkeypatch, tmp_path):
+    deck = qa.DECKS["guard_ring_antenna"]
+    monkeypatch.setattr(qa, "cores", lambda: 8)
+    assert qa.plan_runs(deck, ringed_layout(tmp_path / "bare.gds", 0))[0] == 1
+    assert qa.plan_runs(deck, ringed_layout(tmp_path / "ringed.gds", 3))[0] == 4
+
+
+def fixed_survey(monkeypatch, shapes, rings, cores):
+    found = qa.Survey(shapes, rings, 500_000)
+    monkeypatch.setattr(qa, "survey", lambda gds, cell, layers: found)
+    monkeypatch.setattr(qa, "cores", lambda: cores)
+    return qa.RING_FOOTPRINT.estimate(found)
+
+
+# Each of cores, rings and memory in turn allows the fewest runs
+@pytest.mark.parametrize("cores, rings, fit, runs", [
+    (2, 5, 7, 2), (7, 3, 5, 3), (6, 8, 4, 4),
+    (5, 2, 7, 2), (3, 7, 5, 3), (8, 6, 1, 1),
+], ids=["cores", "rings", "memory", "rings_first", "cores_first", "memory_one"])
+def test_default_runs_are_the_fewest_allowed(monkeypatch, tmp_path, cores, rings, fit, runs):
+    per_run = fixed_survey(monkeypatch, 2_000_000, rings, cores)
+    meminfo(monkeypatch, tmp_path, available(-(-(fit * per_run) // 1024)))
+    planned, found = qa.plan_runs(qa.DECKS["guard_ring"], tmp_path / "any.gds")
+    print(cores, rings, fit, planned, found)
+    assert planned == runs
+
+
+@pytest.mark.parametrize("threads, runs", [([], 1), (["--threads", "3"], 3)], ids=["default", "explicit"])
+def test_memory_just_under_the_need_is_accepted(monkeypatch, tmp_path, capsys, threads, runs):
+    per_run = fixed_survey(monkeypatch, 2_000_000, 0 if runs == 1 else 8, 8)
+    meminfo(monkeypatch, tmp_path, available(-(-(runs * per_run) // 1024)))
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"layout; the stubs do not read it")
+    assert runs_of(monkeypatch, tmp_path, gds, *threads) == (0, runs)
+    print(capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("threads, runs", [([], 1), (["--threads", "3"], 3)], ids=["default", "explicit"])
+def test_memory_just_past_the_need_is_refused_before_any_run(monkeypatch, tmp_path, capsys, threads, runs):
+    per_run = fixed_survey(monkeypatch, 2_000_000, 0 if runs == 1 else 8, 8)
+    meminfo(monkeypatch, tmp_path, available(-(-(runs * per_run) // 1024) - 1))
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"layout; the stubs do not read it")
+    assert runs_of(monkeypatch, tmp_path, gds, *threads) == (2, 0)
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{runs} run{'s' if runs > 1 else ''} of guard_ring.drc on {gds} would need about" in error
+
+
+def test_default_runs_are_lowered_to_fit_but_an_explicit_count_is_not(monkeypatch, tmp_path, capsys):
+    per_run = fixed_survey(monkeypatch, 2_000_000, 8, 8)
+    meminfo(monkeypatch, tmp_path, available(-(-(2 * per_run) // 1024)))
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"layout; the stubs do not read it")
+    assert runs_of(monkeypatch, tmp_path, gds) == (0, 2)
+    assert runs_of(monkeypatch, tmp_path, gds, "--threads", "2") == (0, 2)
+    assert runs_of(monkeypatch, tmp_path, gds, "--threads", "3") == (2, 0)
+    print(capsys.readouterr().err)
+
+
+def test_survey_keeps_the_rings_of_each_top_apart(tmp_path):
+    # Two top cells draw the same ring at the same place; formed together they would merge into one
+    import gdstk
+
+    gds = ringed_layout(tmp_path / "ringed.gds", 1)
+    library = gdstk.read_gds(str(gds))
+    ringed = next(cell for cell in library.cells if cell.name == "ringed")
+    library.add(ringed.copy("ringed_again"))
+    library.write_gds(str(gds))
+    found = qa.survey(gds, None, qa.RING_LAYERS)
+    print(found)
+    assert (found.rings, found.shapes) == (2, BARE_SHAPES + 2 * RINGED_SHAPES)
+
+
+# Peak memory of one run of the guard-ring deck by /usr/bin/time -v, in kB, with the layout's flat shapes on the
+# deck's layers and its file size. The IO library's share is the larger of two runs with --threads 2.
+MEASURED = [("gr_inv_x1", 384_200, 80, 7_916), ("RM_IHPSG13_1P_64x64_c2_bm_bist", 461_920, 302_680, 495_274),
+            ("RM_IHPSG13_1P_1024x32_c2_bm_bist", 800_204, 1_683_105, 512_468),
+            ("sg13g2_io", 896_144, 1_231_212, 71_399_424), ("sg13g2_io_share", 1_072_764, 1_231_212, 71_399_424),
+            ("RM_IHPSG13_1P_8192x32_c4", 3_337_276, 12_855_732, 596_442)]
+
+
+@pytest.mark.parametrize("layout, peak, shapes, size", MEASURED, ids=[row[0] for row in MEASURED])
+def test_memory_estimate_lies_above_the_measured_peak(layout, peak, shapes, size):
+    estimate = qa.RING_FOOTPRINT.estimate(qa.Survey(shapes, 0, size))
+    print(f"{layout}: estimate {estimate / 1024:.0f} kB, measured {peak} kB")
+    assert peak * 1024 <= estimate <= peak * 1024 * 1.3

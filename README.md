@@ -38,7 +38,7 @@ make qa                                                       # every drawn cell
 klayout build/gds/gr_inv_x1.gds -m build/qa/guard_ring/gr_inv_x1.lyrdb
 ```
 
-The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The guard-ring deck shares its work among as many KLayout runs as `--threads` says (every core by default), which matters on a block of thousands of slices (doc/decks.rst, Large layouts). The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
+The driver exits 0 when the deck finds nothing, 1 on findings and 2 when the deck cannot run. The guard-ring deck shares its work among several KLayout runs at once, which matters on a block of thousands of slices. By default the driver starts one for each core, but no more than the layout has rings or the available memory holds, and `--threads N` asks for N (doc/decks.rst, Large layouts). The last command opens the findings in KLayout's marker browser. doc/decks.rst describes the rules, how rings of abutted slices are judged, and the deck's cases. doc/reports/stdcell_guard_ring.txt holds the deck's findings on the kit's cells (`make qa-stdcell`).
 
 ## Checking the slice template
 
