@@ -527,7 +527,9 @@ Each finding of Ant.a to Ant.f is one net, rule and layer. Its marker is the gat
 
     Ant.e      Metal2           guard_ring_antenna_cases polygon (290.345,121.225;290.345,121.965;290.475,121.965;290.475,121.225)  net A with 2 gates: cumulative Metal1 to Metal2 is 20000.55 times the gate area, at or above Ant.e 20000.0 with 0.165 um2 of counted diode
 
-The ratios of each layer are taken on the top cell's hierarchy, as the kit's deck takes them. The whole nets, their labels and their counted diffusion are then taken flat, so that a net is one net however many cells it crosses. A layout with several top cells is judged flat throughout, because KLayout extracts nets from one hierarchy at a time.
+The ratios of each layer are taken on the top cell's hierarchy, as the kit's deck takes them. A metal and the via above it are taken from one extraction when every via lies on the metal, because such a via cannot join two of the metal's nets. When a via reaches beyond the metal under it, each of the two layers is taken from an extraction of its own. The ratios of every gate are joined in KLayout, and only the gates that come within one part in a million of a limit are read into the deck one by one. Of Ant.b and Ant.e, and of Ant.d and Ant.f, the smaller limit is taken, because the counted diode that chooses between them is known only after the flat pass.
+
+The whole nets of these gates, their labels and their counted diffusion are then taken flat, so that a net is one net however many cells it crosses. Ant.g to Ant.i are judged in the same flat pass. A layout without such a gate and without Recog.diode is not taken flat, because none of its gates can be flagged. Its nets with a gate are then counted on the hierarchical netlist, where a net is counted once for each placement of the lowest cell that holds all of it. When the flat pass runs, the deck compares its counts of gates and nets with those of the hierarchy and stops if they differ. A layout with several top cells is judged flat throughout, because KLayout extracts nets from one hierarchy at a time.
 
 Running the deck
 ~~~~~~~~~~~~~~~~
@@ -536,7 +538,7 @@ The driver takes the same options, prints the same progress and gives the same e
 
     python -m gatespacing.qa guard_ring_antenna build/gds/gr_inv_x1.gds build/gds/ls_bank8.gds
 
-The report databases are written to ``build/qa/guard_ring_antenna/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The summary line counts the cells, the diffusions that need a ring, the rings and the nets with a gate. ``--threads N`` shares the work among N KLayout runs. The first of them judges the antennas, and the others share the rings. You can call KLayout in batch by hand with the stated values and the kit's antenna values::
+The report databases are written to ``build/qa/guard_ring_antenna/LAYOUT.lyrdb`` and open in KLayout's marker browser as described for the guard-ring deck. The summary line counts the cells, the diffusions that need a ring, the rings and the nets with a gate, and it gives the number of gates that the deck read one by one out of all gates. ``--threads N`` shares the work among N KLayout runs. The first of them judges the antennas, and the others share the rings. You can call KLayout in batch by hand with the stated values and the kit's antenna values::
 
     klayout -b -r rules/guard_ring_antenna.drc -rd input=GDS -rd report=LYRDB \
         -rd ring_width=W -rd contact_pitch=P -rd contact_size=C \
@@ -596,6 +598,8 @@ inverter               gr_inv_x1 as drawn
 =====================  ==================================================================================
 
 The three uncounted diodes are the only cases on which the kit's deck differs. ``test_kit_deck_agrees`` holds them to the stated difference, in which this deck reports ``GR.closed`` on the diode and Ant.b on the net and the kit's deck reports nothing. On the other 47 cases the two report the same rules on the same layers. ``test_measured_ratios_match_the_hand_count`` compares the measured ratio of every case past a limit with the count by hand, and ``test_worst_gate_of_a_net_in_both_orders`` checks that the finding carries the larger ratio and marks its gate, whichever of the two gates it is. ``test_ring_rules_match_the_guard_ring_deck`` runs both decks on the guard-ring deck's cases, which must give the same findings, in the same cells. ``test_ring_findings_sit_in_their_case_cells`` checks that the ring findings of each case are reported in the case's own cell and never again in the top cell that places it. A case that the deck gets wrong stays in the suite as a strict expected failure, with a row ``miss:guard_ring_antenna:CASE`` in ``signoff/pending``. None is listed at present.
+
+Four further tests hold the shortcuts that keep the deck fast. ``test_via_that_joins_two_metal1_nets`` draws a Via1 across the gap between a Metal1 plate past Ant.b and the Metal1 of another gate, so that Metal1 is flagged only when it is taken before Via1 joins the two nets. ``test_hierarchical_net_count_matches_the_flat_one`` places gr_inv_x1 in a row and in a cell placed twice, and compares the count of nets on the hierarchy with the flat count on the same layout with a box of Recog.diode added. ``test_limits_in_either_order`` runs the cases with the limit without a diode raised above the one with a diode, for metal and for vias, and ``test_clean_cell_reads_no_gate_one_by_one`` checks that the deck reads no gate of gr_inv_x1 one by one.
 
 The library
 ~~~~~~~~~~~

@@ -135,15 +135,52 @@ connect_base = lambda do |layers|
   connect(layers["diode"], layers["cont"])
 end
 
-nets = 0
-judge_antennas = lambda do |top, ptap_holes, ntap_holes|
-  records = {}
-  record = lambda do |gate, layers, expression|
-    evaluate_nets(gate, layers, expression).data.each.map do |polygon|
-      [records[RBA::Polygon.new(polygon).to_s] ||= GateRecord.new(polygon), polygon.properties]
-    end
+# Flat nets with a gate, counted on the netlist that the connections so far form. A net is counted once for each
+# placement of the lowest cell that holds all of it: a net without pins where it is drawn, and a net with pins in
+# the cell above, or there when a placement leaves one of its pins unconnected. Placements are counted on the
+# layout, because the netlist leaves out a placement of a cell without pins.
+count_nets = lambda do |gate|
+  extracted = l2n_data
+  shapes = gate.data
+  layout = extracted.internal_layout
+  placed = Hash.new(0)
+  placed[extracted.internal_top_cell.cell_index] = 1
+  layout.each_cell_top_down do |index|
+    next if placed[index] == 0
+    layout.cell(index).each_inst { |instance| placed[instance.cell_index] += placed[index] * instance.size }
   end
 
+  gated = {}
+  total = 0
+  extracted.netlist.each_circuit_bottom_up do |circuit|
+    index = circuit.cell_index
+    count = 0
+    circuit.each_net do |net|
+      found = !extracted.shapes_of_net(net, shapes, false).is_empty?
+      net.each_subcircuit_pin do |reference|
+        break if found
+        child = reference.subcircuit.circuit_ref
+        inner = child.net_for_pin(reference.pin_id)
+        found = inner && gated[[child.cell_index, inner.cluster_id]]
+      end
+      gated[[index, net.cluster_id]] = found
+      count += 1 if found && (net.pin_count == 0 || !circuit.has_refs?)
+    end
+    circuit.each_subcircuit do |subcircuit|
+      child = subcircuit.circuit_ref
+      child.each_pin do |pin|
+        inner = child.net_for_pin(pin.id)
+        count += 1 if inner && gated[[child.cell_index, inner.cluster_id]] && subcircuit.net_for_pin(pin.id).nil?
+      end
+    end
+    total += count * placed[index]
+  end
+  total
+end
+
+nets = 0
+gates_read = [0, 0]
+judge_antennas = lambda do |top, ptap_holes, ntap_holes|
   # Ratios of each conductor on the nets that the conductors up to it form, hierarchically as the kit's deck
   # runs by default, which is many times faster than flat on an array of slices. KLayout extracts nets from one
   # hierarchical source only, so a layout with several tops is judged flat throughout.
@@ -151,23 +188,66 @@ judge_antennas = lambda do |top, ptap_holes, ntap_holes|
   cell(top.name)
   layers = kit_layers.call
   connect_base.call(layers)
-  record.call(layers["gate"], { "p" => layers["poly_on_field"], "c" => layers["cont"] },
-              "put('Ant.a', area(p) / area); put('Ant.c', area(c) / area)")
-        .each { |entry, values| entry.ratios.update(values) }
+  ratios = [evaluate_nets(layers["gate"], { "p" => layers["poly_on_field"], "c" => layers["cont"] },
+                          "put('Ant.a', area(p) / area); put('Ant.c', area(c) / area)")]
+  ratio = lambda { |names| names.map { |name| "put('#{name}', area(#{name}) / area)" }.join("; ") }
   previous = layers["cont"]
-  STACK.each do |name, _|
-    connect(previous, layers[name])
-    record.call(layers["gate"], { "m" => layers[name] }, "put('#{name}', area(m) / area)")
-          .each { |entry, values| entry.ratios.update(values) }
-    previous = layers[name]
+  STACK.map(&:first).each_slice(2) do |metal, via|
+    connect(previous, layers[metal])
+    previous = layers[metal]
+    joined = [metal]
+
+    # Take a metal and the via above it from one extraction when every via lies on the metal, because such a via
+    # cannot join two of the metal's nets
+    if via && (layers[via] - layers[metal]).is_empty?
+      connect(previous, layers[via])
+      previous = layers[via]
+      joined << via
+    end
+    ratios << evaluate_nets(layers["gate"], joined.to_h { |name| [name, layers[name]] }, ratio.call(joined))
+    next if via.nil? || joined.include?(via)
+
+    connect(previous, layers[via])
+    previous = layers[via]
+    ratios << evaluate_nets(layers["gate"], { via => layers[via] }, ratio.call([via]))
+  end
+
+  # Join the ratios of each gate and keep the gates that come near a limit, so that only these are read one by
+  # one. The margin keeps every gate that the exact comparisons below can flag.
+  gates = ratios.reduce(:+).merged_props
+  ratios.each(&:forget)
+  near = lambda { |value| value * (1 - 1e-6) }
+  total = lambda { |names| names.map { |name| "value('#{name}')" }.join(" + ") }
+  candidates = gates.selected_if(
+    "value('Ant.a') > #{near.call(limit['Ant.a'])} || value('Ant.c') > #{near.call(limit['Ant.c'])} || " \
+    "#{total.call(METALS)} >= #{near.call([limit['Ant.b'], limit['Ant.e']].min)} || " \
+    "#{total.call(VIAS)} >= #{near.call([limit['Ant.d'], limit['Ant.f']].min)}"
+  )
+  gate_count = gates.data.count
+  gates_read[1] += gate_count
+  records = {}
+  candidates.data.each do |polygon|
+    entry = records[RBA::Polygon.new(polygon).to_s] ||= GateRecord.new(polygon)
+    entry.ratios.update(polygon.properties)
+    gates_read[0] += 1
+  end
+
+  # Skip the flat pass when no gate comes near a limit and the layout holds no Recog.diode, which Ant.g to Ant.i
+  # need
+  gated_nets = count_nets.call(layers["gate"])
+  if records.empty? && layers["recog_diode"].is_empty?
+    nets += gated_nets
+    return
   end
 
   # Whole nets, named by their labels, and their counted diffusion, judged flat so that every net is one net. A
   # diffusion protects a gate when it is N+ outside NWell in a closed ptap1 ring, P+ inside NWell in a closed
   # ntap1 ring, or a well or substrate tie (N+ inside NWell, P+ outside it), which needs no ring.
-  flat
-  cell(top.name)
-  layers = kit_layers.call
+  if tops.size == 1
+    flat
+    cell(top.name)
+    layers = kit_layers.call
+  end
   ringed = lambda { |layer, found| DRC::DRCLayer.new(self, layer.data.inside(found)) }
   counted = ringed.call(layers["nactiv_con"] - layers["nwell"], ptap_holes) +
             ringed.call(layers["pactiv_con"] & layers["nwell"], ntap_holes) +
@@ -180,11 +260,23 @@ judge_antennas = lambda do |top, ptap_holes, ntap_holes|
     previous = layers[name]
   end
   LABELS.each { |name, number| connect(layers[name], labels(number, 25)) }
-  record.call(layers["gate"], { "d" => counted }, "put('d', area(d)); put('id', net.cluster_id); put('name', net.name)")
-        .each do |entry, values|
+  gates_on = Hash.new(0)
+  flat_count = 0
+  evaluate_nets(layers["gate"], { "d" => counted },
+                "put('d', area(d)); put('id', net.cluster_id); put('name', net.name)").data.each do |polygon|
+    values = polygon.properties
+    gates_on[values["id"]] += 1
+    flat_count += 1
+    next if records.empty?
+    entry = records[RBA::Polygon.new(polygon).to_s] or next
     entry.diode = values["d"]
     entry.net = values["id"]
     entry.name = values["name"].to_s
+  end
+
+  if flat_count != gate_count || gates_on.size != gated_nets
+    raise "#{DECK}: #{top.name} holds #{gate_count} gates on #{gated_nets} nets in the hierarchical pass and " \
+          "#{flat_count} gates on #{gates_on.size} nets in the flat one"
   end
 
   records.each_value do |entry|
@@ -213,7 +305,6 @@ judge_antennas = lambda do |top, ptap_holes, ntap_holes|
       end
     end
   end
-  gates_on = records.values.group_by(&:net).transform_values(&:size)
   nets += gates_on.size
 
   # One finding for each net, rule and layer, on the gate with the largest ratio
@@ -265,4 +356,5 @@ end
 
 counts = judge.counts
 database.save("guard rings and antennas: judged #{counts['cells']} cells, #{counts['diffusions']} diffusions, " \
-              "#{counts['rings']} rings, #{nets} nets; visited #{judge.visits} shapes one by one", $report)
+              "#{counts['rings']} rings, #{nets} nets; visited #{judge.visits} shapes one by one; " \
+              "read #{gates_read[0]} of #{gates_read[1]} gates one by one", $report)

@@ -11,6 +11,7 @@ import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from gatespacing import qa
@@ -295,3 +296,119 @@ def test_kit_rule_file_without_an_antenna_value_exits_2(outlines, tmp_path, monk
     error = capsys.readouterr().err
     print(error)
     assert "has no rule Ant_e" in error
+
+
+# Gates that the deck reads one by one, out of all gates of the top, from its summary line
+READ = re.compile(r"read (\d+) of (\d+) gates one by one")
+
+
+def run_deck(gds, report, **values):
+    """One run of the deck on gds with some stated values replaced. Returns its findings, what it judged and the
+    gates it read one by one out of all gates."""
+    line = qa.command("guard_ring_antenna", gds, report)
+    for name, value in values.items():
+        [index] = [k for k, item in enumerate(line) if item.startswith(f"{name}=")]
+        line[index] = f"{name}={value}"
+    start = time.monotonic()
+    result = subprocess.run(line, capture_output=True, text=True)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+    found, judged = qa.parse_report(report, DECK)
+    description = ElementTree.parse(report).getroot().findtext("description")
+    match = READ.search(description)
+    assert match, f"no count of gates read in {description!r}"
+    read, gates = map(int, match.groups())
+    print(f"{Path(gds).name} {values}: judged {judged}, {len(found)} findings, read {read} of {gates} gates, "
+          f"{time.monotonic() - start:.1f} s")
+    return found, judged, (read, gates)
+
+
+def write_layout(path, top, boxes, cells=None):
+    """A layout of boxes by (layer, datatype) in top, with placements (cell, x, y) of cells read from other layouts."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = gdstk.Cell(top)
+    for (layer, datatype), found in boxes.items():
+        for x0, y0, x1, y1 in found:
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    for placed, x, y in cells or ():
+        cell.add(gdstk.Reference(placed, (x, y)))
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
+    return path
+
+
+@pytest.mark.parametrize("raised, case_name, rule", [
+    ({"ant_b": 30000.0}, "diode_ant_e_past", "Ant.e"),
+    ({"ant_b": 30000.0, "ant_d": 600.0}, "diode_ant_f_past", "Ant.f"),
+], ids=["metal", "via"])
+def test_limits_in_either_order(findings, outlines, tmp_path, raised, case_name, rule):
+    # The stated limit without a diode is the smaller one, so the case file holds that order. Here it is the larger,
+    # and a gate past the limit with a diode must still be read and flagged. The via case raises Ant.b as well, so
+    # that its metal does not bring the gate near a limit.
+    stated = {(f.rule, f.detail) for f in findings[case_name] if f.rule == rule}
+    assert stated and all(STATED[name] < value for name, value in raised.items())
+    found, _, (read, gates) = run_deck(GDS, tmp_path / "order.lyrdb", **raised)
+    swapped = {(f.rule, f.detail) for f in found if f.rule == rule and case_of(f.cell, f.shape, outlines) == case_name}
+    print(f"{case_name}: {sorted(stated)} with the stated limits, {sorted(swapped)} with {raised}")
+    assert swapped == stated
+    assert 0 < read < gates
+
+
+def test_clean_cell_reads_no_gate_one_by_one(tmp_path):
+    gds = ROOT / "build" / "gds" / "gr_inv_x1.gds"
+    assert gds.is_file(), "run make cells first"
+    found, judged, (read, gates) = run_deck(gds, tmp_path / "inverter.lyrdb")
+    assert not [f for f in found if f.rule.startswith("Ant.")]
+    assert read == 0 and gates > 0 and judged["nets"] > 0
+
+
+# Two NMOS gates of 0.13 x 0.5 um, each with a GatPoly pad and one contact. Gate A carries a Metal1 plate of 14 um2
+# and gate B a Metal1 strip that ends 0.1 um from the plate, and one Via1 spans the gap.
+GATE = 0.13 * 0.5
+PLATE = (0.1, 0.9, 4.1, 4.4)
+BRIDGE = (4.0, 0.95, 4.3, 1.15)
+
+
+def bridged_gates():
+    boxes = {(1, 0): [], (5, 0): [], (6, 0): [], (8, 0): [PLATE, (4.2, 0.9, 6.5, 1.2)], (19, 0): [BRIDGE]}
+    for x in (0.0, 6.0):
+        boxes[(1, 0)].append((x, 0.0, x + 0.6, 0.5))
+        boxes[(5, 0)] += [(x + 0.235, -0.18, x + 0.365, 0.8), (x, 0.8, x + 0.6, 1.3)]
+        boxes[(6, 0)].append((x + 0.22, 0.97, x + 0.38, 1.13))
+    return boxes
+
+
+def test_via_that_joins_two_metal1_nets(tmp_path):
+    # Joined through the via, the plate's net has both gates and a Metal1 ratio under Ant.b. Metal1 must be taken
+    # on the nets before Via1 joins them, as the kit takes it.
+    gds = write_layout(tmp_path / "bridge.gds", "bridge", bridged_gates())
+    found, _, (read, gates) = run_deck(gds, tmp_path / "bridge.lyrdb")
+    antennas = {(f.rule, f.detail): f for f in found if f.rule.startswith("Ant.")}
+    alone = (PLATE[2] - PLATE[0]) * (PLATE[3] - PLATE[1]) / GATE
+    print(f"bridge: Metal1 ratio {alone:.3f} on gate A alone, findings {sorted(antennas)}")
+    assert alone > STATED["ant_b"]
+    assert set(antennas) == {("Ant.b", name) for name in antenna_cases.METALS}
+    assert antennas[("Ant.b", "Metal1")].measured == pytest.approx(alone, rel=1e-6)
+    assert gates == 2 and read >= 1
+
+
+def test_hierarchical_net_count_matches_the_flat_one(tmp_path):
+    # Inverters placed in a row and in a cell placed twice. A Metal2 strap runs from input A of the first in the
+    # row, across its output, to input A of the second. Without a gate near a limit and without Recog.diode the deck counts the nets on the hierarchy. A box of
+    # Recog.diode far away makes it take the nets flat as well and hold the two counts equal.
+    inverter = gdstk.read_gds(ROOT / "build" / "gds" / "gr_inv_x1.gds").top_level()[0]
+    (x0, _), (x1, _) = inverter.bounding_box()
+    width = x1 - x0 + 2.0
+    [pin] = [label for label in inverter.labels if label.text == "A" and label.layer == 10]
+    pair = gdstk.Cell("pair")
+    pair.add(gdstk.Reference(inverter, (0, 0)), gdstk.Reference(inverter, (width, 0)))
+    cells = [(inverter, k * width, 0.0) for k in range(3)] + [(pair, 0.0, 20.0), (pair, 0.0, 40.0)]
+    strap = (pin.origin[0] - 0.1, pin.origin[1] - 0.1, pin.origin[0] + width + 0.1, pin.origin[1] + 0.1)
+    boxes = {(10, 0): [strap]}
+    plain = write_layout(tmp_path / "row.gds", "row", boxes, cells)
+    found, judged, (read, gates) = run_deck(plain, tmp_path / "row.lyrdb")
+    assert read == 0 and gates > 0
+    marked = write_layout(tmp_path / "marked.gds", "row", {**boxes, (99, 31): [(-50.0, -50.0, -49.0, -49.0)]}, cells)
+    marked_found, marked_judged, _ = run_deck(marked, tmp_path / "marked.lyrdb")
+    print(f"nets with a gate: {judged['nets']} on the hierarchy, {marked_judged['nets']} flat")
+    assert judged["nets"] == marked_judged["nets"] > 0
+    assert sorted(f.line() for f in found) == sorted(f.line() for f in marked_found)
