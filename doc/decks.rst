@@ -609,7 +609,11 @@ The decks are meant for whole blocks of slices, so each of them grows in step wi
 
 In the domain and spacing deck, a gate's direction is found for every gate at once. A strip one database unit wide beside each side of a rectangular gate region is cut with the diffusion, grown back into the gate and tested for overlap, which gives exactly the gates whose source and drain edges run across x or across y. The deck used to intersect the edges of each gate with every diffusion edge of the cell, which grew with the square of the gates and took 439 s on 2,500 slices.
 
-In the guard-ring deck, the taps of a row merge into a few polygons that hold thousands of holes, and a test of one contact or one ring against such a polygon costs as much as the whole row. The deck therefore cuts every tap polygon into trapezoids and files them on a grid of about 1.4 um, so that the contacts of a polygon, the tap near a ring and the tap under a stretched contact are found by looking up their grid squares. The holes that hold a whole device are found for every hole at once.
+In the guard-ring deck, the taps of a row merge into a few polygons that hold thousands of holes, and a test of one contact or one ring against such a polygon costs as much as the whole row. The deck therefore cuts every tap polygon into trapezoids and files them on a grid of about 1.4 um, so that the tap near a ring and the tap under a stretched contact are found by looking up their grid squares. The holes that hold a whole device are found for every hole at once, before any contact is looked at, and only the tap polygons with such a hole have their contacts sorted to holes. A contact goes to the ringed polygon that holds its centre, and then to the hole that owns it. Both are found in bulk, with one AND of the tagged polygons, and of the tagged bands around the holes, with a box of 2 by 2 database units around every contact centre. A box that lies wholly inside one tagged shape settles the contact. The band of a hole for this purpose reaches out to two thirds of the ring width, less the overlap of any two hole bands, so a contact in it lies nearer to that hole by far than to any other. Only the other contacts (in the corners between holes, in a wall between two holes or far from every hole) are measured one by one against the holes near them, as before.
+
+The IO cells of the kit show why this matters. Their ESD devices sit in large tap polygons with up to 70,000 contacts in one cell, and the top cell of ``sg13g2_io.gds`` judges all of them again flat. Before, one run of the deck (``-rd parts=1``) on ``sg13g2_io.gds`` spent 72 % of its 295 s in finding each contact's owning hole and 25 % in finding each contact's ringed polygon, and it visited 2.17 million shapes one by one. Most of that work went to holes that hold no device at all. The same run now takes 43 s, of which 70 % goes to cutting the contacts with the tap in the flat top cell, and it visits 0.21 million shapes. The reports of both runs hold the same 53 findings. Shared among eight runs, as the driver does by default, each of the eight took 27 to 42 s when run alone, one after another, against 93 s for the first of them before. These figures come from runs of the deck with ``-rd verbose=1`` on the 8-core machine with other work running, not from ``make scale``, and no run of eight at once was timed. The kit's DRC took 558 s on this layout in the runs of issue 31, so one run of the deck now takes about 0.08 of it. On the SRAM macros, which hold no ring, the time goes to deriving the layers of the flat top cell. The deck derives Activ by pSD once for both tap kinds and skips the devices of a cell below the top that has no tap of a kind. One run on ``RM_IHPSG13_1P_1024x32_c2_bm_bist.gds`` took 124 s before and 71 s after, 90 % of it in deriving the layers, which is about 0.12 of the kit's 602 s.
+
+To see where a run spends its time, add ``-rd verbose=1`` to the KLayout command line. The deck then prints on standard error the time and share of each step of the ring judge, the shapes visited and the five slowest cells. Any value other than 0 or 1 stops the deck.
 
 KLayout's own threads do not speed the guard-ring deck up, because its time is spent in Ruby loops over rings and contacts, one ring at a time. ``--threads N`` therefore starts N KLayout runs of the deck on the same layout. Each run builds the same tap, holes and contacts and takes the ringed polygons that a fixed, balanced split by hole count gives it. In a top cell it judges only the rings in those. A cell below the top is judged whole by every run, because the cells above it are compared with all that it finds, and each run reports only its own share of it. One run of each cell and kind, chosen by the same split, also reports the closure of every device. The driver then joins the N report databases into one, with the counts added up, and the findings are the same as those of one run. The bulk steps and the cells below the top are repeated in every run, so the gain is less than N, and there is none on a layout whose work lies below its top cell.
 

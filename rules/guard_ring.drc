@@ -22,6 +22,11 @@ parts = whole.call("parts", $parts, 1)
 part = whole.call("part", $part, 0)
 part < parts || raise("guard_ring.drc: -rd part=#{part} is not below parts=#{parts}")
 
+# Time of each step on stderr, with -rd verbose=1
+verbose_text = $verbose.to_s.strip
+["", "0", "1"].include?(verbose_text) || raise("guard_ring.drc: -rd verbose=#{$verbose} is not 0 or 1")
+timing = verbose_text == "1"
+
 # Read the layout
 layout, tops = DeckCommon.read_layout("guard_ring.drc")
 source(layout, tops.first.name)
@@ -44,7 +49,9 @@ database = DeckCommon::Report.new("guard_ring", "guard_ring.drc", layout, tops.f
 
 # Each cell's rings of both kinds, NMOS in ptap1 and PMOS in ntap1
 judge = RingJudge.new(database, ring_width_um, pitch_um, contact_um, dbu_um, parts, part)
+cell_seconds = Hash.new(0.0)
 judged.each do |judged_cell, mode|
+  started = Process.clock_gettime(Process::CLOCK_MONOTONIC)
   judge.count_cell
   cell(judged_cell.name)
   activ = input(1, 0)
@@ -52,13 +59,36 @@ judged.each do |judged_cell, mode|
   cont = input(6, 0)
   psd = input(14, 0)
   nwell = input(31, 0)
-  gate = gatpoly & activ
   contacts = cont.data
-  judge.judge(judged_cell, mode, "ptap1", [["NMOS", (activ - psd - nwell).interacting(gate).data]],
-              ((activ & psd) - nwell).data, contacts)
-  judge.judge(judged_cell, mode, "ntap1", [["PMOS", ((activ & psd) & nwell).interacting(gate).data]],
-              ((activ & nwell) - psd).data, contacts)
+
+  # Split Activ once by pSD and NWell, and derive the devices only where a tap can ring them, because a cell
+  # judged alone without a tap of a kind leaves its devices to the cells above it
+  gate = nil
+  n_activ = activ - psd
+  p_activ = activ & psd
+  kinds = [["ptap1", "NMOS", -> { p_activ - nwell }, -> { n_activ - nwell }],
+           ["ntap1", "PMOS", -> { n_activ & nwell }, -> { p_activ & nwell }]]
+  kinds.each do |tie, name, tap, device_activ|
+    tap_data = tap.call.data
+    if mode == :alone && tap_data.is_empty?
+      devices = RBA::Region.new
+    else
+      gate ||= gatpoly & activ
+      devices = device_activ.call.interacting(gate).data
+    end
+    judge.judge(judged_cell, mode, tie, [[name, devices]], tap_data, contacts)
+  end
+  cell_seconds[judged_cell.name] += Process.clock_gettime(Process::CLOCK_MONOTONIC) - started
 end
 
+if timing
+  judge.lap("layers")
+  $stderr.puts("guard_ring.drc: time by step, part #{part} of #{parts}, visited #{judge.visits} shapes")
+  judge.timing_lines.each { |line| $stderr.puts("  #{line}") }
+  $stderr.puts("guard_ring.drc: slowest cells")
+  cell_seconds.sort_by { |name, seconds| [-seconds, name] }.first(5).each do |name, seconds|
+    $stderr.puts(format("  %-30s %9.2f s", name, seconds))
+  end
+end
 database.save("guard rings: judged #{judge.counts['cells']} cells, #{judge.counts['diffusions']} diffusions, #{judge.counts['rings']} rings; " \
               "visited #{judge.visits} shapes one by one", $report)

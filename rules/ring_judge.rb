@@ -2,10 +2,13 @@
 
 # Shapes bucketed on a grid by their boxes, so that a query near a box visits only what lies near it
 class BoxGrid
+  attr_reader :examined
+
   def initialize(size)
     @size = size
     @cells = Hash.new { |hash, key| hash[key] = [] }
     @entries = []
+    @examined = 0
   end
 
   def add(box, value)
@@ -15,8 +18,9 @@ class BoxGrid
   end
 
   def near(box)
-    keys(box).flat_map { |key| @cells.fetch(key, []) }.uniq.sort.map { |index| @entries[index] }
-      .select { |found, _| found.touches?(box) }.map { |_, value| value }
+    candidates = keys(box).flat_map { |key| @cells.fetch(key, []) }.uniq
+    @examined += candidates.size
+    candidates.sort.map { |index| @entries[index] }.select { |found, _| found.touches?(box) }.map { |_, value| value }
   end
 
   private
@@ -51,6 +55,22 @@ class RingJudge
     @counts = { "cells" => 0, "diffusions" => 0, "rings" => 0 }
     @visits = 0
     @loads = Array.new(parts, 0)
+    @seconds = Hash.new(0.0)
+  end
+
+  # Add the time since the last lap to a named step
+  def lap(step)
+    now = Process.clock_gettime(Process::CLOCK_MONOTONIC)
+    @seconds[step] += now - @last if @last
+    @last = now
+  end
+
+  # Time of each step and its share of the whole, one line each
+  def timing_lines
+    total = @seconds.values.sum
+    @seconds.sort_by { |_, seconds| -seconds }.map do |step, seconds|
+      format("%-22s %9.2f s %5.1f %%", step, seconds, total > 0 ? 100.0 * seconds / total : 0.0)
+    end
   end
 
   def count_cell
@@ -62,6 +82,7 @@ class RingJudge
   # a finding that a cell placed here has already reported is not reported again.
   def judge(cell, mode, tie, devices, tap, contacts)
     # A cell alone with no tap of this kind leaves its devices to the cells above it
+    lap("layers")
     return nil if mode == :alone && tap.is_empty?
     lead = take(1)
     devices.each { |_, region| @counts["diffusions"] += region.count } if lead
@@ -94,39 +115,7 @@ class RingJudge
       end
     end
     local_tap = lambda { |box| RBA::Region.new(tap_grid.near(box).map(&:first)) & RBA::Region.new(box) }
-
-    # Contacts on the tap, each on the ringed polygons judged here that hold its centre
-    on_polygon = ringed.map { [] }
-    on_tap = (contacts & tap).each.map(&:bbox)
-    if @parts > 1
-      shared = RBA::Region.new
-      ringed.each_with_index { |polygon, number| shared.insert(polygon) if judged[number] }
-      boxes = RBA::Region.new
-      boxes.merged_semantics = false
-      on_tap.each { |box| boxes.insert(box) }
-      on_tap = boxes.interacting(shared).each.map(&:bbox)
-    end
-    on_tap.each do |box|
-      @visits += 1
-      point = box.center
-      numbers = tap_grid.near(RBA::Box.new(point, point)).select { |trapezoid, number| number && trapezoid.inside?(point) }
-      numbers.map(&:last).uniq.each { |number| on_polygon[number] << box if judged[number] }
-    end
-
-    # Holes of each ringed polygon judged here, and the contacts that each hole owns
-    rings = []
-    ringed.each_with_index do |polygon, number|
-      next unless judged[number]
-      holes = holes_of[number]
-      outlines = holes.map { |hole| segments_of(hole) }
-      bands = []
-      own = holes.map { [] }
-      grid = hole_grid(holes)
-      on_polygon[number].each do |box|
-        owners(holes, outlines, bands, grid, box.center).each { |i| own[i] << box }
-      end
-      holes.each_with_index { |hole, i| rings << [hole, own[i], mine[number]] }
-    end
+    lap("tap grid")
 
     # Closure: every device inside some hole
     hole_region = RBA::Region.new
@@ -138,25 +127,107 @@ class RingJudge
     end
 
     # Holes that hold a whole device, found for every hole at once
+    rings = []
+    ringed.each_with_index do |_, number|
+      next unless judged[number]
+      holes_of[number].each_index { |i| rings << [number, i] }
+    end
     numbered = RBA::Region.new
     numbered.merged_semantics = false
-    rings.each_with_index { |(hole, _), i| numbered.insert(RBA::PolygonWithProperties.new(hole, { "hole" => i })) }
+    rings.each_with_index do |(number, i), index|
+      numbered.insert(RBA::PolygonWithProperties.new(holes_of[number][i], { "hole" => index }))
+    end
     holding = numbered.and(all_devices.inside(numbered), RBA::PropertyConstraint::NoPropertyConstraint)
     held = holding.each.map { |piece| piece.properties["hole"] }.uniq.sort
-    held.each do |i|
-      hole, own, reported = rings[i]
+    lap("closure and holding")
+
+    # Contacts on the ringed polygons with a hole that holds a device, since only those holes are judged
+    busy = held.map { |index| rings[index][0] }.uniq.sort
+    shared = RBA::Region.new
+    numbered_tap = RBA::Region.new
+    busy.each do |number|
+      shared.insert(ringed[number])
+      numbered_tap.insert(RBA::PolygonWithProperties.new(ringed[number], { "ring" => number }))
+    end
+    on_tap = []
+    unless busy.empty?
+      # A rectangle is its own box, so only the other pieces are boxed one by one
+      pieces = contacts & tap
+      rectangles = pieces.rectangles
+      rectangles.merged_semantics = false
+      on_tap = rectangles.interacting(shared).each.map(&:bbox)
+      boxes = RBA::Region.new
+      boxes.merged_semantics = false
+      pieces.non_rectangles.each { |piece| boxes.insert(piece.bbox) }
+      on_tap += boxes.interacting(shared).each.map(&:bbox)
+    end
+    centres = RBA::Region.new
+    on_tap.each do |box|
+      point = box.center
+      centres.insert(RBA::Box.new(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    end
+    lap("contacts on tap")
+
+    # Find in bulk the contacts whose centre lies well inside one ringed polygon, and look up the others one by one
+    on_polygon = ringed.map { [] }
+    on_polygon_busy = busy.map { |number| [number, true] }.to_h
+    inside = enclosed(numbered_tap, centres, "ring")
+    on_tap.each do |box|
+      @visits += 1
+      point = box.center
+      numbers = inside[[point.x, point.y]]
+      if numbers.nil? || numbers.size != 1
+        numbers = tap_grid.near(RBA::Box.new(point, point)).select { |trapezoid, number| number && trapezoid.inside?(point) }
+                          .map(&:last)
+      end
+      numbers.uniq.each { |number| on_polygon[number] << box if on_polygon_busy[number] }
+    end
+    lap("centres on rings")
+
+    # Contacts that each hole owns. A contact well inside the band of one hole and clear of every other band is
+    # that hole's alone, so only the rest are measured one by one.
+    bands_of = ringed.map { [] }
+    alone = sole_owners(ringed, holes_of, busy, bands_of, centres)
+    lap("owners in bulk")
+    owned = {}
+    busy.each do |number|
+      holes = holes_of[number]
+      outlines = nil
+      grid = nil
+      bands = bands_of[number]
+      own = holes.map { [] }
+      on_polygon[number].each do |box|
+        point = box.center
+        sole = alone[[number, point.x, point.y]]
+        if sole
+          own[sole] << box
+          next
+        end
+        outlines ||= holes.map { |hole| segments_of(hole) }
+        grid ||= hole_grid(holes)
+        owners(holes, outlines, bands, grid, point).each { |i| own[i] << box }
+      end
+      owned[number] = own
+    end
+    lap("contact owners")
+    held.each do |index|
+      number, i = rings[index]
+      reported = mine[number]
       @counts["rings"] += 1 if reported
-      judge_ring(tie, hole, own, local_tap).each { |finding| findings << finding + [reported] }
+      judge_ring(tie, holes_of[number][i], owned[number][i], local_tap).each { |finding| findings << finding + [reported] }
     end
 
     # Report what the cells placed here have not reported already, and keep all that this cell finds for its
     # parents
     below = placed_findings(cell, tie)
+    lap("placed findings")
     findings.each do |rule, name, group, shape, text, measured, reported|
       next if !reported || covered?(below[[rule, group]], shape)
       @database.item(cell, rule, name, shape, text, measured)
     end
     @found[[cell.cell_index, tie]] = findings.map { |rule, _, group, shape| [rule, group, marker(shape)] } if whole
+    @visits += tap_grid.examined
+    lap("report")
     hole_region
   end
 
@@ -188,6 +259,7 @@ class RingJudge
     own.each { |box| reach += box }
     local = local_tap.call(reach)
     gaps = band - local
+    lap("width band")
     # Each missing piece is reported once, on the side it covers most, or as a corner
     zones = edges.map do |edge, (nx, ny)|
       far1 = RBA::Point.new((edge.p1.x + nx * width).round, (edge.p1.y + ny * width).round)
@@ -213,6 +285,8 @@ class RingJudge
       findings << ["GR.width", "#{tie} #{side_name(nx, ny)}", tie, piece,
                    "#{tie} reaches #{um(reached)} um out from the hole here, stated #{@ring_width_um} um", um(reached)]
     end
+
+    lap("width sides")
 
     # Pitch: contacts stretched to the band's centre line and grown along it must cover it
     grow = @grow
@@ -263,7 +337,64 @@ class RingJudge
         findings << ["GR.pitch", "#{tie} #{side}", tie, piece, "#{tie} #{side}: #{text}", measured]
       end
     end
+    lap("pitch")
     findings
+  end
+
+  # Centres, as boxes of 2 by 2 database units, that lie wholly inside one of the tagged polygons, by centre, with
+  # the tags that hold them
+  def enclosed(tagged, centres, name)
+    found = {}
+    return found if tagged.is_empty? || centres.is_empty?
+    tagged.and(centres, RBA::PropertyConstraint::NoPropertyConstraint).each do |piece|
+      box = piece.bbox
+      next unless box.width == 2 && box.height == 2 && piece.area == 4
+      centre = box.center
+      (found[[centre.x, centre.y]] ||= []) << piece.properties[name]
+    end
+    found
+  end
+
+  # The one hole that owns a contact, by ringed polygon and centre, for contacts that lie within a reach of a hole
+  # that is nearer than the band of every other hole. reach is kept below the band width over the square root of
+  # two, less a margin, so that the hole is nearer by far than any hole whose band leaves the centre out. Polygons
+  # with a hole that is not rectilinear are left to the search one by one.
+  def sole_owners(ringed, holes_of, busy, bands_of, centres)
+    found = {}
+    reach = ((@width - 4) / 1.5).floor
+    return found if reach < 1
+    keys = []
+    bands = RBA::Region.new
+    bands.merged_semantics = false
+    near = RBA::Region.new
+    busy.each do |number|
+      holes = holes_of[number]
+      next unless holes.all? { |hole| rectilinear?(hole) }
+      holes.each_with_index do |hole, i|
+        bands_of[number][i] ||= hole.sized(@width.round)
+        bands.insert(bands_of[number][i])
+        hole_only = RBA::Region.new(hole)
+        (hole_only.sized(reach) - hole_only.sized(-reach)).each do |piece|
+          near.insert(RBA::PolygonWithProperties.new(piece, { "hole" => keys.size }))
+        end
+        keys << [number, i]
+      end
+    end
+    return found if keys.empty?
+    # Where two bands or more overlap
+    crowded = bands.merged(false, 2)
+    clear = near.not(crowded, RBA::PropertyConstraint::NoPropertyConstraint)
+    enclosed(clear, centres, "hole").each do |(x, y), tags|
+      next unless tags.size == 1
+      number, i = keys[tags[0]]
+      found[[number, x, y]] = i
+    end
+    found
+  end
+
+  def rectilinear?(polygon)
+    polygon.each_edge { |edge| return false unless edge.dx == 0 || edge.dy == 0 }
+    true
   end
 
   # Markers of the findings of the cells placed in a cell, in its coordinates, by rule and device or tie
@@ -399,6 +530,7 @@ class RingJudge
     distances = {}
     if outlines.size <= 16
       outlines.each_with_index { |outline, i| distances[i] = outline_distance(outline, x, y) }
+      @visits += outlines.size
       best = distances.values.min
     else
       gx, gy = (x / @grid_size).floor, (y / @grid_size).floor
@@ -408,6 +540,7 @@ class RingJudge
       (0..extent).each do |ring|
         perimeter(gx, gy, ring).each do |key|
           grid.fetch(key, []).each do |i|
+            @visits += 1 unless distances.key?(i)
             distances[i] ||= outline_distance(outlines[i], x, y)
             best = distances[i] if distances[i] < best
           end

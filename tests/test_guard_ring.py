@@ -1,5 +1,7 @@
 """Guard-ring deck on its cases"""
 
+import re
+import subprocess
 from collections import Counter
 
 import pytest
@@ -9,7 +11,7 @@ from gatespacing.tech import load_rules
 from gatespacing.template import load
 
 from .cases import guard_ring as ring_cases
-from .conftest import ROOT, judge_case, of_case
+from .conftest import ROOT, deck_refuses, judge_case, of_case
 
 STATED = qa.DECKS["guard_ring"].variables(load(), load_rules())
 CASES = ring_cases.cases(STATED)
@@ -96,3 +98,52 @@ def test_unknown_cell_exits_2(findings, tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "has no cell nocell" in error
+
+
+def visited(report):
+    """The count of shapes that the ring judge visited one by one, from a report's summary."""
+    found = re.search(r"visited (\d+) shapes", qa.read_database(report).findtext("description") or "")
+    assert found, f"{report} gives no count of shapes visited"
+    return int(found.group(1))
+
+
+# Two sizes of a large ring: a tap holding a stack of 20 or 80 holes, and one ring around a hole of 20 or 80 um
+LARGE = {"stack": (ring_cases.tall_stack, 20, 80), "single": (ring_cases.wide_ring, 20, 80)}
+
+
+@pytest.mark.parametrize("shape", sorted(LARGE))
+def test_work_grows_no_faster_than_the_ring(tmp_path, shape):
+    make, small, large = LARGE[shape]
+    visits = {}
+    for size in (small, large):
+        case = make(size)
+        gds = ring_cases.write_one(tmp_path / f"{case.name}.gds", STATED, case)
+        report = tmp_path / f"{case.name}.lyrdb"
+        found, judged = qa.run("guard_ring", gds, report)
+        visits[size] = visited(report)
+        print(f"{case.name}: judged {judged}, {len(found)} findings, visited {visits[size]} shapes")
+        assert found == []
+        assert judged["rings"] == (size if shape == "stack" else 1)
+    # The ends of a stack and the corners of a ring add a little fixed work, which weighs more on the small one
+    per_size = {size: visits[size] / size for size in visits}
+    print(f"{shape}: visited per unit of size {per_size}")
+    assert per_size[large] <= 1.1 * per_size[small]
+
+
+def test_verbose_run_times_each_step(tmp_path):
+    gds = ring_cases.write_one(tmp_path / "tall.gds", STATED, ring_cases.tall_stack(20))
+    line = qa.command("guard_ring", gds, tmp_path / "tall.lyrdb") + ["-rd", "verbose=1"]
+    result = subprocess.run(line, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 0
+    steps = re.findall(r"^  (.+?)\s+(\d+\.\d+) s\s+(\d+\.\d) %$", result.stderr, re.MULTILINE)
+    names = {name for name, _, _ in steps}
+    assert {"contacts on tap", "owners in bulk", "contact owners", "pitch", "layers"} <= names
+    assert abs(sum(float(share) for _, _, share in steps) - 100.0) < 1.0
+    assert f"visited {visited(tmp_path / 'tall.lyrdb')} shapes" in result.stderr
+
+
+@pytest.mark.parametrize("setting", ["yes", "2"])
+def test_garbled_verbose_setting_is_refused(tmp_path, setting):
+    values = dict(STATED, verbose=setting)
+    deck_refuses(qa.DECKS["guard_ring"].script, values, tmp_path, f"-rd verbose={setting} is not 0 or 1")

@@ -321,6 +321,22 @@ def cases(stated):
         found.append(Case(f"{kind}_stack_many_inset", expect(),
                           draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated, INSET, count=18),
                           about="18 holes in one tap, every second one's edges inward as in the upper hole"))
+        found.append(Case(f"{kind}_stack_many_no_corner",
+                          expect(*[("GR.pitch", f"{tie} {side}") for side in ("left", "top", "bottom")]),
+                          draw=lambda canvas, stated, kind=kind: draw_stack(canvas, kind, stated, INSET,
+                                                                            [stack_corner(stated)], count=18),
+                          about="18 holes in one tap, and no contact in the left corner between the lowest two"))
+        # Contacts just inside and just outside the reach within which the ring judge gives a contact to its hole
+        # in bulk, on a wide ring, legal and with sparse top contacts
+        for tag, offset in (("inside", 0.236), ("outside", 0.238)):
+            for legal in (True, False):
+                drawn = pitch if legal else snap(pitch + STEP)
+                ring = Ring(kind, SINGLE_HOLE, widths={side: 0.60 for side in SIDES}, pitches={"top": drawn},
+                            exact={"top"}, contact_offset=offset)
+                found.append(Case(f"{kind}_reach_{tag}_{'legal' if legal else 'past'}",
+                                  expect() if legal else expect(("GR.pitch", f"{tie} top")), [ring],
+                                  about=f"0.60 um ring, contacts {offset} um out from the hole, top side {drawn} um "
+                                        "apart"))
         # A wall wider than the ring, with one row of contacts on the lower hole's centre line: the row lies on
         # the edge of the upper hole's band, or one grid step beyond it
         for tag, wall in (("edge", snap(1.5 * width)), ("past", snap(1.5 * width + STEP))):
@@ -423,6 +439,33 @@ def write(path, stated):
             library.add(part.cell)
             top.cell.add(gdstk.Reference(part.cell, (index * SLICE, 0)))
         library.add(top.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
+    return path
+
+
+def tall_stack(count):
+    """A legal ptap1 tap with count holes stacked in one polygon, as in the large rings of the kit's IO cells."""
+    return Case(f"ptap_stack_tall_{count}", expect(),
+                draw=lambda canvas, stated: draw_stack(canvas, "ptap", stated, INSET, count=count),
+                about=f"{count} holes in one tap, every second one's edges inward")
+
+
+def wide_ring(side):
+    """A legal ptap1 ring around a square hole of the given side in um, with contacts about 0.40 um apart."""
+    hole = (1.0, 1.0, snap(1.0 + side), snap(1.0 + side))
+    return Case(f"ptap_ring_{side}um", expect(), [Ring("ptap", hole)], about=f"one ring around a {side} um hole")
+
+
+def write_one(path, stated, case):
+    """Write one case drawn in its own cell as the only top cell of a GDS."""
+    library = gdstk.Library("guard_ring_case", unit=1e-6, precision=1e-9)
+    top = Canvas(case.name)
+    for ring in case.rings:
+        draw_ring(top, ring, stated)
+    if case.draw:
+        case.draw(top, stated)
+    library.add(top.cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
     return path
