@@ -97,7 +97,7 @@ The deck does not check which net a ring is tied to, whether its contacts are co
 Cases
 ~~~~~
 
-The deck's cases are Python definitions in ``tests/cases/guard_ring.py``. pytest writes them all as top cells of ``build/cases/guard_ring.gds`` and runs the deck on that file once (``tests/test_guard_ring.py``). There are 98 cases, of which 41 are legal and 57 must be flagged with the rule and side given. Each family below is drawn for ptap1 and for ntap1, except the abutted pairs.
+The deck's cases are Python definitions in ``tests/cases/guard_ring.py``. pytest writes them all as top cells of ``build/cases/guard_ring.gds`` and runs the deck on that file once (``tests/test_guard_ring.py``). There are 108 cases, of which 45 are legal and 63 must be flagged with the rule and side given. Each family below is drawn for ptap1 and for ntap1, except the abutted pairs.
 
 ======================  =========================================================================
 family                  cases
