@@ -51,11 +51,11 @@ leakage_power          supply power at the DC operating point of each input stat
                        after a real edge into the state
 =====================  ================================================================
 
-The input is a straight ramp, which is also signoff's default driver. Its 20% to 80% time is the table's slew, so the ramp lasts the slew divided by 0.6. An input of a level shifter swings from 0 to the corner's VDDL, every other input from 0 to VDD.
+The input is a straight ramp, which is also signoff's default driver. Its 20% to 80% time is the table's slew, so the ramp lasts the slew divided by 0.6. An input of a level shifter swings from 0 to the corner's VDDL, every other input from 0 to VDD. Behind a real driver on VDDL the shifters are slower than their tables at the same slew, most at slow_1p08V_m40C, because they switch only near the top of the input swing, where a real edge slows down. Leave margin for this on a path through a shifter.
 
-Each edge starts from the DC operating point of the state before it, and the run is rejected unless the output starts within 10% of its rail and ends within 2% of the other. The DC start matters for the rsc shifters. After a long high input, D0 has let n1 settle lower, so the rising output is slower than after a short high pulse (on the shifter bench at slow 125 C and 20 fF, ls_rsc_x1 rises in 512 ps from the DC state and in 352 ps within the 100 MHz cycle, as ``make corners`` reports in ``doc/reports/shifter_corners_extracted.txt``). The tables give the slower figure, which is the safe one for timing.
+Each edge starts from the DC operating point of the state before it, and the run is rejected unless the output starts within 10% of its rail and ends within 2% of the other. The DC start matters for the rsc shifters. After a long high input, D0 has let n1 settle lower, so the rising output is slower than after a short high pulse (on the shifter bench at slow 125 C and 20 fF, ls_rsc_x1 rises in 512 ps from the DC state and in 352 ps within the 100 MHz cycle, as ``make corners`` reports in ``doc/reports/shifter_corners_extracted.txt``). The tables give the slower figure, which is safe for setup checks. It is optimistic for hold checks, because after a short high input the rsc cells rise faster (at fast -40 C, ls_rsc_x1 in 171 ps within the cycle against 251 ps from the DC state).
 
-A cell with several inputs is simulated at every level of its other inputs for which the output follows the input, and each table entry takes the slowest of these side states. The internal energy is split between the edges so that their sum is the energy that a whole cycle draws beyond the load's C V\ :sup:`2`. Coupling from the output to VDD can make the fall entry slightly negative, which is left as measured. Leakage counts the supplies only; the input source's gate current is not included. The leakage of a state is the operating point that starts from the end of a transient into that state, as signoff's own check does. A bare operating point can land on a false state of the n2, n3 and MP0 loop of rsc-ls, and the end of the hold alone is not yet DC where a node floats between two off devices: the node between the series NMOS of gr_nand2_x1 with both inputs low takes far longer than 2 us to settle at 125 C, and the hold alone gave a third of its leakage. A cell without an output, such as gr_antenna, takes its leakage from the bare operating point of each input state, counting the power that its input sources deliver, and its input capacitance from the small-signal capacitance integrated over the swing, the same for both edges, because the kit's dantenna model stalls in an ngspice transient near zero bias.
+A cell with several inputs is simulated at every level of its other inputs for which the output follows the input, and each table entry takes the slowest of these side states. The internal energy is split between the edges so that their sum is the energy that a whole cycle draws beyond the load's C V\ :sup:`2`. For ls_rsc_x1 and ls_rsc_x4 the sum fits toggling at the shifter bench's 100 MHz. A toggle after a longer rest draws more, because D0 refills n1 for tens of nanoseconds after A falls, and the 6 ns window after each input ramp (``settle_ns``) counts that refill as standing current. Coupling from the output to VDD can make the fall entry slightly negative, which is left as measured. Leakage counts the supplies only; the input source's gate current is not included. The leakage of a state is the operating point that starts from the end of a transient into that state, as signoff's own check does. A bare operating point can land on a false state of the n2, n3 and MP0 loop of rsc-ls, and the end of the hold alone is not yet DC where a node floats between two off devices: the node between the series NMOS of gr_nand2_x1 with both inputs low takes far longer than 2 us to settle at 125 C, and the hold alone gave a third of its leakage. A cell without an output, such as gr_antenna, takes its leakage from the bare operating point of each input state, counting the power that its input sources deliver, and its input capacitance from the small-signal capacitance integrated over the swing, the same for both edges, because the kit's dantenna model stalls in an ngspice transient near zero bias.
 
 The characteriser reads every file it writes back and holds each cell's pins and pg_pins to the ports of its ``.subckt`` line, so a Liberty pin that the schematic lacks stops the run.
 

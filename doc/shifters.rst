@@ -564,6 +564,8 @@ A floating input is lifted to 0.45 to 0.53 V in the rsc cells and 0.34 to 0.44 V
 
 As VDDL and A ramp up, the rsc cells follow A once it passes 0.47 to 0.60 V (the slowest, 0.83 us after the ramp starts, at slow -40 C) and return high once it falls below 0.31 to 0.40 V. ls_bm_x1 keeps the Y low that it settled to with VDDL off, which is right for the high input, but it never returns high as VDDL and A fall, because its input inverter loses its supply with them. Y of ls_bm_x1 is therefore undefined whenever VDDL is off. The largest peak, 0.59 times the switching peak of ls_rsc_x1 at fast -40 C, comes where the rsc cells switch on the slowly falling input.
 
+None of the four corners of the specification puts the fast process at a high temperature, which can occur in use. At the fast process and 125 C, ls_rsc_x1, ls_rsc_x4 and each bit of ls_bank8 oscillate while A rests near their switching level, because MN1 then conducts and n2, n3, n4 and MN0 form a loop of three inversions. In vddl_ramp there, Y toggles many times on the way up and on the way down, so logic in the 1.2 V domain must not act on Y while the core's supply ramps.
+
 .. figure:: images/seq_static.png
 
    Static current against the input level at typ_1p20V_27C. The circles are the 10 mV staircase, the larger of the two visits of each level, and the triangles the 1 mV steps of the rising and falling branches.
